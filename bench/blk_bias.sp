@@ -1,0 +1,67 @@
+* blk_bias: block bench of bias (beta-multiplier reference, vbn vbp vbl vcm)
+* Uses the cell by name; models, corner (.temp, vdd) and the cell come from the run deck.
+* Supply: DC {vdd} for op/ac; PWL 0 -> {vdd} in 10 us for the start-up transient.
+vsup vsup 0 DC {vdd} PWL(0 0 10u {vdd})
+* 0 V sense source: supply current of the bias block only (the loads hang on vsup / ideal sources)
+vmeas vsup vdd 0
+xbias vdd 0 vbn vbp vbl vcm bias
+
+* vbn load: 4 follower sinks nfet_01v8_lvt W=40 L=1, drains at 0.2 V; sink 1 sensed by vsk1
+vsk sk 0 0.2
+vsk1 sk sk1 0
+xk1 sk1 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xk2 sk vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xk3 sk vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xk4 sk vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* vbp load: one cmfb tail copy pfet_01v8_lvt W=8 L=1 into a 0.7 V node
+vtl tl 0 0.7
+xt tl vbp vsup vsup sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* vbl load: the two core triode loads nfet_01v8_lvt W=7 L=2, drains held at vcm (the output
+* common mode the cmfb sets); load 1 carries the ac sense source for rl_kohm
+eld ld0 0 vcm 0 1
+vac ld ld0 DC 0 AC 1
+xl1 ld vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xl2 ld0 vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* vcm load: two cmfb PMOS gates, ~20 fF
+ccm vcm 0 20f
+
+.control
+set num_threads=1
+op
+let vbn_v = v(vbn)
+let vbp_v = v(vbp)
+let vbl_v = v(vbl)
+let vcm_v = v(vcm)
+let i_sink_ua = i(vsk1)*1e6
+let ibias_ua = i(vmeas)*1e6
+echo "vbn_v = $&vbn_v"
+echo "vbp_v = $&vbp_v"
+echo "vbl_v = $&vbl_v"
+echo "vcm_v = $&vcm_v"
+echo "i_sink_ua = $&i_sink_ua"
+* ibias_ua: supply current of the bias block from the operating point
+echo "ibias_ua = $&ibias_ua"
+* rl_kohm: small-signal Vds/Id of load 1 at Vds = vcm, gate vbl (1 V ac on its drain)
+ac lin 1 1k 1k
+let rl_kohm = -1/real(i(vac))/1000
+echo "rl_kohm = $&rl_kohm"
+* start-up: vdd ramp 0 -> {vdd} in 10 us from a zero initial state, record to 100 us;
+* i_final_ua = mean supply current of the block over 90..100 us;
+* t_ready_us = last time the current is outside +-10 % of i_final_ua (from the ramp start);
+* no t_ready_us line if the reference did not start (i_final_ua < 5 uA)
+tran 20n 100u
+meas tran ifin avg i(vmeas) from=90u to=100u
+let i_final_ua = ifin*1e6
+let bad = abs(i(vmeas)-ifin) gt 0.1*abs(ifin)
+let t_ready_us = vecmax(bad*time)*1e6
+echo "i_final_ua = $&i_final_ua"
+if i_final_ua > 5
+  echo "t_ready_us = $&t_ready_us"
+else
+  echo "start-up: reference did not start"
+end
+.endc
+.end

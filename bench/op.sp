@@ -1,0 +1,49 @@
+* op: full-scale operating point of the whole circuit (schematic; device probes need device names)
+* At V1 = V2 = 0 and at the full-scale corner V1 = V2 = +100 mV (the worst gate of the quad), prints:
+* f0_v (follower level, mean of g1..g4 at zero input), vs_v, hdr_mv (header drop vdd - vs),
+* ovq_min_mv / ovq_max_mv (quad overdrive Vsg - |Vt|, least and most over M1..M4 at full scale),
+* vds_sink_min_mv (the lowest sink drain, i.e. the lowest follower source at full scale),
+* vdsat_sink_mv (sink Vdsat, MK1 at zero input), voc_mv (output common mode).
+.include bench/drive.inc
+.include spice/sqdemod.spice
+vdd vdd 0 {vdd}
+vc c 0 0.78
+vv1 a1 c 0
+vv2 a2 c 0
+xd1 c a1 in1p in1n bal1k
+xd2 c a2 in2p in2n bal1k
+xdut vdd 0 in1p in1n in2p in2n outp outn sqdemod
+co1 outp 0 1p
+co2 outn 0 1p
+.control
+set num_threads=1
+op
+let f0 = 1000*(v(xdut.g1) + v(xdut.g2) + v(xdut.g3) + v(xdut.g4))/4
+let vs0 = 1000*v(xdut.vs)
+let hdr0 = 1000*(v(vdd) - v(xdut.vs))
+let voc = 1000*(v(outp) + v(outn))/2
+let vdsat = 1000*@m.xdut.xsum.xmk1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "f0_mv = $&f0"
+echo "vs_mv = $&vs0"
+echo "hdr_mv = $&hdr0"
+echo "voc_mv = $&voc"
+echo "vdsat_sink_mv = $&vdsat"
+alter vv1 dc = 0.1
+alter vv2 dc = 0.1
+op
+let o1 = 1000*(v(xdut.vs) - v(xdut.g1) - abs(@m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[vth]))
+let o2 = 1000*(v(xdut.vs) - v(xdut.g2) - abs(@m.xdut.xcore.xm2.msky130_fd_pr__pfet_01v8_lvt[vth]))
+let o3 = 1000*(v(xdut.vs) - v(xdut.g3) - abs(@m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]))
+let o4 = 1000*(v(xdut.vs) - v(xdut.g4) - abs(@m.xdut.xcore.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]))
+let omin = min(min(o1, o2), min(o3, o4))
+let omax = max(max(o1, o2), max(o3, o4))
+let gmin = 1000*min(min(v(xdut.g1), v(xdut.g2)), min(v(xdut.g3), v(xdut.g4)))
+let hdrfs = 1000*(v(vdd) - v(xdut.vs))
+let vocfs = 1000*(v(outp) + v(outn))/2
+echo "ovq_min_mv = $&omin"
+echo "ovq_max_mv = $&omax"
+echo "vds_sink_min_mv = $&gmin"
+echo "hdr_fs_mv = $&hdrfs"
+echo "voc_fs_mv = $&vocfs"
+.endc
+.end

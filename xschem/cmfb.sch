@@ -1,0 +1,215 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -700 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -680 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -400 -660 0 0 {name=p3 lab=outp}
+C {devices/iopin.sym} -400 -640 0 0 {name=p4 lab=outn}
+C {devices/iopin.sym} -400 -620 0 0 {name=p5 lab=vcm}
+C {devices/iopin.sym} -400 -600 0 0 {name=p6 lab=vbp}
+C {devices/iopin.sym} -400 -580 0 0 {name=p7 lab=vs}
+T {cmfb: output common-mode loop of sqdemod. DDA (pairs outp/vcm and outn/vcm) + current-mirror output stage drives the header gate hg;} -400 -860 0 0 0.2 0.2 {}
+T {the PMOS header vdd->vs feeds the quad. CM above vcm -> hg rises -> header passes less -> vs and CM fall. Dominant pole at hg (Cc+Rz to vdd).} -400 -835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MT1 L=1 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=tail_a}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vbp}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {tail A: 2x the vbp diode (W=4 L=1, 5 uA); 8.6 uA at tt (Vsd 0.44 V vs the diode 0.66 V)} 70 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MT2 L=1 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -30 0 1 {name=l5 lab=vdd}
+C {devices/lab_pin.sym} 1060 30 0 1 {name=l6 lab=tail_b}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l7 lab=vbp}
+C {devices/lab_pin.sym} 1060 0 0 1 {name=l8 lab=vdd}
+T {tail B: copy of tail A} 1110 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 0 0 0 {name=MP1 L=2 W=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -30 0 1 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 2100 30 0 1 {name=l10 lab=pmir}
+C {devices/lab_pin.sym} 2060 0 0 0 {name=l11 lab=pmir}
+C {devices/lab_pin.sym} 2100 0 0 1 {name=l12 lab=vdd}
+T {PMOS mirror diode (2.2 uA tt); W=12 L=2: Vdsat 0.13..0.15 V} 2150 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 0 0 0 {name=MP2 L=2 W=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3140 -30 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 3140 30 0 1 {name=l14 lab=hg}
+C {devices/lab_pin.sym} 3100 0 0 0 {name=l15 lab=pmir}
+C {devices/lab_pin.sym} 3140 0 0 1 {name=l16 lab=vdd}
+T {pull-up of hg; L=2 for ro, W=12 keeps it saturated up to hg = 0.94 V at ff_hot (1.32 V)} 3190 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 0 0 0 {name=MH L=0.5 W=100 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4180 -30 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 4180 30 0 1 {name=l18 lab=vs}
+C {devices/lab_pin.sym} 4140 0 0 0 {name=l19 lab=hg}
+C {devices/lab_pin.sym} 4180 0 0 1 {name=l20 lab=vdd}
+T {header, the quad current (121 uA tt); W/L=200: 121 uA with 39 mV drop at ss_cold, hg 0.29 V;} 4230 -20 0 0 0.2 0.2 {}
+T {L=0.5 (not 0.35): higher |Vt| keeps hg <= 0.94 V at ff_hot where the header sits in weak inversion} 4230 5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MI1 L=1 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l21 lab=tail_a}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l22 lab=sum_o}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l23 lab=outp}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l24 lab=tail_a}
+T {pair A, outp side; body on tail_a (own well): no body effect, tail headroom at 1.14 V} 70 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 200 0 0 {name=MI2 L=1 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 170 0 1 {name=l25 lab=tail_a}
+C {devices/lab_pin.sym} 1060 230 0 1 {name=l26 lab=sum_r}
+C {devices/lab_pin.sym} 1020 200 0 0 {name=l27 lab=vcm}
+C {devices/lab_pin.sym} 1060 200 0 1 {name=l28 lab=tail_a}
+T {pair A, vcm side; W=10 L=1: gm ~51 uS at 4.3 uA (tt)} 1110 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 200 0 0 {name=MI3 L=1 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2100 170 0 1 {name=l29 lab=tail_b}
+C {devices/lab_pin.sym} 2100 230 0 1 {name=l30 lab=sum_o}
+C {devices/lab_pin.sym} 2060 200 0 0 {name=l31 lab=outn}
+C {devices/lab_pin.sym} 2100 200 0 1 {name=l32 lab=tail_b}
+T {pair B, outn side; body on tail_b (own well)} 2150 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 200 0 0 {name=MI4 L=1 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3140 170 0 1 {name=l33 lab=tail_b}
+C {devices/lab_pin.sym} 3140 230 0 1 {name=l34 lab=sum_r}
+C {devices/lab_pin.sym} 3100 200 0 0 {name=l35 lab=vcm}
+C {devices/lab_pin.sym} 3140 200 0 1 {name=l36 lab=tail_b}
+T {pair B, vcm side} 3190 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MS1 L=2 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l37 lab=sum_o}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l38 lab=vss}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l39 lab=sum_o}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l40 lab=vss}
+T {sum_o diode, 1 of 4 units W=6 L=2; Vgs ~0.5 V keeps the pair drains saturated} 70 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 400 0 0 {name=MS2 L=2 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 370 0 1 {name=l41 lab=sum_o}
+C {devices/lab_pin.sym} 1060 430 0 1 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 1020 400 0 0 {name=l43 lab=sum_o}
+C {devices/lab_pin.sym} 1060 400 0 1 {name=l44 lab=vss}
+T {sum_o diode unit} 1110 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 400 0 0 {name=MS3 L=2 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2100 370 0 1 {name=l45 lab=sum_o}
+C {devices/lab_pin.sym} 2100 430 0 1 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 2060 400 0 0 {name=l47 lab=sum_o}
+C {devices/lab_pin.sym} 2100 400 0 1 {name=l48 lab=vss}
+T {sum_o diode unit} 2150 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3120 400 0 0 {name=MS4 L=2 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3140 370 0 1 {name=l49 lab=sum_o}
+C {devices/lab_pin.sym} 3140 430 0 1 {name=l50 lab=vss}
+C {devices/lab_pin.sym} 3100 400 0 0 {name=l51 lab=sum_o}
+C {devices/lab_pin.sym} 3140 400 0 1 {name=l52 lab=vss}
+T {sum_o diode unit} 3190 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MR1 L=2 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l53 lab=sum_r}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l54 lab=vss}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l55 lab=sum_r}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l56 lab=vss}
+T {sum_r diode, 1 of 4 units W=6 L=2} 70 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 600 0 0 {name=MR2 L=2 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 570 0 1 {name=l57 lab=sum_r}
+C {devices/lab_pin.sym} 1060 630 0 1 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 1020 600 0 0 {name=l59 lab=sum_r}
+C {devices/lab_pin.sym} 1060 600 0 1 {name=l60 lab=vss}
+T {sum_r diode unit} 1110 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 600 0 0 {name=MR3 L=2 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2100 570 0 1 {name=l61 lab=sum_r}
+C {devices/lab_pin.sym} 2100 630 0 1 {name=l62 lab=vss}
+C {devices/lab_pin.sym} 2060 600 0 0 {name=l63 lab=sum_r}
+C {devices/lab_pin.sym} 2100 600 0 1 {name=l64 lab=vss}
+T {sum_r diode unit} 2150 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3120 600 0 0 {name=MR4 L=2 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3140 570 0 1 {name=l65 lab=sum_r}
+C {devices/lab_pin.sym} 3140 630 0 1 {name=l66 lab=vss}
+C {devices/lab_pin.sym} 3100 600 0 0 {name=l67 lab=sum_r}
+C {devices/lab_pin.sym} 3140 600 0 1 {name=l68 lab=vss}
+T {sum_r diode unit} 3190 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 400 0 0 {name=MS5 L=2 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4180 370 0 1 {name=l69 lab=hg}
+C {devices/lab_pin.sym} 4180 430 0 1 {name=l70 lab=vss}
+C {devices/lab_pin.sym} 4140 400 0 0 {name=l71 lab=sum_o}
+C {devices/lab_pin.sym} 4180 400 0 1 {name=l72 lab=vss}
+T {pull-down of hg: 1 unit = 1/4 of sum_o (2.2 uA tt); 4:1 scales Gm down so Cc stays ~1.3 pF} 4230 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 600 0 0 {name=MR5 L=2 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4180 570 0 1 {name=l73 lab=pmir}
+C {devices/lab_pin.sym} 4180 630 0 1 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 4140 600 0 0 {name=l75 lab=sum_r}
+C {devices/lab_pin.sym} 4180 600 0 1 {name=l76 lab=vss}
+T {1/4 of sum_r into the PMOS mirror (turns the sum_r side around)} 4230 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 820 0 0 {name=RZ W=1.41 L=28 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 790 0 1 {name=l77 lab=hg}
+C {devices/lab_pin.sym} 0 850 0 1 {name=l78 lab=hgz}
+C {devices/lab_pin.sym} -20 820 0 0 {name=l79 lab=vss}
+T {Rz ~6.7 kOhm (w=1.41 standard width): zero ~19 MHz lifts PM at ff_cold from 62 to 75 deg} 70 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 820 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 790 0 1 {name=l80 lab=hgz}
+C {devices/lab_pin.sym} 2080 850 0 1 {name=l81 lab=vdd}
+T {Cc 25x25 um ~1.27 pF to vdd (header source), bottom plate c1 on vdd: UGF ~6 MHz at tt} 2150 800 0 0 0.2 0.2 {}

@@ -1,0 +1,75 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {core: square-law quad and triode loads of sqdemod.
+Quad M1..M4 (pfet_01v8_lvt, source and n-well on vs): gate deviations u = g(+-V1 +-V2);
+M1 (g1 = +V1+V2) and M2 (g2 = -V1-V2) sum into outp, M3 (g3 = +V1-V2) and M4 (g4 = -V1+V2)
+into outn, so I(outp) - I(outn) = 4*K*g^2*V1*V2 and Vout = RL*(I(outp) - I(outn)).
+Loads ML1, ML2 (nfet_01v8_lvt in triode, gate vbl from the reference): RL = 1/(beta_L*(Vov_L - Vc)),
+Vc = output common mode (vcm, held by the CMFB); vbl and vcm scale as 1/(mu_n*Rs), so RL tracks the poly.} -600 -520 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -600 -300 0 0 {name=p1 lab=vs}
+C {devices/iopin.sym} -600 -280 0 0 {name=p2 lab=g1}
+C {devices/iopin.sym} -600 -260 0 0 {name=p3 lab=g2}
+C {devices/iopin.sym} -600 -240 0 0 {name=p4 lab=g3}
+C {devices/iopin.sym} -600 -220 0 0 {name=p5 lab=g4}
+C {devices/iopin.sym} -600 -200 0 0 {name=p6 lab=vbl}
+C {devices/iopin.sym} -600 -180 0 0 {name=p7 lab=outp}
+C {devices/iopin.sym} -600 -160 0 0 {name=p8 lab=outn}
+C {devices/iopin.sym} -600 -140 0 0 {name=p9 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M1 L=2.5 W=50 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=vs}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=g1}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=outp}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vs}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=M2 L=2.5 W=50 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 -230 0 1 {name=l5 lab=vs}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l6 lab=g2}
+C {devices/lab_pin.sym} 220 -170 0 1 {name=l7 lab=outp}
+C {devices/lab_pin.sym} 220 -200 0 1 {name=l8 lab=vs}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M3 L=2.5 W=50 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -230 0 1 {name=l9 lab=vs}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l10 lab=g3}
+C {devices/lab_pin.sym} 420 -170 0 1 {name=l11 lab=outn}
+C {devices/lab_pin.sym} 420 -200 0 1 {name=l12 lab=vs}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=M4 L=2.5 W=50 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -230 0 1 {name=l13 lab=vs}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l14 lab=g4}
+C {devices/lab_pin.sym} 620 -170 0 1 {name=l15 lab=outn}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l16 lab=vs}
+T {M1..M4: W/L = 50/2.5 (W*L = 125 um^2 >= 80 for feedthrough: sigma(Vt) = 10.9 mV*um/sqrt(WL) = 1.0 mV).
+K = d2I/dVsg2 ~ 1.0 mA/V^2 at 30 uA a device (core bench), Vov0 ~ 0.24 V, so the worst device's
+full-scale gate swing (g*0.2 ~ 0.09 V) stays in square law. L = 2.5 >= 0.35 for matching and low lambda.} 0 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=ML1 L=2 W=7 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 70 0 1 {name=l17 lab=outp}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l18 lab=vbl}
+C {devices/lab_pin.sym} 220 130 0 1 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 220 100 0 1 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=ML2 L=2 W=7 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 70 0 1 {name=l21 lab=outn}
+C {devices/lab_pin.sym} 380 100 0 0 {name=l22 lab=vbl}
+C {devices/lab_pin.sym} 420 130 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 420 100 0 1 {name=l24 lab=vss}
+T {ML1, ML2: W/L = 7/2 in triode at Vds = vcm ~0.18 V, Vgs = vbl ~0.9 V (Vov_L ~0.45):
+beta_L ~0.9 mA/V^2, RL ~4 kOhm, ~60 uA a side. L = 2 for matching (W*L = 14 um^2) and a low
+output capacitance (output pole RL*(1 pF + ~0.1 pF) ~36 MHz at tt).} 200 160 0 0 0.2 0.2 {}
