@@ -3,7 +3,8 @@
 * f0_v (follower level, mean of g1..g4 at zero input), vs_v, hdr_mv (header drop vdd - vs),
 * ovq_min_mv / ovq_max_mv (quad overdrive Vsg - |Vt|, least and most over M1..M4 at full scale),
 * vds_sink_min_mv (the lowest sink drain, i.e. the lowest follower source at full scale),
-* vdsat_sink_mv (sink Vdsat, MK1 at zero input), voc_mv (output common mode).
+* vdsat_sink_mv (sink Vdsat, MK1 at zero input), voc_mv (output common mode), vcm_mv (the bias
+* block's common-mode reference), hdr_gate_mv (the header's gate); the _fs figures at full scale.
 .include bench/drive.inc
 .include spice/sqdemod.spice
 vdd vdd 0 {vdd}
@@ -22,11 +23,15 @@ let f0 = 1000*(v(xdut.g1) + v(xdut.g2) + v(xdut.g3) + v(xdut.g4))/4
 let vs0 = 1000*v(xdut.vs)
 let hdr0 = 1000*(v(vdd) - v(xdut.vs))
 let voc = 1000*(v(outp) + v(outn))/2
+let vcm0 = 1000*v(xdut.vcm)
+let hg0 = 1000*v(xdut.xcmfb.hg)
 let vdsat = 1000*@m.xdut.xsum.xmk1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 echo "f0_mv = $&f0"
 echo "vs_mv = $&vs0"
 echo "hdr_mv = $&hdr0"
 echo "voc_mv = $&voc"
+echo "vcm_mv = $&vcm0"
+echo "hdr_gate_mv = $&hg0"
 echo "vdsat_sink_mv = $&vdsat"
 alter vv1 dc = 0.1
 alter vv2 dc = 0.1
