@@ -20,43 +20,44 @@ C {devices/iopin.sym} -600 -360 0 0 {name=p8 lab=g1}
 C {devices/iopin.sym} -600 -340 0 0 {name=p9 lab=g2}
 C {devices/iopin.sym} -600 -320 0 0 {name=p10 lab=g3}
 C {devices/iopin.sym} -600 -300 0 0 {name=p11 lab=g4}
-C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=R1 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=R1 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -530 0 0 {name=l1 lab=in1p}
 C {devices/lab_pin.sym} 0 -470 0 0 {name=l2 lab=s1}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 -500 0 0 {name=R2 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 -500 0 0 {name=R2 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -530 0 0 {name=l4 lab=in2p}
 C {devices/lab_pin.sym} 100 -470 0 0 {name=l5 lab=s1}
 C {devices/lab_pin.sym} 80 -500 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 -500 0 0 {name=R3 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -500 0 0 {name=R3 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l7 lab=in1n}
 C {devices/lab_pin.sym} 200 -470 0 0 {name=l8 lab=s2}
 C {devices/lab_pin.sym} 180 -500 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=R4 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=R4 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -530 0 0 {name=l10 lab=in2n}
 C {devices/lab_pin.sym} 300 -470 0 0 {name=l11 lab=s2}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 -500 0 0 {name=R5 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -500 0 0 {name=R5 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -530 0 0 {name=l13 lab=in1p}
 C {devices/lab_pin.sym} 400 -470 0 0 {name=l14 lab=s3}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 -500 0 0 {name=R6 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 -500 0 0 {name=R6 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -530 0 0 {name=l16 lab=in2n}
 C {devices/lab_pin.sym} 500 -470 0 0 {name=l17 lab=s3}
 C {devices/lab_pin.sym} 480 -500 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 -500 0 0 {name=R7 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 -500 0 0 {name=R7 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -530 0 0 {name=l19 lab=in1n}
 C {devices/lab_pin.sym} 600 -470 0 0 {name=l20 lab=s4}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l21 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 -500 0 0 {name=R8 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -500 0 0 {name=R8 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -530 0 0 {name=l22 lab=in2p}
 C {devices/lab_pin.sym} 700 -470 0 0 {name=l23 lab=s4}
 C {devices/lab_pin.sym} 680 -500 0 0 {name=l24 lab=vss}
-T {R1..R8: res_high_po W=1 L=60, ~20 kOhm each (325 Ohm/sq + heads): 20 kOhm input resistance a pin,
-so the 1 kOhm source attenuates by 20/21 only; the sum node is 10 kOhm with ~40 fF of follower gate
-(pole > 300 MHz). W*L = 60 um^2 a resistor keeps the ratio error of a pair near 0.2 % (feedthrough budget).
+T {R1..R8: res_high_po W=2 L=120, ~20 kOhm each (325 Ohm/sq + heads): 20 kOhm input resistance a pin,
+so the 1 kOhm source attenuates by 20/21 only; the sum node is 10 kOhm with ~0.1 pF of follower gate
+and resistor body (pole ~150 MHz). W*L = 240 um^2 a resistor: at W=1 L=60 the pairs' ratio error was
+a quarter of the feedthrough spread over mismatch (see the design notes, feedthrough margin).
 Body (substrate under the poly) on vss.} 0 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MF1 L=1.5 W=30 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MF1 L=3 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -64,7 +65,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l26 lab=s1}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l27 lab=g1}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l28 lab=g1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=MF2 L=1.5 W=30 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=MF2 L=3 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -72,7 +73,7 @@ C {devices/lab_pin.sym} 220 -230 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l30 lab=s2}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l31 lab=g2}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l32 lab=g2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MF3 L=1.5 W=30 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MF3 L=3 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -80,7 +81,7 @@ C {devices/lab_pin.sym} 420 -230 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l34 lab=s3}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l35 lab=g3}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l36 lab=g3}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=MF4 L=1.5 W=30 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=MF4 L=3 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -88,11 +89,13 @@ C {devices/lab_pin.sym} 620 -230 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l38 lab=s4}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l39 lab=g4}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l40 lab=g4}
-T {MF1..MF4: followers, W/L = 30/1.5 (W*L = 45 um^2 >= 40: sigma(Vt) = 5.5 mV*um/sqrt(WL) = 0.8 mV),
-each in its own p-well inside one deep n-well, body = source (gain ~0.97, no body effect on the
-level F0). ~30 uA from the sink: gm ~0.43 mS, so the quad's gate (~0.6 pF) pole is > 100 MHz.
-Level F0 = VCM - Vgs ~0.24 V at tt.} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MK1 L=1 W=40 nf=1 mult=1
+T {MF1..MF4: followers, W/L = 40/3 (W*L = 120 um^2: at 30/1.5 their Vt mismatch was half the
+feedthrough spread; sigma(Vt) ~0.5 mV). W/L = 13 sets Vgs, and so F0: W/L = 20 at L = 3 put F0 ~20 mV
+higher and took the sf_cold header to 15 mV (CM loop lost). Each in its own p-well inside one deep n-well,
+body = source (gain ~0.97, no body effect on F0). ~30 uA from the sink: gm ~0.4 mS, so the quad's gate
+(~0.6 pF + well) pole is > 60 MHz.
+Level F0 = VCM - Vgs ~0.23 V at tt.} 0 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MK1 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -100,7 +103,7 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=l41 lab=g1}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l42 lab=vbn}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MK2 L=1 W=40 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MK2 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -108,7 +111,7 @@ C {devices/lab_pin.sym} 220 70 0 1 {name=l45 lab=g2}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l46 lab=vbn}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MK3 L=1 W=40 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MK3 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -116,7 +119,7 @@ C {devices/lab_pin.sym} 420 70 0 1 {name=l49 lab=g3}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l50 lab=vbn}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MK4 L=1 W=40 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MK4 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -124,24 +127,30 @@ C {devices/lab_pin.sym} 620 70 0 1 {name=l53 lab=g4}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l54 lab=vbn}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l56 lab=vss}
-T {MK1..MK4: sinks, W/L = 40/1 (W*L = 40 um^2), ~30 uA each from vbn (a 1:4 copy of the reference's
-W = 10 diode): moderate inversion, Vdsat < 0.08 V, so the followers' level F0 keeps ~0.17 V of floor
+T {MK1..MK4: sinks, W/L = 80/2 (W*L = 160 um^2: at 40/1 their current mismatch, seen through the
+follower's 1/gm, was ~15 % of the feedthrough spread), ~30 uA each from vbn (a 1:4 copy of the
+reference's W = 20 L = 2 diode): moderate inversion, Vdsat < 0.08 V, so the followers' level F0 keeps ~0.17 V of floor
 for the full-scale gate swing.} 0 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 300 0 0 {name=DW1 model=model__parasitic__diode_pw2dn area=150 perim=73 spiceprefix=X}
+C {devices/capa.sym} 0 300 0 0 {name=CW1 value='260e-12*sw_pw_dnw_cj/1.40+98e-6*3.743e-10*sw_func_pw_dnw_cj/1.28' m=1}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l57 lab=g1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l58 lab=vdd}
-C {sky130_fd_pr/diode.sym} 200 300 0 0 {name=DW2 model=model__parasitic__diode_pw2dn area=150 perim=73 spiceprefix=X}
+C {devices/capa.sym} 200 300 0 0 {name=CW2 value='260e-12*sw_pw_dnw_cj/1.40+98e-6*3.743e-10*sw_func_pw_dnw_cj/1.28' m=1}
 C {devices/lab_pin.sym} 200 330 0 0 {name=l59 lab=g2}
 C {devices/lab_pin.sym} 200 270 0 0 {name=l60 lab=vdd}
-C {sky130_fd_pr/diode.sym} 400 300 0 0 {name=DW3 model=model__parasitic__diode_pw2dn area=150 perim=73 spiceprefix=X}
+C {devices/capa.sym} 400 300 0 0 {name=CW3 value='260e-12*sw_pw_dnw_cj/1.40+98e-6*3.743e-10*sw_func_pw_dnw_cj/1.28' m=1}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l61 lab=g3}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l62 lab=vdd}
-C {sky130_fd_pr/diode.sym} 600 300 0 0 {name=DW4 model=model__parasitic__diode_pw2dn area=150 perim=73 spiceprefix=X}
+C {devices/capa.sym} 600 300 0 0 {name=CW4 value='260e-12*sw_pw_dnw_cj/1.40+98e-6*3.743e-10*sw_func_pw_dnw_cj/1.28' m=1}
 C {devices/lab_pin.sym} 600 330 0 0 {name=l63 lab=g4}
 C {devices/lab_pin.sym} 600 270 0 0 {name=l64 lab=vdd}
-C {sky130_fd_pr/diode.sym} 800 300 0 0 {name=DS1 model=model__parasitic__diode_ps2dn area=900 perim=130 spiceprefix=X}
+C {devices/capa.sym} 800 300 0 0 {name=CS1 value=0.12p m=1}
 C {devices/lab_pin.sym} 800 330 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l66 lab=vdd}
-T {Well diodes of the isolated p-wells (estimated from the follower's drawn size, not yet drawn):
-DW1..DW4 p-well (= follower source) to deep n-well (on vdd), ~150 um^2 and 73 um each; DS1 substrate
-to the shared deep n-well, ~900 um^2 and 130 um. They load g1..g4 with ~50 fF each at 1 V reverse.} 0 360 0 0 0.2 0.2 {}
+T {Well junctions of the isolated p-wells (estimated from the follower's drawn size, not yet drawn),
+as their capacitance at ~1 V reverse bias: CW1..CW4 p-well (= follower source) to deep n-well (on vdd),
+260 um^2 and 98 um each (a 43 x 6 um well), area and sidewall terms of the kit's pw2dn junction with its corner factors
+(sw_pw_dnw_cj), divided by (1 + 1 V/pb)^mj = 1.40 and (1 + 1 V/php)^mjsw = 1.28: ~100 fF at tt.
+CS1 deep n-well to substrate, ~900 um^2 and 130 um, ~0.12 pF between the rails. Junction leakage
+(~1 pA) is left out. The kit's own pw2dn/ps2dn diode models are not used here: their series
+resistance (900e-12 per unit area) leaves a ~1e11 S internal conductance that injects microamps of
+round-off current into g1..g4 (see the design notes, summer well diode model).} 0 360 0 0 0.2 0.2 {}
