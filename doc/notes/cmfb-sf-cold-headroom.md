@@ -17,3 +17,8 @@ scale, gate 0.22 V, output CM 146 mV against vcm 150 mV. The block bench with an
 saturates at sf_cold (CM -20 mV): the fixed 0.18 V is above what the bias block gives there; the
 whole-circuit run is the one that counts. The margin is small: 29 mV of header drop. A larger margin needs a
 lower-Vdsat sink or a lower vcm, and is left for the layout pass.
+
+**Later:** those figures still carried the kit well-diode model's round-off current (note on the summer's
+well-diode model). With the well junctions as capacitors and the followers at 40/3 (feedthrough note),
+tools/run_corner.sh sf_cold op reads header drop 32 mV at rest, 45 mV at full scale, gate 0.24 V, output
+CM 147 mV against vcm 150 mV.
