@@ -365,8 +365,10 @@ def startup_figures(t, iref, typical_ua):
 
     final = trapezoidal mean of |iref| over 90..100 us. t_ready = last time
     |iref| is more than 10 % of final away from final (linear between points),
-    0 if it never was. Fails if the record ends before 100 us, starts after 0,
-    or final < 0.3 * typical (the reference never started).
+    0 if it never was. If final < 0.3 * typical the reference never started:
+    it was ready nowhere in the record, so t_ready is the record's end (a lower
+    bound that fails any limit inside the record) and started = 0. Fails if
+    the record ends before 100 us or starts after 0.
     """
     t = _time_axis(t)
     i = np.abs(np.asarray(iref, dtype=float))
@@ -378,9 +380,10 @@ def startup_figures(t, iref, typical_ua):
         raise MeasError(f"record ends at {t[-1] * 1e6:g} us, before 100 us")
     final = window_mean(t, i, STARTUP_FINAL_FROM_S, STARTUP_FINAL_TO_S)
     if final < STARTUP_DEAD_FRACTION * typical_ua * 1e-6:
-        raise MeasError(
-            f"final current {final * 1e6:.4g} uA is below {STARTUP_DEAD_FRACTION:g} x typical "
-            f"{typical_ua:g} uA: the reference did not start")
+        print(f"sqmeas.py startup: final current {final * 1e6:.4g} uA is below "
+              f"{STARTUP_DEAD_FRACTION:g} x typical {typical_ua:g} uA: the reference did not "
+              f"start; t_ready_us is the record's end", file=sys.stderr)
+        return {"t_ready_us": float(t[-1]) * 1e6, "final_ua": final * 1e6, "started": 0}
     band = STARTUP_BAND * final
     out = np.nonzero(np.abs(i - final) > band)[0]
     if out.size == 0:
@@ -393,7 +396,7 @@ def startup_figures(t, iref, typical_ua):
             level = final + band if i[k] > final else final - band
             frac = (i[k] - level) / (i[k] - i[k + 1])
             t_ready = float(t[k] + frac * (t[k + 1] - t[k]))
-    return {"t_ready_us": t_ready * 1e6, "final_ua": final * 1e6}
+    return {"t_ready_us": t_ready * 1e6, "final_ua": final * 1e6, "started": 1}
 
 
 def demod_window(t, fc, settle_periods):

@@ -540,13 +540,16 @@ class Startup(Records):
         r = sqmeas.startup_figures(t, i, 10.0)
         self.assertAlmostEqual(r["final_ua"], 10.0, places=9)
 
-    def test_dead_reference_fails(self):
+    def test_dead_reference_is_never_ready(self):
+        # A dead reference is ready nowhere in the record: t_ready is the record's end.
         t = startup_time()
-        with self.assertRaisesRegex(MeasError, "did not start"):
-            sqmeas.startup_figures(t, np.full(t.size, 1e-9), 10.0)
-        # 2.9 uA against a typical 10 uA is below 0.3 x typical.
-        with self.assertRaisesRegex(MeasError, "did not start"):
-            sqmeas.startup_figures(t, np.full(t.size, 2.9e-6), 10.0)
+        r = sqmeas.startup_figures(t, np.full(t.size, 1e-9), 10.0)
+        self.assertAlmostEqual(r["t_ready_us"], 100.0, places=6)
+        self.assertEqual(r["started"], 0)
+        # 2.9 uA against a typical 10 uA is below 0.3 x typical; 3.1 uA is not.
+        self.assertEqual(sqmeas.startup_figures(t, np.full(t.size, 2.9e-6), 10.0)["started"], 0)
+        r = sqmeas.startup_figures(t, np.full(t.size, 3.1e-6), 10.0)
+        self.assertEqual((r["started"], r["t_ready_us"]), (1, 0.0))
 
     def test_short_record_fails(self):
         t = startup_time()
@@ -559,14 +562,22 @@ class Startup(Records):
         path = self.file("su.txt", [("time", t), ("iref", I0 * (1 - np.exp(-t / TAU)))])
         rc, fig, _, err = self.cli("startup", path, "--typical-ua", "10")
         self.assertEqual(rc, 0, err)
-        self.assertEqual(list(fig), ["t_ready_us", "final_ua"])
+        self.assertEqual(list(fig), ["t_ready_us", "final_ua", "started"])
         self.assertAlmostEqual(fig["t_ready_us"], 4.60517, delta=1e-3)
         self.assertAlmostEqual(fig["final_ua"], 10.0, places=4)
+        self.assertEqual(fig["started"], 1)
+
+    def test_cli_dead_reference(self):
+        # A dead reference is measured, not an error: ready nowhere, t_ready = the record's end.
+        t = startup_time()
+        path = self.file("dead.txt", [("time", t), ("iref", np.full(t.size, 1e-9))])
+        rc, fig, _, err = self.cli("startup", path, "--typical-ua", "10")
+        self.assertEqual(rc, 0, err)
+        self.assertEqual((fig["t_ready_us"], fig["started"]), (100.0, 0))
+        self.assertIn("did not start", err)
 
     def test_cli_fails(self):
         t = startup_time()
-        path = self.file("dead.txt", [("time", t), ("iref", np.full(t.size, 1e-9))])
-        self.assertCliFails("startup", path, "--typical-ua", "10")
         path = self.file("short.txt", [("time", t[:1000]), ("iref", np.full(1000, I0))])
         self.assertCliFails("startup", path, "--typical-ua", "10")
         self.assertCliFails("startup", self.text_file("g.txt", " time iref\n 0 1e-5\n 1e-4\n"),

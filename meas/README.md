@@ -4,7 +4,7 @@ Each subcommand prints `name = value` lines, or one error on stderr, a non-zero 
 - `ft FILE`: `ft1_pct`, `ft2_pct` = |Vout(+a,0) - Vout(-a,0)|/2 (likewise input 2) in % of |Vout(+a,+a) - Vout(0,0)|; `ft_pct` the worse; `ft_ok` = 1 if ft_pct <= the deck's ftmax.
 - `ac FILE --ref-hz F`: `bw_mhz`, first frequency above F where |vout| is 3.0103 dB below its level at F (linear in log f and dB).
 - `stb FILE`: `pm_deg` = 180 + unwrapped phase of the loop gain lg where |lg| first falls through 1; `ugf_mhz` there; `dc_gain_db` at the first point.
-- `startup FILE --typical-ua X`: `final_ua` = time-weighted mean |iref| over 90..100 us; `t_ready_us` = last time |iref| is over 10 % from final (0 if never); fails if final < 0.3 X.
+- `startup FILE --typical-ua X`: `final_ua` = time-weighted mean |iref| over 90..100 us; `t_ready_us` = last time |iref| is over 10 % from final (0 if never); `started` = 1; if final < 0.3 X the reference never started: `started` = 0 and `t_ready_us` is the record's end (it was ready nowhere), which fails the row.
 - `demod FILE --fc F --a1 A --a2 A --settle-periods N`: `gain` = 2 mean(vout)/(a1 a2) over the whole carrier periods after N (`periods`, at least 5).
 - `quad FILE_I FILE_Q` (same options): in-phase `gain` and `quad_pct` = 100 |mean_Q|/|mean_I| over the same periods.
 - `idd FILE --from-us T0 --to-us T1`: `idd_ua` = time-weighted mean |idd| over the window. Tests: `python3 -m unittest discover -s tests/meas -t .`
