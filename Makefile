@@ -3,6 +3,8 @@
 #   make demo      the main job: the whole circuit demodulating a 10 MHz carrier at tt (prints its
 #                  gain, writes build/demod_tt.png)
 #   make test      measurement-code tests, then `signoff run` on every configuration in signoff/
+#   make datasheet the datasheet's plots in doc/img/ (after `make signoff` and `make demo`)
+#   make blocks    the block benches at tt (bench/blk_*.sp, each block loaded by its next stage)
 #   make crossings the crossing runs outside the locked corners (recorded in build/runs/)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -15,7 +17,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist demo test pytest signoff crossings clean setup
+.PHONY: all netlist demo test pytest signoff crossings clean setup datasheet blocks
 all: netlist
 
 setup:
@@ -43,6 +45,14 @@ test: pytest signoff
 demo: netlist
 	signoff sim signoff/sqdemod.toml demod --corner tt
 	python3 meas/plot_demod.py build/signoff/sqdemod.sim.demod/spec/demod/tt/demod.txt build/demod_tt.png
+
+# Generated plots, committed: from the last `make signoff` (dc, ac) and `make demo` runs.
+datasheet:
+	python3 meas/plot_datasheet.py build/signoff/sqdemod/spec doc/img
+	python3 meas/plot_demod.py build/signoff/sqdemod.sim.demod/spec/demod/tt/demod.txt doc/img/demod_tt.png
+
+blocks: netlist
+	@for b in blk_bias blk_summer blk_core blk_cmfb; do echo "== $$b tt"; tools/run_corner.sh tt $$b || exit 1; done
 
 CROSSINGS := sf_cold fs_cold ff_hot ff_hot_lowv ss_cold_lowrc ff_cold_highrc
 crossings: netlist

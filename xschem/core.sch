@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 580 -200 0 0 {name=l14 lab=g4}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l15 lab=outn}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l16 lab=vs}
 T {M1..M4: W/L = 50/2.5 (W*L = 125 um^2 >= 80 for feedthrough: sigma(Vt) = 10.9 mV*um/sqrt(WL) = 1.0 mV).
-K = d2I/dVsg2 ~ 1.0 mA/V^2 at 30 uA a device (core bench), Vov0 ~ 0.24 V, so the worst device's
+K = d2I/dVsg2 = 1.14 mA/V^2 at 31 uA a device (bench/blk_core.sp, tt), Vov0 ~ 0.24 V, so the worst device's
 full-scale gate swing (g*0.2 ~ 0.09 V) stays in square law. L = 2.5 >= 0.35 for matching and low lambda.} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=ML1 L=2 W=7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
