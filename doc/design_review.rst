@@ -100,7 +100,8 @@ Second review
        mirror on vdd) and can drive the header gate close to either rail. At ff, 1.32 V, 70 C
        the header gate sits at 0.885 V and the output CM 1 mV above vcm (whole circuit).
      - bench/op.sp at ff_hot (and ff_hot_lowv) in ``make crossings``; bench/blk_cmfb.sp at
-       ff_hot: header gate 0.94 V, CM error +1.4 mV (run before the follower resizing).
+       ff_hot (``tools/run_corner.sh ff_hot blk_cmfb``): header gate 0.947 V, CM error +1.6 mV,
+       CM loop phase margin 76.5 deg.
 
 Found while building
 --------------------
