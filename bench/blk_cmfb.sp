@@ -1,7 +1,7 @@
 * blk_cmfb: block bench of cmfb (output common-mode loop) loaded by the real summer and core
 * Models, the corner (.temp, .param vdd) and the cells come from the run header:
 * tools/run_corner.sh CORNER blk_cmfb.
-* Summer and core biased with ideal sources: vbn 0.525 V, vbl 0.9 V, vcm 0.18 V; vbp from a
+* Summer and core biased with ideal sources: vbn 0.505 V (the bias block at tt, 30 uA a sink), vbl 0.9 V, vcm 0.18 V; vbp from a
 * pfet_01v8_lvt W=4 L=1 diode fed by a 5 uA sink; inputs in1p..in2n at 0.78 V through 1 kOhm;
 * 1 pF on each output.
 * CM loop gain by voltage injection: vjp/vjn (0 V DC, AC 1 each) in series between each core
@@ -22,7 +22,7 @@ rin2p inx in2p 1k
 rin2n inx in2n 1k
 
 * ideal bias of summer and core, and the vcm reference
-vbn vbn 0 0.525
+vbn vbn 0 0.505
 vbl vbl 0 0.9
 vcm vcm 0 0.18
 * vbp: the bias block's diode (pfet_01v8_lvt W=4 L=1 at 5 uA)

@@ -74,8 +74,10 @@ First review (R1..R7)
      - The gate pole of the quad, loaded through the followers, lowers the bandwidth; a model
        with only an output pole reads the 10 MHz demodulation high.
      - medium
-     - Followers drive the gates directly (gm ~0.4 mS, 30 uA). Gate pole 47 .. 62 MHz over the
-       locked corners (bench/blk_summer.sp). The model's input pole is not built yet.
+     - Followers drive the gates directly (gm 0.40 mS at 30.8 uA, tt). Gate pole 47 .. 62 MHz
+       over the locked corners (bench/blk_summer.sp): under the plan's budget (>= 90 MHz tt,
+       >= 60 MHz ss) since the followers went to 40/3 for feedthrough; listed on the pending
+       list. The model's input pole is not built yet.
      - The bandwidth row (bench ac) at ss_hot and ss_cold: 32.8 and 34.5 MHz. The model row is
        pending.
 
@@ -100,8 +102,8 @@ Second review
        mirror on vdd) and can drive the header gate close to either rail. At ff, 1.32 V, 70 C
        the header gate sits at 0.885 V and the output CM 1 mV above vcm (whole circuit).
      - bench/op.sp at ff_hot (and ff_hot_lowv) in ``make crossings``; bench/blk_cmfb.sp at
-       ff_hot (``tools/run_corner.sh ff_hot blk_cmfb``): header gate 0.947 V, CM error +1.6 mV,
-       CM loop phase margin 76.5 deg.
+       ff_hot (``tools/run_corner.sh ff_hot blk_cmfb``): header gate 0.946 V, CM error +1.6 mV,
+       CM loop phase margin 76.6 deg.
 
 Found while building
 --------------------

@@ -307,5 +307,5 @@ su is high; once running su is
 T {bias: beta-multiplier reference with start-up. Ports vdd vss vbn vbp vbl vcm.
 All outputs are copies of one current I ~ 1/(mu_n Rs^2): vcm = I Rcm and Vov(MN4) scale as 1/(mu_n Rs),
 so the core load resistance RL = 1/(beta_L (vbl - Vt - vcm)) tracks Rs.
-Start-up check: tie the gate of MS3 to vss (its lab_pin at the G pin: su -> vss;
-netlist line "XMS3 nb su vss vss ..." -> "XMS3 nb vss vss vss ..."): the reference then stays off.} -300 -620 0 0 0.3 0.3 {}
+Start-up check: planted fault 1 (tests/faults/startup_never_fires.patch) ties the gate of MS3 to vss;
+the reference then stays off and the start-up row fails.} -300 -620 0 0 0.3 0.3 {}

@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 3140 -30 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 3140 30 0 1 {name=l14 lab=hg}
 C {devices/lab_pin.sym} 3100 0 0 0 {name=l15 lab=pmir}
 C {devices/lab_pin.sym} 3140 0 0 1 {name=l16 lab=vdd}
-T {pull-up of hg; L=2 for ro, W=12 keeps it saturated up to hg = 0.94 V at ff_hot (1.32 V)} 3190 -20 0 0 0.2 0.2 {}
+T {pull-up of hg; L=2 for ro, W=12: drives hg to 0.95 V at ff_hot (1.32 V, 70 C), CM error +1.6 mV (bench blk_cmfb)} 3190 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 0 0 0 {name=MH L=0.5 W=100 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -62,8 +62,8 @@ C {devices/lab_pin.sym} 4180 -30 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 4180 30 0 1 {name=l18 lab=vs}
 C {devices/lab_pin.sym} 4140 0 0 0 {name=l19 lab=hg}
 C {devices/lab_pin.sym} 4180 0 0 1 {name=l20 lab=vdd}
-T {header, the quad current (121 uA tt); W/L=200: 121 uA with 39 mV drop at ss_cold, hg 0.29 V;} 4230 -20 0 0 0.2 0.2 {}
-T {L=0.5 (not 0.35): higher |Vt| keeps hg <= 0.94 V at ff_hot where the header sits in weak inversion} 4230 5 0 0 0.2 0.2 {}
+T {header, the quad current (120 uA tt); W/L=200: at ss_cold 128 mV drop, hg 0.45 V (whole circuit, bench op);} 4230 -20 0 0 0.2 0.2 {}
+T {L=0.5 (not 0.35): higher |Vt| keeps hg at 0.89 V at ff_hot (whole circuit, bench op), where the header is in weak inversion} 4230 5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MI1 L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -208,7 +208,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 820 0 0 {name=RZ W=1.41 L=28 model=res_high_p
 C {devices/lab_pin.sym} 0 790 0 1 {name=l77 lab=hg}
 C {devices/lab_pin.sym} 0 850 0 1 {name=l78 lab=hgz}
 C {devices/lab_pin.sym} -20 820 0 0 {name=l79 lab=vss}
-T {Rz ~6.7 kOhm (w=1.41 standard width): zero ~19 MHz lifts PM at ff_cold from 62 to 75 deg} 70 800 0 0 0.2 0.2 {}
+T {Rz ~6.7 kOhm (w=1.41 standard width): zero ~19 MHz (estimate); PM at ff_cold 73 deg in blk_cmfb (62 without Rz, design notes), 67 deg whole circuit (stb)} 70 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 820 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 790 0 1 {name=l80 lab=hgz}
 C {devices/lab_pin.sym} 2080 850 0 1 {name=l81 lab=vdd}

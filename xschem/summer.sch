@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 700 -470 0 0 {name=l23 lab=s4}
 C {devices/lab_pin.sym} 680 -500 0 0 {name=l24 lab=vss}
 T {R1..R8: res_high_po W=2 L=120, ~20 kOhm each (325 Ohm/sq + heads): 20 kOhm input resistance a pin,
 so the 1 kOhm source attenuates by 20/21 only; the sum node is 10 kOhm with ~0.1 pF of follower gate
-and resistor body (pole ~150 MHz). W*L = 240 um^2 a resistor: at W=1 L=60 the pairs' ratio error was
+and resistor body (pole ~150 MHz, estimated, not simulated). W*L = 240 um^2 a resistor: at W=1 L=60 the pairs' ratio error was
 a quarter of the feedthrough spread over mismatch (see the design notes, feedthrough margin).
 Body (substrate under the poly) on vss.} 0 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MF1 L=3 W=40 nf=1 mult=1
@@ -90,11 +90,11 @@ C {devices/lab_pin.sym} 580 -200 0 0 {name=l38 lab=s4}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l39 lab=g4}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l40 lab=g4}
 T {MF1..MF4: followers, W/L = 40/3 (W*L = 120 um^2: at 30/1.5 their Vt mismatch was half the
-feedthrough spread; sigma(Vt) ~0.5 mV). W/L = 13 sets Vgs, and so F0: W/L = 20 at L = 3 put F0 ~20 mV
-higher and took the sf_cold header to 15 mV (CM loop lost). Each in its own p-well inside one deep n-well,
-body = source (gain ~0.97, no body effect on F0). ~30 uA from the sink: gm ~0.4 mS, so the quad's gate
-(~0.6 pF + well) pole is > 60 MHz.
-Level F0 = VCM - Vgs ~0.23 V at tt.} 0 -120 0 0 0.2 0.2 {}
+feedthrough spread; sigma(Vt) ~0.5 mV). W/L = 13 sets Vgs, and so F0: W/L = 20 at L = 3 put F0 28 mV
+higher (250 against 222 mV at tt) and took the sf_cold header to 15 mV (CM loop lost). Each in its own p-well inside one deep n-well,
+body = source (gain ~0.97, no body effect on F0). 30.8 uA from the sink: gm 0.40 mS (tt), so the quad's gate
+(~0.6 pF + well) pole is 53 MHz at tt, 47 MHz at ss_hot (bench blk_summer).
+Level F0 = VCM - Vgs = 0.222 V at tt (bench blk_summer).} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MK1 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -129,8 +129,9 @@ C {devices/lab_pin.sym} 620 130 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l56 lab=vss}
 T {MK1..MK4: sinks, W/L = 80/2 (W*L = 160 um^2: at 40/1 their current mismatch, seen through the
 follower's 1/gm, was ~15 % of the feedthrough spread), ~30 uA each from vbn (a 1:4 copy of the
-reference's W = 20 L = 2 diode): moderate inversion, Vdsat < 0.08 V, so the followers' level F0 keeps ~0.17 V of floor
-for the full-scale gate swing.} 0 160 0 0 0.2 0.2 {}
+reference's W = 20 L = 2 diode): moderate inversion, Vdsat 0.079 V at tt (0.065..0.106 V over the crossings, bench op), so F0 (0.179..0.248 V over the
+crossings) stays above the floor of Vdsat plus the full-scale gate swing: least sink Vds 91 mV against
+its Vdsat 77 mV at ss_cold_lowrc (bench op).} 0 160 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 300 0 0 {name=CW1 value='260e-12*sw_pw_dnw_cj/1.40+98e-6*3.743e-10*sw_func_pw_dnw_cj/1.28' m=1}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l57 lab=g1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l58 lab=vdd}
@@ -143,14 +144,15 @@ C {devices/lab_pin.sym} 400 270 0 0 {name=l62 lab=vdd}
 C {devices/capa.sym} 600 300 0 0 {name=CW4 value='260e-12*sw_pw_dnw_cj/1.40+98e-6*3.743e-10*sw_func_pw_dnw_cj/1.28' m=1}
 C {devices/lab_pin.sym} 600 330 0 0 {name=l63 lab=g4}
 C {devices/lab_pin.sym} 600 270 0 0 {name=l64 lab=vdd}
-C {devices/capa.sym} 800 300 0 0 {name=CS1 value=0.12p m=1}
+C {devices/capa.sym} 800 300 0 0 {name=CS1 value=0.2p m=1}
 C {devices/lab_pin.sym} 800 330 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l66 lab=vdd}
 T {Well junctions of the isolated p-wells (estimated from the follower's drawn size, not yet drawn),
 as their capacitance at ~1 V reverse bias: CW1..CW4 p-well (= follower source) to deep n-well (on vdd),
 260 um^2 and 98 um each (a 43 x 6 um well), area and sidewall terms of the kit's pw2dn junction with its corner factors
 (sw_pw_dnw_cj), divided by (1 + 1 V/pb)^mj = 1.40 and (1 + 1 V/php)^mjsw = 1.28: ~100 fF at tt.
-CS1 deep n-well to substrate, ~900 um^2 and 130 um, ~0.12 pF between the rails. Junction leakage
+CS1 deep n-well to substrate, ~1900 um^2 and 176 um (the four wells side by side), ~0.2 pF between the rails
+(the kit's ps2dn junction at 1.2 V reverse, tt; with an ideal supply it changes nothing in the benches). Junction leakage
 (~1 pA) is left out. The kit's own pw2dn/ps2dn diode models are not used here: their series
 resistance (900e-12 per unit area) leaves a ~1e11 S internal conductance that injects microamps of
 round-off current into g1..g4 (see the design notes, summer well diode model).} 0 360 0 0 0.2 0.2 {}

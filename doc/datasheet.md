@@ -31,7 +31,7 @@ build/signoff/sqdemod/spec/values.csv) unless another run is named.
 | input noise at 100 kHz, .noise estimate (nV/rtHz) | 268 | | | | <= 50 (stretch; unmet) |
 
 (a) `signoff sim signoff/sqdemod.toml ac --corner tt` and `--corner ff_cold`; the row itself runs
-at ss_hot and ss_cold. (b) rms over the samples from the same run's per-sample post logs.
+at ss_hot and ss_cold. (b) rms over the samples from the per-sample post logs of `signoff sim signoff/sqdemod.toml ft --corner ss_hot` (same seeds as the row's run).
 
 The demodulated gain reads ~5 % above the DC four-point gain at every corner. The four-point gain
 uses only the ±100 mV extremes, where the quad's compression is largest; the demodulated mean

@@ -20,3 +20,7 @@ followers' Vgs, raising F0 by 20..40 mV; at sf_cold (1.14 V, 0 C) the header dro
 the CM loop lost regulation (output CM 106..131 mV against vcm 150 mV; tools/run_corner.sh sf_cold op).
 W/L = 13 (40/3) puts F0 back (tt 222 mV) and leaves the sf_cold header 32 mV. Bandwidth at ss_hot
 went from 35.6 to 32.8 MHz (limit 20), the gate pole at tt from ~96 to 53 MHz (bench/blk_summer.sp).
+
+**Benches that followed:** bench/blk_bias.sp carried its own copies of the sinks (40/1, then 18.5 uA
+into them from the 20/2 diode); they are now 80/2 (30.7 uA at tt). bench/blk_cmfb.sp held vbn at
+0.525 V, set for the old sinks; it is now 0.505 V, the bias block's tt value.
