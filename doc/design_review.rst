@@ -61,7 +61,8 @@ First review (R1..R7)
      - Loads treated as linear 4 kOhm resistors under-estimate the quad current and the
        header drop.
      - low
-     - The loads are sized by the triode law at their operating point (core schematic).
+     - The loads are sized by the triode law at their operating point (core schematic):
+       RL 4.05 kOhm at 31 uA a quad device, tt (bench/blk_core.sp, ``make blocks``).
      - The supply-current row (bench idd): 306 uA at tt against 370; the header drop printed by
        bench/op.sp at each crossing.
    * - R6
@@ -74,7 +75,7 @@ First review (R1..R7)
      - The gate pole of the quad, loaded through the followers, lowers the bandwidth; a model
        with only an output pole reads the 10 MHz demodulation high.
      - medium
-     - Followers drive the gates directly (gm 0.40 mS at 30.8 uA, tt). Gate pole 47 .. 62 MHz
+     - Followers drive the gates directly (gm 0.40 mS at 30.8 uA, tt). Gate pole 49 .. 62 MHz
        over the locked corners (bench/blk_summer.sp): under the plan's budget (>= 90 MHz tt,
        >= 60 MHz ss) since the followers went to 40/3 for feedthrough; listed on the pending
        list. The model's input pole is not built yet.

@@ -93,7 +93,7 @@ T {MF1..MF4: followers, W/L = 40/3 (W*L = 120 um^2: at 30/1.5 their Vt mismatch 
 feedthrough spread; sigma(Vt) ~0.5 mV). W/L = 13 sets Vgs, and so F0: W/L = 20 at L = 3 put F0 28 mV
 higher (250 against 222 mV at tt) and took the sf_cold header to 15 mV (CM loop lost). Each in its own p-well inside one deep n-well,
 body = source (gain ~0.97, no body effect on F0). 30.8 uA from the sink: gm 0.40 mS (tt), so the quad's gate
-(~0.6 pF + well) pole is 53 MHz at tt, 47 MHz at ss_hot (bench blk_summer).
+(~0.6 pF + well) pole is 55 MHz at tt, 49 MHz at ss_hot (bench blk_summer).
 Level F0 = VCM - Vgs = 0.222 V at tt (bench blk_summer).} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MK1 L=2 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

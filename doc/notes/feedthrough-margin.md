@@ -19,7 +19,7 @@ to 20/2 to keep the 1:4 ratio), resistors W=2 L=120 (same value, 4x area). Resul
 followers' Vgs, raising F0 by 20..40 mV; at sf_cold (1.14 V, 0 C) the header drop fell to 12..15 mV and
 the CM loop lost regulation (output CM 106..131 mV against vcm 150 mV; tools/run_corner.sh sf_cold op).
 W/L = 13 (40/3) puts F0 back (tt 222 mV) and leaves the sf_cold header 32 mV. Bandwidth at ss_hot
-went from 35.6 to 32.8 MHz (limit 20), the gate pole at tt from ~96 to 53 MHz (bench/blk_summer.sp).
+went from 35.6 to 32.8 MHz (limit 20), the gate pole at tt from ~96 to 55 MHz (bench/blk_summer.sp; the first figure with the core's vs 0.2 V under vdd, the second 0.26 V).
 
 **Benches that followed:** bench/blk_bias.sp carried its own copies of the sinks (40/1, then 18.5 uA
 into them from the 20/2 diode); they are now 80/2 (30.7 uA at tt). bench/blk_cmfb.sp held vbn at
