@@ -4,8 +4,15 @@
 #                  gain, writes build/demod_tt.png)
 #   make test      measurement-code tests, then `signoff run` on every configuration in signoff/
 #   make datasheet the datasheet's plots in doc/img/ (after `make signoff` and `make demo`)
+#   make layout    the core's layout: layout/core.tcl in Magic, in an empty build/layout/ -> build/core.gds
+#   make layout-png doc/img/core_layout.png from build/core.gds (committed; meas/plot_layout.py)
 #   make blocks    the block benches at tt (bench/blk_*.sp, each block loaded by its next stage)
-#   make crossings the crossing runs outside the locked corners (recorded in build/runs/)
+#   make crossings dc, startup, stb and op at the 60 crossings of bench/crossings.toml, 8 runs at
+#                  once; writes the record doc/crossings.md (fails if a run failed)
+#   make mismatch  ft at ss_hot over 200 mismatch samples, dc at tt over 40; writes doc/mismatch.md
+#   make extracted dc and ac at the five sign-off corners, extracted core and schematic, 8 runs at
+#                  once; writes the record doc/extracted.md (a record outside CI, like the two above)
+# crossings and mismatch are records outside CI: their results are committed, failures too.
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -17,7 +24,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist demo test pytest signoff crossings clean setup datasheet blocks
+.PHONY: all netlist demo test pytest signoff crossings mismatch clean setup datasheet blocks layout layout-png
 all: netlist
 
 setup:
@@ -34,7 +41,7 @@ build/xschem/%.spice: xschem/%.sch
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@set -o pipefail; status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; signoff run $$c -j $$(nproc) | tee build/signoff-$$(basename $$c .toml).txt || status=1; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
@@ -51,12 +58,91 @@ datasheet:
 	python3 meas/plot_datasheet.py build/signoff/sqdemod/spec doc/img
 	python3 meas/plot_demod.py build/signoff/sqdemod.sim.demod/spec/demod/tt/demod.txt doc/img/demod_tt.png
 
-blocks: netlist
-	@for b in blk_bias blk_summer blk_core blk_cmfb; do echo "== $$b tt"; tools/run_corner.sh tt $$b || exit 1; done
+# The drawn core: the script runs in an empty folder (the kit's generators write their cells
+# there) and prints the devices' centroids, the size and Magic's DRC count into build/layout/magic.log.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout build/core.gds
+	@mkdir -p build/layout
+	cd build/layout && CORE_GDS=../core.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/core.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/core.gds || { tail -n 20 build/layout/magic.log; echo "layout: no build/core.gds"; exit 1; }
+	@grep -E '^(centroid|core:|drc count)' build/layout/magic.log
 
-CROSSINGS := sf_cold fs_cold ff_hot ff_hot_lowv ss_cold_lowrc ff_cold_highrc
-crossings: netlist
-	@for c in tt ss_cold $(CROSSINGS); do echo "== op $$c"; tools/run_corner.sh $$c op || exit 1; done
+layout-png: layout
+	python3 meas/plot_layout.py build/core.gds doc/img/core_layout.png
+
+# bench/crossings.toml includes signoff/sqdemod.toml and adds the crossings and the benches that
+# sign-off does not run; typed out by its generator.
+bench/crossings.toml: tools/gen_crossings.py
+	python3 tools/gen_crossings.py $@
+
+BLOCKS := blk_bias blk_summer blk_core blk_cmfb
+blocks: netlist bench/crossings.toml
+	@status=0; for b in $(BLOCKS); do echo "== $$b tt"; \
+	  signoff sim bench/crossings.toml $$b --corner tt --schematic --out build/blocks/$$b || status=1; \
+	done; exit $$status
+
+# One line "CROSSING BENCH" a run, in the configuration's order; xargs starts them in that order,
+# 8 at once, each signoff sim on one core with its own --out folder. A run's exit status goes to
+# build/crossings/X/BENCH.rc after it ends (no file: it never finished), its output to BENCH.log.
+CROSSING_BENCHES := dc startup stb op
+CROSSINGS_JOBS ?= 8
+crossings: netlist bench/crossings.toml
+	rm -rf build/crossings
+	@mkdir -p build/crossings
+	@python3 tools/gen_crossings.py --list | while read -r c; do \
+	  for b in $(CROSSING_BENCHES); do echo "$$c $$b"; done; done > build/crossings/runs.txt
+	@xargs -P $(CROSSINGS_JOBS) -L 1 $(SHELL) -c 'd=build/crossings/$$0; mkdir -p $$d; \
+	  signoff sim bench/crossings.toml $$1 --corner $$0 --schematic -j 1 --out $$d/$$1 \
+	    > $$d/$$1.log 2>&1; rc=$$?; echo $$rc > $$d/$$1.rc; echo "== $$0 $$1: exit $$rc"' \
+	  < build/crossings/runs.txt
+	python3 meas/crossings_table.py bench/crossings.toml build/crossings doc/crossings.md \
+	  --made "make crossings, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
+
+# ft at ss_hot (the feedthrough row's corner) over 200 samples, dc at tt over 40 (offset, gain
+# spread); fixed seeds (signoff sim's default draw). A failed run still leaves its record.
+MISMATCH_JOBS ?= 8
+FT_SAMPLES := 200
+DC_SAMPLES := 40
+mismatch: netlist
+	rm -rf build/mismatch
+	@mkdir -p build/mismatch
+	signoff sim signoff/sqdemod.toml ft --corner ss_hot --samples $(FT_SAMPLES) -j $(MISMATCH_JOBS) \
+	  --out build/mismatch/ft > build/mismatch/ft.log 2>&1; echo $$? > build/mismatch/ft.rc
+	signoff sim signoff/sqdemod.toml dc --corner tt --samples $(DC_SAMPLES) -j $(MISMATCH_JOBS) \
+	  --out build/mismatch/dc > build/mismatch/dc.log 2>&1; echo $$? > build/mismatch/dc.rc
+	python3 meas/mismatch_table.py build/mismatch doc/mismatch.md --ft-samples $(FT_SAMPLES) \
+	  --dc-samples $(DC_SAMPLES) --made "make mismatch, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
+
+# Extracted against schematic: dc and ac at each corner of signoff/corners.toml, each run twice,
+# the core extracted (C only; the other blocks schematic) and every block its schematic. One line
+# "VIEW CORNER BENCH" a run; xargs starts them 8 at once, each signoff sim on one core with its own
+# --out folder; its exit status goes to build/extracted/VIEW/X/BENCH.rc after it ends (no file: it
+# never finished), its output to BENCH.log. The drawn core is not rebuilt here: build/core.gds
+# must be there and newer than layout/core.tcl (`make layout`).
+.PHONY: extracted
+EXTRACTED_BENCHES := dc ac
+EXTRACTED_JOBS ?= 8
+extracted: netlist
+	@test -s build/core.gds || { echo "extracted: no build/core.gds (make layout)"; exit 1; }
+	@test build/core.gds -nt layout/core.tcl || \
+	  { echo "extracted: build/core.gds is older than layout/core.tcl (make layout)"; exit 1; }
+	rm -rf build/extracted/ext build/extracted/sch build/extracted/runs.txt
+	@mkdir -p build/extracted
+	@set -o pipefail; python3 meas/extracted_table.py --list-corners | while read -r c; do \
+	  for v in ext sch; do for b in $(EXTRACTED_BENCHES); do echo "$$v $$c $$b"; done; done; \
+	done > build/extracted/runs.txt
+	@xargs -P $(EXTRACTED_JOBS) -L 1 $(SHELL) -c 'd=build/extracted/$$0/$$1; mkdir -p $$d; \
+	  if [ "$$0" = sch ]; then view=--schematic; else view=; fi; \
+	  signoff sim signoff/sqdemod.toml $$2 --corner $$1 $$view -j 1 --out $$d/$$2 \
+	    > $$d/$$2.log 2>&1; rc=$$?; echo $$rc > $$d/$$2.rc; echo "== $$0 $$1 $$2: exit $$rc"' \
+	  < build/extracted/runs.txt
+	python3 meas/extracted_table.py build/extracted doc/extracted.md \
+	  --made "make extracted, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
+
+# The tree a record was made from: commit, and whether files differed from it.
+TREE = tree at $$(git rev-parse --short HEAD 2>/dev/null || echo 'no commit')$$(test -z "$$(git status --porcelain 2>/dev/null)" || echo ' with uncommitted changes')
 
 clean:
 	rm -rf build

@@ -1,29 +1,34 @@
 * blk_bias: block bench of bias (beta-multiplier reference, vbn vbp vbl vcm)
-* Uses the cell by name; models, corner (.temp, vdd) and the cell come from the run deck.
+* Uses the cell by name; models, corner (.temp, vdd) and the cell come from signoff sim:
+* signoff sim bench/crossings.toml blk_bias --corner CORNER --schematic (`make blocks`: tt).
 * Supply: DC {vdd} for op/ac; PWL 0 -> {vdd} in 10 us for the start-up transient.
+* Runs with --schematic (device probes: the start-up device MS3's threshold, for su_margin_mv).
 vsup vsup 0 DC {vdd} PWL(0 0 10u {vdd})
 * 0 V sense source: supply current of the bias block only (the loads hang on vsup / ideal sources)
 vmeas vsup vdd 0
 xbias vdd 0 vbn vbp vbl vcm bias
 
-* vbn load: 4 follower sinks nfet_01v8_lvt W=80 L=2, drains at 0.2 V; sink 1 sensed by vsk1
+* vbn load: 4 follower sinks nfet_01v8_lvt W=150 L=2, drains at 0.2 V; sink 1 sensed by vsk1
 vsk sk 0 0.2
 vsk1 sk sk1 0
-xk1 sk1 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xk2 sk vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xk3 sk vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xk4 sk vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xk1 sk1 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=150 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xk2 sk vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=150 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xk3 sk vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=150 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xk4 sk vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=150 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
-* vbp load: one cmfb tail copy pfet_01v8_lvt W=8 L=1 into a 0.7 V node
+* vbp load: the two cmfb tails pfet_01v8_lvt W=8 L=1 into a 0.7 V node
 vtl tl 0 0.7
 xt tl vbp vsup vsup sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt2 tl vbp vsup vsup sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* vbl load: the two core triode loads nfet_01v8_lvt W=7 L=2, drains held at vcm (the output
-* common mode the cmfb sets); load 1 carries the ac sense source for rl_kohm
+* vbl load: the core's triode loads, two fingers nfet_01v8_lvt W=4.5 L=2 a side, drains held at
+* vcm (the output common mode the cmfb sets); side 1 carries the ac sense source for rl_kohm
 eld ld0 0 vcm 0 1
 vac ld ld0 DC 0 AC 1
-xl1 ld vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xl2 ld0 vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xl1a ld vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xl1b ld vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xl2a ld0 vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xl2b ld0 vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * vcm load: two cmfb PMOS gates, ~20 fF
 ccm vcm 0 20f
@@ -44,6 +49,12 @@ echo "vcm_v = $&vcm_v"
 echo "i_sink_ua = $&i_sink_ua"
 * ibias_ua: supply current of the bias block from the operating point
 echo "ibias_ua = $&ibias_ua"
+* su_mv: the start-up sense node at rest; su_margin_mv: how far it sits below the threshold of the
+* start-up device MS3 (its gate), from the device's own vth at this operating point
+let su_mv = 1000*v(xbias.su)
+let su_margin_mv = 1000*@m.xbias.xms3.msky130_fd_pr__nfet_01v8_lvt[vth] - su_mv
+echo "su_mv = $&su_mv"
+echo "su_margin_mv = $&su_margin_mv"
 * rl_kohm: small-signal Vds/Id of load 1 at Vds = vcm, gate vbl (1 V ac on its drain)
 ac lin 1 1k 1k
 let rl_kohm = -1/real(i(vac))/1000
@@ -55,6 +66,12 @@ echo "rl_kohm = $&rl_kohm"
 tran 20n 100u
 meas tran ifin avg i(vmeas) from=90u to=100u
 let i_final_ua = ifin*1e6
+* ripple_pct: peak-to-peak of the block's current over 90..100 us against its mean (a start-up
+* that does not let go shows here as a relaxation of the reference, tens of percent)
+meas tran imx max i(vmeas) from=90u to=100u
+meas tran imn min i(vmeas) from=90u to=100u
+let ripple_pct = 100*abs(imx - imn)/abs(ifin)
+echo "ripple_pct = $&ripple_pct"
 let bad = abs(i(vmeas)-ifin) gt 0.1*abs(ifin)
 let t_ready_us = vecmax(bad*time)*1e6
 echo "i_final_ua = $&i_final_ua"

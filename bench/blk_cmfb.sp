@@ -1,8 +1,8 @@
 * blk_cmfb: block bench of cmfb (output common-mode loop) loaded by the real summer and core
-* Models, the corner (.temp, .param vdd) and the cells come from the run header:
-* tools/run_corner.sh CORNER blk_cmfb.
-* Summer and core biased with ideal sources: vbn 0.505 V (the bias block at tt, 30 uA a sink), vbl 0.9 V, vcm 0.18 V; vbp from a
-* pfet_01v8_lvt W=4 L=1 diode fed by a 5 uA sink; inputs in1p..in2n at 0.78 V through 1 kOhm;
+* Models, the corner (.temp, .param vdd) and the cells come from signoff sim:
+* signoff sim bench/crossings.toml blk_cmfb --corner CORNER --schematic (`make blocks`: tt).
+* Summer and core biased with ideal sources: vbn 0.458 V (the bias block at tt, 22.6 uA a sink), vbl 0.771 V, vcm 0.116 V; vbp from a
+* pfet_01v8_lvt W=4 L=1 diode fed by a 5.6 uA sink (the reference current at tt); inputs in1p..in2n at 0.78 V through 1 kOhm;
 * 1 pF on each output.
 * CM loop gain by voltage injection: vjp/vjn (0 V DC, AC 1 each) in series between each core
 * output (outp, outn) and the DDA sense input (outp_s, outn_s); lg = -v(core)/v(sense).
@@ -22,12 +22,12 @@ rin2p inx in2p 1k
 rin2n inx in2n 1k
 
 * ideal bias of summer and core, and the vcm reference
-vbn vbn 0 0.505
-vbl vbl 0 0.9
-vcm vcm 0 0.18
+vbn vbn 0 0.458
+vbl vbl 0 0.771
+vcm vcm 0 0.116
 * vbp: the bias block's diode (pfet_01v8_lvt W=4 L=1 at 5 uA)
 xdp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibp vbp 0 5u
+ibp vbp 0 5.6u
 
 * summer and core; the core's vs through a 0 V ammeter (header current)
 xsum vdda 0 in1p in1n in2p in2n vbn g1 g2 g3 g4 summer

@@ -1,23 +1,24 @@
 * blk_core: block bench of core (quad and triode loads), driven as the summer drives it
-* Models, the corner and the cells come from the run header: tools/run_corner.sh tt blk_core.
+* Models, the corner and the cells come from signoff sim:
+* signoff sim bench/crossings.toml blk_core --corner tt --schematic (`make blocks`).
 * A tt bench: F0 and the header drop below are tt figures (at another corner vs would be wrong).
-* Gates from ideal sources at the level F0 = 0.222 V (summer at tt, bench blk_summer) plus
-* g*(+-V1 +-V2) with g = 0.46; vbl from the real bias block; vs from an ideal source 0.26 V under
+* Gates from ideal sources at the level F0 = 0.252 V (summer at tt, bench blk_summer) plus
+* g*(+-V1 +-V2) with g = 0.46; vbl from the real bias block; vs from an ideal source 0.296 V under
 * vdd (the header's drop at tt, bench op). Loaded by its next stage: 1 pF on each output plus the
 * cmfb's sense pair, stood in for by its gate capacitance (~0.05 pF a side, small against 1 pF).
 * Prints (echo "name = value"):
 *   k_ma   curvature of one quad device's current against its gate, mA/V^2:
 *          [I(F0+d) + I(F0-d) - 2 I(F0)] / d^2 / 4 from the vs current with all four gates moved
-*          together by d = g*0.1 = 46 mV, outputs held at 0.18 V (the model's K, design review R6)
-*   iq_ua  quad current a device at rest, outputs held at 0.18 V
-*   rl_kohm small-signal load resistance at 0.18 V (quad current held, load alone)
+*          together by d = g*0.1 = 46 mV, outputs held at 0.116 V (the model's K, design review R6)
+*   iq_ua  quad current a device at rest, outputs held at 0.116 V
+*   rl_kohm small-signal load resistance at 0.116 V (quad current held, load alone)
 *   gain   four-point Vout/(V1*V2) of the core alone at V1 = V2 = +-100 mV, outputs free, 1/V
 *   voc_v  output common mode at rest, outputs free (no cmfb: set by vs and the loads)
 *   fo_mhz output pole: -3 dB of Vout against V1 at V2 = 100 mV, outputs free
-.param f0=0.222 gg=0.46
+.param f0=0.252 gg=0.46
 vdd vdd 0 {vdd}
 xbias vdd 0 vbn vbp vbl vcm bias
-vvs vs 0 {vdd-0.26}
+vvs vs 0 {vdd-0.296}
 vu u 0 0
 vx1 x1 0 dc 0 ac 1
 vx2 x2 0 0
@@ -30,8 +31,8 @@ xcore vs g1 g2 g3 g4 vbl outp outn 0 core
 co1 outp 0 1.05p
 co2 outn 0 1.05p
 * output holders, switched in by resistance: 1 mOhm (held) or 1 TOhm (free)
-vop hp 0 0.18
-von hn 0 0.18
+vop hp 0 0.116
+von hn 0 0.116
 rhp hp outp r = {1e-3}
 rhn hn outn r = {1e-3}
 .control
@@ -44,7 +45,7 @@ let iq0 = iq[1] / 4 * 1e6
 echo "k_ma = $&k"
 echo "iq_ua = $&iq0"
 * load alone: current of the held output against its voltage, quad current unchanged
-dc vop 0.17 0.19 0.02
+dc vop 0.106 0.126 0.02
 let rl = 0.02 / (i(vop)[0] - i(vop)[1]) / 1e3
 echo "rl_kohm = $&rl"
 * free outputs

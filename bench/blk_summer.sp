@@ -1,7 +1,8 @@
 * blk_summer: block bench of summer, loaded by its next stage (the real core's quad gates)
-* Models, the corner and the cells come from the run header: tools/run_corner.sh CORNER blk_summer.
-* vbn and vbl from the real bias block; the core's vs from an ideal source 0.26 V under vdd (the
-* header's drop at tt, bench op) and its outputs held at 0.18 V by ideal sources (no cmfb here).
+* Models, the corner and the cells come from signoff sim:
+* signoff sim bench/crossings.toml blk_summer --corner CORNER --schematic (`make blocks`: tt).
+* vbn and vbl from the real bias block; the core's vs from an ideal source 0.296 V under vdd (the
+* header's drop at tt, bench op) and its outputs held at 0.116 V (vcm at tt) by ideal sources (no cmfb here).
 * Prints (echo "name = value"): f0_v (mean gate level at zero input), g1_v (summer gain of one input
 * to a gate: d v(g1) / d V1, ideally 0.5 times the follower's gain, design review R1), g2_v
 * (the same for V2), gsum (g1_v + g2_v at g1, i.e. the follower's gain), fg_mhz (the gate pole: -3 dB
@@ -15,10 +16,10 @@ xd1 c a1 in1p in1n bal1k
 xd2 c a2 in2p in2n bal1k
 xbias vdd 0 vbn vbp vbl vcm bias
 xsum vdd 0 in1p in1n in2p in2n vbn g1 g2 g3 g4 summer
-vvs vs 0 {vdd-0.26}
+vvs vs 0 {vdd-0.296}
 xcore vs g1 g2 g3 g4 vbl outp outn 0 core
-vop outp 0 0.18
-von outn 0 0.18
+vop outp 0 0.116
+von outn 0 0.116
 .control
 set num_threads=1
 op

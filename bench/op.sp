@@ -1,10 +1,19 @@
-* op: full-scale operating point of the whole circuit (schematic; device probes need device names)
-* At V1 = V2 = 0 and at the full-scale corner V1 = V2 = +100 mV (the worst gate of the quad), prints:
-* f0_v (follower level, mean of g1..g4 at zero input), vs_v, hdr_mv (header drop vdd - vs),
-* ovq_min_mv / ovq_max_mv (quad overdrive Vsg - |Vt|, least and most over M1..M4 at full scale),
-* vds_sink_min_mv (the lowest sink drain, i.e. the lowest follower source at full scale),
-* vdsat_sink_mv (sink Vdsat, MK1 at zero input), voc_mv (output common mode), vcm_mv (the bias
-* block's common-mode reference), hdr_gate_mv (the header's gate); the _fs figures at full scale.
+* op: operating point and headroom margins of the whole circuit, at rest and at full scale
+* Runs on the schematic only (device probes need device names): signoff sim bench/crossings.toml op
+* --corner X --schematic (`make crossings` runs it at each crossing). At V1 = V2 = 0 and at the
+* full-scale corner V1 = V2 = +100 mV (the worst gate of the quad), prints, in mV:
+*   f0_mv (follower level, mean of g1..g4, rest), vs_mv, voc_mv (output common mode), vcm_mv (the
+*   bias block's common-mode reference), hdr_gate_mv (the header's gate), vdsat_sink_mv (MK1, rest);
+*   ovq_min_mv / ovq_max_mv (quad overdrive Vsg - |Vt|, least and most over M1..M4, full scale),
+*   vds_sink_min_mv (the lowest sink drain, i.e. the lowest follower source, full scale);
+* and the margins, each at rest (_mv) and at full scale (_fs_mv):
+*   sink_margin     least Vds - Vdsat of the four follower sinks xsum.xmk1..4 (budget >= 30 mV FS)
+*   hdr             header drop vdd - vs (budget >= 60 mV at full scale)
+*   cmfb_in_margin  least Vsd - Vdsat of the cmfb input pairs xcmfb.xmi1..4 (budget >= 30 mV)
+*   vbl_mir_margin  least Vsd - Vdsat of the vbl mirror xbias.xmp4a/b (budget >= 30 mV)
+*   su              start-up sense node xbias.su (no budget; low once the reference runs)
+* Device probes: the kit's BSIM4 instances give [vds] and [vdsat] with the type's sign applied, so
+* a PMOS reads Vsd and |Vdsat| (checked at tt against its node voltages: xmi1 256 mV, tail_a - sum_o).
 .include bench/drive.inc
 .include spice/sqdemod.spice
 vdd vdd 0 {vdd}
@@ -33,6 +42,25 @@ echo "voc_mv = $&voc"
 echo "vcm_mv = $&vcm0"
 echo "hdr_gate_mv = $&hg0"
 echo "vdsat_sink_mv = $&vdsat"
+* margins at rest
+let k1 = @m.xdut.xsum.xmk1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xsum.xmk1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let k2 = @m.xdut.xsum.xmk2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xsum.xmk2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let k3 = @m.xdut.xsum.xmk3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xsum.xmk3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let k4 = @m.xdut.xsum.xmk4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xsum.xmk4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sinkm = 1000*min(min(k1, k2), min(k3, k4))
+let i1 = @m.xdut.xcmfb.xmi1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcmfb.xmi1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let i2 = @m.xdut.xcmfb.xmi2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcmfb.xmi2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let i3 = @m.xdut.xcmfb.xmi3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcmfb.xmi3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let i4 = @m.xdut.xcmfb.xmi4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcmfb.xmi4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let cmfbm = 1000*min(min(i1, i2), min(i3, i4))
+let la = @m.xdut.xbias.xmp4a.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xbias.xmp4a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let lb = @m.xdut.xbias.xmp4b.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xbias.xmp4b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vblm = 1000*min(la, lb)
+let su = 1000*v(xdut.xbias.su)
+echo "sink_margin_mv = $&sinkm"
+echo "cmfb_in_margin_mv = $&cmfbm"
+echo "vbl_mir_margin_mv = $&vblm"
+echo "su_mv = $&su"
 alter vv1 dc = 0.1
 alter vv2 dc = 0.1
 op
@@ -50,5 +78,24 @@ echo "ovq_max_mv = $&omax"
 echo "vds_sink_min_mv = $&gmin"
 echo "hdr_fs_mv = $&hdrfs"
 echo "voc_fs_mv = $&vocfs"
+* margins at full scale
+let k1 = @m.xdut.xsum.xmk1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xsum.xmk1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let k2 = @m.xdut.xsum.xmk2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xsum.xmk2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let k3 = @m.xdut.xsum.xmk3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xsum.xmk3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let k4 = @m.xdut.xsum.xmk4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xsum.xmk4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sinkm = 1000*min(min(k1, k2), min(k3, k4))
+let i1 = @m.xdut.xcmfb.xmi1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcmfb.xmi1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let i2 = @m.xdut.xcmfb.xmi2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcmfb.xmi2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let i3 = @m.xdut.xcmfb.xmi3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcmfb.xmi3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let i4 = @m.xdut.xcmfb.xmi4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcmfb.xmi4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let cmfbm = 1000*min(min(i1, i2), min(i3, i4))
+let la = @m.xdut.xbias.xmp4a.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xbias.xmp4a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let lb = @m.xdut.xbias.xmp4b.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xbias.xmp4b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vblm = 1000*min(la, lb)
+let su = 1000*v(xdut.xbias.su)
+echo "sink_margin_fs_mv = $&sinkm"
+echo "cmfb_in_margin_fs_mv = $&cmfbm"
+echo "vbl_mir_margin_fs_mv = $&vblm"
+echo "su_fs_mv = $&su"
 .endc
 .end

@@ -17,15 +17,15 @@ xcmfb vdd 0 outp_s outn_s vcm vbp vs cmfb
 xbias vdd 0 vbn vbp vbl vcm bias
 vjp outp_s outp dc 0 ac 1
 vjn outn_s outn dc 0 ac 1
-cw_g1  g1  0 8f
-cw_g2  g2  0 8f
-cw_g3  g3  0 8f
-cw_g4  g4  0 8f
-cw_op  outp 0 12f
-cw_on  outn 0 12f
-cw_vs  vs  0 10f
+cw_g1  g1  0 5f
+cw_g2  g2  0 5f
+cw_g3  g3  0 5f
+cw_g4  g4  0 5f
+cw_op  outp 0 6f
+cw_on  outn 0 6f
+cw_vs  vs  0 6f
 cw_vbn vbn 0 15f
-cw_vbl vbl 0 8f
+cw_vbl vbl 0 6f
 cw_vcm vcm 0 8f
 cw_vbp vbp 0 8f
 co1 outp 0 1p

@@ -7,7 +7,7 @@ column is the scale (frequency, time, v-sweep) and a complex vector takes two
 columns of the same name (real, then imaginary).
 
 Usage: python3 meas/sqmeas.py SUBCOMMAND FILE [options]
-    dc FILE                      gain, nl_pct, fs_mv       (V1 x V2 grid)
+    dc FILE                      gain, nl_pct, fs_mv, offset_mv   (V1 x V2 grid)
     ft FILE                      ft1_pct, ft2_pct, ft_pct, ft_ok
     ac FILE --ref-hz F           bw_mhz
     stb FILE                     pm_deg, ugf_mhz, dc_gain_db
@@ -224,8 +224,10 @@ def dc_figures(v1, v2, vout):
     gain: four-point [Vout(+,+) - Vout(+,-) - Vout(-,+) + Vout(-,-)] / (4 V1max V2max), 1/V.
     nl_pct: worst |residual| of the least-squares fit a + b V1 + c V2 + d V1 V2
     over all grid points, in % of FS. fs_mv: FS = |Vout(+V1max, +V2max)|, mV.
+    offset_mv: Vout(0, 0), signed, mV.
     Fails on an incomplete or repeated grid point, an axis with fewer than 3
-    values or not spanning -Vmax..+Vmax within 1 uV, or FS below 1 uV.
+    values or not spanning -Vmax..+Vmax within 1 uV, an axis with no value within
+    1 uV of zero, or FS below 1 uV.
     """
     v1, v2, vout = (np.asarray(a, dtype=float) for a in (v1, v2, vout))
     l1, i1 = _grid_axis(v1, "v1")
@@ -244,6 +246,12 @@ def dc_figures(v1, v2, vout):
     if not fs > FS_ZERO_V:
         raise MeasError(f"full scale |Vout(+,+)| = {fs:.3g} V is zero (below vntol, 1 uV)")
     gain = (grid[-1, -1] - grid[-1, 0] - grid[0, -1] + grid[0, 0]) / (4.0 * l1[-1] * l2[-1])
+    zero = []
+    for name, levels in (("v1", l1), ("v2", l2)):
+        k = int(np.argmin(np.abs(levels)))
+        if abs(levels[k]) > GRID_TOL_V:
+            raise MeasError(f"{name} has no value at 0 V (nearest {levels[k]:g} V)")
+        zero.append(k)
     basis = np.column_stack((np.ones_like(v1), v1, v2, v1 * v2))
     coef, *_ = np.linalg.lstsq(basis, vout, rcond=None)
     resid = vout - basis @ coef
@@ -251,6 +259,7 @@ def dc_figures(v1, v2, vout):
         "gain": float(gain),
         "nl_pct": float(100.0 * np.max(np.abs(resid)) / fs),
         "fs_mv": float(1e3 * fs),
+        "offset_mv": float(1e3 * grid[zero[0], zero[1]]),
     }
 
 

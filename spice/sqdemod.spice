@@ -10,18 +10,23 @@ xsum  vdd vss in1p in1n in2p in2n vbn g1 g2 g3 g4 summer
 xcore vs g1 g2 g3 g4 vbl outp outn vss core
 xcmfb vdd vss outp outn vcm vbp vs cmfb
 xbias vdd vss vbn vbp vbl vcm bias
-* Estimated wire loads on the inter-block nets (not drawn yet): ~0.08 fF/um for metal 1-2 over
-* field with fringe, lengths from the planned floorplan (summer left of the core, cmfb and bias
-* below it). Replaced by extraction where a block is drawn.
-cw_g1  g1  vss 8f
-cw_g2  g2  vss 8f
-cw_g3  g3  vss 8f
-cw_g4  g4  vss 8f
-cw_op  outp vss 12f
-cw_on  outn vss 12f
-cw_vs  vs  vss 10f
+* Estimated loads of the routing between blocks (not drawn): ~0.08 fF/um for metal 1-2 over field
+* with fringe, lengths from the planned floorplan (summer left of the core, cmfb and bias below it).
+* The wiring inside the drawn core (gate tracks, output straps, vs and vbl inside its rings) is in
+* its extracted netlist and is not counted here: these are the runs outside the core's boundary.
+* g1..g4: summer outputs to the core's left edge, ~60 um each
+cw_g1  g1  vss 5f
+cw_g2  g2  vss 5f
+cw_g3  g3  vss 5f
+cw_g4  g4  vss 5f
+* outp, outn: core straps to the cmfb's sense gates and the output pins, ~75 um each
+cw_op  outp vss 6f
+cw_on  outn vss 6f
+* vs: header (in cmfb) to the core's n-tap ring, ~75 um of wide metal
+cw_vs  vs  vss 6f
+* bias outputs: vbn to the four sinks, vbl to the core's load row, vcm and vbp to the cmfb
 cw_vbn vbn vss 15f
-cw_vbl vbl vss 8f
+cw_vbl vbl vss 6f
 cw_vcm vcm vss 8f
 cw_vbp vbp vss 8f
 .ends sqdemod

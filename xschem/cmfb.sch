@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=tail_a}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vbp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {tail A: 2x the vbp diode (W=4 L=1, 5 uA); 8.6 uA at tt (Vsd 0.44 V vs the diode 0.66 V)} 70 -20 0 0 0.2 0.2 {}
+T {tail A: 2x the vbp diode (W=4 L=1, 5.6 uA at tt); 9.4 uA at tt} 70 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MT2 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 1060 30 0 1 {name=l6 lab=tail_b}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l7 lab=vbp}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l8 lab=vdd}
 T {tail B: copy of tail A} 1110 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 0 0 0 {name=MP1 L=2 W=12 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 0 0 0 {name=MP1 L=4 W=48 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -42,8 +42,8 @@ C {devices/lab_pin.sym} 2100 -30 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 2100 30 0 1 {name=l10 lab=pmir}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l11 lab=pmir}
 C {devices/lab_pin.sym} 2100 0 0 1 {name=l12 lab=vdd}
-T {PMOS mirror diode (2.2 uA tt); W=12 L=2: Vdsat 0.13..0.15 V} 2150 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 0 0 0 {name=MP2 L=2 W=12 nf=1 mult=1
+T {PMOS mirror diode; W=48 L=4: long for the output resistance at hg (CM loop gain >= 30 dB at sf, 1.14 V, 0 C), wide so that MP2 keeps its Vdsat under its Vsd when hg rises to 1.1 V at fs, 1.32 V, 70 C (at 24/4 it entered triode there and the loop gain fell to 27 dB)} 2150 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 0 0 0 {name=MP2 L=4 W=48 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -52,8 +52,8 @@ C {devices/lab_pin.sym} 3140 -30 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 3140 30 0 1 {name=l14 lab=hg}
 C {devices/lab_pin.sym} 3100 0 0 0 {name=l15 lab=pmir}
 C {devices/lab_pin.sym} 3140 0 0 1 {name=l16 lab=vdd}
-T {pull-up of hg; L=2 for ro, W=12: drives hg to 0.95 V at ff_hot (1.32 V, 70 C), CM error +1.6 mV (bench blk_cmfb)} 3190 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 0 0 0 {name=MH L=0.5 W=100 nf=10 mult=1
+T {pull-up of hg, copy of MP1 (48/4)} 3190 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 0 0 0 {name=MH L=0.5 W=200 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -62,8 +62,8 @@ C {devices/lab_pin.sym} 4180 -30 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 4180 30 0 1 {name=l18 lab=vs}
 C {devices/lab_pin.sym} 4140 0 0 0 {name=l19 lab=hg}
 C {devices/lab_pin.sym} 4180 0 0 1 {name=l20 lab=vdd}
-T {header, the quad current (120 uA tt); W/L=200: at ss_cold 128 mV drop, hg 0.45 V (whole circuit, bench op);} 4230 -20 0 0 0.2 0.2 {}
-T {L=0.5 (not 0.35): higher |Vt| keeps hg at 0.89 V at ff_hot (whole circuit, bench op), where the header is in weak inversion} 4230 5 0 0 0.2 0.2 {}
+T {header, the quad current (71 uA at tt, bench blk_cmfb); W/L=400: in triode at sf, 1.14 V, 0 C (62 mV drop at full scale), where a wider header keeps more of its gm against its gds, and so more loop gain (at W=100: 23 dB there)} 4230 -20 0 0 0.2 0.2 {}
+T {L=0.5 (not 0.35): higher |Vt|, so hg stays under 1.1 V at fs and ff, 1.32 V, 70 C, where the header is in weak inversion (bench op, crossings)} 4230 5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MI1 L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -72,8 +72,8 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l21 lab=tail_a}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l22 lab=sum_o}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l23 lab=outp}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l24 lab=tail_a}
-T {pair A, outp side; body on tail_a (own well): no body effect, tail headroom at 1.14 V} 70 180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l24 lab=vdd}
+T {pair A, outp side; n-well on vdd: the body effect raises |Vt| most where the tail node is lowest (fast PMOS, hot), which keeps the pair's Vsd over its Vdsat there (>= 42 mV at full scale over the crossings; with the body on the tail, -59 mV at fs, 1.14 V, 70 C)} 70 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 200 0 0 {name=MI2 L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -82,8 +82,8 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 170 0 1 {name=l25 lab=tail_a}
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l26 lab=sum_r}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l27 lab=vcm}
-C {devices/lab_pin.sym} 1060 200 0 1 {name=l28 lab=tail_a}
-T {pair A, vcm side; W=10 L=1: gm ~51 uS at 4.3 uA (tt)} 1110 180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1060 200 0 1 {name=l28 lab=vdd}
+T {pair A, vcm side; W=10 L=1: gm ~60 uS at 4.7 uA (tt). A narrower pair (5/1, 4/2) raised the source less than it raised Vdsat, and lost loop gain} 1110 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 200 0 0 {name=MI3 L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -92,8 +92,8 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2100 170 0 1 {name=l29 lab=tail_b}
 C {devices/lab_pin.sym} 2100 230 0 1 {name=l30 lab=sum_o}
 C {devices/lab_pin.sym} 2060 200 0 0 {name=l31 lab=outn}
-C {devices/lab_pin.sym} 2100 200 0 1 {name=l32 lab=tail_b}
-T {pair B, outn side; body on tail_b (own well)} 2150 180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2100 200 0 1 {name=l32 lab=vdd}
+T {pair B, outn side; n-well on vdd} 2150 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 200 0 0 {name=MI4 L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -102,9 +102,9 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3140 170 0 1 {name=l33 lab=tail_b}
 C {devices/lab_pin.sym} 3140 230 0 1 {name=l34 lab=sum_r}
 C {devices/lab_pin.sym} 3100 200 0 0 {name=l35 lab=vcm}
-C {devices/lab_pin.sym} 3140 200 0 1 {name=l36 lab=tail_b}
+C {devices/lab_pin.sym} 3140 200 0 1 {name=l36 lab=vdd}
 T {pair B, vcm side} 3190 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MS1 L=2 W=6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MS1 L=1.5 W=45 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -113,8 +113,8 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l37 lab=sum_o}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l39 lab=sum_o}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l40 lab=vss}
-T {sum_o diode, 1 of 4 units W=6 L=2; Vgs ~0.5 V keeps the pair drains saturated} 70 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 400 0 0 {name=MS2 L=2 W=6 nf=1 mult=1
+T {sum_o diode, 1 of 4 units W=45 L=1.5: deep in weak inversion, the lowest Vgs that keeps the pair's drains low (pair margin at full scale at fs, 1.14 V, 70 C, high R: 42 mV at 45/1.5, 24 mV at 30/1.5, bench op); L=1.5 for a lower Vt than at L=1 (at 40/2 the node's larger capacitance took the PM at ff_cold to 54 deg)} 70 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 400 0 0 {name=MS2 L=1.5 W=45 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 1060 430 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l43 lab=sum_o}
 C {devices/lab_pin.sym} 1060 400 0 1 {name=l44 lab=vss}
 T {sum_o diode unit} 1110 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 400 0 0 {name=MS3 L=2 W=6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 400 0 0 {name=MS3 L=1.5 W=45 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 2100 430 0 1 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 2060 400 0 0 {name=l47 lab=sum_o}
 C {devices/lab_pin.sym} 2100 400 0 1 {name=l48 lab=vss}
 T {sum_o diode unit} 2150 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3120 400 0 0 {name=MS4 L=2 W=6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3120 400 0 0 {name=MS4 L=1.5 W=45 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 3140 430 0 1 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 3100 400 0 0 {name=l51 lab=sum_o}
 C {devices/lab_pin.sym} 3140 400 0 1 {name=l52 lab=vss}
 T {sum_o diode unit} 3190 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MR1 L=2 W=6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MR1 L=1.5 W=45 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -153,8 +153,8 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l53 lab=sum_r}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l55 lab=sum_r}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l56 lab=vss}
-T {sum_r diode, 1 of 4 units W=6 L=2} 70 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 600 0 0 {name=MR2 L=2 W=6 nf=1 mult=1
+T {sum_r diode, 1 of 4 units W=45 L=1.5} 70 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 600 0 0 {name=MR2 L=1.5 W=45 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 1060 630 0 1 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l59 lab=sum_r}
 C {devices/lab_pin.sym} 1060 600 0 1 {name=l60 lab=vss}
 T {sum_r diode unit} 1110 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 600 0 0 {name=MR3 L=2 W=6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 600 0 0 {name=MR3 L=1.5 W=45 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 2100 630 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 2060 600 0 0 {name=l63 lab=sum_r}
 C {devices/lab_pin.sym} 2100 600 0 1 {name=l64 lab=vss}
 T {sum_r diode unit} 2150 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3120 600 0 0 {name=MR4 L=2 W=6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3120 600 0 0 {name=MR4 L=1.5 W=45 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 3140 630 0 1 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 3100 600 0 0 {name=l67 lab=sum_r}
 C {devices/lab_pin.sym} 3140 600 0 1 {name=l68 lab=vss}
 T {sum_r diode unit} 3190 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 400 0 0 {name=MS5 L=2 W=6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 400 0 0 {name=MS5 L=3 W=90 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -193,8 +193,8 @@ C {devices/lab_pin.sym} 4180 370 0 1 {name=l69 lab=hg}
 C {devices/lab_pin.sym} 4180 430 0 1 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 4140 400 0 0 {name=l71 lab=sum_o}
 C {devices/lab_pin.sym} 4180 400 0 1 {name=l72 lab=vss}
-T {pull-down of hg: 1 unit = 1/4 of sum_o (2.2 uA tt); 4:1 scales Gm down so Cc stays ~1.3 pF} 4230 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 600 0 0 {name=MR5 L=2 W=6 nf=1 mult=1
+T {pull-down of hg: W=90 L=3 (W/L = 1/4 of the sum_o bank): 4:1 scales Gm down; L=3 for output resistance at hg} 4230 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 600 0 0 {name=MR5 L=3 W=90 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -208,8 +208,8 @@ C {sky130_fd_pr/res_high_po.sym} 0 820 0 0 {name=RZ W=1.41 L=28 model=res_high_p
 C {devices/lab_pin.sym} 0 790 0 1 {name=l77 lab=hg}
 C {devices/lab_pin.sym} 0 850 0 1 {name=l78 lab=hgz}
 C {devices/lab_pin.sym} -20 820 0 0 {name=l79 lab=vss}
-T {Rz ~6.7 kOhm (w=1.41 standard width): zero ~19 MHz (estimate); PM at ff_cold 73 deg in blk_cmfb (62 without Rz, design notes), 67 deg whole circuit (stb)} 70 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 820 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+T {Rz ~6.7 kOhm (W=1.41, a standard width): zero ~6 MHz with Cc (estimate), near the loop's unity gain (3.7 MHz at tt); PM 66 deg at ff_cold, 73 deg at tt (bench stb, whole circuit)} 70 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 820 0 0 {name=CC model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 790 0 1 {name=l80 lab=hgz}
 C {devices/lab_pin.sym} 2080 850 0 1 {name=l81 lab=vdd}
-T {Cc 25x25 um ~1.27 pF to vdd (header source), bottom plate c1 on vdd: UGF ~6 MHz at tt} 2150 800 0 0 0.2 0.2 {}
+T {Cc 45x45 um ~4.1 pF to vdd (header source), bottom plate c1 on vdd: sized so that the longer output devices (more loop gain) keep PM >= 65 deg at ff; UGF 3.7 MHz at tt, 1.2 .. 6.6 MHz over the crossings} 2150 800 0 0 0.2 0.2 {}

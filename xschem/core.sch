@@ -8,7 +8,7 @@ T {core: square-law quad and triode loads of sqdemod.
 Quad M1..M4 (pfet_01v8_lvt, source and n-well on vs): gate deviations u = g(+-V1 +-V2);
 M1 (g1 = +V1+V2) and M2 (g2 = -V1-V2) sum into outp, M3 (g3 = +V1-V2) and M4 (g4 = -V1+V2)
 into outn, so I(outp) - I(outn) = 4*K*g^2*V1*V2 and Vout = RL*(I(outp) - I(outn)).
-Loads ML1, ML2 (nfet_01v8_lvt in triode, gate vbl from the reference): RL = 1/(beta_L*(Vov_L - Vc)),
+Loads ML1a/b, ML2a/b (nfet_01v8_lvt in triode, gate vbl from the reference): RL = 1/(beta_L*(Vov_L - Vc)),
 Vc = output common mode (vcm, held by the CMFB); vbl and vcm scale as 1/(mu_n*Rs), so RL tracks the poly.} -600 -520 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -600 -300 0 0 {name=p1 lab=vs}
 C {devices/iopin.sym} -600 -280 0 0 {name=p2 lab=g1}
@@ -51,10 +51,11 @@ C {devices/lab_pin.sym} 620 -230 0 1 {name=l13 lab=vs}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l14 lab=g4}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l15 lab=outn}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l16 lab=vs}
-T {M1..M4: W/L = 50/2.5 (W*L = 125 um^2 >= 80 for feedthrough: sigma(Vt) = 10.9 mV*um/sqrt(WL) = 1.0 mV).
-K = d2I/dVsg2 = 1.14 mA/V^2 at 31 uA a device (bench/blk_core.sp, tt), Vov0 ~ 0.24 V, so the worst device's
-full-scale gate swing (g*0.2 ~ 0.09 V) stays in square law. L = 2.5 >= 0.35 for matching and low lambda.} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=ML1 L=2 W=7 nf=1 mult=1
+T {M1..M4: W/L = 50/2.5 (W*L = 125 um^2 >= 80 for feedthrough: sigma(Vt) = 10.9 mV*um/sqrt(WL) = 1.0 mV),
+drawn as 4 fingers of 12.5 um in a common centroid (layout/core.tcl). K = d2I/dVsg2 = 1.02 mA/V^2 at
+18 uA a device (bench blk_core, tt); overdrive at rest ~0.18 V, 83 .. 269 mV over the four devices at full
+scale (bench op, tt), so the worst device stays out of weak inversion. L = 2.5 >= 0.35 for matching.} 0 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=ML1a L=2 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -62,7 +63,15 @@ C {devices/lab_pin.sym} 220 70 0 1 {name=l17 lab=outp}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l18 lab=vbl}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=ML2 L=2 W=7 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=ML1b L=2 W=4.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 370 0 1 {name=l101 lab=outp}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l102 lab=vbl}
+C {devices/lab_pin.sym} 220 430 0 1 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 220 400 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=ML2a L=2 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -70,6 +79,16 @@ C {devices/lab_pin.sym} 420 70 0 1 {name=l21 lab=outn}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l22 lab=vbl}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l24 lab=vss}
-T {ML1, ML2: W/L = 7/2 in triode at Vds = vcm ~0.18 V, Vgs = vbl ~0.9 V (Vov_L ~0.45):
-beta_L ~0.9 mA/V^2, RL ~4 kOhm, ~60 uA a side. L = 2 for matching (W*L = 14 um^2) and a low
-output capacitance (output pole RL*(1 pF + ~0.1 pF) ~36 MHz at tt).} 200 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=ML2b L=2 W=4.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l105 lab=outn}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l106 lab=vbl}
+C {devices/lab_pin.sym} 420 430 0 1 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 420 400 0 1 {name=l108 lab=vss}
+T {ML1a/b, ML2a/b: each load two instances of W/L = 4.5/2, as drawn (two fingers ABBA with dummies; the kit
+models a 4.5 um finger in another width bin than one 9 um device, so the schematic carries the drawn form).
+In triode at Vds = vcm (0.116 V at tt), Vgs = vbl (0.77 V): RL 4.5 kOhm (bench blk_bias), ~36 uA a side.
+Vov_L ~0.3 V, ~2.6 x vcm, both ~ 1/(mu_n Rs), so RL tracks Rs. L = 2 for matching and a low output
+capacitance (output pole 29 MHz at tt with 1 pF, bench blk_core).} 200 160 0 0 0.2 0.2 {}

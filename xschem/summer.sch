@@ -20,44 +20,44 @@ C {devices/iopin.sym} -600 -360 0 0 {name=p8 lab=g1}
 C {devices/iopin.sym} -600 -340 0 0 {name=p9 lab=g2}
 C {devices/iopin.sym} -600 -320 0 0 {name=p10 lab=g3}
 C {devices/iopin.sym} -600 -300 0 0 {name=p11 lab=g4}
-C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=R1 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=R1 W=2.85 L=171 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -530 0 0 {name=l1 lab=in1p}
 C {devices/lab_pin.sym} 0 -470 0 0 {name=l2 lab=s1}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 -500 0 0 {name=R2 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 -500 0 0 {name=R2 W=2.85 L=171 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -530 0 0 {name=l4 lab=in2p}
 C {devices/lab_pin.sym} 100 -470 0 0 {name=l5 lab=s1}
 C {devices/lab_pin.sym} 80 -500 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 -500 0 0 {name=R3 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -500 0 0 {name=R3 W=2.85 L=171 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l7 lab=in1n}
 C {devices/lab_pin.sym} 200 -470 0 0 {name=l8 lab=s2}
 C {devices/lab_pin.sym} 180 -500 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=R4 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=R4 W=2.85 L=171 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -530 0 0 {name=l10 lab=in2n}
 C {devices/lab_pin.sym} 300 -470 0 0 {name=l11 lab=s2}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 -500 0 0 {name=R5 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -500 0 0 {name=R5 W=2.85 L=171 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -530 0 0 {name=l13 lab=in1p}
 C {devices/lab_pin.sym} 400 -470 0 0 {name=l14 lab=s3}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 -500 0 0 {name=R6 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 -500 0 0 {name=R6 W=2.85 L=171 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -530 0 0 {name=l16 lab=in2n}
 C {devices/lab_pin.sym} 500 -470 0 0 {name=l17 lab=s3}
 C {devices/lab_pin.sym} 480 -500 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 -500 0 0 {name=R7 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 -500 0 0 {name=R7 W=2.85 L=171 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -530 0 0 {name=l19 lab=in1n}
 C {devices/lab_pin.sym} 600 -470 0 0 {name=l20 lab=s4}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l21 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 -500 0 0 {name=R8 W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -500 0 0 {name=R8 W=2.85 L=171 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -530 0 0 {name=l22 lab=in2p}
 C {devices/lab_pin.sym} 700 -470 0 0 {name=l23 lab=s4}
 C {devices/lab_pin.sym} 680 -500 0 0 {name=l24 lab=vss}
-T {R1..R8: res_high_po W=2 L=120, ~20 kOhm each (325 Ohm/sq + heads): 20 kOhm input resistance a pin,
-so the 1 kOhm source attenuates by 20/21 only; the sum node is 10 kOhm with ~0.1 pF of follower gate
-and resistor body (pole ~150 MHz, estimated, not simulated). W*L = 240 um^2 a resistor: at W=1 L=60 the pairs' ratio error was
+T {R1..R8: res_high_po W=2.85 L=171 (a width the kit's generator draws; 60 squares, ~20 kOhm each): 20 kOhm
+input resistance a pin, so the 1 kOhm source attenuates by 20/21 only; the sum node is 10 kOhm with the
+follower's gate and the resistor bodies. W*L = 487 um^2 a resistor: at W=1 L=60 the pairs' ratio error was
 a quarter of the feedthrough spread over mismatch (see the design notes, feedthrough margin).
 Body (substrate under the poly) on vss.} 0 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MF1 L=3 W=40 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MF1 L=2.7 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l26 lab=s1}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l27 lab=g1}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l28 lab=g1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=MF2 L=3 W=40 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=MF2 L=2.7 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 220 -230 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l30 lab=s2}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l31 lab=g2}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l32 lab=g2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MF3 L=3 W=40 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MF3 L=2.7 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 420 -230 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l34 lab=s3}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l35 lab=g3}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l36 lab=g3}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=MF4 L=3 W=40 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=MF4 L=2.7 W=42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -89,13 +89,14 @@ C {devices/lab_pin.sym} 620 -230 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l38 lab=s4}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l39 lab=g4}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l40 lab=g4}
-T {MF1..MF4: followers, W/L = 40/3 (W*L = 120 um^2: at 30/1.5 their Vt mismatch was half the
-feedthrough spread; sigma(Vt) ~0.5 mV). W/L = 13 sets Vgs, and so F0: W/L = 20 at L = 3 put F0 28 mV
-higher (250 against 222 mV at tt) and took the sf_cold header to 15 mV (CM loop lost). Each in its own p-well inside one deep n-well,
-body = source (gain ~0.97, no body effect on F0). 30.8 uA from the sink: gm 0.40 mS (tt), so the quad's gate
-(~0.6 pF + well) pole is 55 MHz at tt, 49 MHz at ss_hot (bench blk_summer).
-Level F0 = VCM - Vgs = 0.222 V at tt (bench blk_summer).} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MK1 L=2 W=80 nf=1 mult=1
+T {MF1..MF4: followers, W/L = 42/2.7 (W*L = 113 um^2, sigma(Vt) ~0.5 mV: at 30/1.5 their Vt mismatch was half
+the feedthrough spread). W/L 15.6 sets Vgs, and so F0 = VCM - Vgs: 0.252 V at tt (bench blk_summer), 0.198 ..
+0.307 V over the crossings (bench op). The window: F0 must keep the sinks saturated at full scale at hot, low-R corners
+(sink margin >= 30 mV) and must not push vs over the supply at sf, 1.14 V, 0 C (header >= 60 mV); at 60/2 the
+header there fell to 35 mV, at 40/3 the sinks lost their margin at fs, 70 C (design notes, sinks and header).
+Each in its own p-well inside one deep n-well, body = source (gain ~0.97, no body effect on F0).
+22.6 uA from the sink at tt: the quad's gate pole is 53 MHz at tt (bench blk_summer).} 0 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MK1 L=2 W=150 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -103,7 +104,7 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=l41 lab=g1}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l42 lab=vbn}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MK2 L=2 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MK2 L=2 W=150 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -111,7 +112,7 @@ C {devices/lab_pin.sym} 220 70 0 1 {name=l45 lab=g2}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l46 lab=vbn}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MK3 L=2 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MK3 L=2 W=150 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -119,7 +120,7 @@ C {devices/lab_pin.sym} 420 70 0 1 {name=l49 lab=g3}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l50 lab=vbn}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MK4 L=2 W=80 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MK4 L=2 W=150 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -127,11 +128,11 @@ C {devices/lab_pin.sym} 620 70 0 1 {name=l53 lab=g4}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l54 lab=vbn}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l56 lab=vss}
-T {MK1..MK4: sinks, W/L = 80/2 (W*L = 160 um^2: at 40/1 their current mismatch, seen through the
-follower's 1/gm, was ~15 % of the feedthrough spread), ~30 uA each from vbn (a 1:4 copy of the
-reference's W = 20 L = 2 diode): moderate inversion, Vdsat 0.079 V at tt (0.065..0.106 V over the crossings, bench op), so F0 (0.179..0.248 V over the
-crossings) stays above the floor of Vdsat plus the full-scale gate swing: least sink Vds 91 mV against
-its Vdsat 77 mV at ss_cold_lowrc (bench op).} 0 160 0 0 0.2 0.2 {}
+T {MK1..MK4: sinks, W/L = 150/2 (W*L = 300 um^2; at 40/1 their current mismatch, seen through the follower's
+1/gm, was ~15 % of the feedthrough spread), 22.6 uA each at tt from vbn (a 2.78:1 copy of the reference's
+W=54 L=2 diode). The current follows the reference, 1/(mu_n Rs^2), up to ~38 uA at hot, low-R corners;
+W/L 75 keeps Vdsat at 0.05 .. 0.08 V there, so the least sink Vds at full scale stays >= 30 mV over Vdsat at
+every crossing (doc/crossings.md; at 80/2 and 30 uA it fell 10 to 15 mV under Vdsat, design notes).} 0 160 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 300 0 0 {name=CW1 value='260e-12*sw_pw_dnw_cj/1.40+98e-6*3.743e-10*sw_func_pw_dnw_cj/1.28' m=1}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l57 lab=g1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l58 lab=vdd}
@@ -149,7 +150,7 @@ C {devices/lab_pin.sym} 800 330 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l66 lab=vdd}
 T {Well junctions of the isolated p-wells (estimated from the follower's drawn size, not yet drawn),
 as their capacitance at ~1 V reverse bias: CW1..CW4 p-well (= follower source) to deep n-well (on vdd),
-260 um^2 and 98 um each (a 43 x 6 um well), area and sidewall terms of the kit's pw2dn junction with its corner factors
+260 um^2 and 98 um each (a ~44 x 6 um well around a 42/2.7 follower), area and sidewall terms of the kit's pw2dn junction with its corner factors
 (sw_pw_dnw_cj), divided by (1 + 1 V/pb)^mj = 1.40 and (1 + 1 V/php)^mjsw = 1.28: ~100 fF at tt.
 CS1 deep n-well to substrate, ~1900 um^2 and 176 um (the four wells side by side), ~0.2 pF between the rails
 (the kit's ps2dn junction at 1.2 V reverse, tt; with an ideal supply it changes nothing in the benches). Junction leakage

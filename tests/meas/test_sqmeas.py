@@ -205,6 +205,20 @@ class Dc(Records):
         with self.assertRaisesRegex(MeasError, "Vmax"):
             sqmeas.dc_figures(v1, v2 + 2e-6, vout)
 
+    def test_offset_sign_and_scale(self):
+        # Vout(0,0) is the constant term alone: +3 mV and -3 mV, read in mV (not V, not
+        # the value at a grid corner, where V1 and V2 terms add 4*0.01 + 0.01*0.1 ...).
+        for c in (3e-3, -3e-3):
+            for outer in (False, True):
+                f = lambda x, y: c + 4 * x * y + 0.01 * x - 0.02 * y + 0.5 * x * x
+                r = sqmeas.dc_figures(*dc_grid(f, v2_outer=outer))
+                self.assertAlmostEqual(r["offset_mv"], 1e3 * c, places=9)
+
+    def test_offset_needs_a_zero_point(self):
+        # 10 levels over -0.1..0.1 step 0.0222 hold no 0 V point: no offset can be read.
+        with self.assertRaisesRegex(MeasError, "no value at 0 V"):
+            sqmeas.dc_figures(*dc_grid(lambda x, y: 4 * x * y, n=10))
+
     def test_too_few_values_fails(self):
         with self.assertRaisesRegex(MeasError, "at least 3"):
             sqmeas.dc_figures(*dc_grid(lambda x, y: 4 * x * y, n=2))
@@ -221,10 +235,19 @@ class Dc(Records):
         path = self.file("dc.txt", [("v-sweep", v1), ("v1", v1), ("v2", v2), ("vout", vout)])
         rc, fig, _, err = self.cli("dc", path)
         self.assertEqual(rc, 0, err)
-        self.assertEqual(list(fig), ["gain", "nl_pct", "fs_mv"])
+        self.assertEqual(list(fig), ["gain", "nl_pct", "fs_mv", "offset_mv"])
         self.assertAlmostEqual(fig["gain"], 4.0, places=4)
         self.assertAlmostEqual(fig["nl_pct"], 1.37143, places=4)
         self.assertAlmostEqual(fig["fs_mv"], 42.0, places=4)
+        self.assertAlmostEqual(fig["offset_mv"], 0.0, places=6)
+
+    def test_cli_offset(self):
+        # Vout = -2.5 mV + 4 V1 V2 + 0.01 V1: Vout(0,0) = -2.5 mV, in mV and signed.
+        v1, v2, vout = dc_grid(lambda x, y: -2.5e-3 + 4 * x * y + 0.01 * x)
+        path = self.file("dc.txt", [("v-sweep", v1), ("v1", v1), ("v2", v2), ("vout", vout)])
+        rc, fig, _, err = self.cli("dc", path)
+        self.assertEqual(rc, 0, err)
+        self.assertAlmostEqual(fig["offset_mv"], -2.5, places=5)
 
     def test_cli_fails(self):
         v1, v2, vout = dc_grid(lambda x, y: 4 * x * y)

@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+"""Writes the crossings record (doc/crossings.md) from the runs of `make crossings`.
+
+Usage: python3 meas/crossings_table.py CONFIG RUNS OUT [--made TEXT]
+CONFIG is bench/crossings.toml: its own [[corner]] entries are the crossings, in its order. RUNS
+holds, for each crossing X and bench B of BENCHES, the folder RUNS/X/B (the --out of
+`signoff sim CONFIG B --corner X --schematic`), RUNS/X/B.rc (signoff sim's exit status, written
+after the run) and RUNS/X/B.log (its output). Exit 1 with a `row ..., missed` line is a run that
+ran and missed a sign-off row: its figures are read (and the miss shows against the limit here). Each figure of FIGURES is read from the run's printed
+`name = value` lines and set against the specification's limit or the design budget where it has
+one. A run that failed (no exit status, a failing exit, no log, an ngspice error) or printed no
+readable figure is marked failed in every cell it should fill, and is never read as a pass: the worst
+of a figure is over the runs that gave it, and its status says how many did not. Exits 1 (after
+writing OUT) when any run failed, 2 when OUT cannot be written or CONFIG read.
+"""
+import argparse
+import os
+import sys
+import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from simrecord import fmt, limit_text, margin, read_exit, read_run, sim_failure, sim_summary  # noqa: E402
+
+BENCHES = ["dc", "startup", "stb", "op"]
+
+SPEC = "specification"
+BUDGET = "design budget"
+
+# (bench, name, label, unit, lo, hi, source): source None = recorded, no limit.
+FIGURES = [
+    ("dc", "gain", "gain", "1/V", 2.0, 6.0, SPEC),
+    ("dc", "nl_pct", "nonlinearity", "% of FS", None, 4.0, SPEC),
+    ("dc", "offset_mv", "output offset Vout(0,0)", "mV", None, None, None),
+    ("startup", "t_ready_us", "start-up ready", "us", None, 20.0, SPEC),
+    ("startup", "final_ua", "reference current, final", "uA", None, None, None),
+    ("stb", "pm_deg", "CMFB phase margin", "deg", 55.0, None, SPEC),
+    ("stb", "dc_gain_db", "CM loop DC gain", "dB", 30.0, None, BUDGET),
+    ("stb", "ugf_mhz", "CM loop unity gain", "MHz", None, None, None),
+    ("op", "sink_margin_fs_mv", "sink Vds - Vdsat, FS", "mV", 30.0, None, BUDGET),
+    ("op", "sink_margin_mv", "sink Vds - Vdsat, rest", "mV", None, None, None),
+    ("op", "hdr_fs_mv", "header drop, FS", "mV", 60.0, None, BUDGET),
+    ("op", "hdr_mv", "header drop, rest", "mV", None, None, None),
+    ("op", "cmfb_in_margin_fs_mv", "cmfb input pair Vsd - Vdsat, FS", "mV", 30.0, None, BUDGET),
+    ("op", "cmfb_in_margin_mv", "cmfb input pair Vsd - Vdsat, rest", "mV", 30.0, None, BUDGET),
+    ("op", "vbl_mir_margin_fs_mv", "vbl mirror Vsd - Vdsat, FS", "mV", 30.0, None, BUDGET),
+    ("op", "vbl_mir_margin_mv", "vbl mirror Vsd - Vdsat, rest", "mV", 30.0, None, BUDGET),
+    ("op", "su_mv", "start-up sense node su, rest", "mV", None, None, None),
+    ("op", "su_fs_mv", "start-up sense node su, FS", "mV", None, None, None),
+]
+
+RUN_COMMAND = ("signoff sim bench/crossings.toml BENCH --corner X --schematic -j 1 "
+               "--out build/crossings/X/BENCH")
+
+
+class ConfigError(Exception):
+    pass
+
+
+def crossings(config):
+    """Names of the [[corner]] entries of CONFIG itself (not of the files it includes), in order."""
+    try:
+        with open(config, "rb") as fh:
+            data = tomllib.load(fh)
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise ConfigError(f"{config}: {exc}") from None
+    names = [c.get("name") for c in data.get("corner", [])]
+    if not names or not all(isinstance(n, str) and n for n in names):
+        raise ConfigError(f"{config}: no named [[corner]] entries")
+    if len(set(names)) != len(names):
+        raise ConfigError(f"{config}: a corner name is repeated")
+    return names
+
+
+def load_runs(runs_dir, names, benches=BENCHES):
+    """(crossing, bench) -> Run; a run with a bad exit status is failed whatever it printed."""
+    out = {}
+    for x in names:
+        for b in benches:
+            base = os.path.join(runs_dir, x, b)
+            why = sim_failure(base + ".rc", base + ".log")
+            run = read_run(os.path.join(base, "spec", b, x), failure=why)
+            run.row_missed = why is None and read_exit(base + ".rc")[0] == 1
+            out[(x, b)] = run
+    return out
+
+
+def summarise(names, runs, figures=FIGURES):
+    """Per figure: the cells of each crossing and the worst. Returns a list of dicts."""
+    rows = []
+    for bench, name, label, unit, lo, hi, source in figures:
+        cells = []
+        for x in names:
+            f = runs[(x, bench)].figure(name)
+            miss = f.ok and source is not None and margin(f.value, lo, hi) < 0
+            cells.append((x, f, miss))
+        got = [(x, f.value) for x, f, _ in cells if f.ok]
+        failed = [(x, f.why) for x, f, _ in cells if not f.ok]
+        worst = None
+        if got and source is not None:
+            # the least margin; on a tie the first crossing in the configuration's order
+            worst = min(got, key=lambda xv: margin(xv[1], lo, hi))
+        least = min(got, key=lambda xv: xv[1]) if got else None
+        greatest = max(got, key=lambda xv: xv[1]) if got else None
+        misses = [x for x, _, m in cells if m]
+        if failed:
+            status = f"FAILED: {len(failed)} of {len(names)} without a figure"
+            if misses:
+                status += f"; missed at {len(misses)}"
+        elif source is None:
+            status = "recorded"
+        elif misses:
+            status = f"missed at {len(misses)} of {len(names)}"
+        else:
+            status = "met"
+        rows.append(dict(bench=bench, name=name, label=label, unit=unit, lo=lo, hi=hi,
+                         source=source, cells=cells, worst=worst, least=least,
+                         greatest=greatest, misses=misses, failed=failed, status=status))
+    return rows
+
+
+def cell_text(f, miss):
+    if not f.ok:
+        return "**failed**"
+    return f"**{fmt(f.value)} miss**" if miss else fmt(f.value)
+
+
+def render(names, runs, rows, made, summaries):
+    n_runs = len(runs)
+    failed_runs = [(k, r.failure) for k, r in runs.items() if r.failure is not None]
+    out = [
+        "<!-- Generated by meas/crossings_table.py; do not edit by hand. -->",
+        "# Crossings record",
+        "",
+        "Generated by meas/crossings_table.py (`python3 meas/crossings_table.py bench/crossings.toml "
+        "build/crossings doc/crossings.md`) from the runs of `make crossings`: at each of the "
+        f"{len(names)} crossings of bench/crossings.toml (tools/gen_crossings.py: process tt ss ff sf fs, "
+        "supply 1.14 and 1.32 V, 0 and 70 C, poly resistance and capacitance low, typical, high), "
+        f"the benches {', '.join(BENCHES)}, each run as `{RUN_COMMAND}`.",
+        "",
+        f"Run: {made}. Netlists, as the runs state them: "
+        + ("; ".join(f"{s} ({c} runs)" for s, c in summaries) or "not stated by any run")
+        + ". Kit models of each crossing, estimated wire loads of the top level. These runs gate "
+        "nothing.",
+        "",
+        f"Runs: {n_runs}; failed: {len(failed_runs)}. A cell marked **failed** is a run that failed "
+        "or printed no readable figure: it is not a pass. **miss** marks a value outside its "
+        "limit. Limits: the specification's rows (gain, nonlinearity, phase margin, start-up) and "
+        "the design budgets of the margins and the CM loop gain; figures with no limit are recorded.",
+        "",
+        "## Worst crossing of each figure",
+        "",
+        "| figure | bench.name | unit | limit | source | worst | at | least .. greatest | status |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for r in rows:
+        lim = limit_text(r["lo"], r["hi"]) if r["source"] else "none"
+        if r["worst"]:
+            worst, at = fmt(r["worst"][1]), r["worst"][0]
+        else:
+            worst, at = ("no figure", "") if not r["least"] else ("", "")
+        span = (f"{fmt(r['least'][1])} ({r['least'][0]}) .. {fmt(r['greatest'][1])} "
+                f"({r['greatest'][0]})") if r["least"] else "no figure"
+        status = r["status"] if "met" == r["status"] or "recorded" == r["status"] \
+            else f"**{r['status']}**"
+        out.append(f"| {r['label']} | {r['bench']}.{r['name']} | {r['unit']} | {lim} | "
+                   f"{r['source'] or 'record'} | {worst} | {at} | {span} | {status} |")
+    for bench in BENCHES:
+        brows = [r for r in rows if r["bench"] == bench]
+        if not brows:
+            continue
+        out += ["", f"## Bench {bench}", ""]
+        out.append("| crossing | " + " | ".join(f"{r['name']} ({r['unit']})" for r in brows) + " |")
+        out.append("|---" * (len(brows) + 1) + "|")
+        out.append("| limit | " + " | ".join(
+            limit_text(r["lo"], r["hi"]) if r["source"] else "none" for r in brows) + " |")
+        for i, x in enumerate(names):
+            out.append(f"| {x} | " + " | ".join(
+                cell_text(r["cells"][i][1], r["cells"][i][2]) for r in brows) + " |")
+    out += ["", "## Failed runs", ""]
+    if failed_runs:
+        for (x, b), why in failed_runs:
+            out.append(f"- {x} {b}: {why}")
+    else:
+        out.append("None: every run finished with no ngspice error.")
+    noted = [k for k, r in runs.items() if getattr(r, "row_missed", False)]
+    if noted:
+        out += ["", "Runs where signoff sim reported a missed sign-off row (exit 1; their figures "
+                "are read above):", ""]
+        out += [f"- {x} {b}" for x, b in noted]
+    missing = [(x, r["bench"], r["name"], f.why) for r in rows for x, f, _ in r["cells"]
+               if not f.ok and runs[(x, r["bench"])].failure is None]
+    if missing:
+        out += ["", "Runs that finished but gave no readable figure:", ""]
+        out += [f"- {x} {b}.{n}: {why}" for x, b, n, why in missing]
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="crossings_table.py", description=__doc__.splitlines()[0])
+    p.add_argument("config")
+    p.add_argument("runs")
+    p.add_argument("out")
+    p.add_argument("--made", default="the last `make crossings` (date not given)",
+                   help="which run made the folders (date, tree), for the record's header")
+    args = p.parse_args(argv)
+    try:
+        names = crossings(args.config)
+    except ConfigError as exc:
+        print(f"crossings_table.py: error: {exc}", file=sys.stderr)
+        return 2
+    runs = load_runs(args.runs, names)
+    rows = summarise(names, runs)
+    counts = {}
+    for x in names:
+        for b in BENCHES:
+            s = sim_summary(os.path.join(args.runs, x, b + ".log"))
+            if s:
+                counts[s] = counts.get(s, 0) + 1
+    text = render(names, runs, rows, args.made, sorted(counts.items()))
+    try:
+        with open(args.out, "w", encoding="utf-8") as fh:
+            fh.write(text)
+    except OSError as exc:
+        print(f"crossings_table.py: error: {exc}", file=sys.stderr)
+        return 2
+    for r in rows:
+        where = f" worst {fmt(r['worst'][1])} at {r['worst'][0]}" if r["worst"] else ""
+        print(f"{r['bench']}.{r['name']}: {r['status']}{where}")
+    failed = [k for k, r in runs.items() if r.failure is not None]
+    lost = sum(len(r["failed"]) for r in rows)
+    if failed or lost:
+        print(f"crossings_table.py: {len(failed)} failed runs, {lost} cells without a figure; "
+              f"see {args.out}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

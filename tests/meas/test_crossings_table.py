@@ -1,0 +1,273 @@
+"""Tests of meas/simrecord.py and meas/crossings_table.py on small fake sets of run folders.
+
+Each fake run is laid out as `signoff sim ... --out RUNS/X/BENCH` leaves it (spec/BENCH/X/run.log,
+post.log) with the exit status in RUNS/X/BENCH.rc, as `make crossings` writes it.
+"""
+
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+from tests.meas.test_sqmeas import ROOT
+
+sys.path.insert(0, os.path.join(ROOT, "meas"))
+import crossings_table as ct  # noqa: E402
+import simrecord  # noqa: E402
+
+SCRIPT = os.path.join(ROOT, "meas", "crossings_table.py")
+
+# Figures of a run that meets everything, by bench (post: printed by the post script).
+GOOD = {
+    "dc": dict(post={"gain": 3.5, "nl_pct": 1.2, "fs_mv": 35.0, "offset_mv": 0.0}),
+    "startup": dict(post={"t_ready_us": 8.5, "final_ua": 5.3, "started": 1}),
+    "stb": dict(post={"pm_deg": 67.0, "ugf_mhz": 6.0, "dc_gain_db": 41.0}),
+    "op": dict(run={"sink_margin_mv": 140.0, "sink_margin_fs_mv": 50.0, "hdr_mv": 260.0,
+                    "hdr_fs_mv": 270.0, "cmfb_in_margin_mv": 120.0,
+                    "cmfb_in_margin_fs_mv": 104.0, "vbl_mir_margin_mv": 140.0,
+                    "vbl_mir_margin_fs_mv": 140.0, "su_mv": 7.9, "su_fs_mv": 7.9}),
+}
+
+
+class FakeRuns(unittest.TestCase):
+    def setUp(self):
+        self._tmp = tempfile.TemporaryDirectory()
+        self.dir = self._tmp.name
+        self.runs = os.path.join(self.dir, "runs")
+        self.config = os.path.join(self.dir, "crossings.toml")
+        self.names = ["xa", "xb", "xc"]
+        with open(self.config, "w") as fh:
+            fh.write('include = "signoff/sqdemod.toml"\n\n[[bench]]\nname = "op"\n'
+                     'deck = "bench/op.sp"\n')
+            for n in self.names:
+                fh.write(f'\n[[corner]]\nname = "{n}"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+        for x in self.names:
+            for b in ct.BENCHES:
+                self.write_run(x, b)
+
+    def tearDown(self):
+        self._tmp.cleanup()
+
+    def folder(self, x, b):
+        return os.path.join(self.runs, x, b, "spec", b, x)
+
+    def write_run(self, x, b, run_extra=None, post_extra=None, rc="0", run_text=None, log=""):
+        d = self.folder(x, b)
+        os.makedirs(d, exist_ok=True)
+        run = dict(GOOD[b].get("run", {}), **(run_extra or {}))
+        post = dict(GOOD[b].get("post", {}), **(post_extra or {}))
+        with open(os.path.join(d, "run.log"), "w") as fh:
+            if run_text is not None:
+                fh.write(run_text)
+            else:
+                fh.write("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+                fh.write("v(outp) = 1.8e-01\n")
+                fh.writelines(f"{k} = {v}\n" for k, v in run.items())
+        if post:
+            with open(os.path.join(d, "post.log"), "w") as fh:
+                fh.writelines(f"{k} = {v}\n" for k, v in post.items())
+        rc_path = os.path.join(self.runs, x, b + ".rc")
+        if rc is None:
+            if os.path.exists(rc_path):
+                os.remove(rc_path)
+        else:
+            with open(rc_path, "w") as fh:
+                fh.write(f"{rc}\n")
+        with open(os.path.join(self.runs, x, b + ".log"), "w") as fh:
+            fh.write(f"{b} {x}: ...\n{log}Not a sign-off. Schematic of summer, core, cmfb, bias; "
+                     f"runs in {self.runs}/{x}/{b}/spec\n")
+
+    def table(self):
+        names = ct.crossings(self.config)
+        runs = ct.load_runs(self.runs, names)
+        return {(r["bench"], r["name"]): r for r in ct.summarise(names, runs)}, runs
+
+    def cli(self):
+        out = os.path.join(self.dir, "crossings.md")
+        p = subprocess.run([sys.executable, SCRIPT, self.config, self.runs, out, "--made", "test"],
+                           capture_output=True, text=True, timeout=60)
+        text = open(out).read() if os.path.exists(out) else ""
+        return p.returncode, text, p.stdout, p.stderr
+
+
+class Reader(FakeRuns):
+    def test_meas_padding_and_other_equals_lines(self):
+        self.write_run("xa", "op", run_text="Doing analysis at TEMP = 27.000000 and TNOM = 27.0\n"
+                       "ugf                 =  6.697374e+06\nsu_mv = 7.5\n")
+        r = simrecord.read_run(self.folder("xa", "op"))
+        self.assertEqual(r.figure("ugf").value, 6.697374e6)
+        self.assertEqual(r.figure("su_mv").value, 7.5)
+        self.assertNotIn("Doing", " ".join(r.printed))
+
+    def test_garbled_and_repeated(self):
+        self.write_run("xa", "op", run_text="a = nan\nb = \nc = 1.0x\nd = 2\nd = 3\ne = 4\ne = 4\n")
+        r = simrecord.read_run(self.folder("xa", "op"))
+        for name in "abc":
+            self.assertFalse(r.figure(name).ok, name)
+        self.assertIn("different", r.figure("d").why)
+        self.assertEqual(r.figure("e").value, 4.0)
+        self.assertIn("no z printed", r.figure("z").why)
+
+    def test_ngspice_error_fails_the_run(self):
+        self.write_run("xa", "op", run_text="su_mv = 7.5\nError: &x: no such variable.\n")
+        r = simrecord.read_run(self.folder("xa", "op"))
+        self.assertFalse(r.figure("su_mv").ok)
+        self.assertIn("ngspice error", r.figure("su_mv").why)
+
+    def test_exit_status(self):
+        p = os.path.join(self.dir, "s.rc")
+        self.assertIsNotNone(simrecord.read_exit(p)[1])          # missing
+        for text, want in (("0\n", (0, None)), ("1", (1, None))):
+            with open(p, "w") as fh:
+                fh.write(text)
+            self.assertEqual(simrecord.read_exit(p), want)
+        with open(p, "w") as fh:
+            fh.write("ok\n")
+        self.assertIsNotNone(simrecord.read_exit(p)[1])
+
+    def test_margin(self):
+        self.assertAlmostEqual(simrecord.margin(5.8, 2, 6), 0.2)
+        self.assertAlmostEqual(simrecord.margin(2.3, 2, 6), 0.3)
+        self.assertAlmostEqual(simrecord.margin(25, hi=20), -5)
+        self.assertAlmostEqual(simrecord.margin(50, lo=55), -5)
+
+
+class Worst(FakeRuns):
+    def test_all_met(self):
+        t, _ = self.table()
+        self.assertEqual(t[("stb", "pm_deg")]["status"], "met")
+        self.assertEqual(t[("dc", "offset_mv")]["status"], "recorded")
+        self.assertIsNone(t[("dc", "offset_mv")]["worst"])
+        rc, text, _, err = self.cli()
+        self.assertEqual(rc, 0, err)
+        self.assertNotIn("| **failed** |", text)
+
+    def test_lower_limit_in_both_orders(self):
+        for low, high in (("xa", "xc"), ("xc", "xa")):
+            self.write_run(low, "stb", post_extra={"pm_deg": 58.0})
+            self.write_run(high, "stb", post_extra={"pm_deg": 72.0})
+            t, _ = self.table()
+            self.assertEqual(t[("stb", "pm_deg")]["worst"], (low, 58.0))
+            self.assertEqual(t[("stb", "pm_deg")]["greatest"], (high, 72.0))
+
+    def test_upper_limit_in_both_orders(self):
+        for a, b in (("xa", "xb"), ("xb", "xa")):
+            self.write_run(a, "startup", post_extra={"t_ready_us": 12.0})
+            self.write_run(b, "startup", post_extra={"t_ready_us": 9.0})
+            t, _ = self.table()
+            self.assertEqual(t[("startup", "t_ready_us")]["worst"], (a, 12.0))
+
+    def test_two_sided_limit_nearer_end_counts(self):
+        # gain 2.3 is 0.3 inside 2; 5.8 is 0.2 inside 6: the worst is 5.8, in both orders.
+        for a, b in (("xa", "xc"), ("xc", "xa")):
+            self.write_run(a, "dc", post_extra={"gain": 2.3})
+            self.write_run(b, "dc", post_extra={"gain": 5.8})
+            t, _ = self.table()
+            self.assertEqual(t[("dc", "gain")]["worst"], (b, 5.8))
+            self.assertEqual(t[("dc", "gain")]["least"], (a, 2.3))
+
+    def test_missed_row_exit_is_read_not_failed(self):
+        # signoff sim exits 1 when a figure misses its sign-off row: the run is whole, its figure
+        # is the worst and shows as a miss; it is neither failed nor hidden.
+        self.write_run("xc", "stb", post_extra={"pm_deg": 51.6}, rc="1",
+                       log="row cmfb_phase_margin, missed on the schematic: 51.6076 deg "
+                           "(at least 55) at xc\n")
+        t, runs = self.table()
+        self.assertIsNone(runs[("xc", "stb")].failure)
+        r = t[("stb", "pm_deg")]
+        self.assertEqual(r["worst"], ("xc", 51.6))
+        self.assertEqual(r["misses"], ["xc"])
+        rc, text, _, _ = self.cli()
+        self.assertEqual(rc, 0)
+        self.assertIn("**51.6 miss**", text)
+        self.assertIn("- xc stb", text.split("missed sign-off row")[1])
+
+    def test_miss_is_marked(self):
+        self.write_run("xb", "op", run_extra={"hdr_fs_mv": 45.0})
+        t, _ = self.table()
+        r = t[("op", "hdr_fs_mv")]
+        self.assertEqual(r["worst"], ("xb", 45.0))
+        self.assertEqual(r["misses"], ["xb"])
+        self.assertTrue(r["status"].startswith("missed at 1"))
+        rc, text, _, _ = self.cli()
+        self.assertEqual(rc, 0)          # a miss is a finding, not a failed run
+        self.assertIn("**45 miss**", text)
+
+
+class Failed(FakeRuns):
+    def assert_failed(self, x, bench, name):
+        t, runs = self.table()
+        r = t[(bench, name)]
+        self.assertTrue(r["status"].startswith("FAILED"), r["status"])
+        self.assertIn(x, [c for c, _ in r["failed"]])
+        self.assertNotEqual(r["worst"][0] if r["worst"] else None, x)
+        rc, text, _, err = self.cli()
+        self.assertEqual(rc, 1)
+        section = text.split(f"## Bench {bench}\n")[1].split("\n## ")[0]
+        row = [ln for ln in section.splitlines() if ln.startswith(f"| {x} |")]
+        self.assertEqual(len(row), 1)
+        self.assertIn("**failed**", row[0])
+        return text
+
+    def test_missing_exit_status(self):
+        self.write_run("xb", "stb", rc=None)
+        text = self.assert_failed("xb", "stb", "pm_deg")
+        self.assertIn("did not finish", text)
+
+    def test_non_zero_exit_with_figures(self):
+        # The run printed a passing figure, then signoff sim failed: not a pass.
+        self.write_run("xa", "dc", rc="1")
+        self.assert_failed("xa", "dc", "gain")
+
+    def test_other_exit_with_a_missed_row(self):
+        self.write_run("xb", "stb", rc="2", log="row cmfb_phase_margin, missed on the schematic\n")
+        self.assert_failed("xb", "stb", "pm_deg")
+
+    def test_garbled_figure(self):
+        self.write_run("xc", "stb", post_extra={"pm_deg": "nan"})
+        self.assert_failed("xc", "stb", "pm_deg")
+
+    def test_figure_not_printed(self):
+        d = self.folder("xa", "op")
+        self.write_run("xa", "op", run_text="su_mv = 7.9\n")
+        self.assertTrue(os.path.isfile(os.path.join(d, "run.log")))
+        self.assert_failed("xa", "op", "vbl_mir_margin_fs_mv")
+
+    def test_missing_run_folder(self):
+        import shutil
+        shutil.rmtree(os.path.join(self.runs, "xc", "startup"))
+        self.assert_failed("xc", "startup", "t_ready_us")
+
+    def test_failed_run_is_not_the_worst_or_a_pass(self):
+        # xb's run failed after printing the lowest margin; the worst is xa's among the rest.
+        self.write_run("xa", "stb", post_extra={"pm_deg": 60.0})
+        self.write_run("xb", "stb", post_extra={"pm_deg": 40.0}, rc="1")
+        t, _ = self.table()
+        r = t[("stb", "pm_deg")]
+        self.assertEqual(r["worst"], ("xa", 60.0))
+        self.assertNotIn("met", r["status"].split(":")[0])
+
+    def test_bad_config(self):
+        with open(self.config, "w") as fh:
+            fh.write("[[corner]\n")
+        rc, _, _, err = self.cli()
+        self.assertEqual(rc, 2)
+        self.assertIn("error", err)
+
+
+class Document(FakeRuns):
+    def test_header_names_generator_and_command(self):
+        rc, text, _, _ = self.cli()
+        head = "\n".join(text.splitlines()[:5])
+        self.assertIn("Generated by meas/crossings_table.py", head)
+        self.assertIn("make crossings", head)
+        self.assertIn("signoff sim bench/crossings.toml", head)
+        self.assertIn("Schematic of summer, core, cmfb, bias (12 runs)", text)
+        # every crossing a row in every bench table, in the configuration's order
+        rows = [ln.split("|")[1].strip() for ln in text.splitlines() if ln.startswith("| x")]
+        self.assertEqual(rows, self.names * len(ct.BENCHES))
+
+
+if __name__ == "__main__":
+    unittest.main()

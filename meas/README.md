@@ -1,6 +1,6 @@
 # meas: figures of sqdemod from ngspice `wrdata` files (`python3 meas/sqmeas.py SUBCOMMAND FILE ...`)
 Each subcommand prints `name = value` lines, or one error on stderr, a non-zero exit and no figure. V1, V2: balanced-half amplitudes; Vout = V(outp) - V(outn).
-- `dc FILE`: on a full V1 x V2 grid (+-Vmax), `gain` = [Vout(+,+) - Vout(+,-) - Vout(-,+) + Vout(-,-)]/(4 V1max V2max) in 1/V; `nl_pct` = worst residual of the fit a + bV1 + cV2 + dV1V2 in % of FS = |Vout(+,+)|; `fs_mv`.
+- `dc FILE`: on a full V1 x V2 grid (+-Vmax), `gain` = [Vout(+,+) - Vout(+,-) - Vout(-,+) + Vout(-,-)]/(4 V1max V2max) in 1/V; `nl_pct` = worst residual of the fit a + bV1 + cV2 + dV1V2 in % of FS = |Vout(+,+)|; `fs_mv`; `offset_mv` = Vout(0,0), signed, in mV (the grid must hold V1 = V2 = 0).
 - `ft FILE`: `ft1_pct`, `ft2_pct` = |Vout(+a,0) - Vout(-a,0)|/2 (likewise input 2) in % of |Vout(+a,+a) - Vout(0,0)|; `ft_pct` the worse; `ft_ok` = 1 if ft_pct <= the deck's ftmax.
 - `ac FILE --ref-hz F`: `bw_mhz`, first frequency above F where |vout| is 3.0103 dB below its level at F (linear in log f and dB).
 - `stb FILE`: `pm_deg` = 180 + unwrapped phase of the loop gain lg where |lg| first falls through 1; `ugf_mhz` there; `dc_gain_db` at the first point.
@@ -8,3 +8,7 @@ Each subcommand prints `name = value` lines, or one error on stderr, a non-zero 
 - `demod FILE --fc F --a1 A --a2 A --settle-periods N`: `gain` = 2 mean(vout)/(a1 a2) over the whole carrier periods after N (`periods`, at least 5).
 - `quad FILE_I FILE_Q` (same options): in-phase `gain` and `quad_pct` = 100 |mean_Q|/|mean_I| over the same periods.
 - `idd FILE --from-us T0 --to-us T1`: `idd_ua` = time-weighted mean |idd| over the window. Tests: `python3 -m unittest discover -s tests/meas -t .`
+
+Record generators (read the `name = value` lines that `signoff sim` runs printed, via `meas/simrecord.py`; a run that failed, or printed no figure or a garbled one, is marked failed and never read as a pass; they exit 1 after writing when any run failed):
+- `crossings_table.py CONFIG RUNS OUT`: `doc/crossings.md` from `make crossings`: each figure of dc, startup, stb and op at each crossing of CONFIG against the specification's limit or the design budget, misses marked, and the worst crossing of each (least margin to the nearer limit; the first crossing in CONFIG's order on a tie).
+- `mismatch_table.py RUNS OUT --ft-samples N --dc-samples M`: `doc/mismatch.md` from `make mismatch`: yield (share of the N samples with ft_pct <= 5 %, failed samples counting against it), the worst sample with its index and seed, mean and sigma (n - 1) of ft_pct; mean and sigma of offset_mv, mean, sigma and sigma/mean of the gain over the M dc samples.

@@ -1,16 +1,26 @@
-# bias: reference started without its start-up device
+# bias: the zero state, and where a reference without its start-up stays dead
 
-**Symptom.** First cut of the beta multiplier (MN1 : MN2 = 1 : 4, Rs, 1:1 PMOS mirror) with the
-start-up device's gate tied to vss still settled at the full current: 31 uA at tt, 40 uA at ff_cold,
-from a 0 -> vdd ramp of 10 us (block bench, transient to 100 us).
+**First symptom.** The first cut of the beta multiplier (MN1 : MN2 = 1 : 4, Rs, 1:1 PMOS mirror) with
+the start-up device's gate tied to vss still settled at full current at several corners from a
+10 us ramp. At currents far below the operating point the drop on Rs is negligible, so the four MN2
+devices conduct four times the MN1 current for the same gate voltage: the "zero" state has a loop
+gain of about 4, and leakage can grow into the normal operating point.
 
-**Cause.** At currents far below the operating point the drop on Rs is negligible, so the four
-MN2 devices conduct four times the MN1 current for the same gate voltage: the loop gain of the
-"zero" state is about 4, not below 1. Leakage and the ramp's coupling into na grow into the normal
-operating point. Without something else the reference does not need a start-up at all.
+**First fix, withdrawn.** A hold-off device MS4 (na to vss, gate on su) made the zero state stable so
+that planted fault 1 (start-up never fires) failed the start-up row everywhere. It had no purpose in
+the working circuit: it existed only to make a fault visible, which makes the design weaker (it also
+joined the start-up's relaxation at fast, cold corners, note on the start-up release), and it is
+removed. The reference is judged as it is; the fault must fail the row where the circuit really
+needs its start-up.
 
-**Fix.** Hold-off device MS4 (nfet_01v8_lvt W=0.42 L=2) from na to vss, gate on the start-up
-sense node su. While the reference is off, su is high (MS1 pull-up, MS2 off), so MS4 holds na at
-0 and the zero state is stable; once running, MS2 pulls su to 0.12..0.23 V and MS4 is off (4 pA at tt, 0.2 nA at ff_hot).
-With MS3's gate tied to vss the block now stays below 15 nA at all six corners (10 us ramp,
-100 us record; ff_hot and ss_hot also held to 1 ms).
+**Where the start-up is needed.** The bias block alone, MS3's gate tied to vss, 10 us ramp, record to
+100 us (a working copy of bench blk_bias run through a configuration that swaps in the faulted bias
+netlist, at the 60 crossings of bench/crossings.toml, schematic):
+- stays dead (final current 40 pA .. 13 nA, su at vdd): every crossing at 0 C except fs at 1.32 V,
+  and ss and sf at 70 C;
+- starts from junction leakage (final current as with the start-up): tt, ff and fs at 70 C, and fs at
+  1.32 V, 0 C.
+The whole circuit's start-up bench with the same fault (signoff sim, the five locked corners) reads
+final 0.04 .. 0.46 nA and never ready at tt, ss_hot, ss_cold, ff_cold and ff_cold_rhigh: the row fails
+at all five, and signoff run's faults check catches fault 1. A reference that starts only from
+leakage at some corners and not at others is the reason the start-up exists.
