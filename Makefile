@@ -49,14 +49,14 @@ signoff: netlist layout
 
 test: pytest signoff
 
-demo: netlist
+demo: netlist layout
 	signoff sim signoff/sqdemod.toml demod --corner tt
-	python3 meas/plot_demod.py build/signoff/sqdemod.sim.demod/spec/demod/tt/demod.txt build/demod_tt.png
+	python3 meas/plot_demod.py build/signoff/sqdemod.sim.demod/spec/demod/tt/demod.txt build/demod_tt.png "extracted core"
 
 # Generated plots, committed: from the last `make signoff` (dc, ac) and `make demo` runs.
 datasheet:
-	python3 meas/plot_datasheet.py build/signoff/sqdemod/spec doc/img
-	python3 meas/plot_demod.py build/signoff/sqdemod.sim.demod/spec/demod/tt/demod.txt doc/img/demod_tt.png
+	python3 meas/plot_datasheet.py build/signoff/sqdemod/spec doc/img "extracted core"
+	python3 meas/plot_demod.py build/signoff/sqdemod.sim.demod/spec/demod/tt/demod.txt doc/img/demod_tt.png "extracted core"
 
 # The drawn core: the script runs in an empty folder (the kit's generators write their cells
 # there) and prints the devices' centroids, the size and Magic's DRC count into build/layout/magic.log.
@@ -91,7 +91,7 @@ CROSSINGS_JOBS ?= 8
 crossings: netlist bench/crossings.toml
 	rm -rf build/crossings
 	@mkdir -p build/crossings
-	@python3 tools/gen_crossings.py --list | while read -r c; do \
+	@set -o pipefail; python3 tools/gen_crossings.py --list | while read -r c; do \
 	  for b in $(CROSSING_BENCHES); do echo "$$c $$b"; done; done > build/crossings/runs.txt
 	@xargs -P $(CROSSINGS_JOBS) -L 1 $(SHELL) -c 'd=build/crossings/$$0; mkdir -p $$d; \
 	  signoff sim bench/crossings.toml $$1 --corner $$0 --schematic -j 1 --out $$d/$$1 \
@@ -105,7 +105,7 @@ crossings: netlist bench/crossings.toml
 MISMATCH_JOBS ?= 8
 FT_SAMPLES := 200
 DC_SAMPLES := 40
-mismatch: netlist
+mismatch: netlist layout
 	rm -rf build/mismatch
 	@mkdir -p build/mismatch
 	signoff sim signoff/sqdemod.toml ft --corner ss_hot --samples $(FT_SAMPLES) -j $(MISMATCH_JOBS) \
@@ -119,15 +119,11 @@ mismatch: netlist
 # the core extracted (C only; the other blocks schematic) and every block its schematic. One line
 # "VIEW CORNER BENCH" a run; xargs starts them 8 at once, each signoff sim on one core with its own
 # --out folder; its exit status goes to build/extracted/VIEW/X/BENCH.rc after it ends (no file: it
-# never finished), its output to BENCH.log. The drawn core is not rebuilt here: build/core.gds
-# must be there and newer than layout/core.tcl (`make layout`).
+# never finished), its output to BENCH.log. The core is drawn anew first (`make layout`).
 .PHONY: extracted
 EXTRACTED_BENCHES := dc ac
 EXTRACTED_JOBS ?= 8
-extracted: netlist
-	@test -s build/core.gds || { echo "extracted: no build/core.gds (make layout)"; exit 1; }
-	@test build/core.gds -nt layout/core.tcl || \
-	  { echo "extracted: build/core.gds is older than layout/core.tcl (make layout)"; exit 1; }
+extracted: netlist layout
 	rm -rf build/extracted/ext build/extracted/sch build/extracted/runs.txt
 	@mkdir -p build/extracted
 	@set -o pipefail; python3 meas/extracted_table.py --list-corners | while read -r c; do \

@@ -1,10 +1,14 @@
 Design review of sqdemod
 ========================
 
-The cases that reviews of the plan found, in the project's own words: the failing case, how
-severe it is, the fix (or the reason for none) and the test or run that now covers it. Figures are
-of the schematic; each names its run. Where the covering part is not built yet, the row says so
-and the part is on the pending list (signoff/pending).
+The cases that reviews of the plan and of the landed circuit found, in the project's own words: the
+failing case, how severe it is, the fix (or the reason for none) and the test or run that now
+covers it. Each figure names its run. "signoff run" is ``signoff run signoff/sqdemod.toml`` (the
+core extracted, the other blocks schematic, at the five locked corners); "crossings" is the record
+doc/crossings.md (``make crossings``: dc, startup, stb and op at the 60 crossings of the
+specification's ranges, schematic); block benches run as ``signoff sim bench/crossings.toml
+BENCH --corner X --schematic``. Where the covering part is not built yet, the row says so and the
+part is on the pending list (signoff/pending).
 
 First review (R1..R7)
 ---------------------
@@ -23,29 +27,28 @@ First review (R1..R7)
        from ~0.48 to ~0.39 and the gain falls below 2 /V at the low corners.
      - high
      - The resistors sum at the followers' gates (high impedance); the followers drive only the
-       quad gates. g per input is 0.460 .. 0.468 over the four locked corners.
-     - bench/blk_summer.sp (summer loaded by the real core; ``tools/run_corner.sh CORNER
-       blk_summer``); the gain row (bench dc) at every corner: 3.46 .. 4.65 /V.
+       quad gates. g per input is 0.461 .. 0.469 over the five locked corners.
+     - bench/blk_summer.sp (summer loaded by the real core); the gain row (bench dc) at every
+       corner: 3.56 .. 4.57 /V (signoff run); 2.54 .. 5.14 /V over the crossings.
    * - R2
      - Feedthrough at ss_hot over 40 mismatch samples: with the planned spread a sample fails
        often enough that 38 of 40 is a coin toss.
      - high
-     - Matched devices sized for a small spread: quad 50/2.5 (125 um^2), followers 40/3, sinks
-       80/2, summing resistors W=2 L=120. The first sizes (followers 30/1.5, sinks 40/1,
-       resistors W=1 L=60) gave exactly 38 of 40 once the well-diode artefact was removed;
-       the design notes (feedthrough margin) give the split of the spread and the change.
-     - The feedthrough row (bench ft, 40 samples, ss_hot): 40 of 40 under 5 %, worst 4.6 %.
-       A longer mismatch run as a recorded make target is not built yet.
+     - Matched devices sized for a small spread: quad 50/2.5 (125 um^2), followers 42/2.7
+       (113 um^2), sinks 150/2, summing resistors W=2.85 L=171. The first sizes (followers 30/1.5,
+       sinks 40/1, resistors W=1 L=60) gave exactly 38 of 40; the design notes (feedthrough
+       margin) give the split of the spread.
+     - The feedthrough row (bench ft, 40 samples, ss_hot): 40 of 40 (signoff run). The longer
+       record (``make mismatch``, doc/mismatch.md): 200 of 200 under 5 %, worst 4.38 %, mean
+       1.33 %, sigma 0.75 %.
    * - R3
      - The kit's sf corner (fast NMOS, slow PMOS) at 1.14 V and 0 C: the stack does not fit,
        the header saturates fully on and the CM loop stops regulating.
      - high
-     - Quad widened (W 40 -> 50) for a lower overdrive; the followers' W/L (13) chosen so that
-       F0 does not rise. sf at 1.14 V, 0 C: header drop 32 mV at rest, gate 0.24 V, output CM
-       4 mV under vcm (the loop regulates). The margin is small and is listed in the notes.
-     - Full-scale operating-point bench bench/op.sp at tt, ss_cold, sf_cold, fs_cold and the
-       other crossings (``make crossings``); the design notes (Operating-point record, cmfb at
-       sf_cold).
+     - Quad at a lower overdrive (W 50), a lower output common mode (vcm 0.116 V at tt), and the
+       followers' F0 set between the sinks' floor and this ceiling (L3, L4 below).
+     - Crossings: header drop at full scale >= 66.9 mV, CM loop DC gain >= 30.1 dB at every
+       crossing; the design notes (CM loop at sf, three attempts and a fourth).
    * - R4
      - A start-up measure that passes a kick that decays to nothing, or a slow settling
        inside a short record.
@@ -53,18 +56,17 @@ First review (R1..R7)
      - Record to 100 us; final current = mean over 90..100 us; t_ready = the last exit from
        +-10 % of final; a reference whose final current is under 30 % of the typical one never
        started, and is reported as never ready (t_ready = the record's end), which fails the row.
-     - The start-up row (bench startup) at every corner: 7.68 .. 8.50 us; planted fault 1
-       (tests/faults/startup_never_fires.patch, the start-up device's gate tied to vss) fails
-       it, checked by signoff's faults check in every run; the measurement's tests
-       (tests/meas) include a dead reference and glitches in both orders.
+     - The start-up row (bench startup) at every corner: 7.53 .. 8.45 us (signoff run); planted
+       fault 1 (tests/faults/startup_never_fires.patch) fails it at all five corners, caught by
+       signoff's faults check in every run; the measurement's tests (tests/meas).
    * - R5
      - Loads treated as linear 4 kOhm resistors under-estimate the quad current and the
        header drop.
      - low
-     - The loads are sized by the triode law at their operating point (core schematic):
-       RL 4.05 kOhm at 31 uA a quad device, tt (bench/blk_core.sp, ``make blocks``).
-     - The supply-current row (bench idd): 306 uA at tt against 370; the header drop printed by
-       bench/op.sp at each crossing.
+     - The loads are sized by the triode law at their operating point: RL 4.5 kOhm at tt
+       (bench blk_bias), 18 uA a quad device (bench blk_core).
+     - The supply-current row (bench idd): 228 uA at tt against 370 (signoff run); the header
+       drop at every crossing (bench op, crossings).
    * - R6
      - A model using K = 2 I / Vov0^2 reads the gain 21..28 % low because the kit's PMOS
        mobility rises with gate drive.
@@ -75,12 +77,11 @@ First review (R1..R7)
      - The gate pole of the quad, loaded through the followers, lowers the bandwidth; a model
        with only an output pole reads the 10 MHz demodulation high.
      - medium
-     - Followers drive the gates directly (gm 0.40 mS at 30.8 uA, tt). Gate pole 49 .. 62 MHz
-       over the locked corners (bench/blk_summer.sp): under the plan's budget (>= 90 MHz tt,
-       >= 60 MHz ss) since the followers went to 40/3 for feedthrough; listed on the pending
-       list. The model's input pole is not built yet.
-     - The bandwidth row (bench ac) at ss_hot and ss_cold: 32.8 and 34.5 MHz. The model row is
-       pending.
+     - Followers drive the gates directly (22.6 uA at tt). Gate pole 42 .. 59 MHz over the
+       locked corners (bench blk_summer): under the plan's budget (>= 90 MHz tt, >= 60 MHz ss);
+       listed on the pending list. The model's input pole is not built yet.
+     - The bandwidth row (bench ac) at ss_hot and ss_cold: 28.1 and 28.8 MHz (signoff run,
+       extracted core). The model row is pending.
 
 Second review
 -------------
@@ -100,11 +101,93 @@ Second review
        loads' resistance rises.
      - medium
      - Already handled: the cmfb's DDA has a current-mirror output (NMOS mirrors into a PMOS
-       mirror on vdd) and can drive the header gate close to either rail. At ff, 1.32 V, 70 C
-       the header gate sits at 0.885 V and the output CM 1 mV above vcm (whole circuit).
-     - bench/op.sp at ff_hot (and ff_hot_lowv) in ``make crossings``; bench/blk_cmfb.sp at
-       ff_hot (``tools/run_corner.sh ff_hot blk_cmfb``): header gate 0.946 V, CM error +1.6 mV,
-       CM loop phase margin 76.6 deg.
+       mirror on vdd) and can drive the header gate close to either rail. At ff, 1.32 V, 70 C the
+       header gate sits at 1.01 .. 1.05 V and the output CM 3.6 mV above vcm (bench op, crossings).
+     - Crossings (op, stb at ff, 1.32 V, 70 C: CM loop gain >= 35 dB, PM >= 66 deg); bench
+       blk_cmfb at ff, 1.32 V, 70 C, low R: CM error +3.5 mV, PM 71.6 deg.
+
+Review of the first landing (L1..L8)
+------------------------------------
+
+Runs at corners outside the four then locked and readings of the schematics at their operating
+points. Each fix was run again at the 60 crossings (doc/crossings.md) and at the five locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - ff, 1.32 V, 0 C, high-R poly: the start-up sense node su swings 0.14 .. 0.60 V and the
+       reference relaxes 5.3 .. 7.5 uA at several MHz; the start-up row reads never ready.
+     - high
+     - The sense pull-down MS2 is a full copy of the reference diode and the pull-up MS1 is half
+       as strong (L=20): MS2 wins by >= 7 x and holds su at 4 .. 16 mV, >= 0.50 V under the
+       start-up device's threshold at every crossing. Design notes (start-up release).
+     - Start-up row at the five corners, now with ff_cold_rhigh: 7.53 .. 8.45 us (signoff run);
+       crossings: startup 7.5 .. 9.2 us, su 3.2 .. 16.7 mV; bench blk_bias prints su_mv,
+       su_margin_mv and ripple_pct (0 at ff_cold_rhigh).
+   * - L2
+     - The hold-off MS4 existed only so that planted fault 1 is caught.
+     - high (rule)
+     - Removed. With the start-up disabled the reference stays dead at every 0 C crossing but
+       fs at 1.32 V, and at ss and sf at 70 C; it starts from leakage at tt, ff and fs at 70 C
+       (design notes, zero state). Fault 1 stands: the whole circuit stays dead at all five
+       locked corners.
+     - signoff run, faults check (fault 1, spec:startup); the design notes (zero state) record
+       the 60-crossing run.
+   * - L3
+     - Follower sinks out of saturation where the reference current is high (hot, low R):
+       nonlinearity 6.5 % at ss, 1.14 V, 70 C, low R; gain 1.84 /V and 8.6 % at fs, 1.14 V, 70 C,
+       low R.
+     - high
+     - Sinks 150/2 (Vdsat 49 .. 79 mV), followers 42/2.7 (F0 0.198 .. 0.307 V), set together
+       with the ceiling of L4. Design notes (sinks).
+     - Crossings: sink Vds - Vdsat at full scale >= 36 mV; gain 2.54 .. 5.14 /V, nonlinearity
+       <= 2.97 % at every crossing.
+   * - L4
+     - sf, 1.14 V, 0 C: header drop 32 mV, CM loop gain 19.7 dB, unity gain 0.54 MHz.
+     - medium
+     - Met at the fourth of the recorded attempts: output common mode lowered (vcm 0.116 V at
+       tt), F0 set as in L3, header W=200, the DDA's output devices lengthened (pull-downs 90/3,
+       PMOS mirror 48/4), Cc 45x45 um. Design notes (CM loop at sf; pull-up at fs).
+     - Crossings: header drop at full scale >= 66.9 mV, CM loop DC gain >= 30.1 dB, phase
+       margin >= 65.6 deg at every crossing; the phase-margin row at five corners: 66.1 .. 80.3
+       deg (signoff run).
+   * - L5
+     - The crossing record covered the operating point only.
+     - medium
+     - bench/crossings.toml (typed out by tools/gen_crossings.py) includes the sign-off
+       configuration and adds the 60 crossings and the block benches; ``make crossings`` runs
+       dc, startup, stb and op at each with signoff sim and writes the generated record.
+       The project's own corner loader is removed.
+     - doc/crossings.md (every figure against its limit or budget, the worst crossing of each;
+       no miss).
+   * - L6
+     - cmfb input pair in triode at fs, 1.14 V; CM loop gain 33.6 dB at fs, 70 C.
+     - medium
+     - The pair's n-well on vdd (body effect raises |Vt| where the tail is lowest), sense diodes
+       45/1.5 in weak inversion (lower Vgs), mirror outputs scaled to keep 4:1. Design notes
+       (pair in triode).
+     - Crossings: pair Vsd - Vdsat >= 42 mV at full scale, >= 49 mV at rest.
+   * - L7
+     - vbl mirror out of saturation at hot, low-supply corners; vbl follows vdd and RL stops
+       tracking Rs.
+     - medium
+     - vbl lowered (vbl diode 1/2, loads 9/2 for the same RL at the lower output common mode:
+       0.77 V at tt) and the bias mirror units 32/3 (lower Vdsat). Design notes (vbl mirror).
+     - Crossings: vbl mirror Vsd - Vdsat >= 90 mV.
+   * - L8
+     - (read) res_high_po at W=2 (summer) and W=1 (bias): widths the kit's generator cannot draw.
+     - low now, high once drawn
+     - Every res_high_po at a drawable width with its squares kept: summer 2.85/171, bias
+       1.41/16, cmfb Rz 1.41/28. Design notes (passive widths).
+     - ft and ac rows after the change: feedthrough 40 of 40 at ss_hot, bandwidth 28.1 MHz
+       (signoff run); 200 of 200 in doc/mismatch.md.
 
 Found while building
 --------------------
@@ -126,3 +209,17 @@ Found while building
      - The well junctions stay in the schematic as their capacitance at 1 V reverse bias, from
        the kit's junction parameters and corner factor.
      - Design notes (summer well-diode model); every row's run.
+   * - B2
+     - The drawn core read 2 to 5 % more gain than its schematic: its loads are two 4.5 um
+       fingers, which the kit models in another width bin than one 9 um device.
+     - low
+     - The schematic carries the drawn form (two 4.5/2 instances a load), so schematic and
+       extracted core agree. Design notes (core extracted gain).
+     - signoff run signoff/core.toml (LVS match); doc/extracted.md (schematic against
+       extracted at the five corners).
+   * - B3
+     - With the header widened for loop gain at sf, 1.14 V, 0 C, the hg pull-up entered triode at
+       fs, 1.32 V, 70 C (gate at 1.10 V) and the loop gain fell to 27 dB.
+     - medium
+     - PMOS mirror 48/4 (lower Vdsat). Design notes (pull-up at fs).
+     - Crossings: CM loop DC gain >= 30.1 dB.

@@ -1,7 +1,7 @@
 """Datasheet curves from the sign-off runs: DC transfer at tt and the small-signal response.
 
-Usage: python3 meas/plot_datasheet.py SPEC_DIR OUT_DIR
-SPEC_DIR is the spec folder of a `signoff run` (build/signoff/sqdemod/spec). Reads dc/tt/dc.txt
+Usage: python3 meas/plot_datasheet.py SPEC_DIR OUT_DIR [VIEW]
+VIEW names the netlists of the run in the plots' titles (default "schematic"). SPEC_DIR is the spec folder of a `signoff run` (build/signoff/sqdemod/spec). Reads dc/tt/dc.txt
 (the dc bench's V1 x V2 grid) and ac/*/ac.txt (the ac bench at each corner it ran), and writes
 OUT_DIR/dc_transfer_tt.png (Vout against V1, one curve a V2 step, with the gain and nonlinearity
 that sqmeas computes) and OUT_DIR/ac_response.png (|Vout| normalised to 100 kHz, with each corner's
@@ -20,10 +20,11 @@ AC_REF_HZ = 1e5
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     spec, out = argv[1], argv[2]
+    view = argv[3] if len(argv) == 4 else "schematic"
     try:
         dc_path = os.path.join(spec, "dc", "tt", "dc.txt")
         d = sqmeas.read_wrdata(dc_path)
@@ -55,7 +56,7 @@ def main(argv):
                 label=f"V2 = {x2 * 1e3:+.0f} mV")
     ax.set_xlabel("V1 (mV, each pin)")
     ax.set_ylabel("Vout (mV)")
-    ax.set_title(f"DC transfer, tt (schematic): gain {dcf['gain']:.3g} /V, "
+    ax.set_title(f"DC transfer, tt ({view}): gain {dcf['gain']:.3g} /V, "
                  f"nonlinearity {dcf['nl_pct']:.2g} % of FS", fontsize=9)
     ax.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5))
     ax.grid(alpha=0.3)
@@ -72,7 +73,7 @@ def main(argv):
     ax.set_ylim(-30, 5)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("|Vout| re 100 kHz (dB)")
-    ax.set_title("Small-signal response, V1 swept, V2 = 100 mV, 1 pF a side (schematic)",
+    ax.set_title(f"Small-signal response, V1 swept, V2 = 100 mV, 1 pF a side ({view})",
                  fontsize=9)
     ax.legend(fontsize=7, loc="lower left")
     ax.grid(alpha=0.3, which="both")

@@ -1,7 +1,7 @@
 """Plot of the main job: Vout of the whole circuit demodulating a 10 MHz carrier at tt.
 
-Usage: python3 meas/plot_demod.py DEMOD_TXT OUT_PNG
-DEMOD_TXT is the wrdata record of bench demod (time, vout). Draws Vout and its running mean over
+Usage: python3 meas/plot_demod.py DEMOD_TXT OUT_PNG [VIEW]
+VIEW names the run's netlists in the title (default "schematic"). DEMOD_TXT is the wrdata record of bench demod (time, vout). Draws Vout and its running mean over
 whole carrier periods, prints the demodulated gain (the same figure as `sqmeas.py demod`), and
 writes a small PNG. Fails, with no plot, on a record that sqmeas cannot read.
 """
@@ -16,9 +16,10 @@ FC, A1, A2, SETTLE = 10e6, 0.1, 0.1, 20
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
+    view = argv[3] if len(argv) == 4 else "schematic"
     try:
         data = sqmeas.read_wrdata(argv[1])
         t = data["time"] if "time" in data else next(iter(data.values()))
@@ -41,7 +42,7 @@ def main(argv):
     ax.axvline(SETTLE * period * 1e6, color="grey", ls=":", lw=0.8)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("Vout (mV)")
-    ax.set_title(f"10 MHz demodulation, V1 = V2 = 100 mV, tt: gain {figs['gain']:.3g} /V", fontsize=9)
+    ax.set_title(f"10 MHz demodulation, V1 = V2 = 100 mV, tt ({view}): gain {figs['gain']:.3g} /V", fontsize=9)
     ax.legend(fontsize=7, loc="lower right")
     ax.grid(alpha=0.3)
     fig.tight_layout()

@@ -8,7 +8,7 @@ resistor sums of the balanced inputs drive their gates through source followers,
 currents carry (V1 + V2)^2 - (V1 - V2)^2 = 4 V1 V2; triode NMOS loads turn the current difference
 into Vout; a differential-difference CMFB amplifier holds the output common mode through a PMOS
 header, and a beta-multiplier reference with start-up biases everything. Gain is 2 to 6 /V over
-corners (design centre 3.5 /V), bandwidth over 20 MHz with 1 pF on each output, ~0.3 mA.
+corners (design centre 3.5 /V), bandwidth over 20 MHz with 1 pF on each output, ~0.23 mA.
 
 ## Block diagram
 
@@ -32,47 +32,66 @@ corners (design centre 3.5 /V), bandwidth over 20 MHz with 1 pF on each output, 
 
 Blocks: `xschem/summer.sch`, `xschem/core.sch`, `xschem/cmfb.sch`, `xschem/bias.sch` (leaf cells,
 each device's size with its reason beside it); top level `spice/sqdemod.spice` (hand-written, with
-estimated wire loads on the inter-block nets).
+estimated loads of the routing between blocks). The core (quad and loads) is drawn:
+`layout/core.tcl`, a Magic script with the kit's device generators (quad as a two-row common
+centroid with dummies, loads ABBA with dummies, n-tap and p-tap rings), 32.9 x 44.4 um;
+`make layout` writes build/core.gds, and its picture is doc/img/core_layout.png.
 
 ## Results
 
-All figures are of the **schematic** (xschem netlists, kit models, estimated wire loads; no layout
-is drawn yet), from `signoff run signoff/sqdemod.toml` (the run that CI makes, `make test`), worst
-over the row's corners unless a corner is named. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 70 C,
-high R and C), ss_cold (1.14 V, 0 C, high R and C), ff_cold (1.32 V, 0 C, low R and C).
+Figures from `signoff run signoff/sqdemod.toml` (the run that CI makes, `make test`): the core is
+the **extracted** layout (C only), summer, cmfb and bias their **schematics** with the estimated
+loads of the routing between blocks. Worst over the row's corners unless a corner is named.
+Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 70 C, high R and C), ss_cold (1.14 V, 0 C, high R and
+C), ff_cold (1.32 V, 0 C, low R and C), ff_cold_rhigh (1.32 V, 0 C, ff with high R and C).
 
-| row | limit | result (schematic) | where | status |
-|---|---|---|---|---|
-| gain Vout/(V1 V2), DC, four-point at +-100 mV | 2 to 6 /V | 3.46 .. 4.65 /V (tt 3.74) | ff_cold .. ss_cold | met |
-| nonlinearity, of full scale | <= 4 % | 1.43 % | ss_cold | met |
-| feedthrough, 40 mismatch samples, <= 5 % of FS in >= 38 | yield >= 0.95 | 1.00 (40 of 40; worst 4.6 %) | ss_hot | met |
-| bandwidth, V1 swept, V2 = 100 mV | >= 20 MHz | 32.8 MHz | ss_hot | met |
-| CMFB phase margin | >= 55 deg | 67.1 deg | ff_cold | met |
-| reference start-up, 10 us ramp | <= 20 us | 8.50 us | ss_hot | met |
-| supply current | <= 370 uA | 306 uA | tt | met |
-| demodulated gain, 10 MHz carrier | 2 to 6 /V | 3.60 .. 4.95 /V (tt 3.94) | ff_cold .. ss_cold | met |
-| quadrature output, 10 MHz, share of in-phase | <= 5 % | 0.0098 % | tt | met |
-| input noise at 100 kHz (stretch row) | <= 50 nV/rtHz | 268 nV/rtHz | tt | **unmet** (pending) |
-| model's demodulated gain against the transistors' | <= 10 % | not measured: model not built | every corner | **open** (pending) |
+| row | limit | result | where | netlist | status |
+|---|---|---|---|---|---|
+| gain Vout/(V1 V2), DC, four-point at +-100 mV | 2 to 6 /V | 3.56 .. 4.57 /V (tt 3.87) | ff_cold .. ss_cold | extracted core | met |
+| nonlinearity, of full scale | <= 4 % | 2.42 % | ss_cold | extracted core | met |
+| feedthrough, 40 mismatch samples, <= 5 % of FS in >= 38 | yield >= 0.95 | 1.00 (40 of 40; worst 3.49 %) | ss_hot | extracted core | met |
+| bandwidth, V1 swept, V2 = 100 mV | >= 20 MHz | 28.1 MHz | ss_hot | extracted core | met |
+| CMFB phase margin | >= 55 deg | 66.1 deg | ff_cold | extracted core | met |
+| reference start-up, 10 us ramp | <= 20 us | 8.45 us | ss_hot | extracted core | met |
+| supply current | <= 370 uA | 228 uA | tt | extracted core | met |
+| demodulated gain, 10 MHz carrier | 2 to 6 /V | 3.69 .. 4.80 /V (tt 4.04) | ff_cold .. ss_cold | extracted core | met |
+| quadrature output, 10 MHz, share of in-phase | <= 5 % | 0.033 % | tt | extracted core | met |
+| input noise at 100 kHz (stretch row) | <= 50 nV/rtHz | 203 nV/rtHz | tt | extracted core | **unmet** (pending) |
+| model's demodulated gain against the transistors' | <= 10 % | not measured: model not built | every corner | model | **open** (pending) |
+| drawn core alone: nonlinearity, bench core_dc (`signoff run signoff/core.toml`) | <= 4 % | 1.74 % (0.91 .. 1.74 %) | ss_cold | extracted core | met |
+
+`signoff run signoff/core.toml` judges the drawn core: DRC (KLayout deck and Magic's full rules)
+zero, LVS matched against build/xschem/core.spice, and the core's own row (bench core_dc: gates
+driven through the followers' output resistance, output common mode held by a bench servo).
+Planted faults: 1 (the start-up device's gate tied off, against the start-up row) in
+signoff/sqdemod.toml, 3 (two quad gates exchanged on one finger pair of the layout, against LVS)
+in signoff/core.toml; both are caught in every run. doc/extracted.md sets gain, nonlinearity and
+bandwidth of the whole circuit with the schematic and with the extracted core side by side at the
+five corners (`make extracted`): they agree within 0.4 % in gain and 2.2 % in bandwidth. signoff
+labels a row "met on the schematic" while any block is a schematic; the figures above are with the
+extracted core wherever the netlist column says so.
 
 Crossings outside the locked corners (process tt ss ff sf fs x supply 1.14 and 1.32 V x 0 and
 70 C x poly low, typical, high: 60) are run by `make crossings` through `signoff sim` on
 `bench/crossings.toml`, which loads the kit as sign-off does; the record, every figure of the dc,
 startup, stb and op benches at every crossing against its limit or design budget with the worst
-crossing of each, is `doc/crossings.md` (generated). `make mismatch` records feedthrough over 200
-samples at ss_hot and offset and gain spread over 40 at tt in `doc/mismatch.md` (generated). Both
-are outside CI. The datasheet is in `doc/`; its plots in `doc/img/`
-are generated by `make datasheet` (meas/plot_datasheet.py, meas/plot_demod.py) from the runs named
-in each plot's title.
+crossing of each, is `doc/crossings.md` (generated, schematic): every row and budget is met at
+every crossing (gain 2.54 .. 5.14 /V, nonlinearity <= 2.97 %, CM loop gain >= 30.1 dB, header
+>= 66.9 mV, sink margin >= 36 mV). `make mismatch` records feedthrough over 200 samples at ss_hot
+(200 of 200 under 5 %, worst 4.38 %) and offset and gain spread over 40 at tt (offset sigma
+1.9 mV, gain sigma/mean 3.1 %) in `doc/mismatch.md` (generated). Both are outside CI. The
+datasheet is in `doc/`; its plots in `doc/img/` are generated by `make datasheet`
+(meas/plot_datasheet.py, meas/plot_demod.py) from the runs named in each plot's title.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI
-prints: the noise stretch row, the Verilog-A model and its row, the core layout and its
-configuration, and planted faults 2 and 3.
+prints: the noise stretch row, the Verilog-A model and its row, planted fault 2 (it needs the
+model), and the plan's gate-pole budget (the bandwidth row is met).
 
 ## Set-up
 
 The project needs, on PATH: **`signoff`** (the sign-off tool that judges the design), ngspice,
-xschem, python3, make, and the SKY130 kit under `$PDK_ROOT` (default /opt/pdk). Python packages
+xschem, magic (the core's layout), netgen and klayout (used by signoff for LVS and DRC), python3,
+make, and the SKY130 kit under `$PDK_ROOT` (default /opt/pdk). Python packages
 are in `requirements.txt`.
 
 The main job, the whole circuit demodulating a 10 MHz carrier at typical (prints its gain and
@@ -86,8 +105,8 @@ the pending list):
     make setup test
 
 `.ci/run` installs what the tests use and calls `make test`. Only a last line **SIGNOFF PASS** is
-signed off; SIGNOFF OPEN means that all that failed is on `signoff/pending`, which is what this
-first cut reaches.
+signed off; SIGNOFF OPEN means that all that failed is on `signoff/pending`: signoff/sqdemod.toml ends OPEN
+(the model row), signoff/core.toml PASS.
 
 While working: `signoff sim signoff/sqdemod.toml BENCH --corner tt` runs one bench at one corner.
 `bench/crossings.toml` (typed out by `tools/gen_crossings.py`) includes the sign-off configuration
@@ -101,12 +120,13 @@ core each):
 
     make crossings    # dc, startup, stb, op at the 60 crossings -> doc/crossings.md
     make mismatch     # ft at ss_hot, 200 samples; dc at tt, 40 samples -> doc/mismatch.md
+    make extracted    # dc and ac at the five corners, schematic and extracted -> doc/extracted.md
 
 ## Layout of the project
 
-`xschem/` leaf schematics; `spice/` top level; `bench/` ngspice decks, one a row (and block
+`xschem/` leaf schematics; `spice/` top level; `layout/` the core's Magic script; `bench/` ngspice decks, one a row (and block
 benches `blk_*.sp`, `op.sp`); `meas/` measurement code (Python; `meas/README.md` gives each
 figure's definition); `tests/meas/` its tests; `tests/faults/` planted faults; `signoff/`
 configuration, locked limits and corners, pending list; `doc/` datasheet, design review, design
 notes (`doc/notes/`, one a design failure met, with cause and fix), the crossings and mismatch
-records, plots; `tools/` the generator of the crossings configuration; `Makefile`; `.ci/run`.
+records, the extracted record, plots; `tools/` the generator of the crossings configuration; `Makefile`; `.ci/run`.

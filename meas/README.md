@@ -12,3 +12,6 @@ Each subcommand prints `name = value` lines, or one error on stderr, a non-zero 
 Record generators (read the `name = value` lines that `signoff sim` runs printed, via `meas/simrecord.py`; a run that failed, or printed no figure or a garbled one, is marked failed and never read as a pass; they exit 1 after writing when any run failed):
 - `crossings_table.py CONFIG RUNS OUT`: `doc/crossings.md` from `make crossings`: each figure of dc, startup, stb and op at each crossing of CONFIG against the specification's limit or the design budget, misses marked, and the worst crossing of each (least margin to the nearer limit; the first crossing in CONFIG's order on a tie).
 - `mismatch_table.py RUNS OUT --ft-samples N --dc-samples M`: `doc/mismatch.md` from `make mismatch`: yield (share of the N samples with ft_pct <= 5 %, failed samples counting against it), the worst sample with its index and seed, mean and sigma (n - 1) of ft_pct; mean and sigma of offset_mv, mean, sigma and sigma/mean of the gain over the M dc samples.
+- `extracted_table.py RUNS OUT`: `doc/extracted.md` from `make extracted`: gain and nl_pct (bench dc) and bw_mhz (bench ac) at the five corners of signoff/corners.toml, schematic and extracted core side by side, the difference in % (extracted against schematic), each against the limit read from the locked limits (bandwidth binding at its row's corners only, recorded elsewhere); a run that failed, printed no figure or ran the other view is marked failed.
+
+Plots: `plot_layout.py GDS PNG` draws `doc/img/core_layout.png`, the drawn core from build/core.gds (KLayout's Python module); `plot_datasheet.py` and `plot_demod.py` draw the datasheet's curves.

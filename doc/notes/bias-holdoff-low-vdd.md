@@ -13,3 +13,6 @@ A first pull-up MS1 of pfet_01v8 W=0.42 L=20 also failed the BSIM parameter chec
 (W=0.42 L=4) so that MS1 wins while vdd is low, and still pulls su to 0.12..0.23 V when running
 (MS1 0.6 uA at tt, 1.1 uA at ff). Disabled start-up now holds at all six corners for 1, 10, 30
 (ff_hot, ss_hot) and 100 us ramps.
+
+**Later.** The hold-off MS4 was removed (note on the zero state): it existed only to make planted
+fault 1 visible. The start-up now releases with a strong sense pull-down (note on the start-up release).

@@ -17,3 +17,6 @@ lower su than MS3 (different Vt flavours), a state with su partly or fully high 
 MS4 W=0.42 L=2 (W/L ratio 19), PMOS mirror units W=16 L=3. Checked: start-up at all six corners in
 .op and in the 10 us-ramp transient, and still with MS4 three times wider (W=1.26); the zero state
 with MS3 disabled still holds with MS4 at half strength (L=4).
+
+**Later.** The hold-off MS4 was removed (note on the zero state): it existed only to make planted
+fault 1 visible. The start-up now releases with a strong sense pull-down (note on the start-up release).

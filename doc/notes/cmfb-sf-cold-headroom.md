@@ -22,3 +22,7 @@ lower-Vdsat sink or a lower vcm, and is left for the layout pass.
 well-diode model). With the well junctions as capacitors and the followers at 40/3 (feedthrough note),
 tools/run_corner.sh sf_cold op reads header drop 32 mV at rest, 45 mV at full scale, gate 0.24 V, output
 CM 147 mV against vcm 150 mV.
+
+**Later.** The stack was re-set for all 60 crossings: lower output common mode, followers 42/2.7,
+sinks 150/2, header W=200; header drop at full scale >= 66.9 mV everywhere (note on the CM loop at sf,
+doc/crossings.md).

@@ -16,5 +16,5 @@ its own output) is not the cause.
 **Fix:** none in the layout: the extracted netlist is the drawn devices. The schematic now carries the
 drawn form: each load is two instances of W/2 (xschem/core.sch, ML1a/b and ML2a/b, same total W and L,
 which LVS merges), so schematic and extracted core agree on the loads' model bin. The figures above
-are of the core as it was then (loads 9/2 as one device); the current comparison is in the extracted
-record (doc/extracted.md).
+are of the core alone as it was then (loads 9/2 as one device); the whole circuit's schematic and
+extracted figures now agree within 0.4 % in gain (doc/extracted.md, `make extracted`).

@@ -24,3 +24,7 @@ went from 35.6 to 32.8 MHz (limit 20), the gate pole at tt from ~96 to 55 MHz (b
 **Benches that followed:** bench/blk_bias.sp carried its own copies of the sinks (40/1, then 18.5 uA
 into them from the 20/2 diode); they are now 80/2 (30.7 uA at tt). bench/blk_cmfb.sp held vbn at
 0.525 V, set for the old sinks; it is now 0.505 V, the bias block's tt value.
+
+**Later.** Followers 42/2.7 (113 um^2), sinks 150/2 and summing resistors 2.85/171 (487 um^2) after the
+crossing work (notes on the sinks and on passive widths): 40 of 40 at ss_hot in signoff run, 200 of 200
+in the longer record (doc/mismatch.md, worst 4.38 %).

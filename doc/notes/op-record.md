@@ -33,3 +33,7 @@ the rail, output CM 128 mV against vcm 150 mV (loop saturated). See the note on 
 **Earlier figures.** The first version of this table (followers 30/1.5, well junctions as kit diodes) read
 F0 227 mV at tt and 251 mV at sf_cold; those runs carried the round-off current of the kit's well-diode
 model (note on the summer's well-diode model) and are superseded by the table above.
+
+**Later.** Superseded by the crossing record (doc/crossings.md, `make crossings`): the corner loader
+(tools/run_corner.sh) named above is removed, and the stack was re-set for the 60 crossings (notes on
+the sinks and on the CM loop at sf). The figures above are of the first cut.
