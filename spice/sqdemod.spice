@@ -4,7 +4,7 @@
 *
 * Ports: vdd vss in1p in1n (V1, sensor) in2p in2n (V2, carrier) outp outn.
 * Vout = V(outp) - V(outn) = G * V1 * V2 with G = 4*RL*K*g^2 (design centre 3.5 /V).
-* Inputs at a common mode of 0.78 V (interface requirement), outputs at vcm ~0.18 V.
+* Inputs at a common mode of 0.78 V (interface requirement), outputs at vcm (0.116 V at tt, from the bias block).
 .subckt sqdemod vdd vss in1p in1n in2p in2n outp outn
 xsum  vdd vss in1p in1n in2p in2n vbn g1 g2 g3 g4 summer
 xcore vs g1 g2 g3 g4 vbl outp outn vss core

@@ -285,6 +285,6 @@ running: < 10 pA} 4430 50 0 0 0.2 0.2 {}
 T {bias: beta-multiplier reference with start-up. Ports vdd vss vbn vbp vbl vcm.
 All outputs are copies of one current I ~ 1/(mu_n Rs^2): vcm = I Rcm and Vov(MN4) scale as 1/(mu_n Rs),
 so the core load resistance RL = 1/(beta_L (vbl - Vt - vcm)) tracks Rs.
-Start-up: no hold-off. With MS3 disabled the reference stays dead at 0 C and at ss and sf at 70 C, and
-starts from leakage at tt, ff and fs at 70 C (design notes, start-up and zero state); planted fault 1
+Start-up: no hold-off. With MS3 disabled the reference stays dead at 0 C (but fs at 1.32 V) and at ss and
+sf at 70 C, and starts from leakage at tt, ff and fs at 70 C (design notes, zero state); planted fault 1
 (tests/faults/startup_never_fires.patch) ties the gate of MS3 to vss and fails the start-up row.} -300 -620 0 0 0.3 0.3 {}
