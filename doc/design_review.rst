@@ -103,7 +103,7 @@ Second review
      - Already handled: the cmfb's DDA has a current-mirror output (NMOS mirrors into a PMOS
        mirror on vdd) and can drive the header gate close to either rail. At ff, 1.32 V, 70 C the
        header gate sits at 1.01 .. 1.05 V and the output CM 3.6 mV above vcm (bench op, crossings).
-     - Crossings (op, stb at ff, 1.32 V, 70 C: CM loop gain >= 35 dB, PM >= 66 deg); bench
+     - Crossings (op, stb at ff, 1.32 V, 70 C: CM loop gain >= 36.7 dB, PM >= 65.7 deg); bench
        blk_cmfb at ff, 1.32 V, 70 C, low R: CM error +3.5 mV, PM 71.6 deg.
 
 Review of the first landing (L1..L8)

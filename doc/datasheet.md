@@ -96,4 +96,5 @@ meas/plot_layout.py draw them from the runs named above.
 
 ## Not yet built
 
-The Verilog-A model and its gain row, planted fault 2: listed in signoff/pending.
+The Verilog-A model and its gain row, planted fault 2: listed in signoff/pending, with the noise
+stretch row and three plan budgets (gate pole, quad overdrive, CM loop unity gain) that no row needs.

@@ -21,8 +21,12 @@ crossing, which was sf, 1.14 V, 0 C, low R in every attempt):
    PMOS mirror 24/4) and Cc 45x45 um for the phase margin: loop gain 31.3 dB at sf, 1.14 V, 0 C, but
    27.2 dB at fs, 1.32 V, 70 C: there the header is in weak inversion with its gate at 1.1 V, and the
    pull-up MP2 (24/4, Vdsat 205 mV) had 219 mV of Vsd (note on the pull-up at fs).
-4. PMOS mirror 48/4 (Vdsat 154 mV at that corner): loop gain >= 30 dB at every crossing, header
-   >= 60 mV at full scale, phase margin >= 66 deg (doc/crossings.md, stb.dc_gain_db, op.hdr_fs_mv).
+4. PMOS mirror 48/4 (Vdsat 154 mV at that corner): loop gain >= 30.2 dB at every crossing, header
+   >= 62 mV at full scale, phase margin >= 72 deg (same runs).
 
-**Fix.** Attempt 4, with the sense diodes of the cmfb note (pair in triode) on top. Both aims are met at
-every crossing; the margins are thin at that one corner (see doc/crossings.md for the figures).
+**Fix.** Attempt 4, with the sense diodes of the cmfb note (pair in triode) on top. The record of the
+final circuit (doc/crossings.md, stb.dc_gain_db, op.hdr_fs_mv, stb.pm_deg): loop gain >= 30.07 dB
+(fs, 1.32 V, 70 C, high R), header >= 66.9 mV at full scale (sf, 1.14 V, 0 C, low R), phase margin
+>= 65.6 deg. Both aims are met at every crossing, with thin margins. The price: the quad's overdrive
+and the loop's unity gain sit under the plan's budgets (signoff/pending, quad_overdrive_budget and
+cm_ugf_budget).

@@ -16,6 +16,6 @@ vcm + |Vt| - Vgs(diode), whatever the pair's size.
 - the sense diodes (4 a side) from 6/2 to 45/1.5, deep in weak inversion, and the mirror outputs scaled
   to keep 4:1 (90/3): Vgs ~40 mV lower (margin at rest 49 mV; 42 mV at full scale at fs, 1.14 V, 70 C,
   high R). At 40/2 the diode node's capacitance took the phase margin at ff_cold to 54 deg; 45/1.5
-  with Cc 45x45 um keeps it >= 66 deg.
+  with Cc 45x45 um keeps it >= 65.6 deg over the crossings (66.1 deg at ff_cold, signoff run).
 Tried and dropped: a narrower pair (5/1, 4/2) raised Vdsat as much as Vsd and cost 3 .. 5 dB of loop
 gain. Record: doc/crossings.md, op.cmfb_in_margin_fs_mv.

@@ -11,5 +11,6 @@ Vdsat of 205 mV, and its output conductance rose twentyfold (4.3 uS against 0.22
 failure met the first cut at ff_hot with a narrower pull-up (note on the pull-up at ff_hot).
 
 **Fix.** PMOS mirror MP1/MP2 48/4: Vdsat 154 mV at that corner, 63 mV of room; loop gain >= 30.2 dB at
-all 60 crossings (bench stb). The larger mirror node stays outside the loop's band at the chosen Cc
-(phase margin >= 66 deg at every crossing).
+all 60 crossings in the run made then (bench stb), and >= 30.07 dB with the later sense diodes (note on
+the pair in triode; doc/crossings.md). The larger mirror node stays outside the loop's band at the
+chosen Cc: phase margin >= 65.6 deg at every crossing (doc/crossings.md).
