@@ -4,6 +4,8 @@
 #                  gain, writes build/demod_tt.png)
 #   make test      measurement-code tests, then `signoff run` on every configuration in signoff/
 #   make datasheet the datasheet's plots in doc/img/ (after `make signoff` and `make demo`)
+#   make model     the Verilog-A model (model/sqdemod.va) compiled with OpenVAF -> build/model/
+#   make model-case the typical corner's block-bench records for the model's tests (tests/cases/)
 #   make layout    the core's layout: layout/core.tcl in Magic, in an empty build/layout/ -> build/core.gds
 #   make layout-png doc/img/core_layout.png from build/core.gds (committed; meas/plot_layout.py)
 #   make blocks    the block benches at tt (bench/blk_*.sp, each block loaded by its next stage)
@@ -24,7 +26,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist demo test pytest signoff crossings mismatch clean setup datasheet blocks layout layout-png
+.PHONY: all netlist demo test pytest signoff crossings mismatch clean setup datasheet blocks layout layout-png model model-case
 all: netlist
 
 setup:
@@ -57,6 +59,20 @@ demo: netlist layout
 datasheet:
 	python3 meas/plot_datasheet.py build/signoff/sqdemod/spec doc/img "extracted core"
 	python3 meas/plot_demod.py build/signoff/sqdemod.sim.demod/spec/demod/tt/demod.txt doc/img/demod_tt.png "extracted core"
+
+# The Verilog-A model, compiled with OpenVAF (the model bench compiles its own copy in its run folder).
+model: build/model/sqdemod.osdi
+build/model/sqdemod.osdi: model/sqdemod.va
+	@mkdir -p build/model
+	openvaf model/sqdemod.va -o $@
+
+# The model's tests read the typical corner's block-bench records from tests/cases/model_tt/
+# (generated, committed): made anew from the model bench at tt.
+model-case: netlist layout
+	rm -rf build/model-case
+	signoff sim signoff/sqdemod.toml model --corner tt --out build/model-case
+	python3 meas/sqmodel.py --case build/model-case/spec/model/tt tests/cases/model_tt \
+	  --made "signoff sim signoff/sqdemod.toml model --corner tt, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
 
 # The drawn core: the script runs in an empty folder (the kit's generators write their cells
 # there) and prints the devices' centroids, the size and Magic's DRC count into build/layout/magic.log.

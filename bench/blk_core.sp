@@ -1,63 +1,123 @@
 * blk_core: block bench of core (quad and triode loads), driven as the summer drives it
 * Models, the corner and the cells come from signoff sim:
-* signoff sim bench/crossings.toml blk_core --corner tt --schematic (`make blocks`).
-* A tt bench: F0 and the header drop below are tt figures (at another corner vs would be wrong).
-* Gates from ideal sources at the level F0 = 0.252 V (summer at tt, bench blk_summer) plus
-* g*(+-V1 +-V2) with g = 0.46; vbl from the real bias block; vs from an ideal source 0.296 V under
-* vdd (the header's drop at tt, bench op). Loaded by its next stage: 1 pF on each output plus the
-* cmfb's sense pair, stood in for by its gate capacitance (~0.05 pF a side, small against 1 pF).
+* signoff sim bench/crossings.toml blk_core --corner CORNER --schematic (`make blocks`: tt);
+* the model bench (meas/modelbench.py) runs it at each sign-off corner, with f0 and gg set to
+* the summer's figures at that corner (bench blk_summer); the defaults below are tt's.
+* Gates from ideal sources at the summer's rest level f0 plus gg*(+-V1 +-V2); vbl and vcm from
+* the real bias block. vs comes from a bench servo, not the cmfb: an ideal amplifier (gain 300)
+* that holds the output common mode at vcm, as the cmfb does at DC; it is switched off (gain 0,
+* vs held at its rest value) where the outputs are held. Loaded by its next stage: 1 pF on each
+* output plus the cmfb's sense pair, stood in for by its gate capacitance (~0.05 pF a side).
 * Prints (echo "name = value"):
-*   k_ma   curvature of one quad device's current against its gate, mA/V^2:
-*          [I(F0+d) + I(F0-d) - 2 I(F0)] / d^2 / 4 from the vs current with all four gates moved
-*          together by d = g*0.1 = 46 mV, outputs held at 0.116 V (the model's K, design review R6)
-*   iq_ua  quad current a device at rest, outputs held at 0.116 V
-*   rl_kohm small-signal load resistance at 0.116 V (quad current held, load alone)
-*   gain   four-point Vout/(V1*V2) of the core alone at V1 = V2 = +-100 mV, outputs free, 1/V
-*   voc_v  output common mode at rest, outputs free (no cmfb: set by vs and the loads)
-*   fo_mhz output pole: -3 dB of Vout against V1 at V2 = 100 mV, outputs free
-.param f0=0.252 gg=0.46
+*   vs_v, vcm_v, voc_v  servo's vs, bias's vcm and the output common mode at rest
+*   gain   four-point Vout/(V1*V2) of the core at V1 = V2 = +-100 mV (gates gg*V), servo on, 1/V
+*   vos_mv output offset at zero input, servo on
+*   ft1_v, ft2_v  d Vout / d V1 at V2 = 0 (and the same for V2) over +-100 mV, V/V
+*   ud_v   d = gg*0.1, the step of the gate sweep
+*   iq_ua_00..iq_ua_16  current a quad device (vs current / 4) with all four gates moved together by
+*          u = (k - 8)*d/4, k = 0..16 (u from -2d to +2d), outputs held at vcm, vs held
+*   k_ma   curvature of one device's current against its gate, mA/V^2:
+*          [I(f0+d) + I(f0-d) - 2 I(f0)] / d^2 (the model's K, design review R6)
+*   iq_ua  quad current a device at rest, outputs held at vcm
+*   rl_kohm  small-signal output resistance a side at vcm (load and quad, quad current held)
+*   fo_mhz output pole: -3 dB of Vout against V1 at V2 = 100 mV, outputs free, servo on
+.param f0=0.252 gg=0.465
+.include bench/drive.inc
 vdd vdd 0 {vdd}
 xbias vdd 0 vbn vbp vbl vcm bias
-vvs vs 0 {vdd-0.296}
+* the deck's parameters as node voltages, for the control block
+vpf pf 0 {f0}
+vpg pg 0 {gg}
+* bench servo on vs, through a 0 V ammeter (the quad's current)
+vvsb vsb 0 {vdd-0.3}
+bocm ocm 0 v = (v(outp) + v(outn)) / 2
+evs vs vsb vcm ocm 300
+vmq vs vsq 0
 vu u 0 0
 vx1 x1 0 dc 0 ac 1
 vx2 x2 0 0
-* gate k = F0 + u + g*(s1k*x1 + s2k*x2): signs of M1..M4 (+V1+V2), (-V1-V2), (+V1-V2), (-V1+V2)
+* gate k = f0 + u + gg*(s1k*x1 + s2k*x2): signs of M1..M4 (+V1+V2), (-V1-V2), (+V1-V2), (-V1+V2)
 bg1 g1 0 v = {f0} + v(u) + {gg}*( v(x1) + v(x2))
 bg2 g2 0 v = {f0} + v(u) + {gg}*(-v(x1) - v(x2))
 bg3 g3 0 v = {f0} + v(u) + {gg}*( v(x1) - v(x2))
 bg4 g4 0 v = {f0} + v(u) + {gg}*(-v(x1) + v(x2))
-xcore vs g1 g2 g3 g4 vbl outp outn 0 core
+xcore vsq g1 g2 g3 g4 vbl outp outn 0 core
 co1 outp 0 1.05p
 co2 outn 0 1.05p
-* output holders, switched in by resistance: 1 mOhm (held) or 1 TOhm (free)
-vop hp 0 0.116
-von hn 0 0.116
-rhp hp outp r = {1e-3}
-rhn hn outn r = {1e-3}
+* output holders at vcm (+ vdp on outp), switched in by resistance: 1 mOhm held, 1 TOhm free
+vdp hq 0 0
+ehp hp hq vcm 0 1
+ehn hn 0 vcm 0 1
+rhp hp outp r = {1e12}
+rhn hn outn r = {1e12}
 .control
 set num_threads=1
-* held outputs: K and the rest current
-dc vu -0.046 0.046 0.046
-let iq = -i(vvs)
-let k = (iq[0] + iq[2] - 2*iq[1]) / (0.046^2) / 4 * 1e3
-let iq0 = iq[1] / 4 * 1e6
-echo "k_ma = $&k"
-echo "iq_ua = $&iq0"
-* load alone: current of the held output against its voltage, quad current unchanged
-dc vop 0.106 0.126 0.02
-let rl = 0.02 / (i(vop)[0] - i(vop)[1]) / 1e3
+* rest, servo on, outputs free
+op
+let vs0 = v(vs)
+let vcmr = v(vcm)
+let voc = (v(outp) + v(outn)) / 2
+let ggv = v(pg)
+let ud = ggv * 0.1
+echo "vs_v = $&vs0"
+echo "vcm_v = $&vcmr"
+echo "voc_v = $&voc"
+echo "ud_v = $&ud"
+* figures kept as strings: vectors live in their plot, which the next analysis replaces
+set vs0s = "$&vs0"
+set uds = "$&ud"
+* 3 x 3 grid at V = -0.1, 0, 0.1 (vx1 the inner sweep): gain, offset, feedthrough
+dc vx1 -0.1 0.1 0.1 vx2 -0.1 0.1 0.1
+let vo = v(outp) - v(outn)
+if length(vo) = 9
+  let gn = (vo[8] - vo[6] - vo[2] + vo[0]) / (4 * 0.01)
+  let vos = vo[4] * 1e3
+  let ft1 = (vo[5] - vo[3]) / 0.2
+  let ft2 = (vo[7] - vo[1]) / 0.2
+  echo "gain = $&gn"
+  echo "vos_mv = $&vos"
+  echo "ft1_v = $&ft1"
+  echo "ft2_v = $&ft2"
+else
+  echo "Error: blk_core grid has not 9 points"
+end
+* vs held at rest, outputs held at vcm: the device law against a common gate move u
+alter evs gain = 0
+alter vvsb dc = $vs0s
+alter rhp = 1e-3
+alter rhn = 1e-3
+let ud = $uds
+let ulo = -2 * ud
+let uhi = 2 * ud + ud / 8
+let ust = ud / 4
+dc vu $&ulo $&uhi $&ust
+let iq = i(vmq) / 4
+if length(iq) = 17
+  let k = 0
+  while k < 17
+    let ik = iq[k] * 1e6
+    if k < 10
+      echo "iq_ua_0$&k = $&ik"
+    else
+      echo "iq_ua_$&k = $&ik"
+    end
+    let k = k + 1
+  end
+  let kc = (iq[12] + iq[4] - 2 * iq[8]) / ($uds^2) * 1e3
+  let iq0 = iq[8] * 1e6
+  echo "k_ma = $&kc"
+  echo "iq_ua = $&iq0"
+else
+  echo "Error: blk_core gate sweep has not 17 points"
+end
+* the held outp moved by +-10 mV: output resistance a side, quad current held
+dc vdp -0.01 0.01 0.02
+let rl = 0.02 / (i(vdp)[0] - i(vdp)[1]) / 1e3
 echo "rl_kohm = $&rl"
-* free outputs
+* output pole: servo back on, outputs free, V2 at 100 mV
+alter evs gain = 300
 alter rhp = 1e12
 alter rhn = 1e12
-dc vx1 -0.1 0.1 0.2 vx2 -0.1 0.1 0.2
-let vo = v(outp) - v(outn)
-let gn = (vo[3] - vo[2] - vo[1] + vo[0]) / (4 * 0.01)
-echo "gain = $&gn"
-op
-let voc = (v(outp) + v(outn)) / 2
-echo "voc_v = $&voc"
 alter vx2 dc = 0.1
 ac dec 40 100k 1g
 let mo = abs(v(outp) - v(outn))

@@ -1,12 +1,24 @@
 * blk_summer: block bench of summer, loaded by its next stage (the real core's quad gates)
 * Models, the corner and the cells come from signoff sim:
-* signoff sim bench/crossings.toml blk_summer --corner CORNER --schematic (`make blocks`: tt).
-* vbn and vbl from the real bias block; the core's vs from an ideal source 0.296 V under vdd (the
-* header's drop at tt, bench op) and its outputs held at 0.116 V (vcm at tt) by ideal sources (no cmfb here).
-* Prints (echo "name = value"): f0_v (mean gate level at zero input), g1_v (summer gain of one input
-* to a gate: d v(g1) / d V1, ideally 0.5 times the follower's gain, design review R1), g2_v
-* (the same for V2), gsum (g1_v + g2_v at g1, i.e. the follower's gain), fg_mhz (the gate pole: -3 dB
-* of v(g1) against V1 from its 100 kHz level).
+* signoff sim bench/crossings.toml blk_summer --corner CORNER --schematic (`make blocks`: tt);
+* the model bench (meas/modelbench.py) runs it at each sign-off corner for the model's parameters.
+* Inputs at 0.78 V through 1 kOhm each line (bal1k). vbn, vbl and vcm from the real bias block.
+* The core's vs comes from a bench servo, not the cmfb: an ideal amplifier (gain 300) that holds
+* the core's output common mode at vcm, as the cmfb does at DC; its outputs carry 1 pF each.
+* The servo moves vs only with the output common mode, which V1 alone or V2 alone leaves still to
+* first order, so it does not touch the gate response measured here.
+* Prints (echo "name = value"):
+*   f01_v..f04_v, f0_v  rest level of each gate and their mean, inputs at 0.78 V
+*   ain    pin attenuation d v(in1p) / d V1 (the 1 kOhm source against the summer's input resistance)
+*   rin_kohm  each input resistor, 1 kOhm * ain / (1 - ain): a pin sees one R to the common mode
+*   g1_v   d v(g1) / d V1 (the model's g: gate per volt of V1 at the source)
+*   g2_v   d v(g1) / d V2
+*   gsum   g1_v + g2_v
+*   gf     follower gain, 2 * g1_v / ain (gate per volt of its summing node)
+*   fg_mhz gate pole: -3 dB of v(g1) against V1 from its 100 kHz level
+* Writes blk_summer_ac.txt: v(g1) against V1 from 100 kHz to 1 GHz (the model's gate response;
+* it peaks near 30 MHz, so fg_mhz alone does not describe it).
+*   vs_v, vcm_v  the servo's vs and the bias's vcm at rest
 .include bench/drive.inc
 vdd vdd 0 {vdd}
 vc c 0 0.78
@@ -16,18 +28,39 @@ xd1 c a1 in1p in1n bal1k
 xd2 c a2 in2p in2n bal1k
 xbias vdd 0 vbn vbp vbl vcm bias
 xsum vdd 0 in1p in1n in2p in2n vbn g1 g2 g3 g4 summer
-vvs vs 0 {vdd-0.296}
+* bench servo on vs: vs = vsb + 300 * (vcm - (v(outp) + v(outn))/2)
+vvsb vsb 0 {vdd-0.3}
+bocm ocm 0 v = (v(outp) + v(outn)) / 2
+evs vs vsb vcm ocm 300
 xcore vs g1 g2 g3 g4 vbl outp outn 0 core
-vop outp 0 0.116
-von outn 0 0.116
+co1 outp 0 1p
+co2 outn 0 1p
 .control
 set num_threads=1
 op
 let f0 = (v(g1) + v(g2) + v(g3) + v(g4))/4
+let f01 = v(g1)
+let f02 = v(g2)
+let f03 = v(g3)
+let f04 = v(g4)
+let vsr = v(vs)
+let vcmr = v(vcm)
+echo "f01_v = $&f01"
+echo "f02_v = $&f02"
+echo "f03_v = $&f03"
+echo "f04_v = $&f04"
 echo "f0_v = $&f0"
+echo "vs_v = $&vsr"
+echo "vcm_v = $&vcmr"
 dc vv1 -0.01 0.01 0.02
 let g1v = (v(g1)[1] - v(g1)[0])/0.02
+let ain = (v(in1p)[1] - v(in1p)[0])/0.02
+let rin = ain / (1 - ain)
+let gfv = 2 * g1v / ain
 echo "g1_v = $&g1v"
+echo "ain = $&ain"
+echo "rin_kohm = $&rin"
+echo "gf = $&gfv"
 set g1s = "$&g1v"
 dc vv2 -0.01 0.01 0.02
 let g2v = (v(g1)[1] - v(g1)[0])/0.02
@@ -41,5 +74,8 @@ let m3 = m0/sqrt(2)
 meas ac fg when mg=m3 fall=1
 let fgm = fg/1e6
 echo "fg_mhz = $&fgm"
+set wr_singlescale
+set wr_vecnames
+wrdata blk_summer_ac.txt v(g1)
 .endc
 .end

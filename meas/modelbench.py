@@ -1,0 +1,218 @@
+"""The model bench: the Verilog-A model against the transistors at one corner.
+
+Run by `signoff` as the command of bench `model` (signoff/sqdemod.toml), once a corner, from the
+project's root with SIGNOFF_HEADER (the corner's models), SIGNOFF_NETLIST (the leaf cells, the
+core extracted), SIGNOFF_DIR (the run folder), SIGNOFF_TEMP and SIGNOFF_VDD set. In that folder:
+  1. compiles model/sqdemod.va with OpenVAF;
+  2. runs the summer's block bench (bench/blk_summer.sp), then the core's (bench/blk_core.sp) at
+     the summer's gate level and gain, each with the corner's models and cells;
+  3. extracts the model's parameters from the two records (meas/sqmodel.py);
+  4. runs the model demodulating a 10 MHz carrier over 200 periods (model/demod.sp) and its
+     four-point DC gain (model/dc4.sp);
+  5. runs the transistors' demod bench (bench/demod.sp: the whole circuit, spice/sqdemod.spice);
+and prints, as `name = value` lines: gain_err_pct = 100 |G_model - G_transistors| / |G_transistors|
+(the model_gain row), both gains, the DC four-point check against the core bench (dc_err_pct) and
+the extracted parameters. Nothing is shared with another bench or cached: every record is made in
+this run. Exits non-zero when a step fails (a tool missing, a simulation error, a record missing
+or garbled); it then prints no figure.
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import sqmeas  # noqa: E402
+import sqmodel  # noqa: E402
+
+FC = 10e6
+AMPLITUDE = 0.1
+SETTLE_PERIODS = 20
+MODEL_PERIODS = 200
+PARAM_LINE = re.compile(r"^\.param f0=\S+ gg=\S+\s*$", re.MULTILINE)
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+osdi '{osdi}'
+"""
+
+
+class BenchError(Exception):
+    """A step of the model bench that failed."""
+
+
+def compose(template, out_path, head):
+    """Write the deck `template` to out_path with the lines `head` after its title line."""
+    try:
+        with open(template, encoding="utf-8") as handle:
+            text = handle.read()
+    except OSError as err:
+        raise BenchError(f"cannot read deck {template}: {err}") from err
+    return write_deck(text, out_path, head)
+
+
+def write_deck(text, out_path, head):
+    title, sep, body = text.partition("\n")
+    if not sep:
+        raise BenchError(f"deck for {out_path} has no body")
+    with open(out_path, "w", encoding="utf-8") as handle:
+        handle.write(title + "\n" + "".join(line + "\n" for line in head) + body)
+    return out_path
+
+
+def set_core_drive(text, f0, gg):
+    """The core bench's text with its `.param f0=.. gg=..` line set to the summer's figures."""
+    if len(PARAM_LINE.findall(text)) != 1:
+        raise BenchError("bench/blk_core.sp must hold exactly one line '.param f0=... gg=...'")
+    return PARAM_LINE.sub(f".param f0={f0:.10g} gg={gg:.10g}", text)
+
+
+def run(command, cwd, log):
+    """Run a command in cwd, its output to log; BenchError on a missing tool or a non-zero exit."""
+    try:
+        with open(log, "w", encoding="utf-8") as out:
+            status = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, check=False).returncode
+    except OSError as err:
+        raise BenchError(f"cannot run {command[0]}: {err}") from err
+    if status != 0:
+        raise BenchError(f"{' '.join(command)} exited {status} (log {log})")
+
+
+def ngspice(deck, cwd):
+    log = os.path.splitext(deck)[0] + ".log"
+    run(["ngspice", "-b", os.path.basename(deck)], cwd, log)
+    return log
+
+
+def demod_gain(path):
+    try:
+        data = sqmeas.read_wrdata(path)
+        t = sqmeas._scale(data, "time", path)
+        vout = sqmeas._vector(data, "vout", path)
+        return sqmeas.demod_figures(t, vout, FC, AMPLITUDE, AMPLITUDE, SETTLE_PERIODS)
+    except sqmeas.MeasError as err:
+        raise BenchError(str(err)) from err
+
+
+def gate_record(path):
+    """(freq, complex v(g1)) of the summer bench's AC record."""
+    try:
+        data = sqmeas.read_wrdata(path)
+        return sqmeas._scale(data, "frequency", path), sqmeas._vector(data, "v(g1)", path,
+                                                                      kind="complex")
+    except sqmeas.MeasError as err:
+        raise BenchError(str(err)) from err
+
+
+def relative_pct(value, reference):
+    if reference == 0 or not math.isfinite(reference):
+        raise BenchError(f"reference gain {reference} cannot be compared against")
+    return 100.0 * abs(value - reference) / abs(reference)
+
+
+def model_bench(root, folder, header, netlist, temp_c, vdd):
+    """All steps at one corner; returns the figures (dict) or raises BenchError/ModelError."""
+    osdi = os.path.join(folder, "sqdemod.osdi")
+    run(["openvaf", os.path.join(root, "model", "sqdemod.va"), "-o", osdi], folder,
+        os.path.join(folder, "openvaf.log"))
+    if not os.path.isfile(osdi):
+        raise BenchError("openvaf wrote no sqdemod.osdi")
+    with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as handle:
+        handle.write(SPICEINIT.format(root=root, osdi=osdi))
+    cells = [f".include {header}", f".include {netlist}"]
+
+    # summer, loaded by the real core
+    deck = compose(os.path.join(root, "bench", "blk_summer.sp"),
+                   os.path.join(folder, "blk_summer.sp"), cells)
+    summer = sqmodel.read_record(ngspice(deck, folder), sqmodel.SUMMER_FIGURES)
+
+    gate_ac = gate_record(os.path.join(folder, "blk_summer_ac.txt"))
+
+    # core, its gates at the summer's rest level and gain
+    f0, gg = sqmodel.core_f0(summer), summer["g1_v"]
+    with open(os.path.join(root, "bench", "blk_core.sp"), encoding="utf-8") as handle:
+        core_text = set_core_drive(handle.read(), f0, gg)
+    deck = write_deck(core_text, os.path.join(folder, "blk_core.sp"), cells)
+    core = sqmodel.read_record(ngspice(deck, folder), sqmodel.CORE_FIGURES)
+
+    # the model's parameters, and the model at this corner
+    params = sqmodel.model_parameters(summer, core, gate_ac, temp_c, gg)
+    with open(os.path.join(folder, "sqdemod_model.inc"), "w", encoding="utf-8") as handle:
+        handle.write("* Parameters of model/sqdemod.va at this corner, written by "
+                     "meas/modelbench.py from blk_summer.log and blk_core.log\n")
+        handle.write(sqmodel.model_card(params))
+    corner = [f".temp {temp_c:g}", f".param vdd={vdd:g}"]
+    deck = compose(os.path.join(root, "model", "dc4.sp"), os.path.join(folder, "model_dc4.sp"),
+                   corner)
+    model_dc = sqmodel.read_record(ngspice(deck, folder), ("model_dc_gain",))["model_dc_gain"]
+    deck = compose(os.path.join(root, "model", "demod.sp"),
+                   os.path.join(folder, "model_demod.sp"), corner)
+    ngspice(deck, folder)
+    model = demod_gain(os.path.join(folder, "model_demod.txt"))
+    if model["periods"] < MODEL_PERIODS:
+        raise BenchError(f"the model's record holds {model['periods']} periods, "
+                         f"not {MODEL_PERIODS}")
+
+    # the transistors: the whole circuit's demod bench
+    deck = compose(os.path.join(root, "bench", "demod.sp"), os.path.join(folder, "demod.sp"),
+                   cells)
+    ngspice(deck, folder)
+    transistors = demod_gain(os.path.join(folder, "demod.txt"))
+
+    u, current = sqmodel.core_sweep(core)
+    fitted = sqmodel.fit_law(u, current, sqmodel.thermal_voltage(temp_c))
+    return {
+        "gain_err_pct": relative_pct(model["gain"], transistors["gain"]),
+        "model_gain": model["gain"],
+        "tr_gain": transistors["gain"],
+        "model_periods": model["periods"],
+        "dc_err_pct": relative_pct(model_dc, core["gain"]),
+        "model_dc_gain": model_dc,
+        "core_dc_gain": core["gain"],
+        "k_ma": core["k_ma"],
+        "kp_ma": params["kp"] * 1e3,
+        "vov0_v": params["vov0"],
+        "theta_pv": params["theta"],
+        "nsub": params["nsub"],
+        "fit_err_pct": 100.0 * fitted["worst_rel"],
+        "g_v": gg,
+        "fg_mhz": summer["fg_mhz"],
+        "fgn_mhz": params["fgn"] / 1e6,
+        "qg": params["qg"],
+        "fgz_mhz": params["fgz"] / 1e6,
+        "rout_kohm": core["rl_kohm"],
+        "fo_mhz": core["fo_mhz"],
+        "rin_kohm": summer["rin_kohm"],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--root", default=os.getcwd())
+    args = parser.parse_args(argv)
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        print(f"modelbench: {', '.join(missing)} not set (run by signoff)", file=sys.stderr)
+        return 2
+    env = os.environ
+    try:
+        figures = model_bench(os.path.abspath(args.root), os.path.abspath(env["SIGNOFF_DIR"]),
+                              env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                              float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]))
+    except (BenchError, sqmodel.ModelError, OSError, ValueError) as err:
+        print(f"modelbench: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,320 @@
+"""Parameters of the Verilog-A model (model/sqdemod.va) from the block benches at one corner.
+
+The block benches print `name = value` lines (bench/blk_summer.sp, bench/blk_core.sp); this
+module reads them back from the ngspice logs, fits the quad's device law and writes the model's
+parameters as a .model card. Its equations are those of model/sqdemod.va:
+
+  summer  rin = the input resistor (rin_kohm), gf = the follower gain, f01..f04 the gates' rest
+          levels at the bench's input common mode (0.78 V); the gate response
+          H(s) = (1 + s/wz) / (1 + s/(w0 q) + s^2/w0^2) fitted (fgn = w0/2pi, qg, fgz = wz/2pi)
+          to v(g1)/V1 from 100 kHz to 150 MHz, relative to its 100 kHz value (blk_summer_ac.txt);
+  core    I(x) = kp/2 * xe^2 * (1 + theta*xe), xe = 2 n Vt ln(1 + exp(x / (2 n Vt))),
+          x = vov0 - u, fitted (kp, vov0, theta, n) to the current of one quad device against a
+          common gate move u over -2d..2d (iq_ua_00..16, d = g*0.1), in relative error;
+          K = [I(d) + I(-d) - 2 I(0)] / d^2 is the curvature that sets the gain (design review R6),
+          kept as a figure to compare with the fitted law's;
+          rout = the output resistance a side (rl_kohm), cint = 1/(2 pi fo rout) less the bench's
+          1.05 pF plus the cmfb's 0.05 pF stand-in that is the IP's own;
+          vocm, vos and the feedthrough per input (ft1_v, ft2_v over the bench's gate drive gg).
+
+A record that is missing, garbled, has an error line, a figure missing, twice with two values or
+not a finite number raises ModelError: it never becomes a parameter.
+"""
+import math
+import re
+
+import numpy as np
+
+BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
+ZERO_KELVIN_C = 273.15
+# The model's input common mode: the benches drive every input at 0.78 V (interface requirement).
+VCM_IN = 0.78
+# The core bench's load a side (1 pF plus a 0.05 pF stand-in for the cmfb's sense gates), and the
+# part of it that belongs to the IP (the cmfb's gates); the user's 1 pF stays outside the model.
+BENCH_LOAD_F = 1.05e-12
+IP_LOAD_F = 0.05e-12
+# The gate sweep of bench blk_core: 17 points, u = (k - 8) * d / 4.
+SWEEP_POINTS = 17
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
+NUMBER = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
+ERROR_LINE = re.compile(r"^\s*Error\b", re.IGNORECASE)
+
+SUMMER_FIGURES = ("f01_v", "f02_v", "f03_v", "f04_v", "f0_v", "ain", "rin_kohm", "g1_v", "g2_v",
+                  "gf", "fg_mhz", "vcm_v")
+CORE_FIGURES = ("vcm_v", "voc_v", "ud_v", "gain", "vos_mv", "ft1_v", "ft2_v", "k_ma", "iq_ua",
+                "rl_kohm", "fo_mhz") + tuple(f"iq_ua_{k:02d}" for k in range(SWEEP_POINTS))
+
+
+class ModelError(Exception):
+    """A block-bench record that cannot give a parameter, or a fit that did not converge."""
+
+
+def read_record(path, names):
+    """The figures `names` from a log of `name = value` lines; ModelError on any fault."""
+    try:
+        with open(path, encoding="utf-8", errors="strict") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as err:
+        raise ModelError(f"{path}: cannot read the record ({err})") from err
+    found = {}
+    for line in lines:
+        if ERROR_LINE.match(line):
+            raise ModelError(f"{path}: the simulation printed an error: {line.strip()}")
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, raw = match.groups()
+        if not NUMBER.match(raw):
+            raise ModelError(f"{path}: {name} is printed as {raw!r}, not a number")
+        value = float(raw)
+        if not math.isfinite(value):
+            raise ModelError(f"{path}: {name} is not finite ({raw})")
+        if name in found and found[name] != value:
+            raise ModelError(f"{path}: {name} printed twice, {found[name]} and {value}")
+        found[name] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise ModelError(f"{path}: no figure {', '.join(missing)}")
+    return found
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + ZERO_KELVIN_C)
+
+
+def curvature(i_minus, i_zero, i_plus, d):
+    """Second difference [I(-d) + I(+d) - 2 I(0)] / d^2: the curvature K of a device's current."""
+    if not d > 0:
+        raise ModelError(f"curvature step must be positive, not {d}")
+    return (i_minus + i_plus - 2.0 * i_zero) / (d * d)
+
+
+def law(x, kp, theta, nsub, vt):
+    """Current of one quad device against its overdrive x (the model's iquad)."""
+    nv2 = 2.0 * nsub * vt
+    a = np.asarray(x, dtype=float) / nv2
+    xe = np.where(a > 40.0, np.asarray(x, dtype=float), nv2 * np.log1p(np.exp(np.minimum(a, 40.0))))
+    return 0.5 * kp * xe * xe * (1.0 + theta * xe)
+
+
+def fit_law(u, current, vt, iterations=200):
+    """Fit kp, vov0, theta, nsub of the law to I(u) (u the gate move, I falling as u rises).
+
+    Levenberg-Marquardt on the relative error, from the square-law guess of the three middle
+    points. Returns dict(kp, vov0, theta, nsub, worst_rel) or raises ModelError."""
+    u = np.asarray(u, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if u.shape != current.shape or u.size < 5 or np.any(current <= 0) or np.any(np.diff(u) <= 0):
+        raise ModelError("the gate sweep needs at least 5 rising u points with positive currents")
+    mid = int(np.argmin(np.abs(u)))
+    if not 0 < mid < u.size - 1:
+        raise ModelError("the gate sweep does not straddle u = 0")
+    step = u[mid + 1] - u[mid]
+    gm = (current[mid - 1] - current[mid + 1]) / (2.0 * step)
+    if gm <= 0:
+        raise ModelError("the device current does not fall as its gate rises")
+    kc = curvature(current[mid - 1], current[mid], current[mid + 1], step)
+
+    def residual(p):
+        kp, vov0, theta, nsub = p
+        return (law(vov0 - u, kp, theta, nsub, vt) - current) / current
+
+    p = np.array([max(kc, 1e-9), 2.0 * current[mid] / gm, 0.0, 1.4])
+    lam = 1e-3
+    cost = float(np.sum(residual(p) ** 2))
+    for _ in range(iterations):
+        r = residual(p)
+        jac = np.empty((u.size, p.size))
+        for j in range(p.size):
+            dp = np.zeros_like(p)
+            dp[j] = 1e-6 * max(abs(p[j]), 1e-3)
+            jac[:, j] = (residual(p + dp) - r) / dp[j]
+        a = jac.T @ jac
+        g = jac.T @ r
+        try:
+            delta = np.linalg.solve(a + lam * np.diag(np.diag(a)), -g)
+        except np.linalg.LinAlgError as err:
+            raise ModelError(f"the law's fit is singular ({err})") from err
+        trial = p + delta
+        if trial[0] > 0 and trial[3] > 0.5:
+            trial_cost = float(np.sum(residual(trial) ** 2))
+        else:
+            trial_cost = math.inf
+        if trial_cost < cost:
+            converged = cost - trial_cost < 1e-14 * max(cost, 1e-30) + 1e-24
+            p, cost, lam = trial, trial_cost, lam * 0.3
+            if converged:
+                break
+        else:
+            lam *= 10.0
+            if lam > 1e12:
+                break
+    worst = float(np.max(np.abs(residual(p))))
+    if not all(math.isfinite(v) for v in p) or worst > 0.01:
+        raise ModelError(f"the law does not fit the gate sweep (worst error {worst:.2%})")
+    kp, vov0, theta, nsub = (float(v) for v in p)
+    return {"kp": kp, "vov0": vov0, "theta": theta, "nsub": nsub, "worst_rel": worst}
+
+
+# The band over which the gate response is fitted: the carrier, its harmonics that matter, and
+# the response's peak and fall (it is -3 dB near 50 MHz at tt).
+GATE_FIT_MAX_HZ = 150e6
+
+
+def gate_response(p, freq):
+    fgn, qg, fgz = p
+    s = 1j * np.asarray(freq, dtype=float)
+    return (1.0 + s / fgz) / (1.0 + s / (fgn * qg) + (s / fgn) ** 2)
+
+
+def fit_gate_response(freq, h, iterations=200):
+    """Fit fgn, qg, fgz of gate_response to the complex response h(freq), taken relative to its
+    first point (the low-frequency gain), up to GATE_FIT_MAX_HZ; relative complex error.
+
+    Returns dict(fgn, qg, fgz, worst_rel) or raises ModelError (a record with too few points, not
+    starting well below the band, or a fit worse than 5 %)."""
+    freq = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if freq.shape != h.shape or freq.size < 20 or np.any(np.diff(freq) <= 0):
+        raise ModelError("the gate response needs at least 20 rising frequencies")
+    if not (freq[0] <= 1e6 and freq[-1] >= GATE_FIT_MAX_HZ) or h[0] == 0:
+        raise ModelError("the gate response must run from 1 MHz or less to 150 MHz or more")
+    sel = freq <= GATE_FIT_MAX_HZ
+    f, hn = freq[sel], h[sel] / h[0]
+    if np.any(np.abs(hn) == 0):
+        raise ModelError("the gate response has a zero magnitude in the band")
+
+    def residual(p):
+        r = (gate_response(p, f) - hn) / np.abs(hn)
+        return np.concatenate([r.real, r.imag])
+
+    # start: natural frequency where the phase passes -90 degrees, no peaking, a far zero
+    phase = np.unwrap(np.angle(hn))
+    below = np.nonzero(phase < -np.pi / 2)[0]
+    start = f[below[0]] if below.size else f[-1]
+    p = np.array([start, 0.7, 10.0 * start])
+    cost = float(np.sum(residual(p) ** 2))
+    lam = 1e-3
+    for _ in range(iterations):
+        r = residual(p)
+        jac = np.empty((r.size, 3))
+        for j in range(3):
+            dp = np.zeros(3)
+            dp[j] = 1e-6 * p[j]
+            jac[:, j] = (residual(p + dp) - r) / dp[j]
+        a = jac.T @ jac
+        try:
+            delta = np.linalg.solve(a + lam * np.diag(np.diag(a)), -(jac.T @ r))
+        except np.linalg.LinAlgError as err:
+            raise ModelError(f"the gate response's fit is singular ({err})") from err
+        trial = p + delta
+        trial_cost = float(np.sum(residual(trial) ** 2)) if np.all(trial > 0) else math.inf
+        if trial_cost < cost:
+            done = cost - trial_cost < 1e-12 * cost
+            p, cost, lam = trial, trial_cost, lam * 0.3
+            if done:
+                break
+        else:
+            lam *= 10.0
+            if lam > 1e12:
+                break
+    worst = float(np.max(np.abs(gate_response(p, f) - hn) / np.abs(hn)))
+    if worst > 0.05:
+        raise ModelError(f"the gate response does not fit (worst error {worst:.1%})")
+    return {"fgn": float(p[0]), "qg": float(p[1]), "fgz": float(p[2]), "worst_rel": worst}
+
+
+def core_sweep(core):
+    """u (V) and the current of one device (A) of bench blk_core's gate sweep."""
+    d = core["ud_v"]
+    if not d > 0:
+        raise ModelError(f"blk_core's gate step ud_v is {d}")
+    u = (np.arange(SWEEP_POINTS) - (SWEEP_POINTS - 1) // 2) * d / 4.0
+    current = np.array([core[f"iq_ua_{k:02d}"] for k in range(SWEEP_POINTS)]) * 1e-6
+    return u, current
+
+
+def model_parameters(summer, core, gate_ac, temp_c, gg):
+    """The model's parameters (dict, SI units) from the records at one corner.
+
+    gate_ac: (freq, h) of blk_summer_ac.txt; gg: the gate drive the core bench was run with (the
+    summer's g1_v at this corner)."""
+    vt = thermal_voltage(temp_c)
+    gate = fit_gate_response(*gate_ac)
+    u, current = core_sweep(core)
+    fitted = fit_law(u, current, vt)
+    rout = core["rl_kohm"] * 1e3
+    fo = core["fo_mhz"] * 1e6
+    if not (rout > 0 and fo > 0 and summer["fg_mhz"] > 0 and summer["rin_kohm"] > 0 and gg > 0):
+        raise ModelError("a resistance, pole or gain of the records is not positive")
+    cint = 1.0 / (2.0 * math.pi * fo * rout) - BENCH_LOAD_F + IP_LOAD_F
+    if cint < 0:
+        raise ModelError(f"the output pole {fo:.4g} Hz is faster than the bench's load allows")
+    return {
+        "rin": summer["rin_kohm"] * 1e3,
+        "gf": summer["gf"],
+        "vcmi0": VCM_IN,
+        "f01": summer["f01_v"], "f02": summer["f02_v"],
+        "f03": summer["f03_v"], "f04": summer["f04_v"],
+        "fgn": gate["fgn"], "qg": gate["qg"], "fgz": gate["fgz"],
+        "f0": core_f0(summer),
+        "kp": fitted["kp"], "vov0": fitted["vov0"], "theta": fitted["theta"],
+        "nsub": fitted["nsub"],
+        "rout": rout, "cint": cint,
+        "vocm": core["voc_v"],
+        "vos": core["vos_mv"] * 1e-3,
+        "ft1": core["ft1_v"] / gg, "ft2": core["ft2_v"] / gg,
+    }
+
+
+def core_f0(summer):
+    """The gate level the core bench is run at: the summer's mean rest level."""
+    return summer["f0_v"]
+
+
+def model_card(params, name="sqm"):
+    """A .model card for ngspice's OSDI device of model/sqdemod.va."""
+    body = " ".join(f"{key}={params[key]:.10g}" for key in sorted(params))
+    return f".model {name} sqdemod_va {body}\n"
+
+
+def write_case(run_folder, out_folder, made):
+    """Copy the block-bench records of one model-bench run into a test case folder.
+
+    summer.txt and core.txt keep the figure lines of blk_summer.log and blk_core.log (each read
+    and checked first), gate_ac.txt is blk_summer_ac.txt unchanged; README.md says where they
+    came from (`made`)."""
+    import os
+    import shutil
+    os.makedirs(out_folder, exist_ok=True)
+    for log, out, names in (("blk_summer.log", "summer.txt", SUMMER_FIGURES),
+                            ("blk_core.log", "core.txt", CORE_FIGURES)):
+        figures = read_record(os.path.join(run_folder, log), names)
+        with open(os.path.join(out_folder, out), "w", encoding="utf-8") as handle:
+            handle.write(f"* generated by `make model-case` (meas/sqmodel.py) from {log}: {made}\n")
+            for name in names:
+                handle.write(f"{name} = {figures[name]!r}\n")
+    shutil.copyfile(os.path.join(run_folder, "blk_summer_ac.txt"),
+                    os.path.join(out_folder, "gate_ac.txt"))
+    with open(os.path.join(out_folder, "README.md"), "w", encoding="utf-8") as handle:
+        handle.write(
+            "# Block-bench records of the typical corner (test case of the model's tests)\n\n"
+            "Generated by `make model-case` (meas/sqmodel.py): the figures that bench blk_summer and "
+            "bench blk_core printed (summer.txt, core.txt) and the summer's gate response "
+            "(gate_ac.txt, ngspice wrdata), from the model bench run at tt "
+            f"(transistors: the core extracted, the other blocks schematic); {made}.\n")
+
+
+if __name__ == "__main__":
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(description="Write the model's test case from a model-bench run")
+    parser.add_argument("--case", nargs=2, metavar=("RUN_FOLDER", "OUT_FOLDER"), required=True)
+    parser.add_argument("--made", required=True, help="what run made it, for the README")
+    args = parser.parse_args()
+    try:
+        write_case(args.case[0], args.case[1], args.made)
+    except (ModelError, OSError) as err:
+        print(f"sqmodel: {err}", file=sys.stderr)
+        sys.exit(1)

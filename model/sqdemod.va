@@ -1,0 +1,143 @@
+// sqdemod: behavioural model of the square-law four-quadrant multiplier (Verilog-A, OpenVAF).
+//
+// Ports as the IP: vdd vss in1p in1n (V1, sensor) in2p in2n (V2, carrier) outp outn.
+// It reads as the circuit's equations, block by block:
+//   summer  each pin sees two poly resistors rin to the summing nodes s1..s4 (s1 = (in1p+in2p)/2,
+//           s2 = (in1n+in2n)/2, s3 = (in1p+in2n)/2, s4 = (in1n+in2p)/2); a source follower of
+//           gain gf moves each quad gate to gk = f0k + gf*(sk - vcmi0) through the gate response
+//           H(s) = (1 + s/wz) / (1 + s/(w0*q) + s^2/w0^2): the follower's output impedance rises
+//           with frequency (its gate is fed from the resistors), so with the quad's gates it peaks
+//           (fitted on the summer bench loaded by the quad, from 100 kHz to 150 MHz);
+//   core    each quad device carries I = kp/2*xe^2*(1 + theta*xe), xe the overdrive
+//           x = vov0 - (gk - f0) + dvs through a smooth moderate-inversion tail
+//           xe = 2*n*Vt*ln(1 + exp(x/(2*n*Vt))); M1, M2 (gates g1, g2) feed outp, M3, M4 feed outn;
+//           the triode loads are the output resistance rout at the operating point;
+//   cmfb    moves the quad's source (dvs, common to the four overdrives) until the quad's total
+//           current is its rest value 4*I(vov0), with a first-order loop of bandwidth fcm: at DC
+//           the output common mode stays at vocm, at the carrier's second harmonic it ripples;
+//   outputs Norton form: each output is rout to vocm + rout*(its two devices' current less half
+//           the rest total) in parallel with cint, so the output pole is
+//           1/(2*pi*rout*(cint + external load));
+//   static  output offset vos, and a feedthrough term per input (ft1, ft2: output volts per volt of
+//           the gate difference that carries V1 or V2), the core's own asymmetry;
+//   supply  a constant current idd from vdd to vss.
+// ddt and plain expressions only: OpenVAF is continuous-time (no transition, cross, timer,
+// absdelay or idtmod).
+// Parameters come from the block benches at the same corner (meas/sqmodel.py, run by the model
+// bench meas/modelbench.py); the defaults are the typical corner's (model bench at tt, extracted
+// core, other blocks schematic), except fcm and idd (see their lines).
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn);
+    inout vdd, vss, in1p, in1n, in2p, in2n, outp, outn;
+    electrical vdd, vss, in1p, in1n, in2p, in2n, outp, outn;
+    electrical s1, s2, s3, s4;      // summing nodes: the followers' gates
+    electrical a1, a2, a3, a4;      // gate response, first state (volts)
+    electrical b1, b2, b3, b4;      // gate response, second state (its rate over w0, volts)
+    electrical dvs;                 // the cmfb's move of the quad's source (volts)
+
+    // summer
+    parameter real rin   = 19.6e3  from (0:inf);      // each input resistor, Ohm
+    parameter real gf    = 0.978   from (0:inf);      // follower gain, gate per summing node
+    parameter real vcmi0 = 0.78;                      // input common mode the rest levels belong to, V
+    parameter real f01   = 0.2516;                    // rest level of each gate at vcmi0, V
+    parameter real f02   = 0.2516;
+    parameter real f03   = 0.2516;
+    parameter real f04   = 0.2516;
+    parameter real fgn   = 40.3e6  from (0:inf);      // gate response: natural frequency, Hz
+    parameter real qg    = 0.96    from (0:inf);      // gate response: quality factor
+    parameter real fgz   = 148e6   from (0:inf);      // gate response: zero, Hz
+    // core
+    parameter real f0    = 0.2516;                    // gate level the core was fitted at, V
+    parameter real kp    = 0.729e-3 from (0:inf);     // square-law coefficient, A/V^2
+    parameter real vov0  = 0.200;                     // overdrive at rest (gates at f0), V
+    parameter real theta = 0.65;                      // mobility term, 1/V
+    parameter real nsub  = 1.60    from (0:inf);      // slope factor of the moderate-inversion tail
+    parameter real rout  = 4.50e3  from (0:inf);      // output resistance a side, Ohm
+    parameter real cint  = 0.206e-12 from [0:inf);    // own capacitance a side, F
+    parameter real vocm  = 0.116;                     // output common mode, V
+    parameter real vos   = 0.0;                       // output offset, V
+    parameter real ft1   = 0.0;                       // feedthrough of V1, V per V of gate difference
+    parameter real ft2   = 0.0;                       // feedthrough of V2, V per V of gate difference
+    // cmfb: loop bandwidth, the CM loop's unity gain at tt (bench stb); not extracted per corner
+    parameter real fcm   = 3.8e6   from (0:inf);
+    // supply current: the idd bench at tt (228 uA, extracted core); not extracted per corner
+    parameter real idd   = 228e-6  from [0:inf);
+
+    real w0, rz, nvt2, itot0, gm0, y1, y2, y3, y4, x1, x2, x3, x4, i1, i2, i3, i4, w1, w2, vst;
+
+    // quad device current against its overdrive: square law, mobility term, moderate-inversion tail
+    analog function real iquad;
+        input x, k, th, nv2;
+        real x, k, th, nv2, xe, a;
+        begin
+            a = x / nv2;
+            if (a > 40.0)
+                xe = x;
+            else
+                xe = nv2 * ln(1.0 + exp(a));
+            iquad = 0.5 * k * xe * xe * (1.0 + th * xe);
+        end
+    endfunction
+
+    analog begin
+        w0   = 2.0 * `M_PI * fgn;
+        rz   = fgn / fgz;
+        nvt2 = 2.0 * nsub * $vt;
+        itot0 = 4.0 * iquad(vov0, kp, theta, nvt2);
+        gm0  = (iquad(vov0 + 1e-4, kp, theta, nvt2) - iquad(vov0 - 1e-4, kp, theta, nvt2)) / 2e-4;
+
+        // summer: the eight input resistors
+        I(in1p, s1) <+ V(in1p, s1) / rin;
+        I(in2p, s1) <+ V(in2p, s1) / rin;
+        I(in1n, s2) <+ V(in1n, s2) / rin;
+        I(in2n, s2) <+ V(in2n, s2) / rin;
+        I(in1p, s3) <+ V(in1p, s3) / rin;
+        I(in2n, s3) <+ V(in2n, s3) / rin;
+        I(in1n, s4) <+ V(in1n, s4) / rin;
+        I(in2p, s4) <+ V(in2p, s4) / rin;
+
+        // followers: a' = w0*b, b' = w0*(target - a - b/q), gate = a + (w0/wz)*b (1 S branches)
+        I(a1, vss) <+ ddt(V(a1, vss)) / w0 - V(b1, vss);
+        I(b1, vss) <+ ddt(V(b1, vss)) / w0 - (f01 + gf * (V(s1, vss) - vcmi0) - V(a1, vss) - V(b1, vss) / qg);
+        I(a2, vss) <+ ddt(V(a2, vss)) / w0 - V(b2, vss);
+        I(b2, vss) <+ ddt(V(b2, vss)) / w0 - (f02 + gf * (V(s2, vss) - vcmi0) - V(a2, vss) - V(b2, vss) / qg);
+        I(a3, vss) <+ ddt(V(a3, vss)) / w0 - V(b3, vss);
+        I(b3, vss) <+ ddt(V(b3, vss)) / w0 - (f03 + gf * (V(s3, vss) - vcmi0) - V(a3, vss) - V(b3, vss) / qg);
+        I(a4, vss) <+ ddt(V(a4, vss)) / w0 - V(b4, vss);
+        I(b4, vss) <+ ddt(V(b4, vss)) / w0 - (f04 + gf * (V(s4, vss) - vcmi0) - V(a4, vss) - V(b4, vss) / qg);
+        y1 = V(a1, vss) + rz * V(b1, vss);
+        y2 = V(a2, vss) + rz * V(b2, vss);
+        y3 = V(a3, vss) + rz * V(b3, vss);
+        y4 = V(a4, vss) + rz * V(b4, vss);
+
+        // core: a device's overdrive falls as its gate rises (PMOS) and rises with the source
+        x1 = vov0 - (y1 - f0) + V(dvs, vss);
+        x2 = vov0 - (y2 - f0) + V(dvs, vss);
+        x3 = vov0 - (y3 - f0) + V(dvs, vss);
+        x4 = vov0 - (y4 - f0) + V(dvs, vss);
+        i1 = iquad(x1, kp, theta, nvt2);
+        i2 = iquad(x2, kp, theta, nvt2);
+        i3 = iquad(x3, kp, theta, nvt2);
+        i4 = iquad(x4, kp, theta, nvt2);
+
+        // cmfb: dvs' = -2*pi*fcm * (total - rest total) / (4*gm0)
+        I(dvs, vss) <+ ddt(V(dvs, vss)) / (2.0 * `M_PI * fcm) + (i1 + i2 + i3 + i4 - itot0) / (4.0 * gm0);
+
+        // static terms: offset, and the gate differences that carry V1 and V2 (rest levels out)
+        w1 = 0.25 * ((y1 - y2 - (f01 - f02)) + (y3 - y4 - (f03 - f04)));
+        w2 = 0.25 * ((y1 - y2 - (f01 - f02)) - (y3 - y4 - (f03 - f04)));
+        vst = vos + ft1 * w1 + ft2 * w2;
+
+        // outputs: Norton form around the common mode the cmfb holds
+        I(outp, vss) <+ (V(outp, vss) - (vocm + rout * (i1 + i2 - 0.5 * itot0) + 0.5 * vst)) / rout;
+        I(outp, vss) <+ ddt(cint * V(outp, vss));
+        I(outn, vss) <+ (V(outn, vss) - (vocm + rout * (i3 + i4 - 0.5 * itot0) - 0.5 * vst)) / rout;
+        I(outn, vss) <+ ddt(cint * V(outn, vss));
+
+        // supply
+        I(vdd, vss) <+ idd;
+    end
+endmodule

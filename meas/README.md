@@ -7,11 +7,15 @@ Each subcommand prints `name = value` lines, or one error on stderr, a non-zero 
 - `startup FILE --typical-ua X`: `final_ua` = time-weighted mean |iref| over 90..100 us; `t_ready_us` = last time |iref| is over 10 % from final (0 if never); `started` = 1; if final < 0.3 X the reference never started: `started` = 0 and `t_ready_us` is the record's end (it was ready nowhere), which fails the row.
 - `demod FILE --fc F --a1 A --a2 A --settle-periods N`: `gain` = 2 mean(vout)/(a1 a2) over the whole carrier periods after N (`periods`, at least 5).
 - `quad FILE_I FILE_Q` (same options): in-phase `gain` and `quad_pct` = 100 |mean_Q|/|mean_I| over the same periods.
-- `idd FILE --from-us T0 --to-us T1`: `idd_ua` = time-weighted mean |idd| over the window. Tests: `python3 -m unittest discover -s tests/meas -t .`
+- `idd FILE --from-us T0 --to-us T1`: `idd_ua` = time-weighted mean |idd| over the window. Tests: `python3 -m unittest discover -s tests/meas -t .` (tests/meas/test_sqmodel.py compiles the model with OpenVAF and runs it in ngspice)
 
 Record generators (read the `name = value` lines that `signoff sim` runs printed, via `meas/simrecord.py`; a run that failed, or printed no figure or a garbled one, is marked failed and never read as a pass; they exit 1 after writing when any run failed):
 - `crossings_table.py CONFIG RUNS OUT`: `doc/crossings.md` from `make crossings`: each figure of dc, startup, stb and op at each crossing of CONFIG against the specification's limit or the design budget, misses marked, and the worst crossing of each (least margin to the nearer limit; the first crossing in CONFIG's order on a tie).
 - `mismatch_table.py RUNS OUT --ft-samples N --dc-samples M`: `doc/mismatch.md` from `make mismatch`: yield (share of the N samples with ft_pct <= 5 %, failed samples counting against it), the worst sample with its index and seed, mean and sigma (n - 1) of ft_pct; mean and sigma of offset_mv, mean, sigma and sigma/mean of the gain over the M dc samples.
 - `extracted_table.py RUNS OUT`: `doc/extracted.md` from `make extracted`: gain and nl_pct (bench dc) and bw_mhz (bench ac) at the five corners of signoff/corners.toml, schematic and extracted core side by side, the difference in % (extracted against schematic), each against the limit read from the locked limits (bandwidth binding at its row's corners only, recorded elsewhere); a run that failed, printed no figure or ran the other view is marked failed.
+
+The model (model/sqdemod.va):
+- `sqmodel.py`: the model's parameters from the block benches' records (bench blk_summer's figures and gate AC record, bench blk_core's figures and gate sweep): the quad law I = kp/2 xe^2 (1 + theta xe) with its moderate-inversion tail fitted to the gate sweep (Levenberg-Marquardt, relative error, fails above 1 %), the curvature K = [I(d) + I(-d) - 2 I(0)]/d^2, the second-order gate response fitted to the AC record up to 150 MHz (fails above 5 %), the .model card. A missing or garbled record, an error line, a figure printed twice with two values or not a finite number raises ModelError. `python3 meas/sqmodel.py --case RUN OUT --made TEXT` writes the model tests' case (`make model-case`).
+- `modelbench.py`: the command of bench `model` (signoff/sqdemod.toml), run by signoff at each corner: compiles the model, runs the two block benches with the corner's models and cells, extracts the parameters, runs the model's 10 MHz demodulation (model/demod.sp, 200 periods after 20) and four-point DC gain (model/dc4.sp) and the transistors' demod bench (bench/demod.sp), prints `gain_err_pct` = 100 |G_model - G_transistors| / |G_transistors|, `dc_err_pct` (model against the core bench, four-point DC) and the parameters; exits non-zero with no figure when a step fails.
 
 Plots: `plot_layout.py GDS PNG` draws `doc/img/core_layout.png`, the drawn core from build/core.gds (KLayout's Python module); `plot_datasheet.py` and `plot_demod.py` draw the datasheet's curves.
