@@ -1,9 +1,11 @@
 * dc: whole circuit, DC grid of V1 x V2 in -100..100 mV; four-point gain and nonlinearity
 * Prints gain (1/V) and nl_pct (% of FS) through the post script meas/sqmeas.py dc.
+* vcmi: both inputs' common mode, 0.78 V (interface requirement); records sweep it with --at.
+.param vcmi=0.78
 .include bench/drive.inc
 .include spice/sqdemod.spice
 vdd vdd 0 {vdd}
-vc c 0 0.78
+vc c 0 {vcmi}
 vv1 a1 c 0
 vv2 a2 c 0
 xd1 c a1 in1p in1n bal1k
