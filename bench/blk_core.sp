@@ -7,7 +7,9 @@
 * the real bias block. vs comes from a bench servo, not the cmfb: an ideal amplifier (gain 300)
 * that holds the output common mode at vcm, as the cmfb does at DC; it is switched off (gain 0,
 * vs held at its rest value) where the outputs are held. Loaded by its next stage: 1 pF on each
-* output plus the cmfb's sense pair, stood in for by its gate capacitance (~0.05 pF a side).
+* output and the real cmfb, whose sense inputs hang on outp and outn; its header drives a copy of
+* vs (an ideal follower of the servo's vs), outside the loop, so the DDA sits at its operating
+* point (its inputs at vcm, the servo's work) and loads the outputs as in the whole circuit.
 * Prints (echo "name = value"):
 *   vs_v, vcm_v, voc_v  servo's vs, bias's vcm and the output common mode at rest
 *   gain   four-point Vout/(V1*V2) of the core at V1 = V2 = +-100 mV (gates gg*V), servo on, 1/V
@@ -42,8 +44,10 @@ bg2 g2 0 v = {f0} + v(u) + {gg}*(-v(x1) - v(x2))
 bg3 g3 0 v = {f0} + v(u) + {gg}*( v(x1) - v(x2))
 bg4 g4 0 v = {f0} + v(u) + {gg}*(-v(x1) + v(x2))
 xcore vsq g1 g2 g3 g4 vbl outp outn 0 core
-co1 outp 0 1.05p
-co2 outn 0 1.05p
+co1 outp 0 1p
+co2 outn 0 1p
+xcmfb vdd 0 outp outn vcm vbp vsc cmfb
+evsc vsc 0 vs 0 1
 * output holders at vcm (+ vdp on outp), switched in by resistance: 1 mOhm held, 1 TOhm free
 vdp hq 0 0
 ehp hp hq vcm 0 1

@@ -71,17 +71,34 @@ First review (R1..R7)
      - A model using K = 2 I / Vov0^2 reads the gain 21..28 % low because the kit's PMOS
        mobility rises with gate drive.
      - medium
-     - K to be taken as the curvature from the core bench, with theta in the model's law.
-     - Not built yet: the Verilog-A model and its row (model_gain) are pending.
+     - K is the curvature [I(f0+d) + I(f0-d) - 2 I(f0)] / d^2 from the core bench (bench
+       blk_core, d = g*0.1): 1.023 mA/V^2 at tt, where the law's square-law coefficient kp is
+       0.729 mA/V^2 (the curvature is 1.40 times it). The model's law is
+       kp/2 xe^2 (1 + theta xe) with a moderate-inversion tail, fitted to the core bench's
+       17-point gate sweep at each corner (worst error <= 0.04 %; theta 0.12 .. 1.07 /V), and it
+       carries the CM loop's move of the quad's source (design notes, model CM correction).
+     - The model row (model_gain) at every corner: 1.29 .. 4.53 % (signoff run, bench model:
+       model/sqdemod.va against the whole circuit's demod bench); the model bench's four-point
+       DC check against the core bench, 0.04 .. 0.85 %. Tests (tests/meas/test_sqmodel.py): the
+       curvature of a known quadratic-plus-cubic curve within 1 %; the law's fit gives back known
+       parameters; the compiled model's four-point DC gain within 2 % of the core bench's at tt
+       (tests/cases/model_tt, ``make model-case``); a missing or garbled block-bench record fails.
+       Planted fault 2 (tests/faults/vbl_from_vcm.patch: the core's load gates on vcm at the top
+       level, which the block benches cannot see) fails the model row at all five corners.
    * - R7
      - The gate pole of the quad, loaded through the followers, lowers the bandwidth; a model
        with only an output pole reads the 10 MHz demodulation high.
      - medium
-     - Followers drive the gates directly (22.6 uA at tt). Gate pole 42 .. 59 MHz over the
-       locked corners (bench blk_summer): under the plan's budget (>= 90 MHz tt, >= 60 MHz ss);
-       listed on the pending list. The model's input pole is not built yet.
+     - Followers drive the gates directly (22.6 uA at tt). The gate response, -3 dB at 44 .. 62
+       MHz over the locked corners (bench blk_summer), is not one pole: fed from the summing
+       resistors, the followers' output impedance rises with frequency and the response peaks
+       (+3 % at 10 MHz, +14 % near 28 MHz at tt), so the demodulated gain is ~4 % above the DC
+       gain. The model has a second-order gate response with a zero per gate, fitted to the
+       summer bench's AC record to 150 MHz (worst error 2 %). The plan's budget (>= 90 MHz at
+       tt, >= 60 MHz at ss) stays unmet and listed on the pending list.
      - The bandwidth row (bench ac) at ss_hot and ss_cold: 28.1 and 28.8 MHz (signoff run,
-       extracted core). The model row is pending.
+       extracted core). The model row at every corner, 1.29 .. 4.53 % (signoff run); a model
+       with one gate pole read 5.2 % low at tt (design notes, model gate peaking).
 
 Second review
 -------------

@@ -10,9 +10,10 @@ core extracted), SIGNOFF_DIR (the run folder), SIGNOFF_TEMP and SIGNOFF_VDD set.
   4. runs the model demodulating a 10 MHz carrier over 200 periods (model/demod.sp) and its
      four-point DC gain (model/dc4.sp);
   5. runs the transistors' demod bench (bench/demod.sp: the whole circuit, spice/sqdemod.spice);
+  6. runs the model's and the transistors' small-signal response (model/ac.sp, bench/ac.sp);
 and prints, as `name = value` lines: gain_err_pct = 100 |G_model - G_transistors| / |G_transistors|
-(the model_gain row), both gains, the DC four-point check against the core bench (dc_err_pct) and
-the extracted parameters. Nothing is shared with another bench or cached: every record is made in
+(the model_gain row), both gains, the DC four-point check against the core bench (dc_err_pct),
+both -3 dB bandwidths (bw_err_pct) and the extracted parameters. Nothing is shared with another bench or cached: every record is made in
 this run. Exits non-zero when a step fails (a tool missing, a simulation error, a record missing
 or garbled); it then prints no figure.
 """
@@ -100,6 +101,17 @@ def demod_gain(path):
         raise BenchError(str(err)) from err
 
 
+def ac_bandwidth(path):
+    """-3 dB bandwidth (MHz) of an ac record of vout, from its 100 kHz level."""
+    try:
+        data = sqmeas.read_wrdata(path)
+        freq = sqmeas._scale(data, "frequency", path)
+        vout = sqmeas._vector(data, "vout", path, kind="complex")
+        return sqmeas.ac_figures(freq, vout, 1e5)["bw_mhz"]
+    except sqmeas.MeasError as err:
+        raise BenchError(str(err)) from err
+
+
 def gate_record(path):
     """(freq, complex v(g1)) of the summer bench's AC record."""
     try:
@@ -165,6 +177,15 @@ def model_bench(root, folder, header, netlist, temp_c, vdd):
     ngspice(deck, folder)
     transistors = demod_gain(os.path.join(folder, "demod.txt"))
 
+    # bandwidth, model and transistors (V1 swept, V2 at 100 mV): a figure beside the row
+    deck = compose(os.path.join(root, "model", "ac.sp"), os.path.join(folder, "model_ac.sp"),
+                   corner)
+    ngspice(deck, folder)
+    model_bw = ac_bandwidth(os.path.join(folder, "model_ac.txt"))
+    deck = compose(os.path.join(root, "bench", "ac.sp"), os.path.join(folder, "ac.sp"), cells)
+    ngspice(deck, folder)
+    transistors_bw = ac_bandwidth(os.path.join(folder, "ac.txt"))
+
     u, current = sqmodel.core_sweep(core)
     fitted = sqmodel.fit_law(u, current, sqmodel.thermal_voltage(temp_c))
     return {
@@ -175,6 +196,9 @@ def model_bench(root, folder, header, netlist, temp_c, vdd):
         "dc_err_pct": relative_pct(model_dc, core["gain"]),
         "model_dc_gain": model_dc,
         "core_dc_gain": core["gain"],
+        "model_bw_mhz": model_bw,
+        "tr_bw_mhz": transistors_bw,
+        "bw_err_pct": relative_pct(model_bw, transistors_bw),
         "k_ma": core["k_ma"],
         "kp_ma": params["kp"] * 1e3,
         "vov0_v": params["vov0"],

@@ -14,7 +14,7 @@ parameters as a .model card. Its equations are those of model/sqdemod.va:
           K = [I(d) + I(-d) - 2 I(0)] / d^2 is the curvature that sets the gain (design review R6),
           kept as a figure to compare with the fitted law's;
           rout = the output resistance a side (rl_kohm), cint = 1/(2 pi fo rout) less the bench's
-          1.05 pF plus the cmfb's 0.05 pF stand-in that is the IP's own;
+          1 pF (what stays is the core's and the cmfb's sense inputs' own);
           vocm, vos and the feedthrough per input (ft1_v, ft2_v over the bench's gate drive gg).
 
 A record that is missing, garbled, has an error line, a figure missing, twice with two values or
@@ -29,10 +29,9 @@ BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 ZERO_KELVIN_C = 273.15
 # The model's input common mode: the benches drive every input at 0.78 V (interface requirement).
 VCM_IN = 0.78
-# The core bench's load a side (1 pF plus a 0.05 pF stand-in for the cmfb's sense gates), and the
-# part of it that belongs to the IP (the cmfb's gates); the user's 1 pF stays outside the model.
-BENCH_LOAD_F = 1.05e-12
-IP_LOAD_F = 0.05e-12
+# The core bench's own load a side (1 pF; the real cmfb's sense inputs hang there too, and they are
+# the IP's): the user's 1 pF stays outside the model, the cmfb's load goes into cint.
+BENCH_LOAD_F = 1.0e-12
 # The gate sweep of bench blk_core: 17 points, u = (k - 8) * d / 4.
 SWEEP_POINTS = 17
 
@@ -248,7 +247,7 @@ def model_parameters(summer, core, gate_ac, temp_c, gg):
     fo = core["fo_mhz"] * 1e6
     if not (rout > 0 and fo > 0 and summer["fg_mhz"] > 0 and summer["rin_kohm"] > 0 and gg > 0):
         raise ModelError("a resistance, pole or gain of the records is not positive")
-    cint = 1.0 / (2.0 * math.pi * fo * rout) - BENCH_LOAD_F + IP_LOAD_F
+    cint = 1.0 / (2.0 * math.pi * fo * rout) - BENCH_LOAD_F
     if cint < 0:
         raise ModelError(f"the output pole {fo:.4g} Hz is faster than the bench's load allows")
     return {
