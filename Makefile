@@ -3,7 +3,8 @@
 #   make demo      the main job: the whole circuit demodulating a 10 MHz carrier at tt (prints its
 #                  gain, writes build/demod_tt.png)
 #   make test      measurement-code tests, then `signoff run` on every configuration in signoff/
-#   make datasheet the datasheet's plots in doc/img/ (after `make signoff` and `make demo`)
+#   make datasheet the datasheet's plots in doc/img/ from runs it makes (dc, demod at tt; ac and the
+#                  model bench at the five corners) and the samples of `make mismatch`
 #   make model     the Verilog-A model (model/sqdemod.va) compiled with OpenVAF -> build/model/
 #   make model-case the typical corner's block-bench records for the model's tests (tests/cases/)
 #   make layout    the core's layout: layout/core.tcl in Magic, in an empty build/layout/ -> build/core.gds
@@ -14,6 +15,12 @@
 #   make mismatch  ft at ss_hot over 200 mismatch samples, dc at tt over 40; writes doc/mismatch.md
 #   make extracted dc and ac at the five sign-off corners, extracted core and schematic, 8 runs at
 #                  once; writes the record doc/extracted.md (a record outside CI, like the two above)
+#   make records   the four records below on the Verilog-A model, with their transistor checks
+#   make records-model the model bench at the five corners (the .model cards the records use)
+#   make records-dc    DC transfer surface, model 41 x 41 against the dc bench -> doc/records/dc_surface.md
+#   make records-demod the model demodulating 10,000 carrier periods at tt -> doc/records/demod_long.md
+#   make records-cm    gain and nonlinearity against the inputs' common mode -> doc/records/input_cm.md
+#   make records-pvt   the model bench at tt over supply and temperature -> doc/records/supply_temp.md
 # crossings and mismatch are records outside CI: their results are committed, failures too.
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -55,10 +62,33 @@ demo: netlist layout
 	signoff sim signoff/sqdemod.toml demod --corner tt
 	python3 meas/plot_demod.py build/signoff/sqdemod.sim.demod/spec/demod/tt/demod.txt build/demod_tt.png "extracted core"
 
-# Generated plots, committed: from the last `make signoff` (dc, ac) and `make demo` runs.
-datasheet:
-	python3 meas/plot_datasheet.py build/signoff/sqdemod/spec doc/img "extracted core"
-	python3 meas/plot_demod.py build/signoff/sqdemod.sim.demod/spec/demod/tt/demod.txt doc/img/demod_tt.png "extracted core"
+# The datasheet's plots in doc/img/ (generated, committed), drawn from runs made here: dc and
+# demod at tt, ac and model at each corner of signoff/corners.toml (and idd there, for the
+# datasheet's supply-current line; no plot). One line "CORNER BENCH" a run;
+# xargs starts them 8 at once, each signoff sim on one core with its own --out folder
+# build/datasheet/X/BENCH; its exit status goes to build/datasheet/X/BENCH.rc after it ends (no
+# file: it never finished), its output to BENCH.log. The feedthrough histogram reads the samples
+# of `make mismatch` (build/mismatch/ft), which this target does not run again. Every plot is
+# drawn even when another fails; the target fails if any did. Each plot's caption names its run
+# and the netlists the run states.
+DATASHEET_JOBS ?= 8
+datasheet: netlist layout
+	rm -rf build/datasheet
+	@mkdir -p build/datasheet
+	@set -o pipefail; corners=$$(python3 meas/plot_records.py --list-corners) || exit 1; \
+	  { for c in $$corners; do echo "$$c model"; done; echo "tt dc"; echo "tt demod"; \
+	    for c in $$corners; do echo "$$c ac"; echo "$$c idd"; done; } > build/datasheet/runs.txt
+	@xargs -P $(DATASHEET_JOBS) -L 1 $(SHELL) -c 'd=build/datasheet/$$0; mkdir -p $$d; \
+	  signoff sim signoff/sqdemod.toml $$1 --corner $$0 -j 1 --out $$d/$$1 \
+	    > $$d/$$1.log 2>&1; rc=$$?; echo $$rc > $$d/$$1.rc; echo "== $$0 $$1: exit $$rc"' \
+	  < build/datasheet/runs.txt
+	@made="make datasheet, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"; status=0; \
+	python3 meas/plot_datasheet.py build/datasheet doc/img --made "$$made" || status=1; \
+	python3 meas/plot_demod.py build/datasheet/tt/demod/spec/demod/tt/demod.txt doc/img/demod_tt.png \
+	  --run build/datasheet/tt/demod --made "$$made" || status=1; \
+	python3 meas/plot_model.py build/datasheet doc/img/model_vs_transistors.png --made "$$made" || status=1; \
+	python3 meas/plot_ft_hist.py build/mismatch doc/img/ft_histogram.png --samples $(FT_SAMPLES) || status=1; \
+	exit $$status
 
 # The Verilog-A model, compiled with OpenVAF (the model bench compiles its own copy in its run folder).
 model: build/model/sqdemod.osdi
@@ -152,6 +182,48 @@ extracted: netlist layout
 	  < build/extracted/runs.txt
 	python3 meas/extracted_table.py build/extracted doc/extracted.md \
 	  --made "make extracted, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
+
+# Records on the Verilog-A model (model/sqdemod.va), outside CI, each with its transistor check;
+# meas/records.py lists each record's runs and writes it into doc/records/. One line "BASE
+# COMMAND..." a run (`records.py jobs R`); xargs starts them in that order, 8 at once, each
+# ngspice single-threaded; a run's output goes to BASE.log and its exit status to BASE.rc after it
+# ends (no file: it never finished). A failed run is marked failed in its record, which is still
+# written; the generator then exits 1. records-model makes the .model card of each corner (the
+# model bench), which the model's decks of the other records load.
+.PHONY: records records-model records-dc records-demod records-cm records-pvt
+RECORDS_JOBS ?= 8
+RECORDS_RUN = xargs -P $(RECORDS_JOBS) -L 1 $(SHELL) -c 'mkdir -p $$(dirname $$0); \
+  "$$@" > $$0.log 2>&1; rc=$$?; echo $$rc > $$0.rc; echo "== $$0: exit $$rc"'
+RECORDS_MADE = $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)
+records: records-dc records-demod records-cm records-pvt
+
+records-model: netlist layout
+	rm -rf build/records/model
+	set -o pipefail; python3 meas/records.py jobs model | $(RECORDS_RUN)
+
+records-dc: records-model
+	rm -rf build/records/dc
+	set -o pipefail; python3 meas/records.py jobs dc | $(RECORDS_RUN)
+	python3 meas/records.py write dc build/records doc/records/dc_surface.md \
+	  --made "make records-dc, $(RECORDS_MADE)"
+
+records-demod: records-model
+	rm -rf build/records/demod
+	set -o pipefail; python3 meas/records.py jobs demod | $(RECORDS_RUN)
+	python3 meas/records.py write demod build/records doc/records/demod_long.md \
+	  --png doc/img/demod_spectrum.png --made "make records-demod, $(RECORDS_MADE)"
+
+records-cm: records-model
+	rm -rf build/records/cm
+	set -o pipefail; python3 meas/records.py jobs cm | $(RECORDS_RUN)
+	python3 meas/records.py write cm build/records doc/records/input_cm.md \
+	  --made "make records-cm, $(RECORDS_MADE)"
+
+records-pvt: netlist layout
+	rm -rf build/records/pvt
+	set -o pipefail; python3 meas/records.py jobs pvt | $(RECORDS_RUN)
+	python3 meas/records.py write pvt build/records doc/records/supply_temp.md \
+	  --made "make records-pvt, $(RECORDS_MADE)"
 
 # The tree a record was made from: commit, and whether files differed from it.
 TREE = tree at $$(git rev-parse --short HEAD 2>/dev/null || echo 'no commit')$$(test -z "$$(git status --porcelain 2>/dev/null)" || echo ' with uncommitted changes')
