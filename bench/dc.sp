@@ -1,7 +1,10 @@
 * dc: whole circuit, DC grid of V1 x V2 in -100..100 mV; four-point gain and nonlinearity
 * Prints gain (1/V) and nl_pct (% of FS) through the post script meas/sqmeas.py dc.
 * vcmi: both inputs' common mode, 0.78 V (interface requirement); records sweep it with --at.
+* dcstep: the grid's step, 5 mV (41 x 41 points): the fit residual's worst point lies inside the
+* range, and a 20 mV grid read it ~1.3 times low (design notes, nonlinearity grid).
 .param vcmi=0.78
+.param dcstep=0.005
 .include bench/drive.inc
 .include spice/sqdemod.spice
 vdd vdd 0 {vdd}
@@ -13,11 +16,16 @@ xd2 c a2 in2p in2n bal1k
 xdut vdd 0 in1p in1n in2p in2n outp outn sqdemod
 co1 outp 0 1p
 co2 outn 0 1p
+* the grid's step as a node voltage, for the control block
+vstep st 0 {dcstep}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vv1 -0.1 0.1 0.02 vv2 -0.1 0.1 0.02
+op
+let stp = v(st)
+set stps = "$&stp"
+dc vv1 -0.1 0.1 $stps vv2 -0.1 0.1 $stps
 let v1 = v(a1) - v(c)
 let v2 = v(a2) - v(c)
 let vout = v(outp) - v(outn)

@@ -62,9 +62,11 @@ GENERATOR = "meas/records.py"
 FC = 10e6
 AMPLITUDE = 0.1
 SETTLE_PERIODS = 20
-# Transistors' dc bench grid (bench/dc.sp): +-100 mV in 20 mV steps.
+# Transistors' dc bench grid in the records: +-100 mV in 20 mV steps (bench/dc.sp's .param dcstep,
+# set with --at; the sign-off runs it at its default 5 mV, whose 1681 points take ~2 min a run).
 TR_STEP = 0.02
 TR_VMAX = 0.1
+TR_DCSTEP_AT = f"dcstep={TR_STEP:g}"
 # Long demodulation: periods averaged, largest time step; the step check: shorter record, 3 steps.
 LONG_PERIODS = 10000
 LONG_TMAX = 0.25e-9
@@ -175,7 +177,8 @@ def jobs(record, runs=RUNS, corners=None):
         return ([deck_line("dc_surface", x, card_folder(runs, x),
                            os.path.join(runs, "dc", "model", x), [f"vcmi={CM_NOMINAL:g}"])
                  for x in names]
-                + [sim_line("dc", x, os.path.join(runs, "dc", "tr", x)) for x in names])
+                + [sim_line("dc", x, os.path.join(runs, "dc", "tr", x), [TR_DCSTEP_AT])
+                   for x in names])
     if record == "demod":
         card = card_folder(runs, "tt")
         long = [deck_line("demod_long", "tt", card, os.path.join(runs, "demod", "long"),
@@ -187,7 +190,8 @@ def jobs(record, runs=RUNS, corners=None):
                                   f"tmax={h:.10g}"]) for h in CHECK_TMAX]
     if record == "cm":
         card = card_folder(runs, CM_MODEL_CORNER)
-        return ([sim_line("dc", x, os.path.join(runs, "cm", "tr", x, cm_tag(v)), [f"vcmi={v:.2f}"])
+        return ([sim_line("dc", x, os.path.join(runs, "cm", "tr", x, cm_tag(v)),
+                          [f"vcmi={v:.2f}", TR_DCSTEP_AT])
                  for x in names for v in CM_VALUES]
                 + [deck_line("dc_surface", CM_MODEL_CORNER, card,
                              os.path.join(runs, "cm", "model", cm_tag(v)), [f"vcmi={v:.2f}"])
@@ -533,7 +537,8 @@ def render_dc(rows, made, out):
         "line through 1 kOhm, 1 pF on each output), with the .model card that the model bench "
         f"extracted at the same corner (`signoff sim {CONFIG} model --corner X -j 1 --out "
         f"{RUNS}/model/X`). **Transistor** figures are the dc bench's (`signoff sim {CONFIG} dc "
-        f"--corner X -j 1 --out {RUNS}/dc/tr/X`, bench/dc.sp: 11 x 11 points, 20 mV steps), the "
+        f"--corner X --at {TR_DCSTEP_AT} -j 1 --out {RUNS}/dc/tr/X`, bench/dc.sp at 11 x 11 points, "
+        "20 mV steps; sign-off runs the same bench at 5 mV steps), the "
         "core extracted (C only), the other blocks schematic; netlists as the runs state them: "
         + "; ".join(sorted({r['summary'] for r in rows if r.get('summary')}) or
                     ["not stated by any run"]) + ".")
@@ -875,8 +880,9 @@ def render_cm(tr, model, names, lims, made, out):
     text = header(
         "Input common mode: transistors, with the model at tt", "cm", "records-cm", out, made,
         "**Transistor** figures are the dc bench's (`signoff sim "
-        f"{CONFIG} dc --corner X --at vcmi=V -j 1 --out {RUNS}/cm/tr/X/vcmi_V`; bench/dc.sp, "
-        "11 x 11 points over +-100 mV, its `.param vcmi` the inputs' common mode), the core "
+        f"{CONFIG} dc --corner X --at vcmi=V --at {TR_DCSTEP_AT} -j 1 --out {RUNS}/cm/tr/X/vcmi_V`; "
+        "bench/dc.sp at 11 x 11 points over +-100 mV, its `.param vcmi` the inputs' common mode; "
+        "sign-off runs the same bench at 5 mV steps), the core "
         "extracted (C only), the other blocks schematic; netlists as the runs state them: "
         + ("; ".join(summaries) or "not stated by any run") + ". **Model** figures are the "
         "Verilog-A model's at tt (model/dc_surface.sp at the same common mode, with the .model "

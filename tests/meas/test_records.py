@@ -361,11 +361,11 @@ class Jobs(unittest.TestCase):
         lines = rec.jobs("dc", "R", ["tt", "ss_hot"])
         self.assertEqual(len(lines), 4)
         self.assertEqual(lines[2], "R/dc/tr/tt signoff sim signoff/sqdemod.toml dc --corner tt "
-                                   "-j 1 --out R/dc/tr/tt")
+                                   "--at dcstep=0.02 -j 1 --out R/dc/tr/tt")
         self.assertIn("--param vcmi=0.78", lines[0])
         cm = rec.jobs("cm", "R", ["tt"])
         self.assertEqual(len(cm), 2 * len(rec.CM_VALUES))
-        self.assertIn("--at vcmi=0.60 -j 1", cm[0])
+        self.assertIn("--at vcmi=0.60 --at dcstep=0.02 -j 1", cm[0])
         long = rec.jobs("demod", "R", ["tt"])[0]
         self.assertIn("--param tstop=0.001002 --param tmax=2.5e-10", long)
         with self.assertRaises(rec.RecordError):
