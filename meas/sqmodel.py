@@ -97,6 +97,40 @@ def law(x, kp, theta, nsub, vt):
     return 0.5 * kp * xe * xe * (1.0 + theta * xe)
 
 
+def levenberg_marquardt(residual, start, allowed, what, iterations, rel_tol, abs_tol):
+    """Least squares of residual(p) from start: Levenberg-Marquardt with a forward-difference
+    Jacobian (steps 1e-6 of each parameter, at least 1e-9). A trial that allowed(trial) refuses
+    counts as worse. Stops when a step gains less than rel_tol*cost + abs_tol, the damping runs
+    away, or after `iterations`; ModelError (naming `what`) on a singular step."""
+    p = np.array(start, dtype=float)
+    cost = float(np.sum(residual(p) ** 2))
+    lam = 1e-3
+    for _ in range(iterations):
+        r = residual(p)
+        jac = np.empty((r.size, p.size))
+        for j in range(p.size):
+            dp = np.zeros_like(p)
+            dp[j] = 1e-6 * max(abs(p[j]), 1e-3)
+            jac[:, j] = (residual(p + dp) - r) / dp[j]
+        a = jac.T @ jac
+        try:
+            delta = np.linalg.solve(a + lam * np.diag(np.diag(a)), -(jac.T @ r))
+        except np.linalg.LinAlgError as err:
+            raise ModelError(f"{what} is singular ({err})") from err
+        trial = p + delta
+        trial_cost = float(np.sum(residual(trial) ** 2)) if allowed(trial) else math.inf
+        if trial_cost < cost:
+            done = cost - trial_cost < rel_tol * max(cost, 1e-30) + abs_tol
+            p, cost, lam = trial, trial_cost, lam * 0.3
+            if done:
+                break
+        else:
+            lam *= 10.0
+            if lam > 1e12:
+                break
+    return p
+
+
 def fit_law(u, current, vt, iterations=200):
     """Fit kp, vov0, theta, nsub of the law to I(u) (u the gate move, I falling as u rises).
 
@@ -119,36 +153,9 @@ def fit_law(u, current, vt, iterations=200):
         kp, vov0, theta, nsub = p
         return (law(vov0 - u, kp, theta, nsub, vt) - current) / current
 
-    p = np.array([max(kc, 1e-9), 2.0 * current[mid] / gm, 0.0, 1.4])
-    lam = 1e-3
-    cost = float(np.sum(residual(p) ** 2))
-    for _ in range(iterations):
-        r = residual(p)
-        jac = np.empty((u.size, p.size))
-        for j in range(p.size):
-            dp = np.zeros_like(p)
-            dp[j] = 1e-6 * max(abs(p[j]), 1e-3)
-            jac[:, j] = (residual(p + dp) - r) / dp[j]
-        a = jac.T @ jac
-        g = jac.T @ r
-        try:
-            delta = np.linalg.solve(a + lam * np.diag(np.diag(a)), -g)
-        except np.linalg.LinAlgError as err:
-            raise ModelError(f"the law's fit is singular ({err})") from err
-        trial = p + delta
-        if trial[0] > 0 and trial[3] > 0.5:
-            trial_cost = float(np.sum(residual(trial) ** 2))
-        else:
-            trial_cost = math.inf
-        if trial_cost < cost:
-            converged = cost - trial_cost < 1e-14 * max(cost, 1e-30) + 1e-24
-            p, cost, lam = trial, trial_cost, lam * 0.3
-            if converged:
-                break
-        else:
-            lam *= 10.0
-            if lam > 1e12:
-                break
+    p = levenberg_marquardt(residual, [max(kc, 1e-9), 2.0 * current[mid] / gm, 0.0, 1.4],
+                            lambda t: t[0] > 0 and t[3] > 0.5, "the law's fit", iterations,
+                            rel_tol=1e-14, abs_tol=1e-24)
     worst = float(np.max(np.abs(residual(p))))
     if not all(math.isfinite(v) for v in p) or worst > 0.01:
         raise ModelError(f"the law does not fit the gate sweep (worst error {worst:.2%})")
@@ -192,32 +199,8 @@ def fit_gate_response(freq, h, iterations=200):
     phase = np.unwrap(np.angle(hn))
     below = np.nonzero(phase < -np.pi / 2)[0]
     start = f[below[0]] if below.size else f[-1]
-    p = np.array([start, 0.7, 10.0 * start])
-    cost = float(np.sum(residual(p) ** 2))
-    lam = 1e-3
-    for _ in range(iterations):
-        r = residual(p)
-        jac = np.empty((r.size, 3))
-        for j in range(3):
-            dp = np.zeros(3)
-            dp[j] = 1e-6 * p[j]
-            jac[:, j] = (residual(p + dp) - r) / dp[j]
-        a = jac.T @ jac
-        try:
-            delta = np.linalg.solve(a + lam * np.diag(np.diag(a)), -(jac.T @ r))
-        except np.linalg.LinAlgError as err:
-            raise ModelError(f"the gate response's fit is singular ({err})") from err
-        trial = p + delta
-        trial_cost = float(np.sum(residual(trial) ** 2)) if np.all(trial > 0) else math.inf
-        if trial_cost < cost:
-            done = cost - trial_cost < 1e-12 * cost
-            p, cost, lam = trial, trial_cost, lam * 0.3
-            if done:
-                break
-        else:
-            lam *= 10.0
-            if lam > 1e12:
-                break
+    p = levenberg_marquardt(residual, [start, 0.7, 10.0 * start], lambda t: bool(np.all(t > 0)),
+                            "the gate response's fit", iterations, rel_tol=1e-12, abs_tol=0.0)
     worst = float(np.max(np.abs(gate_response(p, f) - hn) / np.abs(hn)))
     if worst > 0.05:
         raise ModelError(f"the gate response does not fit (worst error {worst:.1%})")
