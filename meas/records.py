@@ -338,6 +338,12 @@ def deck_value(path, pattern):
         raise RecordError(f"{path}: {found[-1]!r} is not a number") from None
 
 
+def tr_dc_folder(base, x):
+    """The run folder of the dc record's transistor run at corner x (signoff sim names it after
+    the corner and the --at value: X_dcstep_0.02)."""
+    return os.path.join(base, "spec", "dc", f"{x}_{TR_DCSTEP_AT.replace('=', '_')}")
+
+
 def check_point(path, pattern, want, what):
     """RecordError unless the deck at path ran at `what` = want (its last line that sets it)."""
     got = deck_value(path, pattern)
@@ -487,7 +493,8 @@ def dc_record(runs, names):
             row["why"]["model"] = str(exc)
         base = os.path.join(runs, "dc", "tr", x)
         why = sim_run_failure(base)
-        run = read_run(os.path.join(base, "spec", "dc", x), failure=why)
+        folder = tr_dc_folder(base, x)
+        run = read_run(folder, failure=why)
         row["summary"] = sim_summary(base + ".log")
         try:
             if run.failure is not None:
@@ -496,7 +503,7 @@ def dc_record(runs, names):
             bad = [f.why for f in figs.values() if not f.ok]
             if bad:
                 raise RecordError(bad[0])
-            d = sqmeas.read_wrdata(os.path.join(base, "spec", "dc", x, "dc.txt"))
+            d = sqmeas.read_wrdata(os.path.join(folder, "dc.txt"))
             tr = tuple(sqmeas._vector(d, n, "dc.txt") for n in ("v1", "v2", "vout"))
             if tr[0].size != 11 * 11:
                 raise RecordError(f"the transistors' grid has {tr[0].size} points, not 11 x 11")

@@ -236,7 +236,7 @@ temp = 70
         return d
 
     def dc_bench(self, base, x, gain=3.8):
-        d = os.path.join(base, "spec", "dc", x)
+        d = rec.tr_dc_folder(base, x)
         os.makedirs(d, exist_ok=True)
         v1, v2, vo = grid(0.02, 0.1, lambda a, b: gain * a * b)
         write_wrdata(os.path.join(d, "dc.txt"), [("v-sweep", v1), ("v1", v1), ("v2", v2),
@@ -285,7 +285,8 @@ temp = 70
         self.assertEqual(rows[0]["why"], {})
 
     def test_garbled_figure_fails(self):
-        d = os.path.join(self.runs, "dc", "tr", "tt", "spec", "dc", "tt", "post.log")
+        d = os.path.join(rec.tr_dc_folder(os.path.join(self.runs, "dc", "tr", "tt"), "tt"),
+                         "post.log")
         with open(d, "w") as fh:
             fh.write("gain = 3.8e\nnl_pct = 0\nfs_mv = 38\n")
         self.assertIn("not a number", self.table()[0]["why"]["transistors"])
