@@ -63,8 +63,9 @@ demo: netlist layout
 	python3 meas/plot_demod.py build/signoff/sqdemod.sim.demod/spec/demod/tt/demod.txt build/demod_tt.png "extracted core"
 
 # The datasheet's plots in doc/img/ (generated, committed), drawn from runs made here: dc and
-# demod at tt, ac and model at each corner of signoff/corners.toml (and idd there, for the
-# datasheet's supply-current line; no plot). One line "CORNER BENCH" a run;
+# demod at tt, ac and model at each corner of signoff/corners.toml (and idd and model_ac there,
+# for the datasheet's supply-current and model-bandwidth lines; no plot; model_ac is a bench of
+# bench/crossings.toml). One line "CORNER BENCH" a run;
 # xargs starts them 8 at once, each signoff sim on one core with its own --out folder
 # build/datasheet/X/BENCH; its exit status goes to build/datasheet/X/BENCH.rc after it ends (no
 # file: it never finished), its output to BENCH.log. The feedthrough histogram reads the samples
@@ -72,14 +73,16 @@ demo: netlist layout
 # drawn even when another fails; the target fails if any did. Each plot's caption names its run
 # and the netlists the run states.
 DATASHEET_JOBS ?= 8
-datasheet: netlist layout
+datasheet: netlist layout bench/crossings.toml
 	rm -rf build/datasheet
 	@mkdir -p build/datasheet
 	@set -o pipefail; corners=$$(python3 meas/plot_records.py --list-corners) || exit 1; \
 	  { for c in $$corners; do echo "$$c model"; done; echo "tt dc"; echo "tt demod"; \
-	    for c in $$corners; do echo "$$c ac"; echo "$$c idd"; done; } > build/datasheet/runs.txt
+	    for c in $$corners; do echo "$$c ac"; echo "$$c idd"; echo "$$c model_ac"; done; \
+	  } > build/datasheet/runs.txt
 	@xargs -P $(DATASHEET_JOBS) -L 1 $(SHELL) -c 'd=build/datasheet/$$0; mkdir -p $$d; \
-	  signoff sim signoff/sqdemod.toml $$1 --corner $$0 -j 1 --out $$d/$$1 \
+	  cfg=signoff/sqdemod.toml; [ "$$1" = model_ac ] && cfg=bench/crossings.toml; \
+	  signoff sim $$cfg $$1 --corner $$0 -j 1 --out $$d/$$1 \
 	    > $$d/$$1.log 2>&1; rc=$$?; echo $$rc > $$d/$$1.rc; echo "== $$0 $$1: exit $$rc"' \
 	  < build/datasheet/runs.txt
 	@made="make datasheet, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"; status=0; \
@@ -88,7 +91,9 @@ datasheet: netlist layout
 	  --run build/datasheet/tt/demod --made "$$made" || status=1; \
 	python3 meas/plot_model.py build/datasheet doc/img/model_vs_transistors.png --made "$$made" || status=1; \
 	python3 meas/plot_ft_hist.py build/mismatch doc/img/ft_histogram.png --samples $(FT_SAMPLES) || status=1; \
-	exit $$status
+	for f in $$(awk '{print "build/datasheet/" $$1 "/" $$2 ".rc"}' build/datasheet/runs.txt); do \
+	  [ "$$(cat $$f 2>/dev/null)" = 0 ] || { echo "datasheet: run $$f failed or never finished"; status=1; }; \
+	done; exit $$status
 
 # The Verilog-A model, compiled with OpenVAF (the model bench compiles its own copy in its run folder).
 model: build/model/sqdemod.osdi

@@ -10,11 +10,12 @@ core extracted), SIGNOFF_DIR (the run folder), SIGNOFF_TEMP and SIGNOFF_VDD set.
   4. runs the model demodulating a 10 MHz carrier over 200 periods (model/demod.sp) and its
      four-point DC gain (model/dc4.sp);
   5. runs the transistors' demod bench (bench/demod.sp: the whole circuit, spice/sqdemod.spice);
-  6. runs the model's and the transistors' small-signal response (model/ac.sp, bench/ac.sp);
 and prints, as `name = value` lines: gain_err_pct = 100 |G_model - G_transistors| / |G_transistors|
-(the model_gain row), both gains, the DC four-point check against the core bench (dc_err_pct),
-both -3 dB bandwidths (bw_err_pct) and the extracted parameters. Nothing is shared with another bench or cached: every record is made in
-this run. Exits non-zero when a step fails (a tool missing, a simulation error, a record missing
+(the model_gain row), both gains, the DC four-point check against the core bench (dc_err_pct)
+and the extracted parameters. With --ac (bench model_ac, no row) it makes its own extraction in
+its own folder and prints instead both -3 dB bandwidths, V1 swept with V2 at 100 mV (model/ac.sp
+against bench/ac.sp), and bw_err_pct. Nothing is shared with another bench or cached: every
+record is made in this run. Exits non-zero when a step fails (a tool missing, a simulation error, a record missing
 or garbled); it then prints no figure.
 """
 import argparse
@@ -128,8 +129,11 @@ def relative_pct(value, reference):
     return 100.0 * abs(value - reference) / abs(reference)
 
 
-def model_bench(root, folder, header, netlist, temp_c, vdd):
-    """All steps at one corner; returns the figures (dict) or raises BenchError/ModelError."""
+def extract(root, folder, header, netlist, temp_c):
+    """Compile the model and extract its parameters at one corner: (summer, core, params).
+
+    Runs the summer's block bench, then the core's at the summer's gate level and gain, each with
+    the corner's models and cells, and writes the .model card (sqdemod_model.inc)."""
     osdi = os.path.join(folder, "sqdemod.osdi")
     run(["openvaf", os.path.join(root, "model", "sqdemod.va"), "-o", osdi], folder,
         os.path.join(folder, "openvaf.log"))
@@ -137,13 +141,12 @@ def model_bench(root, folder, header, netlist, temp_c, vdd):
         raise BenchError("openvaf wrote no sqdemod.osdi")
     with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as handle:
         handle.write(SPICEINIT.format(root=root, osdi=osdi))
-    cells = [f".include {header}", f".include {netlist}"]
+    cells = cell_lines(header, netlist)
 
     # summer, loaded by the real core
     deck = compose(os.path.join(root, "bench", "blk_summer.sp"),
                    os.path.join(folder, "blk_summer.sp"), cells)
     summer = sqmodel.read_record(ngspice(deck, folder), sqmodel.SUMMER_FIGURES)
-
     gate_ac = gate_record(os.path.join(folder, "blk_summer_ac.txt"))
 
     # core, its gates at the summer's rest level and gain
@@ -153,13 +156,26 @@ def model_bench(root, folder, header, netlist, temp_c, vdd):
     deck = write_deck(core_text, os.path.join(folder, "blk_core.sp"), cells)
     core = sqmodel.read_record(ngspice(deck, folder), sqmodel.CORE_FIGURES)
 
-    # the model's parameters, and the model at this corner
     params = sqmodel.model_parameters(summer, core, gate_ac, temp_c, gg)
     with open(os.path.join(folder, "sqdemod_model.inc"), "w", encoding="utf-8") as handle:
         handle.write("* Parameters of model/sqdemod.va at this corner, written by "
                      "meas/modelbench.py from blk_summer.log and blk_core.log\n")
         handle.write(sqmodel.model_card(params))
-    corner = [f".temp {temp_c:g}", f".param vdd={vdd:g}"]
+    return summer, core, params
+
+
+def cell_lines(header, netlist):
+    return [f".include {header}", f".include {netlist}"]
+
+
+def corner_lines(temp_c, vdd):
+    return [f".temp {temp_c:g}", f".param vdd={vdd:g}"]
+
+
+def model_bench(root, folder, header, netlist, temp_c, vdd):
+    """The model row at one corner: the figures (dict) or BenchError/ModelError."""
+    summer, core, params = extract(root, folder, header, netlist, temp_c)
+    corner = corner_lines(temp_c, vdd)
     deck = compose(os.path.join(root, "model", "dc4.sp"), os.path.join(folder, "model_dc4.sp"),
                    corner)
     model_dc = sqmodel.read_record(ngspice(deck, folder), ("model_dc_gain",))["model_dc_gain"]
@@ -173,18 +189,9 @@ def model_bench(root, folder, header, netlist, temp_c, vdd):
 
     # the transistors: the whole circuit's demod bench
     deck = compose(os.path.join(root, "bench", "demod.sp"), os.path.join(folder, "demod.sp"),
-                   cells)
+                   cell_lines(header, netlist))
     ngspice(deck, folder)
     transistors = demod_gain(os.path.join(folder, "demod.txt"))
-
-    # bandwidth, model and transistors (V1 swept, V2 at 100 mV): a figure beside the row
-    deck = compose(os.path.join(root, "model", "ac.sp"), os.path.join(folder, "model_ac.sp"),
-                   corner)
-    ngspice(deck, folder)
-    model_bw = ac_bandwidth(os.path.join(folder, "model_ac.txt"))
-    deck = compose(os.path.join(root, "bench", "ac.sp"), os.path.join(folder, "ac.sp"), cells)
-    ngspice(deck, folder)
-    transistors_bw = ac_bandwidth(os.path.join(folder, "ac.txt"))
 
     u, current = sqmodel.core_sweep(core)
     fitted = sqmodel.fit_law(u, current, sqmodel.thermal_voltage(temp_c))
@@ -196,16 +203,13 @@ def model_bench(root, folder, header, netlist, temp_c, vdd):
         "dc_err_pct": relative_pct(model_dc, core["gain"]),
         "model_dc_gain": model_dc,
         "core_dc_gain": core["gain"],
-        "model_bw_mhz": model_bw,
-        "tr_bw_mhz": transistors_bw,
-        "bw_err_pct": relative_pct(model_bw, transistors_bw),
         "k_ma": core["k_ma"],
         "kp_ma": params["kp"] * 1e3,
         "vov0_v": params["vov0"],
         "theta_pv": params["theta"],
         "nsub": params["nsub"],
         "fit_err_pct": 100.0 * fitted["worst_rel"],
-        "g_v": gg,
+        "g_v": summer["g1_v"],
         "fg_mhz": summer["fg_mhz"],
         "fgn_mhz": params["fgn"] / 1e6,
         "qg": params["qg"],
@@ -216,9 +220,30 @@ def model_bench(root, folder, header, netlist, temp_c, vdd):
     }
 
 
+def model_ac_bench(root, folder, header, netlist, temp_c, vdd):
+    """The model's small-signal bandwidth against the transistors' at one corner (V1 swept,
+    V2 at 100 mV, as bench ac), with its own extraction: figures (dict) or an error."""
+    extract(root, folder, header, netlist, temp_c)
+    deck = compose(os.path.join(root, "model", "ac.sp"), os.path.join(folder, "model_ac.sp"),
+                   corner_lines(temp_c, vdd))
+    ngspice(deck, folder)
+    model_bw = ac_bandwidth(os.path.join(folder, "model_ac.txt"))
+    deck = compose(os.path.join(root, "bench", "ac.sp"), os.path.join(folder, "ac.sp"),
+                   cell_lines(header, netlist))
+    ngspice(deck, folder)
+    transistors_bw = ac_bandwidth(os.path.join(folder, "ac.txt"))
+    return {
+        "bw_err_pct": relative_pct(model_bw, transistors_bw),
+        "model_bw_mhz": model_bw,
+        "tr_bw_mhz": transistors_bw,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--root", default=os.getcwd())
+    parser.add_argument("--ac", action="store_true",
+                        help="bench model_ac: the bandwidth of model and transistors, not the row")
     args = parser.parse_args(argv)
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
     missing = [n for n in names if not os.environ.get(n)]
@@ -227,7 +252,8 @@ def main(argv=None):
         return 2
     env = os.environ
     try:
-        figures = model_bench(os.path.abspath(args.root), os.path.abspath(env["SIGNOFF_DIR"]),
+        bench = model_ac_bench if args.ac else model_bench
+        figures = bench(os.path.abspath(args.root), os.path.abspath(env["SIGNOFF_DIR"]),
                               env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                               float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]))
     except (BenchError, sqmodel.ModelError, OSError, ValueError) as err:

@@ -22,9 +22,17 @@ BENCHES = [
     ("op", "bench/op.sp", "operating point and headroom margins, at rest and at full scale"),
     ("blk_bias", "bench/blk_bias.sp", "bias block, loaded as the other blocks load it"),
     ("blk_summer", "bench/blk_summer.sp", "summer, loaded by the real core"),
-    ("blk_core", "bench/blk_core.sp", "core, driven as the summer drives it (a tt bench)"),
+    ("blk_core", "bench/blk_core.sp",
+     "core, driven as the summer drives it (gate level and gain of the tt summer unless the model "
+     "bench sets them)"),
     ("blk_cmfb", "bench/blk_cmfb.sp", "cmfb loop, loaded by the real summer and core"),
 ]
+# Command benches outside signoff/sqdemod.toml, as (name, command, what it is); all four cells.
+COMMANDS = [
+    ("model_ac", "python3 meas/modelbench.py --ac",
+     "the model's bandwidth against the transistors' (V1 swept, V2 at 100 mV), own extraction"),
+]
+CELLS = '["summer", "core", "cmfb", "bias"]'
 
 
 def corner_name(proc, vdd, temp, poly):
@@ -47,6 +55,9 @@ def render():
            'include = "signoff/sqdemod.toml"', ""]
     for name, deck, about in BENCHES:
         out += [f"# {about}", "[[bench]]", f'name = "{name}"', f'deck = "{deck}"', ""]
+    for name, command, about in COMMANDS:
+        out += [f"# {about}", "[[bench]]", f'name = "{name}"', f'command = "{command}"',
+                f"cell = {CELLS}", ""]
     for name, p, v, t, r in crossings():
         out += ["[[corner]]", f'name = "{name}"', f'process = "{p}"', f"vdd = {v}", f"temp = {t}"]
         if r != "typ":
