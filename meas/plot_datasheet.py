@@ -63,10 +63,13 @@ def ac_levels(f, v, ref_hz=AC_REF_HZ):
 def draw_dc(plt, dc, path, made):
     v1, v2, vout, figs = dc["v1"], dc["v2"], dc["vout"], dc["figs"]
     fig, ax = plt.subplots(figsize=(7, 3.5), dpi=100)
-    for x2 in np.unique(np.round(v2, 6)):
+    levels = np.unique(np.round(v2, 6))
+    # at most 11 curves (every 20 mV on the sign-off's 5 mV grid); the figures use every point
+    shown = levels[::max(1, int(math.ceil((len(levels) - 1) / 10)))]
+    for x2 in shown:
         k = np.isclose(v2, x2, atol=sqmeas.GRID_TOL_V, rtol=0)
         order = np.argsort(v1[k])
-        ax.plot(v1[k][order] * 1e3, vout[k][order] * 1e3, marker=".", ms=3, lw=1,
+        ax.plot(v1[k][order] * 1e3, vout[k][order] * 1e3, marker=".", ms=2, lw=1,
                 label=f"V2 = {x2 * 1e3:+.0f} mV")
     ax.set_xlabel("V1 (mV, amplitude of each balanced half)")
     ax.set_ylabel("Vout = V(outp) - V(outn) (mV)")
