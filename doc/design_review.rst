@@ -240,3 +240,29 @@ Found while building
      - medium
      - PMOS mirror 48/4 (lower Vdsat). Design notes (pull-up at fs).
      - Crossings: CM loop DC gain >= 30.1 dB.
+   * - B4
+     - The first model (one gate pole, overdrive held fixed) read the four-point DC gain 3.1 %
+       above the core bench's at tt, over the 2 % its test allows, and the 10 MHz demodulated
+       gain 5.2 % low.
+     - medium
+     - The model carries the CM loop's move of the quad's source (the total current returns to
+       its rest value) and a second-order gate response with a zero fitted to the summer bench's
+       AC record, where the gates peak. Design notes (model CM correction, model gate peaking).
+     - The model row at every corner (1.29 .. 4.53 %, signoff run); the model bench's DC check
+       (0.04 .. 0.85 %); tests/meas/test_sqmodel.py (four-point gain within 2 % at tt).
+   * - B5
+     - The model's small-signal bandwidth reads 8 .. 10 % above the transistors' at the five
+       corners: the gates that V2 turns on answer slower, and the output node is slower in place
+       than with ideal gate sources; neither block bench holds these interactions.
+     - low (no row; the bandwidth row is on the transistors)
+     - None in the model: a level-dependent gate response raised the demodulated gain error, and
+       its charge form did not fit. Stated in the datasheet beside the gain error. Design notes
+       (model bandwidth).
+     - Bench model_ac (bench/crossings.toml, `make datasheet`) at the five corners.
+   * - B6
+     - The dc bench's 20 mV grid read the nonlinearity ~1.3 times low: the fit residual peaks
+       between its points (worst crossing 2.97 % on 20 mV, 3.81 % on 5 mV).
+     - medium (a margin read too wide)
+     - bench/dc.sp on a 41 x 41 grid (5 mV). Design notes (nonlinearity grid).
+     - The nonlinearity row (3.09 % at ss_cold, signoff run); crossings (3.81 % at sf, 1.14 V,
+       0 C, high R: the design's thinnest margin).
