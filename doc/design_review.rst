@@ -165,7 +165,7 @@ points. Each fix was run again at the 60 crossings (doc/crossings.md) and at the
      - Sinks 150/2 (Vdsat 49 .. 79 mV), followers 42/2.7 (F0 0.198 .. 0.307 V), set together
        with the ceiling of L4. Design notes (sinks).
      - Crossings: sink Vds - Vdsat at full scale >= 36 mV; gain 2.54 .. 5.14 /V, nonlinearity
-       <= 2.97 % at every crossing.
+       <= 3.81 % at every crossing (41 x 41 grid; B6).
    * - L4
      - sf, 1.14 V, 0 C: header drop 32 mV, CM loop gain 19.7 dB, unity gain 0.54 MHz.
      - medium
