@@ -10,7 +10,7 @@
 #   make layout    the core's layout: layout/core.tcl in Magic, in an empty build/layout/ -> build/core.gds
 #   make layout-png doc/img/core_layout.png from build/core.gds (committed; meas/plot_layout.py)
 #   make blocks    the block benches at tt (bench/blk_*.sp, each block loaded by its next stage)
-#   make crossings dc, startup, stb and op at the 60 crossings of bench/crossings.toml, 8 runs at
+#   make crossings dc, startup, stb, op, model and blk_bias at the 60 crossings of bench/crossings.toml, 8 runs at
 #                  once; writes the record doc/crossings.md (fails if a run failed)
 #   make mismatch  ft at ss_hot over 200 mismatch samples, dc at tt over 40; writes doc/mismatch.md
 #   make extracted dc and ac at the five sign-off corners, extracted core and schematic, 8 runs at
@@ -137,7 +137,7 @@ blocks: netlist bench/crossings.toml
 # One line "CROSSING BENCH" a run, in the configuration's order; xargs starts them in that order,
 # 8 at once, each signoff sim on one core with its own --out folder. A run's exit status goes to
 # build/crossings/X/BENCH.rc after it ends (no file: it never finished), its output to BENCH.log.
-CROSSING_BENCHES := dc startup stb op
+CROSSING_BENCHES := dc startup stb op model blk_bias
 CROSSINGS_JOBS ?= 8
 crossings: netlist bench/crossings.toml
 	rm -rf build/crossings

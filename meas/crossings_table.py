@@ -21,7 +21,11 @@ import tomllib
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from simrecord import fmt, limit_text, margin, read_exit, read_run, sim_failure, sim_summary  # noqa: E402
 
-BENCHES = ["dc", "startup", "stb", "op"]
+# Whole-circuit benches, then the block benches that move with the corner: the model bench
+# (meas/modelbench.py) runs the summer's and the core's block benches and the whole circuit's
+# demod bench; blk_bias the reference alone. (blk_cmfb is a tt bench, its biases ideal at their tt
+# values: at the crossings the CM loop is judged on the whole circuit by bench stb.)
+BENCHES = ["dc", "startup", "stb", "op", "model", "blk_bias"]
 
 SPEC = "specification"
 BUDGET = "design budget"
@@ -46,6 +50,16 @@ FIGURES = [
     ("op", "vbl_mir_margin_mv", "vbl mirror Vsd - Vdsat, rest", "mV", 30.0, None, BUDGET),
     ("op", "su_mv", "start-up sense node su, rest", "mV", None, None, None),
     ("op", "su_fs_mv", "start-up sense node su, FS", "mV", None, None, None),
+    ("model", "tr_gain", "demodulated gain, 10 MHz (transistors)", "1/V", 2.0, 6.0, SPEC),
+    ("model", "gain_err_pct", "model against transistors, 10 MHz", "%", None, 10.0, SPEC),
+    ("model", "dc_err_pct", "model four-point DC against the core bench", "%", None, None, None),
+    ("model", "g_v", "gate gain g (summer bench)", "V/V", None, None, None),
+    ("model", "fg_mhz", "gate response -3 dB (summer bench)", "MHz", None, None, None),
+    ("model", "rout_kohm", "output resistance a side (core bench)", "kOhm", None, None, None),
+    ("blk_bias", "ibias_ua", "reference current (bias bench)", "uA", None, None, None),
+    ("blk_bias", "vbl_v", "vbl (bias bench)", "V", None, None, None),
+    ("blk_bias", "vcm_v", "vcm (bias bench)", "V", None, None, None),
+    ("blk_bias", "su_margin_mv", "start-up device off: su under its Vt (bias bench)", "mV", None, None, None),
 ]
 
 RUN_COMMAND = ("signoff sim bench/crossings.toml BENCH --corner X --schematic -j 1 "
@@ -144,7 +158,7 @@ def render(names, runs, rows, made, summaries):
         "",
         f"Runs: {n_runs}; failed: {len(failed_runs)}. A cell marked **failed** is a run that failed "
         "or printed no readable figure: it is not a pass. **miss** marks a value outside its "
-        "limit. Limits: the specification's rows (gain, nonlinearity, phase margin, start-up) and "
+        "limit. Limits: the specification's rows (gain, nonlinearity, phase margin, start-up, demodulated gain, model against transistors) and "
         "the design budgets of the margins and the CM loop gain; figures with no limit are recorded.",
         "",
         "## Worst crossing of each figure",

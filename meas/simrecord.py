@@ -1,8 +1,9 @@
 """Figures printed by `signoff sim` runs, read back for the record tables (crossings, mismatch).
 
 A run `signoff sim CONFIG BENCH --corner X --out OUT` leaves OUT/spec/BENCH/FOLDER/run.log (what
-the deck printed) and, for a bench with a post script, post.log beside it; FOLDER is the corner's
-name, or NAME_sample_N for mismatch sample N. A figure is a line `name = number` in either log.
+the deck printed) and, for a bench with a post script, post.log beside it; a command bench (such
+as the model bench) leaves command.log instead of run.log. FOLDER is the corner's name, or
+NAME_sample_N for mismatch sample N. A figure is a line `name = number` in any of these logs.
 The record tables read figures only; what sign-off judges stays with signoff.
 
 A figure that cannot be read is never a value: `Figure.value` is None and `Figure.why` says why
@@ -20,7 +21,7 @@ NUMBER = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
 NGSPICE_ERROR = re.compile(r"^\s*Error\b")
 SEED_LINE = re.compile(r"^\s*\.option\s+seed\s*=\s*(\d+)\s*$", re.IGNORECASE)
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>.+)_sample_(?P<index>\d+)$")
-LOGS = ("run.log", "post.log")
+LOGS = ("run.log", "post.log", "command.log")
 
 
 class Figure:
@@ -73,17 +74,19 @@ class Run:
 
 
 def read_run(folder, failure=None):
-    """Read run.log and post.log of one run folder (FOLDER above).
+    """Read run.log and post.log (or, for a command bench, command.log) of one run folder.
 
-    A missing folder or run.log makes the run failed; so does an ngspice error line in run.log.
+    A missing folder, or neither run.log nor command.log, makes the run failed; so does an
+    ngspice error line in run.log (a command reports its failure by its exit status).
     failure, where given (the caller's reason, e.g. a non-zero exit of signoff sim), is kept."""
     printed = {}
     errors = []
     seed = None
     if not os.path.isdir(folder):
         return Run(folder, printed, failure or f"no run folder {folder}")
-    if not os.path.isfile(os.path.join(folder, "run.log")):
-        return Run(folder, printed, failure or f"no run.log in {folder}")
+    if not (os.path.isfile(os.path.join(folder, "run.log"))
+            or os.path.isfile(os.path.join(folder, "command.log"))):
+        return Run(folder, printed, failure or f"no run.log or command.log in {folder}")
     for log in LOGS:
         path = os.path.join(folder, log)
         if not os.path.isfile(path):

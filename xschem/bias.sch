@@ -265,7 +265,7 @@ T {MP5a/b: 2 units,
 5.6 uA into Rcm} 2230 -250 0 0 0.2 0.2 {}
 T {Rcm = 5 units (Rcm/Rs = 5/6): vcm = 0.116 V at tt; vcm = (5/6) I Rs ~ 1/(mu_n Rs) like Vov(MN4).
 A low output common mode lowers the quad's current and overdrive, and so vs: the sf, 1.14 V, 0 C
-stack keeps 62 mV of header (doc/crossings.md).} 2230 300 0 0 0.2 0.2 {}
+stack keeps 67 mV of header at full scale (doc/crossings.md).} 2230 300 0 0 0.2 0.2 {}
 T {MP6 pfet_lvt W=4 L=1 diode:
 unit of the cmfb tails (W = 4n
 for n x 5.6 uA)} 3380 -250 0 0 0.2 0.2 {}
@@ -277,7 +277,7 @@ lvt so su follows vdd from a low ramp} 3830 -250 0 0 0.2 0.2 {}
 T {MS2 nfet_lvt W=2 L=4: a copy of MN1,
 sinks up to the reference current (>= 7 x
 MS1's pull-up), so once running it holds
-su at 4 .. 16 mV, >= 0.50 V under MS3's Vt} 3830 50 0 0 0.2 0.2 {}
+su at 3 .. 17 mV, >= 0.50 V under MS3's Vt} 3830 50 0 0 0.2 0.2 {}
 T {MS3 W=2 L=0.5: start-up
 device, pulls nb low while
 su is high (reference off);

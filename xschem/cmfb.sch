@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 4180 -30 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 4180 30 0 1 {name=l18 lab=vs}
 C {devices/lab_pin.sym} 4140 0 0 0 {name=l19 lab=hg}
 C {devices/lab_pin.sym} 4180 0 0 1 {name=l20 lab=vdd}
-T {header, the quad current (71 uA at tt, bench blk_cmfb); W/L=400: in triode at sf, 1.14 V, 0 C (62 mV drop at full scale), where a wider header keeps more of its gm against its gds, and so more loop gain (at W=100: 23 dB there)} 4230 -20 0 0 0.2 0.2 {}
+T {header, the quad current (71 uA at tt, bench blk_cmfb); W/L=400: in triode at sf, 1.14 V, 0 C (67 mV drop at full scale, crossings), where a wider header keeps more of its gm against its gds, and so more loop gain (at W=100: 23 dB there)} 4230 -20 0 0 0.2 0.2 {}
 T {L=0.5 (not 0.35): higher |Vt|, so hg stays under 1.1 V at fs and ff, 1.32 V, 70 C, where the header is in weak inversion (bench op, crossings)} 4230 5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MI1 L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -91,4 +91,4 @@ T {ML1a/b, ML2a/b: each load two instances of W/L = 4.5/2, as drawn (two fingers
 models a 4.5 um finger in another width bin than one 9 um device, so the schematic carries the drawn form).
 In triode at Vds = vcm (0.116 V at tt), Vgs = vbl (0.77 V): RL 4.5 kOhm (bench blk_bias), ~36 uA a side.
 Vov_L ~0.3 V, ~2.6 x vcm, both ~ 1/(mu_n Rs), so RL tracks Rs. L = 2 for matching and a low output
-capacitance (output pole 29 MHz at tt with 1 pF, bench blk_core).} 200 160 0 0 0.2 0.2 {}
+capacitance (output pole 31 MHz at tt with 1 pF and the cmfb, bench blk_core).} 200 160 0 0 0.2 0.2 {}
