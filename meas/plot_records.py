@@ -22,6 +22,7 @@ import textwrap
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import extracted_table  # noqa: E402
 from simrecord import FIGURE_LINE, Run, read_run, sim_failure, sim_summary  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -47,13 +48,12 @@ def _load(path):
 
 
 def corners(path=CORNERS):
-    """Names of the [[corner]] entries of the corners file, in its order."""
-    names = [c.get("name") for c in _load(path).get("corner", [])]
-    if not names or not all(isinstance(n, str) and n for n in names):
-        raise PlotError(f"{path}: no named [[corner]] entries")
-    if len(set(names)) != len(names):
-        raise PlotError(f"{path}: a corner name is repeated")
-    return names
+    """Names of the [[corner]] entries of the corners file, in its order (extracted_table's
+    reader, its error as a PlotError)."""
+    try:
+        return extracted_table.corners(path)
+    except extracted_table.ConfigError as exc:
+        raise PlotError(str(exc)) from None
 
 
 def spec_row(figure, path=LIMITS):
