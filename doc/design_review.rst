@@ -78,7 +78,8 @@ First review (R1..R7)
        17-point gate sweep at each corner (worst error <= 0.04 %; theta 0.12 .. 1.07 /V), and it
        carries the CM loop's move of the quad's source (design notes, model CM correction).
      - The model row (model_gain) at every corner: 1.29 .. 4.53 % (signoff run, bench model:
-       model/sqdemod.va against the whole circuit's demod bench); the model bench's four-point
+       model/sqdemod.va against the whole circuit's demod bench); 0.53 .. 7.08 % over the 60
+       crossings (crossings, schematic); the model bench's four-point
        DC check against the core bench, 0.04 .. 0.85 %. Tests (tests/meas/test_sqmodel.py): the
        curvature of a known quadratic-plus-cubic curve within 1 %; the law's fit gives back known
        parameters; the compiled model's four-point DC gain within 2 % of the core bench's at tt

@@ -277,7 +277,8 @@ lvt so su follows vdd from a low ramp} 3830 -250 0 0 0.2 0.2 {}
 T {MS2 nfet_lvt W=2 L=4: a copy of MN1,
 sinks up to the reference current (>= 7 x
 MS1's pull-up), so once running it holds
-su at 3 .. 17 mV, >= 0.50 V under MS3's Vt} 3830 50 0 0 0.2 0.2 {}
+su at 3 .. 17 mV, >= 0.43 V under MS3's Vt
+over the crossings (bench blk_bias)} 3830 50 0 0 0.2 0.2 {}
 T {MS3 W=2 L=0.5: start-up
 device, pulls nb low while
 su is high (reference off);

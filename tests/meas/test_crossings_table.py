@@ -30,7 +30,8 @@ GOOD = {
     # a command bench: its figures are in command.log (COMMAND_BENCHES), there is no run.log
     "model": dict(run={"gain_err_pct": 2.6, "tr_gain": 4.04, "dc_err_pct": 0.2, "g_v": 0.465,
                        "fg_mhz": 51.8, "rout_kohm": 4.5}),
-    "blk_bias": dict(run={"ibias_ua": 5.6, "vbl_v": 0.77, "vcm_v": 0.116, "su_margin_mv": 500.0}),
+    "blk_bias": dict(run={"ibias_ua": 40.0, "i_sink_ua": 22.6, "vbl_v": 0.77, "vcm_v": 0.116,
+                          "su_margin_mv": 500.0}),
 }
 COMMAND_BENCHES = {"model"}
 

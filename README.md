@@ -80,9 +80,10 @@ four-point DC gain is within 0.85 % of the core bench's, and its small-signal ba
 8 .. 10 % high (bench model_ac, `make datasheet`; causes in the design notes).
 
 Records outside CI (generated files, each naming its run; failures recorded too):
-`doc/crossings.md` (`make crossings`, schematic: dc, startup, stb, op at the 60 crossings of
-process tt ss ff sf fs x supply 1.14 and 1.32 V x 0 and 70 C x poly low, typical, high; every row
-and budget met; thinnest margin the nonlinearity, 3.81 % at sf, 1.14 V, 0 C, high R),
+`doc/crossings.md` (`make crossings`, schematic: dc, startup, stb, op, the model bench and the
+bias bench at the 60 crossings of process tt ss ff sf fs x supply 1.14 and 1.32 V x 0 and 70 C x
+poly low, typical, high; every row and budget met, the model within 7.08 % of the transistors;
+thinnest margin the nonlinearity, 3.81 % at sf, 1.14 V, 0 C, high R),
 `doc/mismatch.md` (`make mismatch`: feedthrough 200 of 200 under 5 % at ss_hot, worst 4.38 %;
 offset sigma 1.9 mV and gain sigma/mean 3.1 % at tt), `doc/extracted.md` (`make extracted`:
 schematic against extracted core at the five corners, within 0.33 % in gain, 2.2 % in
@@ -119,8 +120,8 @@ end SIGNOFF PASS (the noise row is a stretch row: signoff prints it and it gates
 
 While working: `signoff sim signoff/sqdemod.toml BENCH --corner tt` runs one bench at one corner.
 `bench/crossings.toml` (typed out by `tools/gen_crossings.py`) includes the sign-off configuration
-and adds the 60 crossings and the benches that sign-off does not run (op and the block benches
-blk_bias, blk_summer, blk_core, blk_cmfb): `signoff sim bench/crossings.toml BENCH --corner X
+and adds the 60 crossings and the benches that sign-off does not run (op, the block benches
+blk_bias, blk_summer, blk_core, blk_cmfb, and model_ac): `signoff sim bench/crossings.toml BENCH --corner X
 --schematic` runs any of them at any corner or crossing, e.g. `--corner sf_v114_t0_rtyp`.
 `make blocks` runs the block benches at tt that way.
 

@@ -136,13 +136,16 @@ runs; the row binds at tt only). It follows the reference current, which grows a
 
 doc/crossings.md (`make crossings`, **schematic**): the full factorial of process (tt ss ff sf
 fs), supply (1.14, 1.32 V), temperature (0, 70 C) and poly (low, typical, high), 60 crossings,
-benches dc, startup, stb and op at each. Every row and design budget is met at every crossing;
-the worst of each:
+benches dc, startup, stb and op at each, with the model bench (the summer's and the core's block
+benches, the model and the whole circuit's 10 MHz demodulation) and the bias block's bench. Every
+row and design budget is met at every crossing; the worst of each:
 
 | figure | worst crossing | limit or budget |
 |---|---|---|
 | gain | 2.54 /V (fs, 1.32 V, 70 C, low R) .. 5.14 /V (sf, 1.32 V, 0 C, high R) | 2 .. 6 |
 | nonlinearity | **3.81 %** (sf, 1.14 V, 0 C, high R): the thinnest margin of the design | <= 4 % |
+| demodulated gain, 10 MHz | 2.64 /V (fs, 1.32 V, 70 C, low R) .. 5.49 /V (sf, 1.32 V, 0 C, high R) | 2 .. 6 |
+| model against transistors, 10 MHz | 7.08 % (fs, 1.32 V, 70 C, low R); 0.53 % at best | <= 10 % |
 | start-up | 9.24 us (fs, 1.14 V, 70 C, low R) | <= 20 us |
 | CMFB phase margin | 65.6 deg (tt, 1.32 V, 70 C, low R) | >= 55 deg |
 | CM loop DC gain | 30.07 dB (fs, 1.32 V, 70 C, high R) | >= 30 dB (budget) |
@@ -150,6 +153,7 @@ the worst of each:
 | follower sink Vds - Vdsat, full scale | 36 mV (fs, 1.32 V, 70 C, low R) | >= 30 mV (budget) |
 | cmfb input pair Vsd - Vdsat, full scale | 42 mV (fs, 1.14 V, 70 C, high R) | >= 30 mV (budget) |
 | vbl mirror Vsd - Vdsat | 90 mV (fs, 1.14 V, 70 C, low R) | >= 30 mV (budget) |
+| start-up device, running: su under its threshold | 437 mV (sf, 1.32 V, 70 C, high R) | recorded |
 
 Gain against supply and temperature at the typical process (doc/records/supply_temp.md, model
 bench at each point): transistors' 10 MHz gain 3.71 (1.14 V, 70 C) .. 4.34 /V (1.32 V, 0 C); it
@@ -175,7 +179,8 @@ the device law, fitted to a 17-point gate sweep, the curvature K, the output res
 and the offsets. At tt: K = 1.023 mA/V^2 (curvature), kp = 0.729 mA/V^2, vov0 = 0.200 V, theta =
 0.65 /V, slope factor 1.60; the card of each corner is listed in doc/records/dc_surface.md.
 
-Accuracy (**model** against **extracted**):
+Accuracy (**model** against **extracted**; over the 60 crossings, on the schematic, the 10 MHz gain
+error is 0.53 .. 7.08 %, worst at fs, 1.32 V, 70 C, low R, doc/crossings.md):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | source |
 |---|---|---|---|---|---|---|
