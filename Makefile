@@ -15,13 +15,18 @@
 #   make mismatch  ft at ss_hot over 200 mismatch samples, dc at tt over 40; writes doc/mismatch.md
 #   make extracted dc and ac at the five sign-off corners, extracted core and schematic, 8 runs at
 #                  once; writes the record doc/extracted.md (a record outside CI, like the two above)
+#   make noise     noise at 100 kHz at tt, extracted core: every generator's share of the output
+#                  noise (bench noise_sum) and one summing resistor alone (bench noise_res); writes
+#                  the record doc/noise.md (meas/noise_table.py; fails, writing nothing, if a run
+#                  failed or the generators do not add up to the total)
 #   make records   the four records below on the Verilog-A model, with their transistor checks
 #   make records-model the model bench at the five corners (the .model cards the records use)
 #   make records-dc    DC transfer surface, model 41 x 41 against the dc bench -> doc/records/dc_surface.md
 #   make records-demod the model demodulating 10,000 carrier periods at tt -> doc/records/demod_long.md
 #   make records-cm    gain and nonlinearity against the inputs' common mode -> doc/records/input_cm.md
 #   make records-pvt   the model bench at tt over supply and temperature -> doc/records/supply_temp.md
-# crossings and mismatch are records outside CI: their results are committed, failures too.
+# crossings, mismatch and noise are records outside CI: their results are committed (crossings and
+# mismatch with their failures too).
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -187,6 +192,23 @@ extracted: netlist layout
 	  < build/extracted/runs.txt
 	python3 meas/extracted_table.py build/extracted doc/extracted.md \
 	  --made "make extracted, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
+
+# Noise at 100 kHz at tt (a record outside CI): benches noise_sum (the whole circuit, .noise with a
+# per-generator summary, the core extracted) and noise_res (one summing resistor alone) of
+# bench/crossings.toml, one after the other on one core each; a run's exit status goes to
+# build/noise/B.rc after it ends, its output to B.log. meas/noise_table.py groups the generators by
+# block and mechanism, checks that they add up to the output noise, sets each group beside its hand
+# equation and writes doc/noise.md.
+.PHONY: noise
+noise: netlist layout bench/crossings.toml
+	rm -rf build/noise
+	@mkdir -p build/noise
+	@for b in sum res; do \
+	  signoff sim bench/crossings.toml noise_$$b --corner tt -j 1 --out build/noise/$$b \
+	    > build/noise/$$b.log 2>&1; rc=$$?; echo $$rc > build/noise/$$b.rc; echo "== tt noise_$$b: exit $$rc"; \
+	done
+	python3 meas/noise_table.py build/noise doc/noise.md \
+	  --made "make noise, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
 
 # Records on the Verilog-A model (model/sqdemod.va), outside CI, each with its transistor check;
 # meas/records.py lists each record's runs and writes it into doc/records/. One line "BASE

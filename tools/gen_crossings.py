@@ -4,9 +4,10 @@
 Process (tt ss ff sf fs) x supply end (1.14, 1.32 V) x temperature end (0, 70 C) x poly (low,
 typical, high resistance and capacitance) = 60 crossings. The configuration includes the sign-off
 configuration (so the kit, the cells and the benches load exactly as sign-off loads them) and adds
-these corners, and the benches that sign-off does not run (the operating-point record and the block
-benches); it lives outside signoff/ and gates nothing: it has no row of its own. Usage: python3
-tools/gen_crossings.py [OUT] (default bench/crossings.toml); --list prints the crossings' names.
+these corners, and the benches that sign-off does not run (the operating-point record, the block
+benches and the noise records); it lives outside signoff/ and gates nothing: it has no row of its
+own. Usage: python3 tools/gen_crossings.py [OUT] (default bench/crossings.toml); --list prints the
+crossings' names.
 """
 import itertools
 import sys
@@ -26,6 +27,10 @@ BENCHES = [
      "core, driven as the summer drives it (gate level and gain of the tt summer unless the model "
      "bench sets them)"),
     ("blk_cmfb", "bench/blk_cmfb.sp", "cmfb loop, loaded by the real summer and core"),
+    ("noise_sum", "bench/noise_sum.sp",
+     "noise at 100 kHz, every generator's share of the output noise (`make noise`, tt)"),
+    ("noise_res", "bench/noise_res.sp",
+     "one summing resistor alone: its .noise against sqrt(4kTR) of its own R"),
 ]
 # Command benches outside signoff/sqdemod.toml, as (name, command, what it is); all four cells.
 COMMANDS = [

@@ -87,7 +87,9 @@ thinnest margin the nonlinearity, 3.81 % at sf, 1.14 V, 0 C, high R),
 `doc/mismatch.md` (`make mismatch`: feedthrough 200 of 200 under 5 % at ss_hot, worst 4.38 %;
 offset sigma 1.9 mV and gain sigma/mean 3.1 % at tt), `doc/extracted.md` (`make extracted`:
 schematic against extracted core at the five corners, within 0.33 % in gain, 2.2 % in
-bandwidth), and on the model `doc/records/` (`make records`: the 41 x 41 DC surface at every
+bandwidth), `doc/noise.md` (`make noise`: the contributors to the noise at 100 kHz at tt,
+extracted core, by block and mechanism, beside their hand equations, and the floor at the
+specification's limits), and on the model `doc/records/` (`make records`: the 41 x 41 DC surface at every
 corner, 10,000 carrier periods with the output spectrum and the ripple after a low-pass, gain and
 nonlinearity against the input common mode on the transistors, gain against supply and
 temperature).
@@ -121,7 +123,7 @@ end SIGNOFF PASS (the noise row is a stretch row: signoff prints it and it gates
 While working: `signoff sim signoff/sqdemod.toml BENCH --corner tt` runs one bench at one corner.
 `bench/crossings.toml` (typed out by `tools/gen_crossings.py`) includes the sign-off configuration
 and adds the 60 crossings and the benches that sign-off does not run (op, the block benches
-blk_bias, blk_summer, blk_core, blk_cmfb, and model_ac): `signoff sim bench/crossings.toml BENCH --corner X
+blk_bias, blk_summer, blk_core, blk_cmfb, model_ac, and the noise records noise_sum, noise_res): `signoff sim bench/crossings.toml BENCH --corner X
 --schematic` runs any of them at any corner or crossing, e.g. `--corner sf_v114_t0_rtyp`.
 `make blocks` runs the block benches at tt that way.
 
@@ -131,6 +133,7 @@ core each):
     make crossings    # dc, startup, stb, op at the 60 crossings -> doc/crossings.md
     make mismatch     # ft at ss_hot, 200 samples; dc at tt, 40 samples -> doc/mismatch.md
     make extracted    # dc and ac at the five corners, schematic and extracted -> doc/extracted.md
+    make noise        # noise contributors at 100 kHz at tt, extracted core -> doc/noise.md
     make records      # the model's long records -> doc/records/*.md
     make datasheet    # the runs and plots of the datasheet -> doc/img/*.png
 
