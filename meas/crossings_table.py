@@ -29,6 +29,8 @@ BENCHES = ["dc", "startup", "stb", "op", "model", "blk_bias"]
 
 SPEC = "specification"
 BUDGET = "design budget"
+# an aim of the design plan that is not met yet: its misses are recorded like a budget's
+AIM = "design aim"
 
 # (bench, name, label, unit, lo, hi, source): source None = recorded, no limit.
 FIGURES = [
@@ -44,6 +46,8 @@ FIGURES = [
     ("op", "sink_margin_mv", "sink Vds - Vdsat, rest", "mV", None, None, None),
     ("op", "hdr_fs_mv", "header drop, FS", "mV", 60.0, None, BUDGET),
     ("op", "hdr_mv", "header drop, rest", "mV", None, None, None),
+    ("op", "ovq_min_mv", "quad least overdrive Vsg - |Vt|, FS", "mV", 80.0, None, AIM),
+    ("op", "ovq_max_mv", "quad greatest overdrive Vsg - |Vt|, FS", "mV", None, None, None),
     ("op", "cmfb_in_margin_fs_mv", "cmfb input pair Vsd - Vdsat, FS", "mV", 30.0, None, BUDGET),
     ("op", "cmfb_in_margin_mv", "cmfb input pair Vsd - Vdsat, rest", "mV", 30.0, None, BUDGET),
     ("op", "vbl_mir_margin_fs_mv", "vbl mirror Vsd - Vdsat, FS", "mV", 30.0, None, BUDGET),
@@ -160,7 +164,9 @@ def render(names, runs, rows, made, summaries):
         f"Runs: {n_runs}; failed: {len(failed_runs)}. A cell marked **failed** is a run that failed "
         "or printed no readable figure: it is not a pass. **miss** marks a value outside its "
         "limit. Limits: the specification's rows (gain, nonlinearity, phase margin, start-up, demodulated gain, model against transistors) and "
-        "the design budgets of the margins and the CM loop gain; figures with no limit are recorded.",
+        "the design budgets of the margins and the CM loop gain, and the design aim of the quad's least "
+        "overdrive at full scale (80 mV, the architecture plan, Beyond the first release); figures with no "
+        "limit are recorded.",
         "",
         "## Worst crossing of each figure",
         "",

@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 1420 -330 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l64 lab=nb}
 C {devices/lab_pin.sym} 1420 -270 0 1 {name=l65 lab=vbn}
 C {devices/lab_pin.sym} 1420 -300 0 1 {name=l66 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=MN3 L=2 W=54 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=MN3 L=2 W=118.8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 1870 -330 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 1830 -300 0 0 {name=l76 lab=nb}
 C {devices/lab_pin.sym} 1870 -270 0 1 {name=l77 lab=vbl}
 C {devices/lab_pin.sym} 1870 -300 0 1 {name=l78 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=MN4 L=2 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=MN4 L=2.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -253,19 +253,23 @@ Vov(MN1) and the loads' RL tracks Rs.} 130 300 0 0 0.2 0.2 {}
 T {MP3a-c: 3 units -> 8.4 uA
 into MN3 (the sinks at
 Vds = 0.2 V then carry 22.6 uA, bench blk_bias)} 1080 -250 0 0 0.2 0.2 {}
-T {MN3 nfet_lvt W=54 L=2: 1 : 2.78 copy
-of the summer sinks W=150 L=2} 1080 50 0 0 0.2 0.2 {}
+T {MN3 nfet_lvt W=118.8 L=2: 1 : 2.78 copy
+of the summer sinks W=330 L=2} 1080 50 0 0 0.2 0.2 {}
 T {MP4a/b: 2 units,
 5.6 uA into MN4} 1680 -250 0 0 0.2 0.2 {}
-T {MN4 nfet_lvt W=1 L=2 diode: vbl = Vt + Vov_L,
-0.77 V at tt, RL = 4.5 kOhm (bench blk_bias). Vov_L
-~0.3 V (~2.6 x vcm) keeps vbl low enough for MP4 to
-stay saturated; Vov_L ~ 1/(mu_n Rs) like vcm.} 1680 50 0 0 0.2 0.2 {}
+T {MN4 nfet_lvt W=1 L=2.5 diode: vbl = Vt + Vov_L,
+0.80 V at tt, RL = 3.9 kOhm (bench blk_bias). Vov_L
+~0.34 V (~2.9 x vcm) keeps vbl low enough for MP4 to
+stay saturated; Vov_L ~ 1/(mu_n Rs) like vcm.
+L = 2.5, not 2: more load current at the same vcm,
+so more quad overdrive and a lower RL; the gain sits
+at 2.2 .. 4.5 /V over the crossings and nonlinearity
+<= 3.2 % (design notes, nonlinearity margin)} 1680 50 0 0 0.2 0.2 {}
 T {MP5a/b: 2 units,
 5.6 uA into Rcm} 2230 -250 0 0 0.2 0.2 {}
 T {Rcm = 5 units (Rcm/Rs = 5/6): vcm = 0.116 V at tt; vcm = (5/6) I Rs ~ 1/(mu_n Rs) like Vov(MN4).
 A low output common mode lowers the quad's current and overdrive, and so vs: the sf, 1.14 V, 0 C
-stack keeps 67 mV of header at full scale (doc/crossings.md).} 2230 300 0 0 0.2 0.2 {}
+stack keeps 63 mV of header at full scale (doc/crossings.md).} 2230 300 0 0 0.2 0.2 {}
 T {MP6 pfet_lvt W=4 L=1 diode:
 unit of the cmfb tails (W = 4n
 for n x 5.6 uA)} 3380 -250 0 0 0.2 0.2 {}

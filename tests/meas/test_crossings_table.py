@@ -26,7 +26,8 @@ GOOD = {
     "op": dict(run={"sink_margin_mv": 140.0, "sink_margin_fs_mv": 50.0, "hdr_mv": 260.0,
                     "hdr_fs_mv": 270.0, "cmfb_in_margin_mv": 120.0,
                     "cmfb_in_margin_fs_mv": 104.0, "vbl_mir_margin_mv": 140.0,
-                    "vbl_mir_margin_fs_mv": 140.0, "su_mv": 7.9, "su_fs_mv": 7.9}),
+                    "vbl_mir_margin_fs_mv": 140.0, "su_mv": 7.9, "su_fs_mv": 7.9,
+                    "ovq_min_mv": 95.0, "ovq_max_mv": 280.0}),
     # a command bench: its figures are in command.log (COMMAND_BENCHES), there is no run.log
     "model": dict(run={"gain_err_pct": 2.6, "tr_gain": 4.04, "dc_err_pct": 0.2, "g_v": 0.465,
                        "fg_mhz": 51.8, "rout_kohm": 4.5}),
@@ -200,6 +201,21 @@ class Worst(FakeRuns):
         rc, text, _, _ = self.cli()
         self.assertEqual(rc, 0)          # a miss is a finding, not a failed run
         self.assertIn("**45 miss**", text)
+
+    def test_aim_least_overdrive(self):
+        # the aim is a lower bound: the least value is the worst, in either order of the crossings
+        for low, high in (("xa", "xc"), ("xc", "xa")):
+            self.write_run(low, "op", run_extra={"ovq_min_mv": 19.4})
+            self.write_run(high, "op", run_extra={"ovq_min_mv": 150.0})
+            t, _ = self.table()
+            r = t[("op", "ovq_min_mv")]
+            self.assertEqual(r["source"], ct.AIM)
+            self.assertEqual(r["worst"], (low, 19.4))
+            self.assertEqual(r["misses"], [low])
+            self.write_run(low, "op")
+            self.write_run(high, "op")
+        t, _ = self.table()
+        self.assertEqual(t[("op", "ovq_min_mv")]["status"], "met")      # 95 mV >= 80 mV everywhere
 
 
 class Failed(FakeRuns):
