@@ -8,13 +8,13 @@ vsup vsup 0 DC {vdd} PWL(0 0 10u {vdd})
 vmeas vsup vdd 0
 xbias vdd 0 vbn vbp vbl vcm bias
 
-* vbn load: 4 follower sinks nfet_01v8_lvt W=330 L=2, drains at 0.2 V; sink 1 sensed by vsk1
+* vbn load: 4 follower sinks nfet_01v8_lvt W=248 L=1.5 in 10 fingers, drains at 0.2 V; sink 1 sensed by vsk1
 vsk sk 0 0.2
 vsk1 sk sk1 0
-xk1 sk1 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=330 nf=1 ad=95.7 as=95.7 pd=660.58 ps=660.58
-xk2 sk vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=330 nf=1 ad=95.7 as=95.7 pd=660.58 ps=660.58
-xk3 sk vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=330 nf=1 ad=95.7 as=95.7 pd=660.58 ps=660.58
-xk4 sk vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=330 nf=1 ad=95.7 as=95.7 pd=660.58 ps=660.58
+xk1 sk1 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1.5 W=248 nf=10 ad=35.96 as=43.15 pd=250.9 ps=301.08
+xk2 sk vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1.5 W=248 nf=10 ad=35.96 as=43.15 pd=250.9 ps=301.08
+xk3 sk vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1.5 W=248 nf=10 ad=35.96 as=43.15 pd=250.9 ps=301.08
+xk4 sk vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1.5 W=248 nf=10 ad=35.96 as=43.15 pd=250.9 ps=301.08
 
 * vbp load: the two cmfb tails pfet_01v8_lvt W=8 L=1 into a 0.7 V node
 vtl tl 0 0.7

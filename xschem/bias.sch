@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 1420 -330 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l64 lab=nb}
 C {devices/lab_pin.sym} 1420 -270 0 1 {name=l65 lab=vbn}
 C {devices/lab_pin.sym} 1420 -300 0 1 {name=l66 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=MN3 L=2 W=118.8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=MN3 L=1.5 W=89.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -253,8 +253,8 @@ Vov(MN1) and the loads' RL tracks Rs.} 130 300 0 0 0.2 0.2 {}
 T {MP3a-c: 3 units -> 8.4 uA
 into MN3 (the sinks at
 Vds = 0.2 V then carry 22.6 uA, bench blk_bias)} 1080 -250 0 0 0.2 0.2 {}
-T {MN3 nfet_lvt W=118.8 L=2: 1 : 2.78 copy
-of the summer sinks W=330 L=2} 1080 50 0 0 0.2 0.2 {}
+T {MN3 nfet_lvt W=89.2 L=1.5: 1 : 2.78 copy
+of the summer sinks W=248 L=1.5} 1080 50 0 0 0.2 0.2 {}
 T {MP4a/b: 2 units,
 5.6 uA into MN4} 1680 -250 0 0 0.2 0.2 {}
 T {MN4 nfet_lvt W=1 L=2.5 diode: vbl = Vt + Vov_L,

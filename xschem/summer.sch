@@ -98,7 +98,7 @@ header there fell to 35 mV, at 40/3 the sinks lost their margin at fs, 70 C (des
 sinks below give that F0 back at fs, 70 C (design notes, nonlinearity margin).
 Each in its own p-well inside one deep n-well, body = source (gain ~0.975, no body effect on F0).
 22.6 uA from the sink at tt: the quad's gate pole is 48 MHz at tt (bench blk_summer).} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MK1 L=2 W=330 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MK1 L=1.5 W=248 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=l41 lab=g1}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l42 lab=vbn}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MK2 L=2 W=330 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MK2 L=1.5 W=248 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 220 70 0 1 {name=l45 lab=g2}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l46 lab=vbn}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MK3 L=2 W=330 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MK3 L=1.5 W=248 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 420 70 0 1 {name=l49 lab=g3}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l50 lab=vbn}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MK4 L=2 W=330 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MK4 L=1.5 W=248 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -130,13 +130,14 @@ C {devices/lab_pin.sym} 620 70 0 1 {name=l53 lab=g4}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l54 lab=vbn}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l56 lab=vss}
-T {MK1..MK4: sinks, W/L = 330/2 (W*L = 660 um^2; at 40/1 their current mismatch, seen through the follower's
-1/gm, was ~15 % of the feedthrough spread), 22.6 uA each at tt from vbn (a 2.78:1 copy of the reference's
-W=118.8 L=2 diode). The current follows the reference, 1/(mu_n Rs^2), up to ~38 uA at hot, low-R corners;
-W/L 165 keeps Vdsat at 0.042 .. 0.063 V at rest (bench op, crossings), so the least sink Vds at full scale stays
->= 41 mV over Vdsat at every crossing (doc/crossings.md). At 150/2 the margin was 36 mV at fs, 1.32 V, 70 C, low R,
-and at ~30 mV the nonlinearity there rose from 2.4 to 3.8 %: the sinks leave saturation at the full-scale corner
-(design notes, nonlinearity margin; at 80/2 and 30 uA it fell 10 to 15 mV under Vdsat, design notes).} 0 160 0 0 0.2 0.2 {}
+T {MK1..MK4: sinks, W/L = 248/1.5 in 10 fingers (W*L = 372 um^2; at 40/1 their current mismatch, seen through the
+follower's 1/gm, was ~15 % of the feedthrough spread), 22.6 uA each at tt from vbn (a 2.78:1 copy of the reference's
+W=89.2 L=1.5 diode). The current follows the reference, 1/(mu_n Rs^2), up to ~38 uA at hot, low-R corners;
+W/L 165 keeps Vdsat low, so the least sink Vds at full scale stays >= 40 mV over Vdsat at every crossing
+(doc/crossings.md). At 150/2 the margin was 36 mV at fs, 1.32 V, 70 C, low R, and at ~30 mV the nonlinearity
+there rose from 2.4 to 3.8 %: the sinks leave saturation at the full-scale corner (design notes, nonlinearity
+margin). Fingers and L = 1.5 (not 330/2 in one finger) keep the drain junction and overlap on g1..g4 small: in one
+finger the model read the 10 MHz gain up to 10 % high at fs, 0 C, high R, the gates being slower than at 150/2.} 0 160 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 300 0 0 {name=CW1 value='234e-12*sw_pw_dnw_cj/1.40+90e-6*3.743e-10*sw_func_pw_dnw_cj/1.28' m=1}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l57 lab=g1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l58 lab=vdd}
