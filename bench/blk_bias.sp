@@ -21,14 +21,14 @@ vtl tl 0 0.7
 xt tl vbp vsup vsup sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xt2 tl vbp vsup vsup sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* vbl load: the core's triode loads, two fingers nfet_01v8_lvt W=4.5 L=2 a side, drains held at
+* vbl load: the core's triode loads, two fingers nfet_01v8_lvt W=8 L=4 a side, drains held at
 * vcm (the output common mode the cmfb sets); side 1 carries the ac sense source for rl_kohm
 eld ld0 0 vcm 0 1
 vac ld ld0 DC 0 AC 1
-xl1a ld vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xl1b ld vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xl2a ld0 vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xl2b ld0 vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xl1a ld vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xl1b ld vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xl2a ld0 vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xl2b ld0 vbl 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * vcm load: two cmfb PMOS gates, ~20 fF
 ccm vcm 0 20f

@@ -55,7 +55,7 @@ T {M1..M4: W/L = 50/2.5 (W*L = 125 um^2 >= 80 for feedthrough: sigma(Vt) = 10.9 
 drawn as 4 fingers of 12.5 um in a common centroid (layout/core.tcl). K = d2I/dVsg2 = 1.02 mA/V^2 at
 18 uA a device (bench blk_core, tt); overdrive at rest ~0.18 V, 83 .. 269 mV over the four devices at full
 scale (bench op, tt), so the worst device stays out of weak inversion. L = 2.5 >= 0.35 for matching.} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=ML1a L=2 W=4.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=ML1a L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 220 70 0 1 {name=l17 lab=outp}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l18 lab=vbl}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=ML1b L=2 W=4.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=ML1b L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 220 370 0 1 {name=l101 lab=outp}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l102 lab=vbl}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=ML2a L=2 W=4.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=ML2a L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 420 70 0 1 {name=l21 lab=outn}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l22 lab=vbl}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=ML2b L=2 W=4.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=ML2b L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -87,8 +87,9 @@ C {devices/lab_pin.sym} 420 370 0 1 {name=l105 lab=outn}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l106 lab=vbl}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l108 lab=vss}
-T {ML1a/b, ML2a/b: each load two instances of W/L = 4.5/2, as drawn (two fingers ABBA with dummies; the kit
-models a 4.5 um finger in another width bin than one 9 um device, so the schematic carries the drawn form).
-In triode at Vds = vcm (0.116 V at tt), Vgs = vbl (0.77 V): RL 4.5 kOhm (bench blk_bias), ~36 uA a side.
-Vov_L ~0.3 V, ~2.6 x vcm, both ~ 1/(mu_n Rs), so RL tracks Rs. L = 2 for matching and a low output
-capacitance (output pole 31 MHz at tt with 1 pF and the cmfb, bench blk_core).} 200 160 0 0 0.2 0.2 {}
+T {ML1a/b, ML2a/b: each load two instances of W/L = 8/4, as drawn (two fingers ABBA with dummies; the kit
+models one finger in another width bin than one device of twice its width, so the schematic carries the drawn form).
+In triode at Vds = vcm (0.116 V at tt), Vgs = vbl (0.80 V): RL 3.9 kOhm (bench blk_bias).
+Vov_L ~0.34 V, ~2.9 x vcm, both ~ 1/(mu_n Rs), so RL tracks Rs. 8/4, not 4.5/2: 3.6 x the area for a
+1/f noise at 100 kHz about half as large at the same RL (input noise 203 -> 186 nV/rtHz at tt, design notes,
+input noise); output pole 32 MHz at tt with 1 pF and the cmfb (bench blk_core).} 200 160 0 0 0.2 0.2 {}
