@@ -62,9 +62,9 @@ module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn);
     parameter real ft1   = 0.0;                       // feedthrough of V1, V per V of gate difference
     parameter real ft2   = 0.0;                       // feedthrough of V2, V per V of gate difference
     // cmfb: loop bandwidth, the CM loop's unity gain at tt (bench stb); not extracted per corner
-    parameter real fcm   = 3.8e6   from (0:inf);
-    // supply current: the idd bench at tt (228 uA, extracted core); not extracted per corner
-    parameter real idd   = 228e-6  from [0:inf);
+    parameter real fcm   = 3.3e6   from (0:inf);
+    // supply current: the idd bench at tt (233 uA, extracted core); not extracted per corner
+    parameter real idd   = 233e-6  from [0:inf);
 
     real w0, rz, nvt2, itot0, gm0, y1, y2, y3, y4, x1, x2, x3, x4, i1, i2, i3, i4, w1, w2, vst;
 
