@@ -29,13 +29,14 @@ First review (R1..R7)
      - The resistors sum at the followers' gates (high impedance); the followers drive only the
        quad gates. g per input is 0.461 .. 0.469 over the five locked corners.
      - bench/blk_summer.sp (summer loaded by the real core); the gain row (bench dc) at every
-       corner: 3.56 .. 4.57 /V (signoff run); 2.54 .. 5.14 /V over the crossings.
+       corner (signoff run); 2.27 .. 4.45 /V over the crossings.
    * - R2
      - Feedthrough at ss_hot over 40 mismatch samples: with the planned spread a sample fails
        often enough that 38 of 40 is a coin toss.
      - high
-     - Matched devices sized for a small spread: quad 50/2.5 (125 um^2), followers 42/2.7
-       (113 um^2), sinks 150/2, summing resistors W=2.85 L=171. The first sizes (followers 30/1.5,
+     - Matched devices sized for a small spread: quad 50/2.5 (125 um^2), followers then 42/2.7
+       (113 um^2; now 36/2.7, N2), sinks then 150/2 (now 248/1.5 in ten fingers, 372 um^2, N2),
+       summing resistors W=2.85 L=171. The first sizes (followers 30/1.5,
        sinks 40/1, resistors W=1 L=60) gave exactly 38 of 40; the design notes (feedthrough
        margin) give the split of the spread.
      - The feedthrough row (bench ft, 40 samples, ss_hot): 40 of 40 (signoff run). The longer
@@ -47,7 +48,7 @@ First review (R1..R7)
      - high
      - Quad at a lower overdrive (W 50), a lower output common mode (vcm 0.116 V at tt), and the
        followers' F0 set between the sinks' floor and this ceiling (L3, L4 below).
-     - Crossings: header drop at full scale >= 66.9 mV, CM loop DC gain >= 30.1 dB at every
+     - Crossings: header drop at full scale >= 67.5 mV, CM loop DC gain >= 30.2 dB at every
        crossing; the design notes (CM loop at sf, three attempts and a fourth).
    * - R4
      - A start-up measure that passes a kick that decays to nothing, or a slow settling
@@ -63,8 +64,8 @@ First review (R1..R7)
      - Loads treated as linear 4 kOhm resistors under-estimate the quad current and the
        header drop.
      - low
-     - The loads are sized by the triode law at their operating point: RL 4.5 kOhm at tt
-       (bench blk_bias), 18 uA a quad device (bench blk_core).
+     - The loads are sized by the triode law at their operating point: RL 3.9 kOhm at tt
+       (bench blk_bias; 4.5 kOhm before N2), 19 uA a quad device (bench blk_core).
      - The supply-current row (bench idd): 228 uA at tt against 370 (signoff run); the header
        drop at every crossing (bench op, crossings).
    * - R6
@@ -163,18 +164,19 @@ points. Each fix was run again at the 60 crossings (doc/crossings.md) and at the
        nonlinearity 6.5 % at ss, 1.14 V, 70 C, low R; gain 1.84 /V and 8.6 % at fs, 1.14 V, 70 C,
        low R.
      - high
-     - Sinks 150/2 (Vdsat 49 .. 79 mV), followers 42/2.7 (F0 0.198 .. 0.307 V), set together
-       with the ceiling of L4. Design notes (sinks).
-     - Crossings: sink Vds - Vdsat at full scale >= 36 mV; gain 2.54 .. 5.14 /V, nonlinearity
-       <= 3.81 % at every crossing (41 x 41 grid; B6).
+     - Sinks 150/2, followers 42/2.7, set together with the ceiling of L4; since N2 sinks
+       248/1.5 in ten fingers (Vdsat 42 .. 63 mV at rest), followers 36/2.7 (F0 0.189 .. 0.296 V).
+       Design notes (sinks; nonlinearity margin).
+     - Crossings: sink Vds - Vdsat at full scale >= 39.9 mV; gain 2.27 .. 4.45 /V, nonlinearity
+       <= 3.18 % at every crossing (41 x 41 grid; B6).
    * - L4
      - sf, 1.14 V, 0 C: header drop 32 mV, CM loop gain 19.7 dB, unity gain 0.54 MHz.
      - medium
      - Met at the fourth of the recorded attempts: output common mode lowered (vcm 0.116 V at
        tt), F0 set as in L3, header W=200, the DDA's output devices lengthened (pull-downs 90/3,
        PMOS mirror 48/4), Cc 45x45 um. Design notes (CM loop at sf; pull-up at fs).
-     - Crossings: header drop at full scale >= 66.9 mV, CM loop DC gain >= 30.1 dB, phase
-       margin >= 65.6 deg at every crossing; the phase-margin row at five corners: 66.1 .. 80.3
+     - Crossings: header drop at full scale >= 67.5 mV, CM loop DC gain >= 30.2 dB, phase
+       margin >= 67.5 deg at every crossing; the phase-margin row at five corners: 67.8 .. 79.8
        deg (signoff run).
    * - L5
      - The crossing record covered the operating point only.
@@ -188,7 +190,7 @@ points. Each fix was run again at the 60 crossings (doc/crossings.md) and at the
    * - L6
      - cmfb input pair in triode at fs, 1.14 V; CM loop gain 33.6 dB at fs, 70 C.
      - medium
-     - The pair's n-well on vdd (body effect raises |Vt| where the tail is lowest), sense diodes
+     - The pair's n-well on vdd (body effect raises the threshold where the tail is lowest), sense diodes
        45/1.5 in weak inversion (lower Vgs), mirror outputs scaled to keep 4:1. Design notes
        (pair in triode).
      - Crossings: pair Vsd - Vdsat >= 42 mV at full scale, >= 49 mV at rest.
@@ -198,7 +200,8 @@ points. Each fix was run again at the 60 crossings (doc/crossings.md) and at the
      - medium
      - vbl lowered (vbl diode 1/2, loads 9/2 for the same RL at the lower output common mode:
        0.77 V at tt) and the bias mirror units 32/3 (lower Vdsat). Design notes (vbl mirror).
-     - Crossings: vbl mirror Vsd - Vdsat >= 90 mV.
+     - Crossings: vbl mirror Vsd - Vdsat >= 51.7 mV (90 mV before the vbl diode's L went from 2
+       to 2.5, N2).
    * - L8
      - (read) res_high_po at W=2 (summer) and W=1 (bias): widths the kit's generator cannot draw.
      - low now, high once drawn
@@ -240,7 +243,7 @@ Found while building
        fs, 1.32 V, 70 C (gate at 1.10 V) and the loop gain fell to 27 dB.
      - medium
      - PMOS mirror 48/4 (lower Vdsat). Design notes (pull-up at fs).
-     - Crossings: CM loop DC gain >= 30.1 dB.
+     - Crossings: CM loop DC gain >= 30.2 dB.
    * - B4
      - The first model (one gate pole, overdrive held fixed) read the four-point DC gain 3.1 %
        above the core bench's at tt, over the 2 % its test allows, and the 10 MHz demodulated
@@ -249,11 +252,11 @@ Found while building
      - The model carries the CM loop's move of the quad's source (the total current returns to
        its rest value) and a second-order gate response with a zero fitted to the summer bench's
        AC record, where the gates peak. Design notes (model CM correction, model gate peaking).
-     - The model row at every corner (1.29 .. 4.53 %, signoff run); the model bench's DC check
-       (0.04 .. 0.85 %); tests/meas/test_sqmodel.py (four-point gain within 2 % at tt).
+     - The model row at every corner (2.48 .. 6.10 %, signoff run); the model bench's DC check
+       (0.09 .. 0.54 %); tests/meas/test_sqmodel.py (four-point gain within 2 % at tt).
    * - B5
      - The model's small-signal bandwidth reads 8 .. 10 % above the transistors' at the five
-       corners: the gates that V2 turns on answer slower, and the output node is slower in place
+       corners (9 .. 11 % since N2's slower gates): the gates that V2 turns on answer slower, and the output node is slower in place
        than with ideal gate sources; neither block bench holds these interactions.
      - low (no row; the bandwidth row is on the transistors)
      - None in the model: a level-dependent gate response raised the demodulated gain error, and
@@ -265,5 +268,81 @@ Found while building
        between its points (worst crossing 2.97 % on 20 mV, 3.81 % on 5 mV).
      - medium (a margin read too wide)
      - bench/dc.sp on a 41 x 41 grid (5 mV). Design notes (nonlinearity grid).
-     - The nonlinearity row (3.09 % at ss_cold, signoff run); crossings (3.81 % at sf, 1.14 V,
-       0 C, high R: the design's thinnest margin).
+     - The nonlinearity row (2.59 % at ss_cold, signoff run); crossings (3.18 % at sf, 1.14 V,
+       0 C, high R; 3.81 % before N2).
+   * - B7
+     - With the sinks' margin at full scale near its 30 mV budget (an attempt for N2), the
+       nonlinearity at fs, 1.32 V, 70 C, low R rose from 2.4 to 3.8 %: the budget alone does not
+       hold the row there. The sinks then drawn as one 330 um finger slowed the gates with their
+       junction and overlap, and the model row read 10.1 % at fs, 1.14 V, 0 C, high R.
+     - medium
+     - Sinks 248/1.5 in ten fingers (the same W/L, a third of the junction); the sinks kept at
+       >= 39.9 mV. Design notes (nonlinearity margin).
+     - Crossings: sink Vds - Vdsat at full scale >= 39.9 mV, nonlinearity 2.50 % at fs, 1.32 V,
+       70 C, low R, the model row <= 8.58 % (fs, 1.32 V, 70 C, low R).
+
+Review of the plan beyond the first release (N1..N5)
+----------------------------------------------------
+
+Findings on the plan's steps 1 to 4 (noise and margins, power-down, every block drawn, quadrature
+channel). Step 1 is built; N1, N3 and N5 belong to parts not built yet, each on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - The start-up pull-up MS1 (gate on vss) would flow 0.15 .. 0.56 uA into the su pull-down
+       in power-down, over half of the 1 uA row.
+     - high
+     - Planned: MS1's gate from pd. Not built: the power-down mode is on signoff/pending
+       (power_down).
+     - The pd rows, once built.
+   * - N2
+     - The plan's overdrive levers (the gates' rest level F0, the threshold stack) do nothing:
+       the CM loop sets the quad's current to the loads' current, so Vov0 = sqrt(I_side / K)
+       and, at a fixed gain, Vov0 / delta = sqrt(2 c vcm / G) / ((V1 + V2) / 2) whatever g, K
+       or RL (c ~ 1.4, the triode loads' I RL / Vds).
+     - medium
+     - Aim restated (nonlinearity <= 3.2 % at every crossing, least full-scale overdrive
+       >= 80 mV) and tried with bench op and dc at the bounding crossings: three recorded
+       attempts (vcm up 20 %: gain 6.04 /V; vbl up alone: header 52 mV; vbl and vcm up with F0
+       lowered: sinks under 30 mV and 3.8 % at fs, 70 C), then kept: vbl diode MN4 L 2 -> 2.5
+       (more quad current at the same vcm, lower RL), sinks 248/1.5 in ten fingers, followers
+       36/2.7. The nonlinearity aim is met; the gain's centre moved down (low end 2.54 ->
+       2.27 /V at fs, 1.32 V, 70 C, low R). The overdrive aim is out of reach: 18.4 mV at sf,
+       1.14 V, 0 C, high R would need 2.4 times the quad's current or vcm c / G. Design notes
+       (nonlinearity margin); signoff/pending (quad_overdrive_budget).
+     - Crossings: nonlinearity <= 3.18 % (sf, 1.14 V, 0 C, high R), op.ovq_min_mv printed at
+       every crossing against the 80 mV aim (missed at 18 of 60, recorded), header >= 67.5 mV,
+       sinks >= 39.9 mV, CM loop >= 30.2 dB; the five corners: every binding row met (signoff
+       run).
+   * - N3
+     - The cmfb's 45 x 45 um MIM cannot be drawn as one device (the kit's generator stops at
+       30 x 30 um).
+     - medium
+     - Planned: the array that the layout draws, in the schematic, and stb again. Not built: the
+       drawn cmfb is on signoff/pending (cmfb).
+     - lvs of the cmfb's configuration and stb, once built.
+   * - N4
+     - The quadrature IP (two channels, one reference) would exceed 370 uA, and the noise
+       attempts could spend the same margin.
+     - medium
+     - The noise attempts spent no current: three recorded on the schematic (loads 8/4 186,
+       quad W 57 188, summing resistors 2.85/114 with both 168 nV/rtHz at tt; the last two over
+       4 % at sf, 0 C, high R, not kept); the loads 8/4 kept, core redrawn. Supply current
+       233 uA at tt (228 before; the nonlinearity change adds ~5 uA of quad current). The
+       I/Q variant's own supply limit comes with its issue. Design notes (input noise).
+     - The supply-current row (bench idd): 233 uA at tt against 370 (signoff run); doc/noise.md
+       (make noise) and the noise row, 197 nV/rtHz at tt (signoff run, stretch, pending).
+   * - N5
+     - A 2 % I/Q gain match is tighter than each channel's mismatch (gain sigma 3.1 % at tt).
+     - medium
+     - Planned: the row from a two-channel mismatch run, or a gain trim. Not built: the
+       quadrature channel is on signoff/pending (quadrature_channel).
+     - That run, once built.

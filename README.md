@@ -34,7 +34,7 @@ Blocks: `xschem/summer.sch`, `xschem/core.sch`, `xschem/cmfb.sch`, `xschem/bias.
 each device's size with its reason beside it); top level `spice/sqdemod.spice` (hand-written, with
 estimated loads of the routing between blocks). The core (quad and loads) is drawn:
 `layout/core.tcl`, a Magic script with the kit's device generators (quad as a two-row common
-centroid with dummies, loads ABBA with dummies, n-tap and p-tap rings), 32.9 x 44.4 um;
+centroid with dummies, loads ABBA with dummies, n-tap and p-tap rings), 32.9 x 47.9 um;
 `make layout` writes build/core.gds, and its picture is doc/img/core_layout.png.
 
 ## Results
@@ -49,18 +49,18 @@ row at every corner with its margin.
 
 | row | limit | result | where | netlist | status |
 |---|---|---|---|---|---|
-| gain Vout/(V1 V2), DC, four-point at +-100 mV | 2 to 6 /V | 3.56 .. 4.57 /V (tt 3.87) | ff_cold .. ss_cold | extracted core | met |
-| nonlinearity, of full scale (41 x 41 grid) | <= 4 % | 3.09 % | ss_cold | extracted core | met |
-| feedthrough, 40 mismatch samples, <= 5 % of FS in >= 38 | yield >= 0.95 | 1.00 (40 of 40; worst 3.49 %) | ss_hot | extracted core | met |
-| bandwidth, V1 swept, V2 = 100 mV | >= 20 MHz | 28.1 MHz | ss_hot | extracted core | met |
-| CMFB phase margin | >= 55 deg | 66.1 deg | ff_cold | extracted core | met |
+| gain Vout/(V1 V2), DC, four-point at +-100 mV | 2 to 6 /V | 3.11 .. 3.95 /V (tt 3.39) | ff_cold .. ss_cold | extracted core | met |
+| nonlinearity, of full scale (41 x 41 grid) | <= 4 % | 2.59 % | ss_cold | extracted core | met |
+| feedthrough, 40 mismatch samples, <= 5 % of FS in >= 38 | yield >= 0.95 | 1.00 (40 of 40; worst 3.02 %) | ss_hot | extracted core | met |
+| bandwidth, V1 swept, V2 = 100 mV | >= 20 MHz | 27.2 MHz | ss_hot | extracted core | met |
+| CMFB phase margin | >= 55 deg | 67.8 deg | ff_cold | extracted core | met |
 | reference start-up, 10 us ramp | <= 20 us | 8.45 us | ss_hot | extracted core | met |
-| supply current | <= 370 uA | 228 uA | tt | extracted core | met |
-| model's 10 MHz gain against the transistors' | <= 10 % | 4.53 % (1.29 .. 4.53 %) | ss_cold | model | met |
-| demodulated gain, 10 MHz carrier | 2 to 6 /V | 3.69 .. 4.80 /V (tt 4.04) | ff_cold .. ss_cold | extracted core | met |
-| quadrature output, 10 MHz, share of in-phase | <= 5 % | 0.033 % | tt | extracted core | met |
-| input noise at 100 kHz (stretch row) | <= 50 nV/rtHz | 203 nV/rtHz | tt | extracted core | **unmet** (pending) |
-| drawn core alone: nonlinearity, bench core_dc (`signoff run signoff/core.toml`) | <= 4 % | 1.74 % (0.91 .. 1.74 %) | ss_cold | extracted core | met |
+| supply current | <= 370 uA | 233 uA | tt | extracted core | met |
+| model's 10 MHz gain against the transistors' | <= 10 % | 6.10 % (2.48 .. 6.10 %) | ss_cold | model | met |
+| demodulated gain, 10 MHz carrier | 2 to 6 /V | 3.18 .. 4.04 /V (tt 3.47) | ff_cold .. ss_cold | extracted core | met |
+| quadrature output, 10 MHz, share of in-phase | <= 5 % | 0.038 % | tt | extracted core | met |
+| input noise at 100 kHz (stretch row) | <= 50 nV/rtHz | 197 nV/rtHz | tt | extracted core | **unmet** (pending; analysed in doc/noise.md, three attempts in the design notes, out of reach) |
+| drawn core alone: nonlinearity, bench core_dc (`signoff run signoff/core.toml`) | <= 4 % | 1.68 % (0.94 .. 1.68 %) | ss_cold | extracted core | met |
 
 `signoff run signoff/core.toml` judges the drawn core: DRC (KLayout deck and Magic's full rules)
 zero, LVS matched against build/xschem/core.spice, and the core's own row (bench core_dc: gates
@@ -75,18 +75,19 @@ extracted core wherever the netlist column says so.
 The Verilog-A model (`model/sqdemod.va`, compiled with OpenVAF) reads as the circuit's equations;
 the model bench (bench `model`, meas/modelbench.py) extracts its parameters at each corner from
 the summer's and the core's block benches run with that corner's models, then runs the model and
-the whole circuit demodulating a 10 MHz carrier: the model reads the gain 1.3 .. 4.5 % high, its
-four-point DC gain is within 0.85 % of the core bench's, and its small-signal bandwidth reads
-8 .. 10 % high (bench model_ac, `make datasheet`; causes in the design notes).
+the whole circuit demodulating a 10 MHz carrier: the model reads the gain 2.5 .. 6.1 % high, its
+four-point DC gain is within 0.54 % of the core bench's, and its small-signal bandwidth reads
+9 .. 11 % high (bench model_ac, `make datasheet`; causes in the design notes).
 
 Records outside CI (generated files, each naming its run; failures recorded too):
 `doc/crossings.md` (`make crossings`, schematic: dc, startup, stb, op, the model bench and the
 bias bench at the 60 crossings of process tt ss ff sf fs x supply 1.14 and 1.32 V x 0 and 70 C x
-poly low, typical, high; every row and budget met, the model within 7.08 % of the transistors;
-thinnest margin the nonlinearity, 3.81 % at sf, 1.14 V, 0 C, high R),
-`doc/mismatch.md` (`make mismatch`: feedthrough 200 of 200 under 5 % at ss_hot, worst 4.38 %;
-offset sigma 1.9 mV and gain sigma/mean 3.1 % at tt), `doc/extracted.md` (`make extracted`:
-schematic against extracted core at the five corners, within 0.33 % in gain, 2.2 % in
+poly low, typical, high; every row and budget met: nonlinearity <= 3.18 % (the plan's 3.2 % aim
+met), gain 2.27 .. 4.45 /V, the model within 8.58 % of the transistors; the quad's least
+full-scale overdrive, 18.4 mV at sf, 1.14 V, 0 C, high R, against the plan's 80 mV aim),
+`doc/mismatch.md` (`make mismatch`: feedthrough 200 of 200 under 5 % at ss_hot, worst 3.74 %;
+offset sigma 1.9 mV and gain sigma/mean 2.4 % at tt), `doc/extracted.md` (`make extracted`:
+schematic against extracted core at the five corners, within 0.39 % in gain, 2.1 % in
 bandwidth), `doc/noise.md` (`make noise`: the contributors to the noise at 100 kHz at tt,
 extracted core, by block and mechanism, beside their hand equations, and the floor at the
 specification's limits), and on the model `doc/records/` (`make records`: the 41 x 41 DC surface at every
@@ -94,10 +95,11 @@ corner, 10,000 carrier periods with the output spectrum and the ripple after a l
 nonlinearity against the input common mode on the transistors, gain against supply and
 temperature).
 
-What is not met is listed, with its reason, in `signoff/pending`, which CI prints: the noise
-stretch row, and three of the plan's budgets that the rows do not need: the gate pole (the
-bandwidth row is met), the quad's overdrive (the nonlinearity row is met) and the CM loop's unity
-gain (its phase margin and loop gain are met).
+What is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints:
+the noise stretch row (out of reach in this architecture: doc/noise.md and three recorded attempts
+in the design notes), the plan's aim for the quad's least overdrive at full scale (out of reach:
+three recorded attempts in the design notes), and the parts not built yet: the drawn summer, cmfb
+and bias, the assembled macro, the power-down mode and the quadrature channel.
 
 ## Set-up
 

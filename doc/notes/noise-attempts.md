@@ -114,8 +114,11 @@ att1 at the crossings that bound the model and the header:
   - Slightly worse: bandwidth at ss_hot (28.6 -> 27.1 MHz), phase margin (66.6 -> 65.6 deg) and the
     model row at ss_cold (4.20 -> 4.65 %).
   - It is the one candidate for the circuit.
-  - It is not in the circuit files. The core is drawn: the load row of layout/core.tcl (ABBA fingers
-    of 4.5 um) would have to be redrawn for 8/4, with LVS, and the rows run again on the extracted
-    core and at the crossings.
-  - Not run for att1: the extracted core, the 60 crossings, mismatch beyond the ft row's 40
-    samples.
+  - Kept: the loads are 8/4 in xschem/core.sch and layout/core.tcl (the same script, two fingers of
+    8 um a side; DRC zero and LVS matched, `signoff run signoff/core.toml`), on top of the
+    nonlinearity change of the design notes (nonlinearity margin), which had moved the baseline
+    to 216 nV/rtHz on the schematic (lower gain).
+  - The final circuit (`signoff run signoff/sqdemod.toml`, extracted core): 197 nV/rtHz at tt,
+    supply current 233 uA, every binding row met; at the 60 crossings (doc/crossings.md) every
+    row and budget met, header at sf, 1.14 V, 0 C, low R 67.5 mV (63.7 with the 4.5/2 loads).
+    Its contributors: doc/noise.md (`make noise`).
