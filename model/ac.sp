@@ -2,6 +2,7 @@
 * V2 held at +100 mV DC, V1 small-signal swept; 1 pF on each output; inputs through 1 kOhm.
 * The model bench (meas/modelbench.py) writes the corner's .temp, vdd and .model card
 * (sqdemod_model.inc) beside it; bw from meas/sqmeas.py's ac figures.
+* The model's power-down pin pd (its last port) is tied to ground: awake, as without the pin.
 .include bench/drive.inc
 .include sqdemod_model.inc
 vdd vdd 0 {vdd}
@@ -10,7 +11,7 @@ vv1 a1 c dc 0 ac 1
 vv2 a2 c dc 0.1
 xd1 c a1 in1p in1n bal1k
 xd2 c a2 in2p in2n bal1k
-ndut vdd 0 in1p in1n in2p in2n outp outn sqm
+ndut vdd 0 in1p in1n in2p in2n outp outn 0 sqm
 co1 outp 0 1p
 co2 outn 0 1p
 .control

@@ -2,6 +2,7 @@
 * V1 and V2 at -100, 0 and +100 mV (V2 the outer sweep), each line through 1 kOhm, 1 pF loads.
 * gain = [Vout(+,+) - Vout(-,+) - Vout(+,-) + Vout(-,-)] / (4 * 0.1 * 0.1). The model bench and
 * the model's tests write the corner's .temp, vdd and .model card (sqdemod_model.inc) beside it.
+* The model's power-down pin pd (its last port) is tied to ground: awake, as without the pin.
 .include bench/drive.inc
 .include sqdemod_model.inc
 vdd vdd 0 {vdd}
@@ -10,7 +11,7 @@ vv1 a1 c dc 0
 vv2 a2 c dc 0
 xd1 c a1 in1p in1n bal1k
 xd2 c a2 in2p in2n bal1k
-ndut vdd 0 in1p in1n in2p in2n outp outn sqm
+ndut vdd 0 in1p in1n in2p in2n outp outn 0 sqm
 co1 outp 0 1p
 co2 outn 0 1p
 .control

@@ -4,6 +4,7 @@
 * this title line the corner's .temp and vdd and the inputs' common mode `.param vcmi=...`, and
 * runs it in a folder holding the corner's .model card (sqm, sqdemod_model.inc) and the .spiceinit
 * that loads the OSDI file. Writes dc_surface.txt (v1, v2, vout) for meas/sqmeas.py's dc_figures.
+* The model's power-down pin pd (its last port) is tied to ground: awake, as without the pin.
 .include bench/drive.inc
 .include sqdemod_model.inc
 vdd vdd 0 {vdd}
@@ -12,7 +13,7 @@ vv1 a1 c 0
 vv2 a2 c 0
 xd1 c a1 in1p in1n bal1k
 xd2 c a2 in2p in2n bal1k
-ndut vdd 0 in1p in1n in2p in2n outp outn sqm
+ndut vdd 0 in1p in1n in2p in2n outp outn 0 sqm
 co1 outp 0 1p
 co2 outn 0 1p
 .control

@@ -5,6 +5,7 @@
 * average; tmax: the largest time step, which also sets the output's points), and runs it in a
 * folder holding the corner's .model card (sqm, sqdemod_model.inc) and the .spiceinit that loads
 * the OSDI file.
+* The model's power-down pin pd (its last port) is tied to ground: awake, as without the pin.
 .include bench/drive.inc
 .include sqdemod_model.inc
 .csparam tstop={tstop}
@@ -15,7 +16,7 @@ vv1 a1 c dc 0 sin(0 0.1 10meg 0 0 0)
 vv2 a2 c dc 0 sin(0 0.1 10meg 0 0 0)
 xd1 c a1 in1p in1n bal1k
 xd2 c a2 in2p in2n bal1k
-ndut vdd 0 in1p in1n in2p in2n outp outn sqm
+ndut vdd 0 in1p in1n in2p in2n outp outn 0 sqm
 co1 outp 0 1p
 co2 outn 0 1p
 .save v(outp) v(outn)

@@ -1,6 +1,8 @@
 // sqdemod: behavioural model of the square-law four-quadrant multiplier (Verilog-A, OpenVAF).
 //
-// Ports as the IP: vdd vss in1p in1n (V1, sensor) in2p in2n (V2, carrier) outp outn.
+// Ports as the IP: vdd vss in1p in1n (V1, sensor) in2p in2n (V2, carrier) outp outn pd
+// (power-down, active high, CMOS levels of vdd; the architecture plan, Beyond the first release,
+// power-down).
 // It reads as the circuit's equations, block by block:
 //   summer  each pin sees two poly resistors rin to the summing nodes s1..s4 (s1 = (in1p+in2p)/2,
 //           s2 = (in1n+in2n)/2, s3 = (in1p+in2n)/2, s4 = (in1n+in2p)/2); a source follower of
@@ -20,23 +22,33 @@
 //           1/(2*pi*rout*(cint + external load));
 //   static  output offset vos, and a feedthrough term per input (ft1, ft2: output volts per volt of
 //           the gate difference that carries V1 or V2), the core's own asymmetry;
-//   supply  a constant current idd from vdd to vss.
+//   supply  a constant current idd from vdd to vss;
+//   pd      the pin's switches: spd = 0 below vdd/2 - vpdw, 1 above vdd/2 + vpdw, a smooth step
+//           between (C1, so the solver sees no kink); with pd high the supply current is the
+//           leakage idd_pd and both outputs go to vss through rout (their target is scaled by
+//           the wake state en, held at 0); after pd falls en rises first-order with tau_wake
+//           (the bias's start-up and the CM loop's settling seen at the output), so the whole
+//           output, common mode and demodulated signal, settles as 1 - exp(-t/tau_wake).
+//           With pd low (spd = 0 exactly) en = 1 at the operating point and everything is as
+//           without the pin.
 // ddt and plain expressions only: OpenVAF is continuous-time (no transition, cross, timer,
 // absdelay or idtmod).
 // Parameters come from the block benches at the same corner (meas/sqmodel.py, run by the model
 // bench meas/modelbench.py); the defaults are the typical corner's (model bench at tt, extracted
-// core, other blocks schematic), except fcm and idd (see their lines).
+// core, other blocks schematic), except fcm, idd, idd_pd and tau_wake (see their lines).
 
 `include "disciplines.vams"
 `include "constants.vams"
 
-module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn);
+module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn, pd);
     inout vdd, vss, in1p, in1n, in2p, in2n, outp, outn;
-    electrical vdd, vss, in1p, in1n, in2p, in2n, outp, outn;
+    input pd;
+    electrical vdd, vss, in1p, in1n, in2p, in2n, outp, outn, pd;
     electrical s1, s2, s3, s4;      // summing nodes: the followers' gates
     electrical a1, a2, a3, a4;      // gate response, first state (volts)
     electrical b1, b2, b3, b4;      // gate response, second state (its rate over w0, volts)
     electrical dvs;                 // the cmfb's move of the quad's source (volts)
+    electrical en;                  // wake state: 1 awake, 0 in power-down (volts as a number)
 
     // summer
     parameter real rin   = 19.6e3  from (0:inf);      // each input resistor, Ohm
@@ -65,8 +77,15 @@ module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn);
     parameter real fcm   = 3.3e6   from (0:inf);
     // supply current: the idd bench at tt (233 uA, extracted core); not extracted per corner
     parameter real idd   = 233e-6  from [0:inf);
+    // power-down: supply current with pd high (leakage), set from bench pd_idd at tt
+    parameter real idd_pd = 50e-9  from [0:inf);
+    // power-down: wake-up time constant of the output after pd falls, set from bench wake_up at tt
+    parameter real tau_wake = 2.0e-6 from (0:inf);
+    // power-down: half-width of the pin's threshold region around vdd/2, V
+    parameter real vpdw  = 0.06    from (0:inf);
 
     real w0, rz, nvt2, itot0, gm0, y1, y2, y3, y4, x1, x2, x3, x4, i1, i2, i3, i4, w1, w2, vst;
+    real upd, spd;
 
     // quad device current against its overdrive: square law, mobility term, moderate-inversion tail
     analog function real iquad;
@@ -131,13 +150,27 @@ module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn);
         w2 = 0.25 * ((y1 - y2 - (f01 - f02)) - (y3 - y4 - (f03 - f04)));
         vst = vos + ft1 * w1 + ft2 * w2;
 
-        // outputs: Norton form around the common mode the cmfb holds
-        I(outp, vss) <+ (V(outp, vss) - (vocm + rout * (i1 + i2 - 0.5 * itot0) + 0.5 * vst)) / rout;
+        // pd: the pin against half the supply, a smooth step over vdd/2 -+ vpdw (0 low, 1 high)
+        upd = (V(pd, vss) - 0.5 * V(vdd, vss) + vpdw) / (2.0 * vpdw);
+        if (upd <= 0.0)
+            spd = 0.0;
+        else if (upd >= 1.0)
+            spd = 1.0;
+        else
+            spd = upd * upd * (3.0 - 2.0 * upd);
+
+        // wake state: tau_wake*(1 - spd)*en' = (1 - spd) - en (1 S branch): pd low, en -> 1 with
+        // tau_wake; pd high, en = 0 at once and held there, so each wake-up starts from zero
+        I(en, vss) <+ tau_wake * (1.0 - spd) * ddt(V(en, vss)) + V(en, vss) - (1.0 - spd);
+
+        // outputs: Norton form around the common mode the cmfb holds, scaled by the wake state
+        // (en = 0: both outputs to vss through rout; en = 1: as without the pin)
+        I(outp, vss) <+ (V(outp, vss) - V(en, vss) * (vocm + rout * (i1 + i2 - 0.5 * itot0) + 0.5 * vst)) / rout;
         I(outp, vss) <+ ddt(cint * V(outp, vss));
-        I(outn, vss) <+ (V(outn, vss) - (vocm + rout * (i3 + i4 - 0.5 * itot0) - 0.5 * vst)) / rout;
+        I(outn, vss) <+ (V(outn, vss) - V(en, vss) * (vocm + rout * (i3 + i4 - 0.5 * itot0) - 0.5 * vst)) / rout;
         I(outn, vss) <+ ddt(cint * V(outn, vss));
 
-        // supply
-        I(vdd, vss) <+ idd;
+        // supply: idd awake, the leakage idd_pd with pd high
+        I(vdd, vss) <+ (1.0 - spd) * idd + spd * idd_pd;
     end
 endmodule

@@ -77,7 +77,10 @@ the model bench (bench `model`, meas/modelbench.py) extracts its parameters at e
 the summer's and the core's block benches run with that corner's models, then runs the model and
 the whole circuit demodulating a 10 MHz carrier: the model reads the gain 2.5 .. 6.1 % high, its
 four-point DC gain is within 0.54 % of the core bench's, and its small-signal bandwidth reads
-9 .. 11 % high (bench model_ac, `make datasheet`; causes in the design notes).
+9 .. 11 % high (bench model_ac, `make datasheet`; causes in the design notes). The model already has
+the power-down pin pd as its last port (outputs to vss and the supply current to its leakage
+idd_pd with pd high, a first-order wake-up of time constant tau_wake after pd falls; the
+datasheet's model section); its decks tie pd to ground, and the transistor circuit has no pd yet.
 
 Records outside CI (generated files, each naming its run; failures recorded too):
 `doc/crossings.md` (`make crossings`, schematic: dc, startup, stb, op, the model bench and the

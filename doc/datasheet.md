@@ -182,6 +182,15 @@ as a first-order move of the quad's source that returns the quad's total current
 value; the loads as the output resistance at the operating point, with the output capacitance;
 a feedthrough term per input and the static offset; a constant supply current.
 
+The model has the power-down pin pd as its last port (the architecture plan, Beyond the first
+release, power-down; the transistor circuit does not have it yet): above vdd/2 (a smooth step
+over vdd/2 -+ vpdw, 60 mV) both outputs go to vss through rout and the supply current is idd_pd;
+after pd falls the whole output settles as 1 - exp(-t/tau_wake) from zero (a continuous-time wake
+state, held at zero while pd is high). idd_pd = 50 nA and tau_wake = 2 us are defaults until the
+power-down benches (pd_idd, wake_up) measure them at tt. With pd low the model is as without the
+pin: every model deck ties pd to ground, and its outputs there agree with the model's before the
+pin to 1e-12 V (DC surface, 10 MHz demodulation, AC, tt card of the model's tests).
+
 Its parameters come from two block benches that the model bench (meas/modelbench.py, bench model
 of signoff/sqdemod.toml) runs at each corner with that corner's models: bench blk_summer (the
 summer loaded by the real core) gives rin, gf, the gates' rest levels and the gate response;

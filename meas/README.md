@@ -7,7 +7,7 @@ Each subcommand prints `name = value` lines, or one error on stderr, a non-zero 
 - `startup FILE --typical-ua X`: `final_ua` = time-weighted mean |iref| over 90..100 us; `t_ready_us` = last time |iref| is over 10 % from final (0 if never); `started` = 1; if final < 0.3 X the reference never started: `started` = 0 and `t_ready_us` is the record's end (it was ready nowhere), which fails the row.
 - `demod FILE --fc F --a1 A --a2 A --settle-periods N`: `gain` = 2 mean(vout)/(a1 a2) over the whole carrier periods after N (`periods`, at least 5).
 - `quad FILE_I FILE_Q` (same options): in-phase `gain` and `quad_pct` = 100 |mean_Q|/|mean_I| over the same periods.
-- `idd FILE --from-us T0 --to-us T1`: `idd_ua` = time-weighted mean |idd| over the window. Tests: `python3 -m unittest discover -s tests/meas -t .` (tests/meas/test_sqmodel.py compiles the model with OpenVAF and runs it in ngspice)
+- `idd FILE --from-us T0 --to-us T1`: `idd_ua` = time-weighted mean |idd| over the window. Tests: `python3 -m unittest discover -s tests/meas -t .` (tests/meas/test_sqmodel.py compiles the model with OpenVAF and runs it in ngspice; tests/meas/test_sqmodel_pd.py runs its power-down pin: outputs and supply current with pd high, the wake-up's time constant, pd low as without the pin)
 
 Record generators (read the `name = value` lines that `signoff sim` runs printed, via `meas/simrecord.py`; a run that failed, or printed no figure or a garbled one, is marked failed and never read as a pass; they exit 1 after writing when any run failed):
 - `crossings_table.py CONFIG RUNS OUT`: `doc/crossings.md` from `make crossings`: each figure of dc, startup, stb and op at each crossing of CONFIG against the specification's limit, the design budget or the design aim (the quad's least full-scale overdrive), misses marked, and the worst crossing of each (least margin to the nearer limit; the first crossing in CONFIG's order on a tie).
