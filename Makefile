@@ -10,7 +10,7 @@
 #   make layout    the core's layout: layout/core.tcl in Magic, in an empty build/layout/ -> build/core.gds
 #   make layout-png doc/img/core_layout.png from build/core.gds (committed; meas/plot_layout.py)
 #   make blocks    the block benches at tt (bench/blk_*.sp, each block loaded by its next stage)
-#   make crossings dc, startup, stb, op, model and blk_bias at the 60 crossings of bench/crossings.toml, 8 runs at
+#   make crossings dc, startup, stb, op, model, blk_bias, pd and wake at the 60 crossings of bench/crossings.toml, 8 runs at
 #                  once; writes the record doc/crossings.md (fails if a run failed)
 #   make mismatch  ft at ss_hot over 200 mismatch samples, dc at tt over 40; writes doc/mismatch.md
 #   make extracted dc and ac at the five sign-off corners, extracted core and schematic, 8 runs at
@@ -67,8 +67,8 @@ demo: netlist layout
 	signoff sim signoff/sqdemod.toml demod --corner tt
 	python3 meas/plot_demod.py build/signoff/sqdemod.sim.demod/spec/demod/tt/demod.txt build/demod_tt.png "extracted core"
 
-# The datasheet's plots in doc/img/ (generated, committed), drawn from runs made here: dc and
-# demod at tt, ac and model at each corner of signoff/corners.toml (and idd and model_ac there,
+# The datasheet's plots in doc/img/ (generated, committed), drawn from runs made here: dc,
+# demod and wake at tt, ac and model at each corner of signoff/corners.toml (and idd and model_ac there,
 # for the datasheet's supply-current and model-bandwidth lines; no plot; model_ac is a bench of
 # bench/crossings.toml). One line "CORNER BENCH" a run;
 # xargs starts them 8 at once, each signoff sim on one core with its own --out folder
@@ -82,7 +82,7 @@ datasheet: netlist layout bench/crossings.toml
 	rm -rf build/datasheet
 	@mkdir -p build/datasheet
 	@set -o pipefail; corners=$$(python3 meas/plot_records.py --list-corners) || exit 1; \
-	  { for c in $$corners; do echo "$$c model"; done; echo "tt dc"; echo "tt demod"; \
+	  { for c in $$corners; do echo "$$c model"; done; echo "tt dc"; echo "tt demod"; echo "tt wake"; \
 	    for c in $$corners; do echo "$$c ac"; echo "$$c idd"; echo "$$c model_ac"; done; \
 	  } > build/datasheet/runs.txt
 	@xargs -P $(DATASHEET_JOBS) -L 1 $(SHELL) -c 'd=build/datasheet/$$0; mkdir -p $$d; \
@@ -94,6 +94,8 @@ datasheet: netlist layout bench/crossings.toml
 	python3 meas/plot_datasheet.py build/datasheet doc/img --made "$$made" || status=1; \
 	python3 meas/plot_demod.py build/datasheet/tt/demod/spec/demod/tt/demod.txt doc/img/demod_tt.png \
 	  --run build/datasheet/tt/demod --made "$$made" || status=1; \
+	python3 meas/plot_wake.py build/datasheet/tt/wake/spec/wake/tt/wake.txt doc/img/wake_tt.png \
+	  --run build/datasheet/tt/wake --made "$$made" || status=1; \
 	python3 meas/plot_model.py build/datasheet doc/img/model_vs_transistors.png --made "$$made" || status=1; \
 	python3 meas/plot_ft_hist.py build/mismatch doc/img/ft_histogram.png --samples $(FT_SAMPLES) || status=1; \
 	for f in $$(awk '{print "build/datasheet/" $$1 "/" $$2 ".rc"}' build/datasheet/runs.txt); do \
@@ -142,7 +144,7 @@ blocks: netlist bench/crossings.toml
 # One line "CROSSING BENCH" a run, in the configuration's order; xargs starts them in that order,
 # 8 at once, each signoff sim on one core with its own --out folder. A run's exit status goes to
 # build/crossings/X/BENCH.rc after it ends (no file: it never finished), its output to BENCH.log.
-CROSSING_BENCHES := dc startup stb op model blk_bias
+CROSSING_BENCHES := dc startup stb op model blk_bias pd wake
 CROSSINGS_JOBS ?= 8
 crossings: netlist bench/crossings.toml
 	rm -rf build/crossings

@@ -6,7 +6,7 @@
 vsup vsup 0 DC {vdd} PWL(0 0 10u {vdd})
 * 0 V sense source: supply current of the bias block only (the loads hang on vsup / ideal sources)
 vmeas vsup vdd 0
-xbias vdd 0 vbn vbp vbl vcm bias
+xbias vdd 0 0 pdb vbn vbp vbl vcm bias
 
 * vbn load: 4 follower sinks nfet_01v8_lvt W=248 L=1.5 in 10 fingers, drains at 0.2 V; sink 1 sensed by vsk1
 vsk sk 0 0.2

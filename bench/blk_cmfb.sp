@@ -40,7 +40,7 @@ con outn 0 1p
 vjp outp_s outp dc 0 ac 1
 vjn outn_s outn dc 0 ac 1
 
-xcm vdd 0 outp_s outn_s vcm vbp vs cmfb
+xcm vdd 0 0 vdd outp_s outn_s vcm vbp vs cmfb
 
 .control
 set num_threads=1

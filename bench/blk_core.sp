@@ -26,7 +26,7 @@
 .param f0=0.252 gg=0.465
 .include bench/drive.inc
 vdd vdd 0 {vdd}
-xbias vdd 0 vbn vbp vbl vcm bias
+xbias vdd 0 0 pdb vbn vbp vbl vcm bias
 * the deck's parameters as node voltages, for the control block
 vpf pf 0 {f0}
 vpg pg 0 {gg}
@@ -46,7 +46,7 @@ bg4 g4 0 v = {f0} + v(u) + {gg}*(-v(x1) + v(x2))
 xcore vsq g1 g2 g3 g4 vbl outp outn 0 core
 co1 outp 0 1p
 co2 outn 0 1p
-xcmfb vdd 0 outp outn vcm vbp vsc cmfb
+xcmfb vdd 0 0 pdb outp outn vcm vbp vsc cmfb
 evsc vsc 0 vs 0 1
 * output holders at vcm (+ vdp on outp), switched in by resistance: 1 mOhm held, 1 TOhm free
 vdp hq 0 0

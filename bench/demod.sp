@@ -8,7 +8,7 @@ vv1 a1 c dc 0 sin(0 0.1 10meg 0 0 0)
 vv2 a2 c dc 0 sin(0 0.1 10meg 0 0 0)
 xd1 c a1 in1p in1n bal1k
 xd2 c a2 in2p in2n bal1k
-xdut vdd 0 in1p in1n in2p in2n outp outn sqdemod
+xdut vdd 0 in1p in1n in2p in2n outp outn 0 sqdemod
 co1 outp 0 1p
 co2 outn 0 1p
 .save v(outp) v(outn)

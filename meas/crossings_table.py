@@ -25,7 +25,7 @@ from simrecord import fmt, limit_text, margin, read_exit, read_run, sim_failure,
 # (meas/modelbench.py) runs the summer's and the core's block benches and the whole circuit's
 # demod bench; blk_bias the reference alone. (blk_cmfb is a tt bench, its biases ideal at their tt
 # values: at the crossings the CM loop is judged on the whole circuit by bench stb.)
-BENCHES = ["dc", "startup", "stb", "op", "model", "blk_bias"]
+BENCHES = ["dc", "startup", "stb", "op", "model", "blk_bias", "pd", "wake"]
 
 SPEC = "specification"
 BUDGET = "design budget"
@@ -65,6 +65,10 @@ FIGURES = [
     ("blk_bias", "vbl_v", "vbl (bias bench)", "V", None, None, None),
     ("blk_bias", "vcm_v", "vcm (bias bench)", "V", None, None, None),
     ("blk_bias", "su_margin_mv", "start-up device off: su under its Vt (bias bench)", "mV", None, None, None),
+    ("pd", "idd_ua", "supply current in power-down", "uA", None, 1.0, SPEC),
+    ("pd", "out_mv", "outputs in power-down, from vss", "mV", None, 50.0, SPEC),
+    ("pd", "ihdr_ua", "power-down: the header's leakage", "uA", None, None, None),
+    ("wake", "t_wake_us", "wake-up from power-down, carrier running", "us", None, 20.0, SPEC),
 ]
 
 RUN_COMMAND = ("signoff sim bench/crossings.toml BENCH --corner X --schematic -j 1 "
@@ -163,7 +167,8 @@ def render(names, runs, rows, made, summaries):
         "",
         f"Runs: {n_runs}; failed: {len(failed_runs)}. A cell marked **failed** is a run that failed "
         "or printed no readable figure: it is not a pass. **miss** marks a value outside its "
-        "limit. Limits: the specification's rows (gain, nonlinearity, phase margin, start-up, demodulated gain, model against transistors) and "
+        "limit. Limits: the specification's rows (gain, nonlinearity, phase margin, start-up, demodulated gain, model against transistors, "
+        "power-down supply current and outputs, wake-up) and "
         "the design budgets of the margins and the CM loop gain, and the design aim of the quad's least "
         "overdrive at full scale (80 mV, the architecture plan, Beyond the first release); figures with no "
         "limit are recorded.",

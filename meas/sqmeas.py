@@ -474,6 +474,98 @@ def quad_figures(t_i, vout_i, t_q, vout_q, fc, a1, a2, settle_periods):
     }
 
 
+def period_means(t, y, t0, fc):
+    """Trapezoidal mean of y over each whole carrier period from t0 to the record's end:
+    (ends, means), ends[k] = t0 + (k + 1)/fc."""
+    t = _time_axis(t)
+    period = 1.0 / fc
+    n = int(math.floor((t[-1] - t0) / period + 1e-6))
+    if t0 < t[0] or n < 1:
+        raise MeasError(f"no whole carrier period between {t0:g} s and the record's end {t[-1]:g} s")
+    ends = t0 + period * np.arange(1, n + 1)
+    means = np.array([window_mean(t, y, e - period, e) for e in ends])
+    return ends, means
+
+
+def wake_figures(t, vout, vpd, fc, a1, a2, settle_us, tol_pct, min_gain):
+    """Wake-up from power-down with the carrier running.
+
+    t_pd = the first time pd falls through half its starting level. Each whole carrier
+    period's mean of vout from t_pd; settled = the mean over the record's last settle_us.
+    t_wake_us = the end of the last period whose mean is more than tol_pct % of settled away
+    from it, from t_pd; woke = 1. If the settled demodulated gain 2 settled/(a1 a2) is under
+    min_gain (it never woke), or that period ends inside the settled window (not settled within
+    the record), it woke nowhere in the record: t_wake_us is the record's end from t_pd (a lower
+    bound that fails any limit inside the record) and woke = 0. No value (MeasError) if pd is
+    not high at the start or never falls, or the settled window starts before pd falls."""
+    _demod_args(a1, a2)
+    t = _time_axis(t)
+    pd = np.asarray(vpd, dtype=float)
+    y = np.asarray(vout, dtype=float)
+    half = 0.5 * pd[0]
+    if not pd[0] > 0:
+        raise MeasError("pd is not high at the start of the record")
+    low = np.nonzero(pd < half)[0]
+    if low.size == 0:
+        raise MeasError("pd never falls")
+    k = int(low[0])
+    t_pd = float(t[k - 1] + (pd[k - 1] - half) / (pd[k - 1] - pd[k]) * (t[k] - t[k - 1]))
+    t_settle = t[-1] - settle_us * 1e-6
+    if t_settle <= t_pd:
+        raise MeasError(f"the settled window ({settle_us:g} us) starts before pd falls")
+    settled = window_mean(t, y, t_settle, t[-1])
+    gain = 2.0 * settled / (a1 * a2)
+    never = {"t_wake_us": (float(t[-1]) - t_pd) * 1e6, "gain_settled": gain, "woke": 0}
+    if gain < min_gain:
+        print(f"sqmeas.py wake: settled demodulated gain {gain:.4g} /V is under {min_gain:g} /V: "
+              "the circuit did not wake; t_wake_us is the record's end", file=sys.stderr)
+        return never
+    ends, means = period_means(t, y, t_pd, fc)
+    out = np.nonzero(np.abs(means - settled) > tol_pct / 100.0 * abs(settled))[0]
+    t_end = t_pd if out.size == 0 else float(ends[out[-1]])
+    if t_end > t_settle:
+        print(f"sqmeas.py wake: a period ending at {t_end * 1e6:.4g} us is outside "
+              f"+-{tol_pct:g} % inside the settled window: not settled within the record; "
+              "t_wake_us is the record's end", file=sys.stderr)
+        return never
+    return {"t_wake_us": (t_end - t_pd) * 1e6, "gain_settled": gain, "woke": 1}
+
+
+def toggle_figures(t, iref, vpd, final_us, on_band_pct, off_pct):
+    """pd toggled: counts the wake-ups in which the reference started.
+
+    final = mean of |iref| over the record's last final_us (pd low). For each low phase of pd
+    (from a fall through half of pd's first level to the next rise or the record's end), a start
+    is good when the reference was off at the end of the high phase before it (|iref| under
+    off_pct % of final) and the mean of |iref| over the last final_us of the low phase is within
+    on_band_pct % of final. starts = good starts; cycles = low phases."""
+    t = _time_axis(t)
+    i = np.abs(np.asarray(iref, dtype=float))
+    pd = np.asarray(vpd, dtype=float)
+    if not pd[0] > 0:
+        raise MeasError("pd is not high at the start of the record")
+    high = pd > 0.5 * pd[0]
+    if high[-1]:
+        raise MeasError("pd is high at the record's end: no final reference current")
+    final = window_mean(t, i, t[-1] - final_us * 1e-6, t[-1])
+    if not final > 0:
+        raise MeasError("final reference current is zero")
+    edges = np.nonzero(np.diff(high.astype(int)))[0]
+    falls = [int(e) + 1 for e in edges if high[e]]
+    rises = [int(e) + 1 for e in edges if not high[e]]
+    starts = 0
+    for f in falls:
+        nxt = [r for r in rises if r > f]
+        end = nxt[0] - 1 if nxt else t.size - 1
+        if t[end] - t[f] < final_us * 1e-6:
+            raise MeasError(f"low phase from {t[f] * 1e6:.4g} us is shorter than {final_us:g} us")
+        was_off = i[f - 1] < off_pct / 100.0 * final
+        on = window_mean(t, i, t[end] - final_us * 1e-6, t[end])
+        if was_off and abs(on - final) <= on_band_pct / 100.0 * final:
+            starts += 1
+    return {"starts": starts, "cycles": len(falls), "final_ua": final * 1e6}
+
+
 def idd_figures(t, idd, from_us, to_us):
     """Trapezoidal mean of |idd| over from_us .. to_us, in uA."""
     t = _time_axis(t)
@@ -511,6 +603,14 @@ def measure(args):
     if cmd == "demod":
         return demod_figures(_scale(d, "time", path), _vector(d, "vout", path),
                              args.fc, args.a1, args.a2, args.settle_periods)
+    if cmd == "wake":
+        return wake_figures(_scale(d, "time", path), _vector(d, "vout", path),
+                            _vector(d, "vpd", path), args.fc, args.a1, args.a2,
+                            args.settle_us, args.tol_pct, args.min_gain)
+    if cmd == "toggle":
+        return toggle_figures(_scale(d, "time", path), _vector(d, "iref", path),
+                              _vector(d, "vpd", path), args.final_us, args.on_band_pct,
+                              args.off_pct)
     if cmd == "idd":
         return idd_figures(_scale(d, "time", path), _vector(d, "idd", path),
                            args.from_us, args.to_us)
@@ -543,6 +643,20 @@ def _parser():
         s.add_argument("--a2", type=float, required=True, help="V2 amplitude, V")
         s.add_argument("--settle-periods", type=int, required=True,
                        help="carrier periods skipped before averaging")
+    s = sub.add_parser("wake", help="wake-up time from power-down, carrier running")
+    s.add_argument("file")
+    s.add_argument("--fc", type=float, required=True, help="carrier frequency, Hz")
+    s.add_argument("--a1", type=float, required=True, help="V1 amplitude, V")
+    s.add_argument("--a2", type=float, required=True, help="V2 amplitude, V")
+    s.add_argument("--settle-us", type=float, required=True, help="settled window at the end, us")
+    s.add_argument("--tol-pct", type=float, required=True, help="band around settled, %%")
+    s.add_argument("--min-gain", type=float, required=True,
+                   help="settled demodulated gain under which it never woke, 1/V")
+    s = sub.add_parser("toggle", help="reference starts over pd toggles")
+    s.add_argument("file")
+    s.add_argument("--final-us", type=float, required=True)
+    s.add_argument("--on-band-pct", type=float, required=True)
+    s.add_argument("--off-pct", type=float, required=True)
     s = sub.add_parser("idd", help="mean supply current")
     s.add_argument("file")
     s.add_argument("--from-us", type=float, required=True)

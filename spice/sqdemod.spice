@@ -2,14 +2,17 @@
 * Hand-written top level. The four leaf blocks are xschem schematics (xschem/*.sch), netlisted
 * into build/xschem/ by `make netlist`; the sign-off tool supplies them and the kit's models.
 *
-* Ports: vdd vss in1p in1n (V1, sensor) in2p in2n (V2, carrier) outp outn.
+* Ports: vdd vss in1p in1n (V1, sensor) in2p in2n (V2, carrier) outp outn pd.
+* pd: power-down, active high at CMOS levels of vdd (draws no static current); low: every row as
+* without it; high: the reference off and held in its zero state, the header off, outp and outn
+* pulled to vss (the architecture plan, Beyond the first release, power-down).
 * Vout = V(outp) - V(outn) = G * V1 * V2 with G = 4*RL*K*g^2 (design centre 3.5 /V).
 * Inputs at a common mode of 0.78 V (interface requirement), outputs at vcm (0.116 V at tt, from the bias block).
-.subckt sqdemod vdd vss in1p in1n in2p in2n outp outn
+.subckt sqdemod vdd vss in1p in1n in2p in2n outp outn pd
 xsum  vdd vss in1p in1n in2p in2n vbn g1 g2 g3 g4 summer
 xcore vs g1 g2 g3 g4 vbl outp outn vss core
-xcmfb vdd vss outp outn vcm vbp vs cmfb
-xbias vdd vss vbn vbp vbl vcm bias
+xcmfb vdd vss pd pdb outp outn vcm vbp vs cmfb
+xbias vdd vss pd pdb vbn vbp vbl vcm bias
 * Estimated loads of the routing between blocks (not drawn): ~0.08 fF/um for metal 1-2 over field
 * with fringe, lengths from the planned floorplan (summer left of the core, cmfb and bias below it).
 * The wiring inside the drawn core (gate tracks, output straps, vs and vbl inside its rings) is in
@@ -29,4 +32,7 @@ cw_vbn vbn vss 15f
 cw_vbl vbl vss 6f
 cw_vcm vcm vss 8f
 cw_vbp vbp vss 8f
+* pd from its pin to the bias block and the cmfb, pdb from the bias block's inverter to the cmfb
+cw_pd  pd  vss 8f
+cw_pdb pdb vss 6f
 .ends sqdemod

@@ -6,6 +6,8 @@ S {}
 E {}
 C {devices/iopin.sym} -300 -460 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -440 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -300 -340 0 0 {name=p7 lab=pd}
+C {devices/iopin.sym} -300 -320 0 0 {name=p8 lab=pdb}
 C {devices/iopin.sym} -300 -420 0 0 {name=p3 lab=vbn}
 C {devices/iopin.sym} -300 -400 0 0 {name=p4 lab=vbp}
 C {devices/iopin.sym} -300 -380 0 0 {name=p5 lab=vbl}
@@ -219,7 +221,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3870 -330 0 1 {name=l123 lab=vdd}
-C {devices/lab_pin.sym} 3830 -300 0 0 {name=l124 lab=vss}
+C {devices/lab_pin.sym} 3830 -300 0 0 {name=l124 lab=pd}
 C {devices/lab_pin.sym} 3870 -270 0 1 {name=l125 lab=su}
 C {devices/lab_pin.sym} 3870 -300 0 1 {name=l126 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3850 0 0 0 {name=MS2 L=4 W=2 nf=1 mult=1
@@ -277,7 +279,9 @@ T {MN5: copy of MN1
 (5.6 uA into MP6)} 3380 50 0 0 0.2 0.2 {}
 T {MS1 pfet_lvt W=0.42 L=20: weak pull-up
 of su, 0.15 .. 0.56 uA (ss_cold .. ff_cold);
-lvt so su follows vdd from a low ramp} 3830 -250 0 0 0.2 0.2 {}
+lvt so su follows vdd from a low ramp. Gate on pd:
+off in power-down, else its current would flow into
+MNU all the time (design review, N1)} 3830 -250 0 0 0.2 0.2 {}
 T {MS2 nfet_lvt W=2 L=4: a copy of MN1,
 sinks up to the reference current (>= 7 x
 MS1's pull-up), so once running it holds
@@ -287,9 +291,83 @@ T {MS3 W=2 L=0.5: start-up
 device, pulls nb low while
 su is high (reference off);
 running: < 10 pA} 4430 50 0 0 0.2 0.2 {}
-T {bias: beta-multiplier reference with start-up. Ports vdd vss vbn vbp vbl vcm.
+T {bias: beta-multiplier reference with start-up. Ports vdd vss pd pdb vbn vbp vbl vcm.
 All outputs are copies of one current I ~ 1/(mu_n Rs^2): vcm = I Rcm and Vov(MN4) scale as 1/(mu_n Rs),
 so the core load resistance RL = 1/(beta_L (vbl - Vt - vcm)) tracks Rs.
 Start-up: no hold-off. With MS3 disabled the reference stays dead at 0 C (but fs at 1.32 V) and at ss and
 sf at 70 C, and starts from leakage at tt, ff and fs at 70 C (design notes, zero state); planted fault 1
 (tests/faults/startup_never_fires.patch) ties the gate of MS3 to vss and fails the start-up row.} -300 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 -300 0 0 {name=MIP L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5120 -270 0 1 {name=l_MIP_pdb_5120_-270 lab=pdb}
+C {devices/lab_pin.sym} 5080 -300 0 0 {name=l_MIP_pd_5080_-300 lab=pd}
+C {devices/lab_pin.sym} 5120 -330 0 1 {name=l_MIP_vdd_5120_-330 lab=vdd}
+C {devices/lab_pin.sym} 5120 -300 0 1 {name=l_MIP_vdd_5120_-300 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 0 0 0 {name=MIN L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5120 -30 0 1 {name=l_MIN_pdb_5120_-30 lab=pdb}
+C {devices/lab_pin.sym} 5080 0 0 0 {name=l_MIN_pd_5080_0 lab=pd}
+C {devices/lab_pin.sym} 5120 30 0 1 {name=l_MIN_vss_5120_30 lab=vss}
+C {devices/lab_pin.sym} 5120 0 0 1 {name=l_MIN_vss_5120_0 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 5700 -300 0 0 {name=MPB L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5720 -270 0 1 {name=l_MPB_nb_5720_-270 lab=nb}
+C {devices/lab_pin.sym} 5680 -300 0 0 {name=l_MPB_pdb_5680_-300 lab=pdb}
+C {devices/lab_pin.sym} 5720 -330 0 1 {name=l_MPB_vdd_5720_-330 lab=vdd}
+C {devices/lab_pin.sym} 5720 -300 0 1 {name=l_MPB_vdd_5720_-300 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 -300 0 0 {name=MPV L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6320 -270 0 1 {name=l_MPV_vbp_6320_-270 lab=vbp}
+C {devices/lab_pin.sym} 6280 -300 0 0 {name=l_MPV_pdb_6280_-300 lab=pdb}
+C {devices/lab_pin.sym} 6320 -330 0 1 {name=l_MPV_vdd_6320_-330 lab=vdd}
+C {devices/lab_pin.sym} 6320 -300 0 1 {name=l_MPV_vdd_6320_-300 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 0 0 0 {name=MNA L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5720 -30 0 1 {name=l_MNA_na_5720_-30 lab=na}
+C {devices/lab_pin.sym} 5680 0 0 0 {name=l_MNA_pd_5680_0 lab=pd}
+C {devices/lab_pin.sym} 5720 30 0 1 {name=l_MNA_vss_5720_30 lab=vss}
+C {devices/lab_pin.sym} 5720 0 0 1 {name=l_MNA_vss_5720_0 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 0 0 0 {name=MNU L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6320 -30 0 1 {name=l_MNU_su_6320_-30 lab=su}
+C {devices/lab_pin.sym} 6280 0 0 0 {name=l_MNU_pd_6280_0 lab=pd}
+C {devices/lab_pin.sym} 6320 30 0 1 {name=l_MNU_vss_6320_30 lab=vss}
+C {devices/lab_pin.sym} 6320 0 0 1 {name=l_MNU_vss_6320_0 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6900 0 0 0 {name=MNB L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6920 -30 0 1 {name=l_MNB_vbn_6920_-30 lab=vbn}
+C {devices/lab_pin.sym} 6880 0 0 0 {name=l_MNB_pd_6880_0 lab=pd}
+C {devices/lab_pin.sym} 6920 30 0 1 {name=l_MNB_vss_6920_30 lab=vss}
+C {devices/lab_pin.sym} 6920 0 0 1 {name=l_MNB_vss_6920_0 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 7500 0 0 0 {name=MNL L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7520 -30 0 1 {name=l_MNL_vbl_7520_-30 lab=vbl}
+C {devices/lab_pin.sym} 7480 0 0 0 {name=l_MNL_pd_7480_0 lab=pd}
+C {devices/lab_pin.sym} 7520 30 0 1 {name=l_MNL_vss_7520_30 lab=vss}
+C {devices/lab_pin.sym} 7520 0 0 1 {name=l_MNL_vss_7520_0 lab=vss}
+T {Power-down (pd high; the architecture plan, Beyond the first release, power-down). MIP/MIN: the inverter
+that makes pdb for this block and the cmfb. In pd: MPB pulls nb to vdd and MNA holds na at vss (the reference's
+zero state: every mirror off); MNU holds su at vss, so the start-up MS3 stays off and does not fight MPB, and MS1
+(gate on pd) is off; MNB and MNL take vbn and vbl to vss (the summer's sinks and the core's loads off); MPV takes
+vbp to vdd (the cmfb's tails off); vcm falls to vss through Rcm once its mirror is off. pd falling releases them
+all at once and MS1 lifts su: the start-up fires and the reference settles in under 1 us (bench wake).
+Every switch is a standard-threshold device W=1 L=0.5, the least that switches its node within a few ns:
+awake (off), each leaks 4 fA (PMOS) .. 2.3 pA (NMOS) at ff, 1.32 V, 70 C, low R (bench pd with pd low,
+scratch run), far under the microamp currents of the nodes they touch; its drain adds ~1 fF there (estimate
+from its size). The inverter draws only its leakage, ~4 pA at ff, 1.32 V, 70 C.} 5000 200 0 0 0.2 0.2 {}

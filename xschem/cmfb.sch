@@ -6,6 +6,8 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -700 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -680 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -400 -560 0 0 {name=p8 lab=pd}
+C {devices/iopin.sym} -400 -540 0 0 {name=p9 lab=pdb}
 C {devices/iopin.sym} -400 -660 0 0 {name=p3 lab=outp}
 C {devices/iopin.sym} -400 -640 0 0 {name=p4 lab=outn}
 C {devices/iopin.sym} -400 -620 0 0 {name=p5 lab=vcm}
@@ -213,3 +215,32 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 820 0 0 {name=CC model=cap_mim_m3_1 W=45 
 C {devices/lab_pin.sym} 2080 790 0 1 {name=l80 lab=hgz}
 C {devices/lab_pin.sym} 2080 850 0 1 {name=l81 lab=vdd}
 T {Cc 45x45 um ~4.1 pF to vdd (header source), bottom plate c1 on vdd: sized so that the longer output devices (more loop gain) keep PM >= 65 deg at ff; UGF 3.7 MHz at tt, 1.2 .. 6.6 MHz over the crossings} 2150 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 -300 0 0 {name=MPH L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5320 -270 0 1 {name=l_MPH_hg_5320_-270 lab=hg}
+C {devices/lab_pin.sym} 5280 -300 0 0 {name=l_MPH_pdb_5280_-300 lab=pdb}
+C {devices/lab_pin.sym} 5320 -330 0 1 {name=l_MPH_vdd_5320_-330 lab=vdd}
+C {devices/lab_pin.sym} 5320 -300 0 1 {name=l_MPH_vdd_5320_-300 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 0 0 0 {name=MNOP L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5320 -30 0 1 {name=l_MNOP_outp_5320_-30 lab=outp}
+C {devices/lab_pin.sym} 5280 0 0 0 {name=l_MNOP_pd_5280_0 lab=pd}
+C {devices/lab_pin.sym} 5320 30 0 1 {name=l_MNOP_vss_5320_30 lab=vss}
+C {devices/lab_pin.sym} 5320 0 0 1 {name=l_MNOP_vss_5320_0 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5900 0 0 0 {name=MNON L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5920 -30 0 1 {name=l_MNON_outn_5920_-30 lab=outn}
+C {devices/lab_pin.sym} 5880 0 0 0 {name=l_MNON_pd_5880_0 lab=pd}
+C {devices/lab_pin.sym} 5920 30 0 1 {name=l_MNON_vss_5920_30 lab=vss}
+C {devices/lab_pin.sym} 5920 0 0 1 {name=l_MNON_vss_5920_0 lab=vss}
+T {Power-down (pd high, pdb from the bias block's inverter): MPH takes the header's gate hg to vdd (header off,
+the quad without supply), MNOP and MNON pull outp and outn to vss (outputs within 50 mV of vss: 1 mV at
+ff, 1.32 V, 70 C, bench pd). Standard-threshold W=1 L=0.5: awake, MPH leaks 4 fA into hg and MNOP/MNON
+~2 pA each from the outputs at ff, 1.32 V, 70 C (scratch run of bench pd with pd low), against the loads'
+tens of microamps; each adds ~1 fF of junction to its node (estimate from its size) beside the outputs' 1 pF.} 5000 200 0 0 0.2 0.2 {}

@@ -16,6 +16,7 @@ import sqmeas  # noqa: E402
 
 DATASHEET = os.path.join(ROOT, "meas", "plot_datasheet.py")
 DEMOD = os.path.join(ROOT, "meas", "plot_demod.py")
+WAKE = os.path.join(ROOT, "meas", "plot_wake.py")
 MODEL = os.path.join(ROOT, "meas", "plot_model.py")
 FT_HIST = os.path.join(ROOT, "meas", "plot_ft_hist.py")
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_cold_rhigh"]   # signoff/corners.toml
@@ -240,6 +241,51 @@ class Demod(RunFolders):
         record, base = self.demod_run(gain=4.0, printed_gain=3.0)
         png = os.path.join(self.dir, "d.png")
         rc, _, err = run(DEMOD, record, png, "--run", base)
+        self.assertNoPlot(rc, png)
+        self.assertIn("not this run's record", err)
+
+
+def wake_wave(tau):
+    """Bench wake's record: pd 1.2 V falling at 1 us, Vout = 35 mV/2 (1 - cos 2wt) settling with
+    tau after pd falls, the reference current settling alike to 5.6 uA."""
+    t = np.arange(0, 31e-6 + 1e-12, 1e-9)
+    pd = np.interp(t, [0, 1e-6, 1.01e-6, 31e-6], [1.2, 1.2, 0, 0])
+    env = np.where(t > 1.005e-6, 1 - np.exp(-(t - 1.005e-6) / tau), 0.0)
+    vout = 0.0175 * (1 - np.cos(4 * np.pi * 10e6 * t)) * env
+    return [("time", t), ("vout", vout), ("iref", 5.6e-6 * env), ("vpd", pd)]
+
+
+class Wake(RunFolders):
+    def test_known_wake_time(self):
+        path = self.file("wake.txt", wake_wave(0.2e-6))
+        png = os.path.join(self.dir, "w.png")
+        rc, out, err = run(WAKE, path, png)
+        self.assertEqual(rc, 0, err)
+        # a period from t_pd + a has mean 1 - 0.787 exp(-a/tau) (tau 0.2 us, T 0.1 us): within
+        # 1 % from a = 0.873 us, so the last period outside ends at t_pd + 0.9 us
+        self.assertAlmostEqual(figures(out)["t_wake_us"], 0.9, places=6)
+        self.assertSmallPng(png)
+
+    def test_no_wake_fails(self):
+        cols = wake_wave(0.2e-6)
+        cols[1] = ("vout", 0 * cols[1][1])
+        path = self.file("wake.txt", cols)
+        png = os.path.join(self.dir, "w.png")
+        rc, _, err = run(WAKE, path, png)
+        self.assertNoPlot(rc, png)
+        self.assertIn("no wake-up", err)
+
+    def test_missing_record_fails(self):
+        png = os.path.join(self.dir, "w.png")
+        rc, _, _ = run(WAKE, os.path.join(self.dir, "none.txt"), png)
+        self.assertNoPlot(rc, png)
+
+    def test_record_not_the_runs_fails(self):
+        folder = self.make_run("tt", "wake", [("wake.txt", wake_wave(0.2e-6))],
+                               post=printed({"t_wake_us": 1.6, "gain_settled": 3.5, "woke": 1}))
+        png = os.path.join(self.dir, "w.png")
+        rc, _, err = run(WAKE, os.path.join(folder, "wake.txt"), png, "--run",
+                         os.path.join(self.runs(), "tt", "wake"))
         self.assertNoPlot(rc, png)
         self.assertIn("not this run's record", err)
 

@@ -738,5 +738,123 @@ class Idd(Records):
                             "--from-us", "20", "--to-us", "80")
 
 
+
+class Wake(Records):
+    # 10 MHz carrier, V1 = V2 = 0.1 V: Vout = G/2 * 0.01 * (1 - cos(2 w t)) * env(t), with
+    # G = 3.5 /V, pd at 1.2 V falling at 1 us (midpoint 1.005 us); env = 0 before, then
+    # 1 - exp(-(t - 1.005 us)/tau). The per-period means follow env; the last period outside
+    # +-1 % ends at the first period end past 1.005 us + tau ln(100).
+    FC = 10e6
+
+    def record(self, tau=1e-6, gain=3.5, t_end=31e-6):
+        t = np.arange(0, t_end + 1e-12, 1e-9)
+        pd = np.interp(t, [0, 1e-6, 1.01e-6, t_end], [1.2, 1.2, 0, 0])
+        t_pd = 1.005e-6
+        env = np.where(t > t_pd, 1 - np.exp(-(t - t_pd) / tau), 0.0)
+        vout = gain / 2 * 0.01 * (1 - np.cos(2 * 2 * np.pi * self.FC * t)) * env
+        return t, vout, pd
+
+    def expected(self, tau):
+        # the per-period mean over [a, a + T] of 1 - exp(-(t - t_pd)/tau) is within 1 % of 1
+        # once a >= t_pd + tau * ln(100 * tau * (1 - exp(-T/tau)) / T)
+        T = 1 / self.FC
+        a = tau * math.log(100 * tau * (1 - math.exp(-T / tau)) / T)
+        k = math.ceil(a / T - 1e-9)
+        return k * T * 1e6
+
+    def test_known_time_constant(self):
+        for tau in (1e-6, 2e-6):
+            t, v, pd = self.record(tau=tau)
+            r = sqmeas.wake_figures(t, v, pd, self.FC, 0.1, 0.1, 5, 1, 1)
+            self.assertEqual(r["woke"], 1)
+            self.assertAlmostEqual(r["t_wake_us"], self.expected(tau), places=6)
+            self.assertAlmostEqual(r["gain_settled"], 3.5, places=4)
+
+    def test_negative_output_is_not_a_wake(self):
+        t, v, pd = self.record()
+        r = sqmeas.wake_figures(t, -v, pd, self.FC, 0.1, 0.1, 5, 1, 1)
+        self.assertEqual(r["woke"], 0)
+        self.assertAlmostEqual(r["t_wake_us"], 31 - 1.005, places=6)
+
+    def test_not_settled_in_record(self):
+        t, v, pd = self.record(tau=8e-6)          # 1 % after ~37 us: not within 31 us
+        r = sqmeas.wake_figures(t, v, pd, self.FC, 0.1, 0.1, 5, 1, 1)
+        self.assertEqual(r["woke"], 0)
+        self.assertGreater(r["t_wake_us"], 20)
+
+    def test_pd_never_high_or_never_falls(self):
+        t, v, pd = self.record()
+        with self.assertRaisesRegex(MeasError, "not high"):
+            sqmeas.wake_figures(t, v, 0 * pd, self.FC, 0.1, 0.1, 5, 1, 1)
+        with self.assertRaisesRegex(MeasError, "never falls"):
+            sqmeas.wake_figures(t, v, 0 * pd + 1.2, self.FC, 0.1, 0.1, 5, 1, 1)
+
+    def test_cli(self):
+        t, v, pd = self.record()
+        path = self.file("wake.txt", [("time", t), ("vout", v), ("iref", 0 * t), ("vpd", pd)])
+        args = ["--fc", "10e6", "--a1", "0.1", "--a2", "0.1", "--settle-us", "5",
+                "--tol-pct", "1", "--min-gain", "1"]
+        rc, fig, _, err = self.cli("wake", path, *args)
+        self.assertEqual(rc, 0, err)
+        self.assertAlmostEqual(fig["t_wake_us"], self.expected(1e-6), places=4)
+        self.assertCliFails("wake", self.file("n.txt", [("time", t), ("vout", v)]), *args)
+        self.assertCliFails("wake", self.text_file("g.txt", "time vout vpd\n0 x 1\n"), *args)
+
+
+class Toggle(Records):
+    # pd at 1.2 V: high to 1 us, then low 5 us / high 2 us; the reference current is 5 uA
+    # while pd is low (rising with tau = 0.2 us) and 0 while pd is high (falling as fast).
+    def record(self, dead=(), stuck=()):
+        t = np.arange(0, 34e-6 + 1e-12, 5e-9)
+        falls = [1e-6, 8e-6, 15e-6, 22e-6, 29e-6]
+        rises = [6e-6, 13e-6, 20e-6, 27e-6]
+        pd = np.full(t.size, 1.2)
+        i = np.zeros(t.size)
+        for n, f in enumerate(falls):
+            r = rises[n] if n < len(rises) else 1.0
+            low = (t >= f) & (t < r)
+            pd[low] = 0.0
+            if n not in dead:
+                i[low] = 5e-6 * (1 - np.exp(-(t[low] - f) / 0.2e-6))
+            if n in stuck and n < len(rises):
+                high = (t >= r) & (t < falls[n + 1])
+                i[high] = 5e-6
+        return t, i, pd
+
+    def test_all_start(self):
+        t, i, pd = self.record()
+        r = sqmeas.toggle_figures(t, i, pd, 1, 10, 2)
+        self.assertEqual((r["starts"], r["cycles"]), (5, 5))
+        self.assertAlmostEqual(r["final_ua"], 5.0, places=6)
+
+    def test_dead_wake_and_no_turn_off_are_counted_out(self):
+        t, i, pd = self.record(dead=(2,))
+        self.assertEqual(sqmeas.toggle_figures(t, i, pd, 1, 10, 2)["starts"], 4)
+        t, i, pd = self.record(stuck=(0,))            # never turned off before the 2nd wake-up
+        self.assertEqual(sqmeas.toggle_figures(t, i, pd, 1, 10, 2)["starts"], 4)
+        t, i, pd = self.record(stuck=(1, 3))
+        self.assertEqual(sqmeas.toggle_figures(t, i, pd, 1, 10, 2)["starts"], 3)
+
+    def test_fails(self):
+        t, i, pd = self.record()
+        late = np.where(t > 33e-6, 1.2, pd)           # pd back high before the record's end
+        with self.assertRaisesRegex(MeasError, "high at the record's end"):
+            sqmeas.toggle_figures(t, i, late, 1, 10, 2)
+        with self.assertRaisesRegex(MeasError, "not high at the start"):
+            sqmeas.toggle_figures(t, i, 1.2 - pd, 1, 10, 2)
+        with self.assertRaisesRegex(MeasError, "zero"):
+            sqmeas.toggle_figures(t, 0 * i, pd, 1, 10, 2)
+        self.assertCliFails("toggle", self.file("n.txt", [("time", t), ("iref", i)]),
+                            "--final-us", "1", "--on-band-pct", "10", "--off-pct", "2")
+
+    def test_cli(self):
+        t, i, pd = self.record(dead=(0,))
+        path = self.file("toggle.txt", [("time", t), ("iref", i), ("vpd", pd)])
+        rc, fig, _, err = self.cli("toggle", path, "--final-us", "1", "--on-band-pct", "10",
+                                   "--off-pct", "2")
+        self.assertEqual(rc, 0, err)
+        self.assertEqual(fig["starts"], 4)
+        self.assertEqual(fig["cycles"], 5)
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,0 +1,30 @@
+* toggle: pd toggled five times with the 10 MHz carrier running (V1 and V2 at 100 mV in phase).
+* pd high from the start (operating point in power-down), then five times low for 5 us and high
+* for 2 us, the fifth low phase to the record's end (34 us); 10 ns edges. meas/sqmeas.py toggle:
+* the reference current (the diode MN1 of the bias block) must be off (under 2 % of its final
+* value) at the end of each high phase and within 10 % of final over the last 1 us of each low
+* phase; starts = the count of such wake-ups (final = its mean over the record's last 1 us).
+.include bench/drive.inc
+.include spice/sqdemod.spice
+vdd vdd 0 {vdd}
+vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 6u 0 6.01u {vdd} 8u {vdd} 8.01u 0 13u 0 13.01u {vdd}
++ 15u {vdd} 15.01u 0 20u 0 20.01u {vdd} 22u {vdd} 22.01u 0 27u 0 27.01u {vdd} 29u {vdd} 29.01u 0)
+vc c 0 0.78
+vv1 a1 c dc 0 sin(0 0.1 10meg 0 0 0)
+vv2 a2 c dc 0 sin(0 0.1 10meg 0 0 0)
+xd1 c a1 in1p in1n bal1k
+xd2 c a2 in2p in2n bal1k
+xdut vdd 0 in1p in1n in2p in2n outp outn pd sqdemod
+co1 outp 0 1p
+co2 outn 0 1p
+.save v(pd) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5n 34u 0 5n
+let iref = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+let vpd = v(pd)
+wrdata toggle.txt iref vpd
+.endc
+.end
