@@ -30,7 +30,7 @@ xdp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 p
 ibp vbp 0 5.6u
 
 * summer and core; the core's vs through a 0 V ammeter (header current)
-xsum vdda 0 in1p in1n in2p in2n vbn g1 g2 g3 g4 summer
+xsum vdda 0 in1p in1n in2p in2n vbn g1 g2 g3 g4 vdda summer
 xcore vs_cs g1 g2 g3 g4 vbl outp outn 0 core
 vmh vs vs_cs 0
 cop outp 0 1p

@@ -27,7 +27,7 @@ vv2 a2 c dc 0
 xd1 c a1 in1p in1n bal1k
 xd2 c a2 in2p in2n bal1k
 xbias vdd 0 0 pdb vbn vbp vbl vcm bias
-xsum vdd 0 in1p in1n in2p in2n vbn g1 g2 g3 g4 summer
+xsum vdd 0 in1p in1n in2p in2n vbn g1 g2 g3 g4 vdd summer
 * bench servo on vs: vs = vsb + 300 * (vcm - (v(outp) + v(outn))/2)
 vvsb vsb 0 {vdd-0.3}
 bocm ocm 0 v = (v(outp) + v(outn)) / 2

@@ -9,7 +9,7 @@
 * Vout = V(outp) - V(outn) = G * V1 * V2 with G = 4*RL*K*g^2 (design centre 3.5 /V).
 * Inputs at a common mode of 0.78 V (interface requirement), outputs at vcm (0.116 V at tt, from the bias block).
 .subckt sqdemod vdd vss in1p in1n in2p in2n outp outn pd
-xsum  vdd vss in1p in1n in2p in2n vbn g1 g2 g3 g4 summer
+xsum  vdd vss in1p in1n in2p in2n vbn g1 g2 g3 g4 pdb summer
 xcore vs g1 g2 g3 g4 vbl outp outn vss core
 xcmfb vdd vss pd pdb outp outn vcm vbp vs cmfb
 xbias vdd vss pd pdb vbn vbp vbl vcm bias

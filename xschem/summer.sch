@@ -20,6 +20,7 @@ C {devices/iopin.sym} -600 -360 0 0 {name=p8 lab=g1}
 C {devices/iopin.sym} -600 -340 0 0 {name=p9 lab=g2}
 C {devices/iopin.sym} -600 -320 0 0 {name=p10 lab=g3}
 C {devices/iopin.sym} -600 -300 0 0 {name=p11 lab=g4}
+C {devices/iopin.sym} -600 -280 0 0 {name=p12 lab=pdb}
 C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=R1 W=2.85 L=171 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -530 0 0 {name=l1 lab=in1p}
 C {devices/lab_pin.sym} 0 -470 0 0 {name=l2 lab=s1}
@@ -162,3 +163,40 @@ CS1 deep n-well to substrate, ~1900 um^2 and 176 um (the four wells side by side
 (~1 pA) is left out. The kit's own pw2dn/ps2dn diode models are not used here: their series
 resistance (900e-12 per unit area) leaves a ~1e11 S internal conductance that injects microamps of
 round-off current into g1..g4 (see the design notes, summer well diode model).} 0 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MPG1 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -170 0 1 {name=l_MPG1_g1_1020_-170 lab=g1}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l_MPG1_pdb_980_-200 lab=pdb}
+C {devices/lab_pin.sym} 1020 -230 0 1 {name=l_MPG1_vdd_1020_-230 lab=vdd}
+C {devices/lab_pin.sym} 1020 -200 0 1 {name=l_MPG1_vdd_1020_-200 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPG2 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -170 0 1 {name=l_MPG2_g2_1220_-170 lab=g2}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l_MPG2_pdb_1180_-200 lab=pdb}
+C {devices/lab_pin.sym} 1220 -230 0 1 {name=l_MPG2_vdd_1220_-230 lab=vdd}
+C {devices/lab_pin.sym} 1220 -200 0 1 {name=l_MPG2_vdd_1220_-200 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPG3 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -170 0 1 {name=l_MPG3_g3_1420_-170 lab=g3}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l_MPG3_pdb_1380_-200 lab=pdb}
+C {devices/lab_pin.sym} 1420 -230 0 1 {name=l_MPG3_vdd_1420_-230 lab=vdd}
+C {devices/lab_pin.sym} 1420 -200 0 1 {name=l_MPG3_vdd_1420_-200 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MPG4 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -170 0 1 {name=l_MPG4_g4_1620_-170 lab=g4}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l_MPG4_pdb_1580_-200 lab=pdb}
+C {devices/lab_pin.sym} 1620 -230 0 1 {name=l_MPG4_vdd_1620_-230 lab=vdd}
+C {devices/lab_pin.sym} 1620 -200 0 1 {name=l_MPG4_vdd_1620_-200 lab=vdd}
+T {MPG1..MPG4: power-down (pdb low, from the bias block's inverter) pulls the gates g1..g4 to vdd, so the quad
+(sources on vs) cannot conduct the header's leakage into the outputs, and the followers are off. Without them
+the supply current in power-down read 1.74 uA at fs, 1.14 V, 70 C (1.60 uA of it the header's leakage through
+the quad), with them 0.22 uA (bench pd). Standard-threshold W=1 L=0.5: awake (off) each leaks a few pA into its
+gate node and adds ~1 fF there (estimate from its size) beside the quad gate and the well on that node.} 1000 -120 0 0 0.2 0.2 {}
