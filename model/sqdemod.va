@@ -77,8 +77,8 @@ module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn, pd);
     parameter real fcm   = 3.3e6   from (0:inf);
     // supply current: the idd bench at tt (233 uA, extracted core); not extracted per corner
     parameter real idd   = 233e-6  from [0:inf);
-    // power-down: supply current with pd high (leakage): bench pd at tt, 4.0 nA (schematic blocks)
-    parameter real idd_pd = 4.0e-9 from [0:inf);
+    // power-down: supply current with pd high (leakage): bench pd at tt, 0.9 nA (extracted core)
+    parameter real idd_pd = 0.9e-9 from [0:inf);
     // power-down: wake-up time constant after pd falls: bench wake at tt settles to 1 % in 0.6 us,
     // tau = 0.6 us / ln(100)
     parameter real tau_wake = 0.13e-6 from (0:inf);
