@@ -279,13 +279,23 @@ Found while building
      - Sinks 248/1.5 in ten fingers (the same W/L, a third of the junction); the sinks kept at
        >= 39.9 mV. Design notes (nonlinearity margin).
      - Crossings: sink Vds - Vdsat at full scale >= 39.9 mV, nonlinearity 2.50 % at fs, 1.32 V,
-       70 C, low R, the model row <= 8.58 % (fs, 1.32 V, 70 C, low R).
+       70 C, low R, the model row <= 8.60 % (fs, 1.32 V, 70 C, low R).
+   * - B8
+     - Power-down, first circuit: the supply current with pd high read 1.74 uA at fs, 1.14 V,
+       70 C (0.62 uA at ff, 1.32 V, 70 C), while the five corners read <= 9.4 nA: the header's
+       subthreshold leakage (W=200, low threshold) flowed through the quad, whose gates float to
+       ~0.7 V in power-down, into the outputs held at vss.
+     - high (a row missed at the crossings)
+     - MPG1..MPG4 in the summer pull g1..g4 to vdd with pd high (the summer gains pdb), so the
+       quad cannot conduct. Design notes (power-down header leakage).
+     - Crossings: pd_idd at every crossing (doc/crossings.md, bench pd); bench pd's split of
+       the current (ihdr_ua, isum_ua, irest_ua).
 
 Review of the plan beyond the first release (N1..N5)
 ----------------------------------------------------
 
 Findings on the plan's steps 1 to 4 (noise and margins, power-down, every block drawn, quadrature
-channel). Step 1 is built; N1, N3 and N5 belong to parts not built yet, each on signoff/pending.
+channel). Steps 1 and 2 are built; N3 and N5 belong to parts not built yet, each on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -300,9 +310,12 @@ channel). Step 1 is built; N1, N3 and N5 belong to parts not built yet, each on 
      - The start-up pull-up MS1 (gate on vss) would flow 0.15 .. 0.56 uA into the su pull-down
        in power-down, over half of the 1 uA row.
      - high
-     - Planned: MS1's gate from pd. Not built: the power-down mode is on signoff/pending
-       (power_down).
-     - The pd rows, once built.
+     - MS1's gate from pd (off in power-down), and the su pull-down MNU on pd. With MS1's gate
+       left on vss the supply current in power-down read 0.57 uA at ff_cold, 0.30 at tt, 0.16 at
+       ss_cold (bench pd, scratch netlist); with the fix 6.7 nA, 4.0 nA, 0.09 nA (before the gate
+       pull-ups of B8).
+     - The pd_idd row (bench pd) at the five corners: <= 3.6 nA against 1 uA (signoff run), and
+       <= 0.22 uA at the 60 crossings (doc/crossings.md).
    * - N2
      - The plan's overdrive levers (the gates' rest level F0, the threshold stack) do nothing:
        the CM loop sets the quad's current to the loads' current, so Vov0 = sqrt(I_side / K)

@@ -8,7 +8,9 @@ resistor sums of the balanced inputs drive their gates through source followers,
 currents carry (V1 + V2)^2 - (V1 - V2)^2 = 4 V1 V2; triode NMOS loads turn the current difference
 into Vout; a differential-difference CMFB amplifier holds the output common mode through a PMOS
 header, and a beta-multiplier reference with start-up biases everything. Gain is 2 to 6 /V over
-corners (design centre 3.5 /V), bandwidth over 20 MHz with 1 pF on each output, ~0.23 mA.
+corners (design centre 3.5 /V), bandwidth over 20 MHz with 1 pF on each output, ~0.23 mA. A
+power-down pin pd (active high, CMOS levels of vdd) switches it off for a duty-cycled sensor: a
+few nanoamps from the supply, outputs at vss, awake again within 1 us of pd falling.
 
 ## Block diagram
 
@@ -22,7 +24,7 @@ corners (design centre 3.5 /V), bandwidth over 20 MHz with 1 pF on each output, 
  +---------^----------+          +----^-------------^-----+          |
            | vbn                   vs |         vbl |                |
  +---------+----------+  vbp, vcm +---+--------+    |                |
- | bias               |---------->| cmfb       |<---|----------------+
+ | bias          pd --|---------->| cmfb  pd   |<---|----------------+
  |  beta multiplier   |           |  DDA       |    |   (outp, outn sensed)
  |  + start-up        |-----------|------------|----+
  +--------------------+  vbl      |  header    |
@@ -56,18 +58,23 @@ row at every corner with its margin.
 | CMFB phase margin | >= 55 deg | 67.8 deg | ff_cold | extracted core | met |
 | reference start-up, 10 us ramp | <= 20 us | 8.45 us | ss_hot | extracted core | met |
 | supply current | <= 370 uA | 233 uA | tt | extracted core | met |
-| model's 10 MHz gain against the transistors' | <= 10 % | 6.10 % (2.48 .. 6.10 %) | ss_cold | model | met |
+| model's 10 MHz gain against the transistors' | <= 10 % | 6.12 % (2.49 .. 6.12 %) | ss_cold | model | met |
 | demodulated gain, 10 MHz carrier | 2 to 6 /V | 3.18 .. 4.04 /V (tt 3.47) | ff_cold .. ss_cold | extracted core | met |
 | quadrature output, 10 MHz, share of in-phase | <= 5 % | 0.038 % | tt | extracted core | met |
 | input noise at 100 kHz (stretch row) | <= 50 nV/rtHz | 197 nV/rtHz | tt | extracted core | **unmet** (pending; analysed in doc/noise.md, three attempts in the design notes, out of reach) |
+| power-down: supply current with pd high (project row) | <= 1 uA | 3.6 nA (0.09 .. 3.6 nA; <= 0.22 uA over the crossings) | ss_hot | extracted core | met |
+| power-down: outputs with pd high, from vss (project row) | <= 50 mV | 0.001 mV | ss_hot | extracted core | met |
+| wake-up: pd falling to the demodulated output within 1 % (project row) | <= 20 us | 0.9 us (0.5 .. 0.9 us; <= 1.1 us over the crossings) | ss_cold | extracted core | met |
+| pd toggled five times, carrier running: reference starts (project row) | 5 of 5 | 5 of 5 | every corner | extracted core | met |
 | drawn core alone: nonlinearity, bench core_dc (`signoff run signoff/core.toml`) | <= 4 % | 1.68 % (0.94 .. 1.68 %) | ss_cold | extracted core | met |
 
 `signoff run signoff/core.toml` judges the drawn core: DRC (KLayout deck and Magic's full rules)
 zero, LVS matched against build/xschem/core.spice, and the core's own row (bench core_dc: gates
 driven through the followers' output resistance, output common mode held by a bench servo).
 Planted faults, each caught in every run: 1 (the start-up device's gate tied off, against the
-start-up row) and 2 (the core's load gates taken from vcm instead of vbl at the top level, a slip
-between blocks that only the model row sees) in signoff/sqdemod.toml, 3 (two quad gates
+start-up row), 2 (the core's load gates taken from vcm instead of vbl at the top level, a slip
+between blocks that only the model row sees) and 4 (a power-down switch of the reference driven
+from the wrong side of the pd inverter, against the wake-up row) in signoff/sqdemod.toml, 3 (two quad gates
 exchanged on one finger pair of the layout, against LVS) in signoff/core.toml. signoff labels a
 row "met on the schematic" while any block is a schematic; the figures above are with the
 extracted core wherever the netlist column says so.
@@ -77,16 +84,16 @@ the model bench (bench `model`, meas/modelbench.py) extracts its parameters at e
 the summer's and the core's block benches run with that corner's models, then runs the model and
 the whole circuit demodulating a 10 MHz carrier: the model reads the gain 2.5 .. 6.1 % high, its
 four-point DC gain is within 0.54 % of the core bench's, and its small-signal bandwidth reads
-9 .. 11 % high (bench model_ac, `make datasheet`; causes in the design notes). The model already has
-the power-down pin pd as its last port (outputs to vss and the supply current to its leakage
-idd_pd with pd high, a first-order wake-up of time constant tau_wake after pd falls; the
-datasheet's model section); its decks tie pd to ground, and the transistor circuit has no pd yet.
+9 .. 11 % high (bench model_ac, `make datasheet`; causes in the design notes). The model has the
+power-down pin pd as its last port, as the circuit: outputs to vss and the supply current to its
+leakage idd_pd (0.9 nA) with pd high, a first-order wake-up of time constant tau_wake (0.13 us)
+after pd falls, both from the tt benches pd and wake (the datasheet's model section).
 
 Records outside CI (generated files, each naming its run; failures recorded too):
-`doc/crossings.md` (`make crossings`, schematic: dc, startup, stb, op, the model bench and the
-bias bench at the 60 crossings of process tt ss ff sf fs x supply 1.14 and 1.32 V x 0 and 70 C x
+`doc/crossings.md` (`make crossings`, schematic: dc, startup, stb, op, the model bench, the
+bias bench and the power-down benches pd and wake at the 60 crossings of process tt ss ff sf fs x supply 1.14 and 1.32 V x 0 and 70 C x
 poly low, typical, high; every row and budget met: nonlinearity <= 3.18 % (the plan's 3.2 % aim
-met), gain 2.27 .. 4.45 /V, the model within 8.58 % of the transistors; the quad's least
+met), gain 2.27 .. 4.45 /V, the model within 8.60 % of the transistors; the quad's least
 full-scale overdrive, 18.4 mV at sf, 1.14 V, 0 C, high R, against the plan's 80 mV aim),
 `doc/mismatch.md` (`make mismatch`: feedthrough 200 of 200 under 5 % at ss_hot, worst 3.74 %;
 offset sigma 1.9 mV and gain sigma/mean 2.4 % at tt), `doc/extracted.md` (`make extracted`:
@@ -102,7 +109,7 @@ What is not met or not built is listed, with its reason, in `signoff/pending`, w
 the noise stretch row (out of reach in this architecture: doc/noise.md and three recorded attempts
 in the design notes), the plan's aim for the quad's least overdrive at full scale (out of reach:
 three recorded attempts in the design notes), and the parts not built yet: the drawn summer, cmfb
-and bias, the assembled macro, the power-down mode and the quadrature channel.
+and bias, the assembled macro and the quadrature channel.
 
 ## Set-up
 
@@ -135,7 +142,7 @@ blk_bias, blk_summer, blk_core, blk_cmfb, model_ac, and the noise records noise_
 The records outside CI (each writes its generated file in `doc/`; up to 8 runs at once, one
 core each):
 
-    make crossings    # dc, startup, stb, op at the 60 crossings -> doc/crossings.md
+    make crossings    # dc, startup, stb, op, model, blk_bias, pd, wake at the 60 crossings -> doc/crossings.md
     make mismatch     # ft at ss_hot, 200 samples; dc at tt, 40 samples -> doc/mismatch.md
     make extracted    # dc and ac at the five corners, schematic and extracted -> doc/extracted.md
     make noise        # noise contributors at 100 kHz at tt, extracted core -> doc/noise.md

@@ -56,6 +56,7 @@ reference with start-up biases everything.
 | in1p, in1n | input | V1, the sensor signal: in1p = VCM + V1, in1n = VCM - V1, abs(V1) <= 100 mV |
 | in2p, in2n | input | V2, the carrier, likewise |
 | outp, outn | output | Vout = V(outp) - V(outn) = G V1 V2, common mode at vcm |
+| pd | input | power-down, active high, CMOS levels of vdd (low <= 0.3 vdd, high >= 0.7 vdd); no static current (its inverter leaks ~4 pA at ff, 1.32 V, 70 C) |
 
 V1 and V2 are the amplitudes of each input's balanced halves: "+-100 mV" is a +-200 mV
 differential swing. Full scale (FS) is abs(Vout) at V1 = V2 = 100 mV (34 mV at tt).
@@ -94,7 +95,7 @@ Margin: to the nearer limit, at the row's worst corner. All figures **extracted*
 | CMFB phase margin (deg) | >= 55 | 73.5 | 78.0 | 79.8 | 67.8 | 77.1 | 12.8 (ff_cold) | bench stb |
 | reference start-up from a 10 us ramp (us) | <= 20 | 8.11 | 8.45 | 8.28 | 7.71 | 7.53 | 11.6 (ss_hot) | bench startup |
 | supply current (uA) | <= 370 at tt | 233 | 212 (b) | 166 (b) | 283 (b) | 175 (b) | 137 (tt) | bench idd |
-| model's 10 MHz gain against the transistors' (%) | <= 10 | 3.86 | 5.46 | 6.10 | 2.48 | 4.08 | 3.90 (ss_cold) | bench model (**model** against extracted) |
+| model's 10 MHz gain against the transistors' (%) | <= 10 | 3.87 | 5.48 | 6.12 | 2.49 | 4.09 | 3.88 (ss_cold) | bench model (**model** against extracted) |
 | main function: 10 MHz demodulation, in phase (1/V) | 2 .. 6 | 3.467 | 3.589 | 4.037 | 3.177 | 3.840 | 1.18 (ff_cold, to 2) | bench demod |
 | quadrature output, 10 MHz, long record (% of in-phase) | <= 5 at tt | 0.038 | | | | | 4.96 | bench demod_tt |
 | input noise at 100 kHz, V2 = 100 mV (nV/rtHz), stretch | < 50 at tt | 197 | | | | | **unmet** | bench noise, .noise estimate |
@@ -118,6 +119,35 @@ beside their hand equations, and the floor this architecture allows are in doc/n
 row is out of reach in this architecture within the supply-current row and the gain window; the
 kept attempt (loads 8/4) took it from 203 to 197 nV/rtHz with the nonlinearity change below.
 
+## Power-down
+
+pd high switches the IP off for a duty-cycled sensor (the architecture plan, Beyond the first
+release, power-down): the reference is held in its zero state (nb at vdd, na at vss) with its
+start-up held off and the start-up's pull-up switched off too, the sinks' and the loads' gates
+(vbn, vbl) at vss, the cmfb's tails and the header off, the quad's gates g1..g4 pulled to vdd (so
+the quad cannot pass the header's leakage to the outputs: design notes, power-down header
+leakage), and outp, outn pulled to vss by two small NMOS switches. pd falling releases it all at once; the start-up fires and the whole circuit is
+demodulating again within a microsecond. With pd low every row above holds as before (the
+switches are off: standard-threshold W=1 L=0.5, 4 fA .. 2.3 pA of leakage each at ff, 1.32 V,
+70 C). Rows of the project (the specification, Beyond the first release), **extracted**:
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | source |
+|---|---|---|---|---|---|---|---|
+| supply current with pd high (nA) | <= 1000 | 0.88 | 3.6 | 0.09 | 0.73 | 0.73 | bench pd |
+| outputs with pd high, from vss (mV) | <= 50 | 0.0003 | 0.0011 | 0.00003 | 0.0003 | 0.0003 | bench pd |
+| wake-up: pd falling to the 10 MHz demodulated output within 1 % (us) | <= 20 | 0.6 | 0.8 | 0.9 | 0.5 | 0.8 | bench wake |
+| pd toggled five times, carrier running: reference starts | 5 of 5 | 5 | 5 | 5 | 5 | 5 | bench toggle |
+
+Over the 60 crossings (doc/crossings.md, `make crossings`, **schematic**): supply current with pd
+high 0.00008 .. 0.22 uA (worst fs, 1.32 V, 70 C, low R; 0.08 uA of it the header's leakage),
+outputs within 0.22 mV of vss, wake-up 0.2 .. 1.1 us (worst sf, 1.14 V, 0 C, high R).
+
+A wake-up at tt (bench wake, `make datasheet`): the reference overshoots to ~4 times its final
+current as the start-up fires, and the demodulated output overshoots for ~0.3 us before it
+settles (within 1 % 0.6 us after pd falls):
+
+![Wake-up from power-down](img/wake_tt.png)
+
 ## Mismatch
 
 doc/mismatch.md (`make mismatch`, extracted core, signoff's fixed seeds):
@@ -140,7 +170,7 @@ runs; the row binds at tt only). It follows the reference current, which grows a
 doc/crossings.md (`make crossings`, **schematic**): the full factorial of process (tt ss ff sf
 fs), supply (1.14, 1.32 V), temperature (0, 70 C) and poly (low, typical, high), 60 crossings,
 benches dc, startup, stb and op at each, with the model bench (the summer's and the core's block
-benches, the model and the whole circuit's 10 MHz demodulation) and the bias block's bench. Every
+benches, the model and the whole circuit's 10 MHz demodulation), the bias block's bench and the power-down benches pd and wake. Every
 row and design budget is met at every crossing; the worst of each:
 
 | figure | worst crossing | limit or budget |
@@ -148,7 +178,7 @@ row and design budget is met at every crossing; the worst of each:
 | gain | 2.27 /V (fs, 1.32 V, 70 C, low R) .. 4.45 /V (sf, 1.32 V, 0 C, high R) | 2 .. 6 |
 | nonlinearity | 3.18 % (sf, 1.14 V, 0 C, high R) | <= 4 % (design aim <= 3.2 %) |
 | demodulated gain, 10 MHz | 2.32 /V (fs, 1.32 V, 70 C, low R) .. 4.65 /V (sf, 1.32 V, 0 C, high R) | 2 .. 6 |
-| model against transistors, 10 MHz | 8.58 % (fs, 1.32 V, 70 C, low R); 1.71 % at best | <= 10 % |
+| model against transistors, 10 MHz | 8.60 % (fs, 1.32 V, 70 C, low R); 1.72 % at best | <= 10 % |
 | start-up | 9.24 us (fs, 1.14 V, 70 C, low R) | <= 20 us |
 | CMFB phase margin | 67.5 deg (ff, 1.32 V, 70 C, low R) | >= 55 deg |
 | CM loop DC gain | 30.22 dB (fs, 1.32 V, 70 C, high R) | >= 30 dB (budget) |
@@ -182,12 +212,13 @@ as a first-order move of the quad's source that returns the quad's total current
 value; the loads as the output resistance at the operating point, with the output capacitance;
 a feedthrough term per input and the static offset; a constant supply current.
 
-The model has the power-down pin pd as its last port (the architecture plan, Beyond the first
-release, power-down; the transistor circuit does not have it yet): above vdd/2 (a smooth step
+The model has the power-down pin pd as its last port, as the circuit (the architecture plan,
+Beyond the first release, power-down): above vdd/2 (a smooth step
 over vdd/2 -+ vpdw, 60 mV) both outputs go to vss through rout and the supply current is idd_pd;
 after pd falls the whole output settles as 1 - exp(-t/tau_wake) from zero (a continuous-time wake
-state, held at zero while pd is high). idd_pd = 50 nA and tau_wake = 2 us are defaults until the
-power-down benches (pd_idd, wake_up) measure them at tt. With pd low the model is as without the
+state, held at zero while pd is high). idd_pd = 0.9 nA (bench pd at tt) and tau_wake = 0.13 us
+(bench wake at tt settles to 1 % in 0.6 us: 0.6 us / ln 100), fixed at their tt values; the model
+does not show the transistors' overshoot as the start-up fires (the plot above). With pd low the model is as without the
 pin: every model deck ties pd to ground, and its outputs there agree with the model's before the
 pin to 1e-12 V (DC surface, 10 MHz demodulation, AC, tt card of the model's tests).
 
@@ -200,13 +231,13 @@ and the offsets. At tt: K = 1.041 mA/V^2 (curvature), kp = 0.708 mA/V^2, vov0 = 
 0.71 /V, slope factor 1.59; the card of each corner is listed in doc/records/dc_surface.md.
 
 Accuracy (**model** against **extracted**; over the 60 crossings, on the schematic, the 10 MHz gain
-error is 1.71 .. 8.58 %, worst at fs, 1.32 V, 70 C, low R, doc/crossings.md):
+error is 1.72 .. 8.60 %, worst at fs, 1.32 V, 70 C, low R, doc/crossings.md):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | source |
 |---|---|---|---|---|---|---|
 | 10 MHz demodulated gain, model (1/V) | 3.601 | 3.785 | 4.283 | 3.256 | 3.997 | bench model |
 | the same, transistors (1/V) | 3.467 | 3.589 | 4.037 | 3.177 | 3.840 | bench model |
-| model against transistors (%) (row, <= 10) | 3.86 | 5.46 | 6.10 | 2.48 | 4.08 | bench model |
+| model against transistors (%) (row, <= 10) | 3.87 | 5.48 | 6.12 | 2.49 | 4.09 | bench model |
 | four-point DC gain, model against the core bench (%) | 0.09 | 0.19 | 0.54 | 0.17 | 0.15 | bench model |
 | DC surface, largest difference at the 121 shared points (% of FS) | 0.17 | 0.19 | 0.10 | 0.36 | 1.13 | doc/records/dc_surface.md |
 | -3 dB bandwidth, model against transistors (%) | +10.5 | +10.2 | +10.5 | +11.1 | +9.1 | bench model_ac (`make datasheet`) |

@@ -7,10 +7,12 @@ Each subcommand prints `name = value` lines, or one error on stderr, a non-zero 
 - `startup FILE --typical-ua X`: `final_ua` = time-weighted mean |iref| over 90..100 us; `t_ready_us` = last time |iref| is over 10 % from final (0 if never); `started` = 1; if final < 0.3 X the reference never started: `started` = 0 and `t_ready_us` is the record's end (it was ready nowhere), which fails the row.
 - `demod FILE --fc F --a1 A --a2 A --settle-periods N`: `gain` = 2 mean(vout)/(a1 a2) over the whole carrier periods after N (`periods`, at least 5).
 - `quad FILE_I FILE_Q` (same options): in-phase `gain` and `quad_pct` = 100 |mean_Q|/|mean_I| over the same periods.
+- `wake FILE --fc F --a1 A --a2 A --settle-us S --tol-pct P --min-gain G`: power-down wake-up (bench wake: time, vout, iref, vpd). t_pd = pd falling through half its first level; each whole carrier period's mean of vout from t_pd; settled = the mean over the record's last S us; `t_wake_us` = the end of the last period more than P % from settled, from t_pd; `gain_settled` = 2 settled/(a1 a2); `woke` = 1. If the settled gain is under G, or a period inside the settled window is still outside the band, it woke nowhere in the record: `t_wake_us` = the record's end from t_pd and `woke` = 0. Fails if pd is not high at the start or never falls.
+- `toggle FILE --final-us W --on-band-pct B --off-pct O`: pd toggles (bench toggle: time, iref, vpd). final = mean |iref| over the record's last W us (pd must be low there); for each low phase of pd a good start is one where |iref| at the end of the high phase before it is under O % of final and its mean over the phase's last W us is within B % of final; `starts` = good starts, `cycles` = low phases, `final_ua`.
 - `idd FILE --from-us T0 --to-us T1`: `idd_ua` = time-weighted mean |idd| over the window. Tests: `python3 -m unittest discover -s tests/meas -t .` (tests/meas/test_sqmodel.py compiles the model with OpenVAF and runs it in ngspice; tests/meas/test_sqmodel_pd.py runs its power-down pin: outputs and supply current with pd high, the wake-up's time constant, pd low as without the pin)
 
 Record generators (read the `name = value` lines that `signoff sim` runs printed, via `meas/simrecord.py`; a run that failed, or printed no figure or a garbled one, is marked failed and never read as a pass; they exit 1 after writing when any run failed):
-- `crossings_table.py CONFIG RUNS OUT`: `doc/crossings.md` from `make crossings`: each figure of dc, startup, stb and op at each crossing of CONFIG against the specification's limit, the design budget or the design aim (the quad's least full-scale overdrive), misses marked, and the worst crossing of each (least margin to the nearer limit; the first crossing in CONFIG's order on a tie).
+- `crossings_table.py CONFIG RUNS OUT`: `doc/crossings.md` from `make crossings`: each figure of dc, startup, stb, op, model, blk_bias, pd and wake at each crossing of CONFIG against the specification's limit, the design budget or the design aim (the quad's least full-scale overdrive), misses marked, and the worst crossing of each (least margin to the nearer limit; the first crossing in CONFIG's order on a tie).
 - `mismatch_table.py RUNS OUT --ft-samples N --dc-samples M`: `doc/mismatch.md` from `make mismatch`: yield (share of the N samples with ft_pct <= 5 %, failed samples counting against it), the worst sample with its index and seed, mean and sigma (n - 1) of ft_pct; mean and sigma of offset_mv, mean, sigma and sigma/mean of the gain over the M dc samples.
 - `extracted_table.py RUNS OUT`: `doc/extracted.md` from `make extracted`: gain and nl_pct (bench dc) and bw_mhz (bench ac) at the five corners of signoff/corners.toml, schematic and extracted core side by side, the difference in % (extracted against schematic), each against the limit read from the locked limits (bandwidth binding at its row's corners only, recorded elsewhere); a run that failed, printed no figure or ran the other view is marked failed.
 - `noise_table.py RUNS OUT`: `doc/noise.md` from `make noise` (benches noise_sum and noise_res at tt): reads the per-generator summary noise_sum.raw (each generator's output-noise amplitude at 100 kHz), groups the generators' powers (squares of their totals) by block (summing resistors, followers, sinks, well junctions, quad, loads, cmfb, bias, bench source resistors, other; the core's devices named from the run's core netlist by their nets) and by mechanism (thermal: .id .rd .rs .rg .rb* and a resistor's _thermal; 1/f: .1overf, _1overf; gate: .ig*), refers each to the differential V1 input as 2 x output/|dVout/dV1| (|dVout/dV1| = onoise/inoise), and sets each group beside its hand equation from the deck's operating-point and small-signal figures, with the floor at the specification's limits and the one-resistor check (.noise against sqrt(4kTR)). It fails, writing nothing, on a failed run, a missing or empty file, an unparsed line or vector, a missing onoise or inoise total, a generator whose parts do not add up to its total, generators that do not add up to onoise squared within 1 %, or a missing figure.
@@ -19,6 +21,6 @@ The model (model/sqdemod.va):
 - `sqmodel.py`: the model's parameters from the block benches' records (bench blk_summer's figures and gate AC record, bench blk_core's figures and gate sweep): the quad law I = kp/2 xe^2 (1 + theta xe) with its moderate-inversion tail fitted to the gate sweep (Levenberg-Marquardt, relative error, fails above 1 %), the curvature K = [I(d) + I(-d) - 2 I(0)]/d^2, the second-order gate response fitted to the AC record up to 150 MHz (fails above 5 %), the .model card. A missing or garbled record, an error line, a figure printed twice with two values or not a finite number raises ModelError. `python3 meas/sqmodel.py --case RUN OUT --made TEXT` writes the model tests' case (`make model-case`).
 - `modelbench.py`: the command of bench `model` (signoff/sqdemod.toml), run by signoff at each corner: compiles the model, runs the two block benches with the corner's models and cells, extracts the parameters, runs the model's 10 MHz demodulation (model/demod.sp, 200 periods after 20) and four-point DC gain (model/dc4.sp) and the transistors' demod bench (bench/demod.sp), prints `gain_err_pct` = 100 |G_model - G_transistors| / |G_transistors|, `dc_err_pct` (model against the core bench, four-point DC) and the parameters; exits non-zero with no figure when a step fails. With `--ac` (bench model_ac of bench/crossings.toml) it extracts the parameters anew and prints the -3 dB bandwidth of the model (model/ac.sp) and of the transistors (bench/ac.sp) and `bw_err_pct`.
 
-Plots: `plot_layout.py GDS PNG` draws `doc/img/core_layout.png`, the drawn core from build/core.gds (KLayout's Python module). `make datasheet` draws the others from the runs it makes under build/datasheet/ (`plot_records.py` reads and checks them: a run that failed, a missing or garbled record, or a record that disagrees with what its run printed fails with no plot): `plot_datasheet.py` (DC transfer at tt, AC response at the five corners with each -3 dB point), `plot_demod.py` (the 10 MHz demodulation at tt), `plot_model.py` (model against transistors at the five corners, bench model), `plot_ft_hist.py` (feedthrough of the `make mismatch` samples at ss_hot, with the count over 5 %).
+Plots: `plot_layout.py GDS PNG` draws `doc/img/core_layout.png`, the drawn core from build/core.gds (KLayout's Python module). `make datasheet` draws the others from the runs it makes under build/datasheet/ (`plot_records.py` reads and checks them: a run that failed, a missing or garbled record, or a record that disagrees with what its run printed fails with no plot): `plot_datasheet.py` (DC transfer at tt, AC response at the five corners with each -3 dB point), `plot_demod.py` (the 10 MHz demodulation at tt), `plot_model.py` (model against transistors at the five corners, bench model), `plot_ft_hist.py` (feedthrough of the `make mismatch` samples at ss_hot, with the count over 5 %), `plot_wake.py` (a wake-up from power-down at tt: pd, the reference current and the demodulated output, bench wake).
 
 Model records: `records.py` (`make records`) lists each record's runs (`jobs`), runs the model's decks with a corner's .model card (`deck`) and writes doc/records/*.md (`write`): the model's 41 x 41 DC surface against the transistors' dc bench, the 10,000-period demodulation (spectrum over whole periods, ripple after a first-order low-pass, a time-step check), gain and nonlinearity against the input common mode (transistors), and the model bench over supply and temperature; a failed or garbled run is marked failed in the record and the generator exits 1 after writing.
