@@ -8,6 +8,8 @@
 #   make model     the Verilog-A model (model/sqdemod.va) compiled with OpenVAF -> build/model/
 #   make model-case the typical corner's block-bench records for the model's tests (tests/cases/)
 #   make layout    the core's layout: layout/core.tcl in Magic, in an empty build/layout/ -> build/core.gds
+#   make layout-bias the bias block's layout: layout/bias.tcl in Magic, in an empty build/layout-bias/
+#                  -> build/bias.gds (signoff/bias.toml signs it off)
 #   make layout-png doc/img/core_layout.png from build/core.gds (committed; meas/plot_layout.py)
 #   make blocks    the block benches at tt (bench/blk_*.sp, each block loaded by its next stage)
 #   make crossings dc, startup, stb, op, model, blk_bias, pd and wake at the 60 crossings of bench/crossings.toml, 8 runs at
@@ -55,7 +57,7 @@ build/xschem/%.spice: xschem/%.sch
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout layout-bias
 	@set -o pipefail; status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; signoff run $$c -j $$(nproc) | tee build/signoff-$$(basename $$c .toml).txt || status=1; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
@@ -126,6 +128,16 @@ layout:
 	  ../../layout/core.tcl > magic.log 2>&1 < /dev/null
 	@test -s build/core.gds || { tail -n 20 build/layout/magic.log; echo "layout: no build/core.gds"; exit 1; }
 	@grep -E '^(centroid|core:|drc count)' build/layout/magic.log
+
+# The drawn bias block, in the same way: layout/bias.tcl in an empty build/layout-bias/ -> build/bias.gds.
+.PHONY: layout-bias
+layout-bias:
+	rm -rf build/layout-bias build/bias.gds
+	@mkdir -p build/layout-bias
+	cd build/layout-bias && BIAS_GDS=../bias.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/bias.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/bias.gds || { tail -n 20 build/layout-bias/magic.log; echo "layout-bias: no build/bias.gds"; exit 1; }
+	@grep -E '^(centroid|bias:|drc count)' build/layout-bias/magic.log
 
 layout-png: layout
 	python3 meas/plot_layout.py build/core.gds doc/img/core_layout.png
