@@ -1,6 +1,6 @@
 * startup: whole circuit, supply ramp 0 -> {vdd} in 10 us, record to 100 us
-* The reference current is the drain current of the beta multiplier's diode MN1 (bias is kept as
-* a schematic, so its device names stand). final = its mean over 90..100 us; t_ready = the last
+* The reference current (read at vcm, below: MN1 has no fixed name once the bias block is extracted);
+* final = its mean over 90..100 us; t_ready = the last
 * time it was outside +-10 % of final, from the ramp's start; no value when final is under 30 %
 * of the typical design current (5.3 uA at tt): meas/sqmeas.py startup. The input common mode
 * ramps with the supply (0 -> 0.78 V in 10 us), as the sensor channel's bias does.
@@ -15,13 +15,25 @@ xd2 c a2 in2p in2n bal1k
 xdut vdd 0 in1p in1n in2p in2n outp outn 0 sqdemod
 co1 outp 0 1p
 co2 outn 0 1p
-.save @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] v(outp) v(outn)
+* The reference current without a device probe (an extracted bias block renumbers its devices):
+* the vcm mirror MP5a/b copies MP1a/b, the two units that feed MN1, into Rcm (5 res_high_po units
+* W=1.41 L=16), so vcm = I(MP5a/b) Rcm; Rcm's value at this corner comes from a replica of its five
+* units that the bench feeds 1 uA: iref = v(vcm) / (v(rr) / 1 uA). It reads the final current ~4 %
+* above MN1's drain current (MP5 works at a larger Vds than MP1: design notes, bias layout, reading
+* the reference current).
+irr 0 rr 1u
+xrr1 rr rr1 0 sky130_fd_pr__res_high_po W=1.41 L=16 mult=1 m=1
+xrr2 rr1 rr2 0 sky130_fd_pr__res_high_po W=1.41 L=16 mult=1 m=1
+xrr3 rr2 rr3 0 sky130_fd_pr__res_high_po W=1.41 L=16 mult=1 m=1
+xrr4 rr3 rr4 0 sky130_fd_pr__res_high_po W=1.41 L=16 mult=1 m=1
+xrr5 rr4 0 0 sky130_fd_pr__res_high_po W=1.41 L=16 mult=1 m=1
+.save v(xdut.vcm) v(rr) v(outp) v(outn)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20n 100u 0 20n
-let iref = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+let iref = v(xdut.vcm) / (v(rr) / 1e-6)
 wrdata startup.txt iref
 .endc
 .end

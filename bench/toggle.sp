@@ -1,7 +1,7 @@
 * toggle: pd toggled five times with the 10 MHz carrier running (V1 and V2 at 100 mV in phase).
 * pd high from the start (operating point in power-down), then five times low for 5 us and high
 * for 2 us, the fifth low phase to the record's end (34 us); 10 ns edges. meas/sqmeas.py toggle:
-* the reference current (the diode MN1 of the bias block) must be off (under 2 % of its final
+* the reference current (read at vcm, below) must be off (under 2 % of its final
 * value) at the end of each high phase and within 10 % of final over the last 1 us of each low
 * phase; starts = the count of such wake-ups (final = its mean over the record's last 1 us).
 .include bench/drive.inc
@@ -17,13 +17,25 @@ xd2 c a2 in2p in2n bal1k
 xdut vdd 0 in1p in1n in2p in2n outp outn pd sqdemod
 co1 outp 0 1p
 co2 outn 0 1p
-.save v(pd) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+* The reference current without a device probe (an extracted bias block renumbers its devices):
+* the vcm mirror MP5a/b copies MP1a/b, the two units that feed MN1, into Rcm (5 res_high_po units
+* W=1.41 L=16), so vcm = I(MP5a/b) Rcm; Rcm's value at this corner comes from a replica of its five
+* units that the bench feeds 1 uA: iref = v(vcm) / (v(rr) / 1 uA). It reads the final current ~4 %
+* above MN1's drain current (MP5 works at a larger Vds than MP1: design notes, bias layout, reading
+* the reference current).
+irr 0 rr 1u
+xrr1 rr rr1 0 sky130_fd_pr__res_high_po W=1.41 L=16 mult=1 m=1
+xrr2 rr1 rr2 0 sky130_fd_pr__res_high_po W=1.41 L=16 mult=1 m=1
+xrr3 rr2 rr3 0 sky130_fd_pr__res_high_po W=1.41 L=16 mult=1 m=1
+xrr4 rr3 rr4 0 sky130_fd_pr__res_high_po W=1.41 L=16 mult=1 m=1
+xrr5 rr4 0 0 sky130_fd_pr__res_high_po W=1.41 L=16 mult=1 m=1
+.save v(pd) v(xdut.vcm) v(rr)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5n 34u 0 5n
-let iref = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+let iref = v(xdut.vcm) / (v(rr) / 1e-6)
 let vpd = v(pd)
 wrdata toggle.txt iref vpd
 .endc

@@ -4,7 +4,7 @@
 * Vout from pd falling; settled = the mean over the last 5 us; t_wake_us = the end of the last
 * period whose mean is outside +-1 % of settled, from pd falling (no value if that period lies in
 * the settled window itself, or if the settled demodulated gain is under 1 /V: it never woke).
-* Also writes the reference current (the diode MN1 of the bias block) for the datasheet's plot.
+* Also writes the reference current (read at vcm, below) for the datasheet's plot.
 .include bench/drive.inc
 .include spice/sqdemod.spice
 vdd vdd 0 {vdd}
@@ -17,14 +17,26 @@ xd2 c a2 in2p in2n bal1k
 xdut vdd 0 in1p in1n in2p in2n outp outn pd sqdemod
 co1 outp 0 1p
 co2 outn 0 1p
-.save v(outp) v(outn) v(pd) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+* The reference current without a device probe (an extracted bias block renumbers its devices):
+* the vcm mirror MP5a/b copies MP1a/b, the two units that feed MN1, into Rcm (5 res_high_po units
+* W=1.41 L=16), so vcm = I(MP5a/b) Rcm; Rcm's value at this corner comes from a replica of its five
+* units that the bench feeds 1 uA: iref = v(vcm) / (v(rr) / 1 uA). It reads the final current ~4 %
+* above MN1's drain current (MP5 works at a larger Vds than MP1: design notes, bias layout, reading
+* the reference current).
+irr 0 rr 1u
+xrr1 rr rr1 0 sky130_fd_pr__res_high_po W=1.41 L=16 mult=1 m=1
+xrr2 rr1 rr2 0 sky130_fd_pr__res_high_po W=1.41 L=16 mult=1 m=1
+xrr3 rr2 rr3 0 sky130_fd_pr__res_high_po W=1.41 L=16 mult=1 m=1
+xrr4 rr3 rr4 0 sky130_fd_pr__res_high_po W=1.41 L=16 mult=1 m=1
+xrr5 rr4 0 0 sky130_fd_pr__res_high_po W=1.41 L=16 mult=1 m=1
+.save v(outp) v(outn) v(pd) v(xdut.vcm) v(rr)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n 31u 0 1n
 let vout = v(outp) - v(outn)
-let iref = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+let iref = v(xdut.vcm) / (v(rr) / 1e-6)
 let vpd = v(pd)
 wrdata wake.txt vout iref vpd
 .endc
