@@ -211,10 +211,14 @@ C {devices/lab_pin.sym} 0 790 0 1 {name=l77 lab=hg}
 C {devices/lab_pin.sym} 0 850 0 1 {name=l78 lab=hgz}
 C {devices/lab_pin.sym} -20 820 0 0 {name=l79 lab=vss}
 T {Rz ~6.7 kOhm (W=1.41, a standard width): zero ~6 MHz with Cc (estimate), near the loop's unity gain (3.7 MHz at tt); PM 66 deg at ff_cold, 73 deg at tt (bench stb, whole circuit)} 70 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 820 0 0 {name=CC model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 820 0 0 {name=CC model=cap_mim_m3_1 W=22.5 L=22.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 790 0 1 {name=l80 lab=hgz}
 C {devices/lab_pin.sym} 2080 850 0 1 {name=l81 lab=vdd}
-T {Cc 45x45 um ~4.1 pF to vdd (header source), bottom plate c1 on vdd: sized so that the longer output devices (more loop gain) keep PM >= 65 deg at ff; UGF 3.7 MHz at tt, 1.2 .. 6.6 MHz over the crossings} 2150 800 0 0 0.2 0.2 {}
+T {Cc ~4.1 pF (2025 um2 of MIM) to vdd (header source), bottom plate c1 on vdd: sized so that the longer output devices (more loop gain) keep PM >= 65 deg at ff; UGF 3.7 MHz at tt, 1.2 .. 6.6 MHz over the crossings} 2150 800 0 0 0.2 0.2 {}
+T {Cc as four 22.5x22.5 um units in parallel (MF=4): the 2025 um2 of one 45x45 um plate, so the area term (2 fF/um2, 1.78 at low C) is kept,
+and the units' longer edge adds 0.8 % at typical C (0.19 fF/um). The kit's MIM generator draws at most 30x30 um a unit and clips larger requests with
+only a message, so one 45x45 um device cannot be drawn and fails LVS (design review, N3); the layout draws this 2x2 array. At 22.4 um (the typical
+total kept) the low-C corner loses 0.75 % of Cc and the phase margin at ff, 1.32 V, 70 C, low R fell 0.23 deg (stb, crossings)} 2150 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5300 -300 0 0 {name=MPH L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
