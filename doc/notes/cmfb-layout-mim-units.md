@@ -5,8 +5,8 @@ sky130_fd_pr__cap_mim_m3_1 has wmax = lmax = 30 um; a 45 x 45 um request is clip
 with only a message on stderr, so the drawn Cc would be 1.8 pF against the schematic's 4.1 pF and
 LVS would fail on its size.
 
-**Cause:** one MIM unit is limited to 30 x 30 um by the generator (and the kit's rules for a single
-plate); the schematic named one device larger than that.
+**Cause:** one MIM unit is limited to 30 x 30 um by the generator; the schematic named one device
+larger than that.
 
 **Fix:** the schematic's CC is four 22.5 x 22.5 um units in parallel (MF=4), the 2x2 array that the
 layout draws: the same 2025 um2 of plate, so the area term is kept exactly, and the four units'
