@@ -11,6 +11,7 @@
 #   make layout-bias the bias block's layout: layout/bias.tcl in Magic, in an empty build/layout-bias/
 #                  -> build/bias.gds (signoff/bias.toml signs it off)
 #   make layout-png doc/img/core_layout.png from build/core.gds (committed; meas/plot_layout.py)
+#   make layout-cmfb the cmfb's layout: layout/cmfb.tcl in Magic, in an empty build/layout-cmfb/ -> build/cmfb.gds
 #   make blocks    the block benches at tt (bench/blk_*.sp, each block loaded by its next stage)
 #   make crossings dc, startup, stb, op, model, blk_bias, pd and wake at the 60 crossings of bench/crossings.toml, 8 runs at
 #                  once; writes the record doc/crossings.md (fails if a run failed)
@@ -57,7 +58,7 @@ build/xschem/%.spice: xschem/%.sch
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist layout layout-bias
+signoff: netlist layout layout-bias layout-cmfb
 	@set -o pipefail; status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; signoff run $$c -j $$(nproc) | tee build/signoff-$$(basename $$c .toml).txt || status=1; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
@@ -138,6 +139,17 @@ layout-bias:
 	  ../../layout/bias.tcl > magic.log 2>&1 < /dev/null
 	@test -s build/bias.gds || { tail -n 20 build/layout-bias/magic.log; echo "layout-bias: no build/bias.gds"; exit 1; }
 	@grep -E '^(centroid|bias:|drc count)' build/layout-bias/magic.log
+
+# The drawn cmfb, as `layout` does for the core: layout/cmfb.tcl in an empty build/layout-cmfb/
+# -> build/cmfb.gds; prints the matched groups' centroids, the size and Magic's DRC count.
+.PHONY: layout-cmfb
+layout-cmfb:
+	rm -rf build/layout-cmfb build/cmfb.gds
+	@mkdir -p build/layout-cmfb
+	cd build/layout-cmfb && CMFB_GDS=../cmfb.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/cmfb.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/cmfb.gds || { tail -n 20 build/layout-cmfb/magic.log; echo "layout-cmfb: no build/cmfb.gds"; exit 1; }
+	@grep -E '^(centroid|cmfb:|drc count)' build/layout-cmfb/magic.log
 
 layout-png: layout
 	python3 meas/plot_layout.py build/core.gds doc/img/core_layout.png
