@@ -13,7 +13,7 @@ vv1 a1 c 0
 vv2 a2 c 0
 xd1 c a1 in1p in1n bal1k
 xd2 c a2 in2p in2n bal1k
-xsum  vdd 0 in1p in1n in2p in2n vbn g1 g2 g3 g4 summer
+xsum  vdd 0 in1p in1n in2p in2n vbn g1 g2 g3 g4 pdb summer
 xcore vs g1 g2 g3 g4 vbl outp outn 0 core
 xcmfb vdd 0 0 pdb outp_s outn_s vcm vbp vs cmfb
 xbias vdd 0 0 pdb vbn vbp vbl vcm bias

@@ -67,7 +67,6 @@ FIGURES = [
     ("blk_bias", "su_margin_mv", "start-up device off: su under its Vt (bias bench)", "mV", None, None, None),
     ("pd", "idd_ua", "supply current in power-down", "uA", None, 1.0, SPEC),
     ("pd", "out_mv", "outputs in power-down, from vss", "mV", None, 50.0, SPEC),
-    ("pd", "ihdr_ua", "power-down: the header's leakage", "uA", None, None, None),
     ("wake", "t_wake_us", "wake-up from power-down, carrier running", "us", None, 20.0, SPEC),
 ]
 

@@ -33,7 +33,7 @@ GOOD = {
                        "fg_mhz": 51.8, "rout_kohm": 4.5}),
     "blk_bias": dict(run={"ibias_ua": 40.0, "i_sink_ua": 22.6, "vbl_v": 0.77, "vcm_v": 0.116,
                           "su_margin_mv": 500.0}),
-    "pd": dict(run={"idd_ua": 0.004, "out_mv": 0.007, "ihdr_ua": 0.003}),
+    "pd": dict(run={"idd_ua": 0.004, "out_mv": 0.007}),
     "wake": dict(post={"t_wake_us": 0.6, "gain_settled": 3.47, "woke": 1}),
 }
 COMMAND_BENCHES = {"model"}
