@@ -10,8 +10,10 @@
 #   make layout    the core's layout: layout/core.tcl in Magic, in an empty build/layout/ -> build/core.gds
 #   make layout-bias the bias block's layout: layout/bias.tcl in Magic, in an empty build/layout-bias/
 #                  -> build/bias.gds (signoff/bias.toml signs it off)
-#   make layout-png doc/img/core_layout.png from build/core.gds (committed; meas/plot_layout.py)
 #   make layout-cmfb the cmfb's layout: layout/cmfb.tcl in Magic, in an empty build/layout-cmfb/ -> build/cmfb.gds
+#   make layout-summer the summer's layout: layout/summer.tcl in Magic, in an empty build/layout-summer/
+#                  -> build/summer.gds
+#   make layout-png doc/img/core_layout.png from build/core.gds (committed; meas/plot_layout.py)
 #   make blocks    the block benches at tt (bench/blk_*.sp, each block loaded by its next stage)
 #   make crossings dc, startup, stb, op, model, blk_bias, pd and wake at the 60 crossings of bench/crossings.toml, 8 runs at
 #                  once; writes the record doc/crossings.md (fails if a run failed)
@@ -41,7 +43,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist demo test pytest signoff crossings mismatch clean setup datasheet blocks layout layout-png model model-case
+.PHONY: all netlist demo test pytest signoff crossings mismatch clean setup datasheet blocks layout layout-summer layout-png model model-case
 all: netlist
 
 setup:
@@ -58,7 +60,7 @@ build/xschem/%.spice: xschem/%.sch
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist layout layout-bias layout-cmfb
+signoff: netlist layout layout-bias layout-cmfb layout-summer
 	@set -o pipefail; status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; signoff run $$c -j $$(nproc) | tee build/signoff-$$(basename $$c .toml).txt || status=1; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
@@ -150,6 +152,17 @@ layout-cmfb:
 	  ../../layout/cmfb.tcl > magic.log 2>&1 < /dev/null
 	@test -s build/cmfb.gds || { tail -n 20 build/layout-cmfb/magic.log; echo "layout-cmfb: no build/cmfb.gds"; exit 1; }
 	@grep -E '^(centroid|cmfb:|drc count)' build/layout-cmfb/magic.log
+
+# The drawn summer, as the core: the script runs in an empty folder and prints the resistors',
+# sums' and sinks' centroids, the drawn wells, the size and Magic's DRC count into
+# build/layout-summer/magic.log.
+layout-summer:
+	rm -rf build/layout-summer build/summer.gds
+	@mkdir -p build/layout-summer
+	cd build/layout-summer && SUMMER_GDS=../summer.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/summer.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/summer.gds || { tail -n 20 build/layout-summer/magic.log; echo "layout-summer: no build/summer.gds"; exit 1; }
+	@grep -E '^(centroid|well|summer:|drc count)' build/layout-summer/magic.log
 
 layout-png: layout
 	python3 meas/plot_layout.py build/core.gds doc/img/core_layout.png

@@ -3,6 +3,7 @@
 * signoff sim bench/crossings.toml blk_summer --corner CORNER --schematic (`make blocks`: tt);
 * the model bench (meas/modelbench.py) runs it at each sign-off corner for the model's parameters.
 * Inputs at 0.78 V through 1 kOhm each line (bal1k). vbn, vbl and vcm from the real bias block.
+* The summer's well junctions beside it as the top level adds them (spice/summer_wells.spice).
 * The core's vs comes from a bench servo, not the cmfb: an ideal amplifier (gain 300) that holds
 * the core's output common mode at vcm, as the cmfb does at DC; its outputs carry 1 pF each.
 * The servo moves vs only with the output common mode, which V1 alone or V2 alone leaves still to
@@ -20,6 +21,7 @@
 * it peaks near 30 MHz, so fg_mhz alone does not describe it).
 *   vs_v, vcm_v  the servo's vs and the bias's vcm at rest
 .include bench/drive.inc
+.include spice/summer_wells.spice
 vdd vdd 0 {vdd}
 vc c 0 0.78
 vv1 a1 c dc 0 ac 1
@@ -28,6 +30,8 @@ xd1 c a1 in1p in1n bal1k
 xd2 c a2 in2p in2n bal1k
 xbias vdd 0 0 pdb vbn vbp vbl vcm bias
 xsum vdd 0 in1p in1n in2p in2n vbn g1 g2 g3 g4 vdd summer
+* the summer's well junctions, as the top level adds them (spice/summer_wells.spice)
+xwells vdd 0 g1 g2 g3 g4 summer_wells
 * bench servo on vs: vs = vsb + 300 * (vcm - (v(outp) + v(outn))/2)
 vvsb vsb 0 {vdd-0.3}
 bocm ocm 0 v = (v(outp) + v(outn)) / 2

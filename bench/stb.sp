@@ -3,8 +3,10 @@
 * source in series with each DDA sense input (the same stimulus on both: a common-mode injection).
 * The sense inputs are PMOS gates (high impedance) fed from the core's outputs (RL/2 ~2 kOhm of
 * common-mode source), so the injected ratio is the loop gain: lg = -v(core side)/v(sense side),
-* common mode of both sides. pm_deg from meas/sqmeas.py stb. Wire loads as in the top level.
+* common mode of both sides. pm_deg from meas/sqmeas.py stb. Wire loads and the summer's well junctions
+* (spice/summer_wells.spice) as in the top level.
 .include bench/drive.inc
+.include spice/summer_wells.spice
 vdd vdd 0 {vdd}
 vc c 0 0.78
 vv1 a1 c 0
@@ -12,6 +14,7 @@ vv2 a2 c 0
 xd1 c a1 in1p in1n bal1k
 xd2 c a2 in2p in2n bal1k
 xsum  vdd 0 in1p in1n in2p in2n vbn g1 g2 g3 g4 pdb summer
+xwells vdd 0 g1 g2 g3 g4 summer_wells
 xcore vs g1 g2 g3 g4 vbl outp outn 0 core
 xcmfb vdd 0 0 pdb outp_s outn_s vcm vbp vs cmfb
 xbias vdd 0 0 pdb vbn vbp vbl vcm bias

@@ -8,11 +8,15 @@
 * pulled to vss (the architecture plan, Beyond the first release, power-down).
 * Vout = V(outp) - V(outn) = G * V1 * V2 with G = 4*RL*K*g^2 (design centre 3.5 /V).
 * Inputs at a common mode of 0.78 V (interface requirement), outputs at vcm (0.116 V at tt, from the bias block).
+.include spice/summer_wells.spice
 .subckt sqdemod vdd vss in1p in1n in2p in2n outp outn pd
 xsum  vdd vss in1p in1n in2p in2n vbn g1 g2 g3 g4 pdb summer
 xcore vs g1 g2 g3 g4 vbl outp outn vss core
 xcmfb vdd vss pd pdb outp outn vcm vbp vs cmfb
 xbias vdd vss pd pdb vbn vbp vbl vcm bias
+* the summer's well junctions (p-wells to deep n-well on g1..g4, deep n-well to substrate), which its
+* schematic cannot carry (ideal capacitors fail LVS): spice/summer_wells.spice
+xwells vdd vss g1 g2 g3 g4 summer_wells
 * Estimated loads of the routing between blocks (not drawn): ~0.08 fF/um for metal 1-2 over field
 * with fringe, lengths from the planned floorplan (summer left of the core, cmfb and bias below it).
 * The wiring inside the drawn core (gate tracks, output straps, vs and vbl inside its rings) is in

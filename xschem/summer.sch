@@ -58,7 +58,7 @@ input resistance a pin, so the 1 kOhm source attenuates by 20/21 only; the sum n
 follower's gate and the resistor bodies. W*L = 487 um^2 a resistor: at W=1 L=60 the pairs' ratio error was
 a quarter of the feedthrough spread over mismatch (see the design notes, feedthrough margin).
 Body (substrate under the poly) on vss.} 0 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MF1 L=2.7 W=36 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MF1 L=2.7 W=36 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l26 lab=s1}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l27 lab=g1}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l28 lab=g1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=MF2 L=2.7 W=36 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=MF2 L=2.7 W=36 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 220 -230 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l30 lab=s2}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l31 lab=g2}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l32 lab=g2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MF3 L=2.7 W=36 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MF3 L=2.7 W=36 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 420 -230 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l34 lab=s3}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l35 lab=g3}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l36 lab=g3}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=MF4 L=2.7 W=36 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=MF4 L=2.7 W=36 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -98,6 +98,8 @@ header there fell to 35 mV, at 40/3 the sinks lost their margin at fs, 70 C (des
 42 -> 36 pays for the quad's higher overdrive (MN4 in the bias block) with F0 at sf, 1.14 V, 0 C; the wider
 sinks below give that F0 back at fs, 70 C (design notes, nonlinearity margin).
 Each in its own p-well inside one deep n-well, body = source (gain ~0.975, no body effect on F0).
+nf=2: drawn as two fingers of 18 um with the drain in the middle (layout/summer.tcl), so the p-well is 9.7 x 21.7 um
+(perimeter 63 um, against ~88 um around one 36 um finger) and the drain junction on g half that of one finger.
 22.6 uA from the sink at tt: the quad's gate pole is 48 MHz at tt (bench blk_summer).} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MK1 L=1.5 W=248 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -139,30 +141,12 @@ W/L 165 keeps Vdsat low, so the least sink Vds at full scale stays >= 40 mV over
 there rose from 2.4 to 3.8 %: the sinks leave saturation at the full-scale corner (design notes, nonlinearity
 margin). Fingers and L = 1.5 (not 330/2 in one finger) keep the drain junction and overlap on g1..g4 small: in one
 finger the model read the 10 MHz gain up to 10 % high at fs, 0 C, high R, the gates being slower than at 150/2.} 0 160 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 300 0 0 {name=CW1 value='228e-12*sw_pw_dnw_cj/1.40+88e-6*3.743e-10*sw_func_pw_dnw_cj/1.28' m=1}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l57 lab=g1}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l58 lab=vdd}
-C {devices/capa.sym} 200 300 0 0 {name=CW2 value='228e-12*sw_pw_dnw_cj/1.40+88e-6*3.743e-10*sw_func_pw_dnw_cj/1.28' m=1}
-C {devices/lab_pin.sym} 200 330 0 0 {name=l59 lab=g2}
-C {devices/lab_pin.sym} 200 270 0 0 {name=l60 lab=vdd}
-C {devices/capa.sym} 400 300 0 0 {name=CW3 value='228e-12*sw_pw_dnw_cj/1.40+88e-6*3.743e-10*sw_func_pw_dnw_cj/1.28' m=1}
-C {devices/lab_pin.sym} 400 330 0 0 {name=l61 lab=g3}
-C {devices/lab_pin.sym} 400 270 0 0 {name=l62 lab=vdd}
-C {devices/capa.sym} 600 300 0 0 {name=CW4 value='228e-12*sw_pw_dnw_cj/1.40+88e-6*3.743e-10*sw_func_pw_dnw_cj/1.28' m=1}
-C {devices/lab_pin.sym} 600 330 0 0 {name=l63 lab=g4}
-C {devices/lab_pin.sym} 600 270 0 0 {name=l64 lab=vdd}
-C {devices/capa.sym} 800 300 0 0 {name=CS1 value=0.2p m=1}
-C {devices/lab_pin.sym} 800 330 0 0 {name=l65 lab=vss}
-C {devices/lab_pin.sym} 800 270 0 0 {name=l66 lab=vdd}
-T {Well junctions of the isolated p-wells (estimated from the follower's drawn size, not yet drawn),
-as their capacitance at ~1 V reverse bias: CW1..CW4 p-well (= follower source) to deep n-well (on vdd),
-228 um^2 and 88 um each (a ~38 x 6 um well around a 36/2.7 follower), area and sidewall terms of the kit's pw2dn junction with its corner factors
-(sw_pw_dnw_cj), divided by (1 + 1 V/pb)^mj = 1.40 and (1 + 1 V/php)^mjsw = 1.28: ~90 fF at tt.
-CS1 deep n-well to substrate, ~1900 um^2 and 176 um (the four wells side by side), ~0.2 pF between the rails
-(the kit's ps2dn junction at 1.2 V reverse, tt; with an ideal supply it changes nothing in the benches). Junction leakage
-(~1 pA) is left out. The kit's own pw2dn/ps2dn diode models are not used here: their series
-resistance (900e-12 per unit area) leaves a ~1e11 S internal conductance that injects microamps of
-round-off current into g1..g4 (see the design notes, summer well diode model).} 0 360 0 0 0.2 0.2 {}
+T {Well junctions of the followers' isolated p-wells (CW1..CW4, p-well = follower source to the deep n-well
+on vdd) and of the deep n-well (CS1, to the substrate): not in this cell, because ideal capacitors fail LVS
+against the drawn summer (layout/summer.tcl). The top level (spice/sqdemod.spice) adds them beside the summer
+as subcircuit summer_wells (spice/summer_wells.spice): the kit's pw2dn and ps2dn junction capacitance at
+~1 V reverse bias from the drawn wells' area and perimeter (each p-well 9.67 x 21.67 um, the deep n-well
+45.1 x 24.5 um). The kit's own diode models are not used for them (see the design notes, summer well diode model).} 0 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MPG1 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
