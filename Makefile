@@ -7,7 +7,8 @@
 #                  model bench at the five corners) and the samples of `make mismatch`
 #   make model     the Verilog-A model (model/sqdemod.va) compiled with OpenVAF -> build/model/
 #   make model-case the typical corner's block-bench records for the model's tests (tests/cases/)
-#   make layout    the core's layout: layout/core.tcl in Magic, in an empty build/layout/ -> build/core.gds
+#   make layout    every block's layout (the four targets below)
+#   make layout-core the core's layout: layout/core.tcl in Magic, in an empty build/layout/ -> build/core.gds
 #   make layout-bias the bias block's layout: layout/bias.tcl in Magic, in an empty build/layout-bias/
 #                  -> build/bias.gds (signoff/bias.toml signs it off)
 #   make layout-cmfb the cmfb's layout: layout/cmfb.tcl in Magic, in an empty build/layout-cmfb/ -> build/cmfb.gds
@@ -43,7 +44,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist demo test pytest signoff crossings mismatch clean setup datasheet blocks layout layout-summer layout-png model model-case
+.PHONY: all netlist demo test pytest signoff crossings mismatch clean setup datasheet blocks layout layout-core layout-summer layout-cmfb layout-bias layout-png model model-case
 all: netlist
 
 setup:
@@ -60,7 +61,7 @@ build/xschem/%.spice: xschem/%.sch
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist layout layout-bias layout-cmfb layout-summer
+signoff: netlist layout
 	@set -o pipefail; status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; signoff run $$c -j $$(nproc) | tee build/signoff-$$(basename $$c .toml).txt || status=1; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
@@ -70,7 +71,7 @@ test: pytest signoff
 
 demo: netlist layout
 	signoff sim signoff/sqdemod.toml demod --corner tt
-	python3 meas/plot_demod.py build/signoff/sqdemod.sim.demod/spec/demod/tt/demod.txt build/demod_tt.png "extracted core"
+	python3 meas/plot_demod.py build/signoff/sqdemod.sim.demod/spec/demod/tt/demod.txt build/demod_tt.png "extracted blocks"
 
 # The datasheet's plots in doc/img/ (generated, committed), drawn from runs made here: dc,
 # demod and wake at tt, ac and model at each corner of signoff/corners.toml (and idd and model_ac there,
@@ -124,7 +125,9 @@ model-case: netlist layout
 # The drawn core: the script runs in an empty folder (the kit's generators write their cells
 # there) and prints the devices' centroids, the size and Magic's DRC count into build/layout/magic.log.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
+layout: layout-core layout-summer layout-cmfb layout-bias
+
+layout-core:
 	rm -rf build/layout build/core.gds
 	@mkdir -p build/layout
 	cd build/layout && CORE_GDS=../core.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
@@ -164,7 +167,7 @@ layout-summer:
 	@test -s build/summer.gds || { tail -n 20 build/layout-summer/magic.log; echo "layout-summer: no build/summer.gds"; exit 1; }
 	@grep -E '^(centroid|well|summer:|drc count)' build/layout-summer/magic.log
 
-layout-png: layout
+layout-png: layout-core
 	python3 meas/plot_layout.py build/core.gds doc/img/core_layout.png
 
 # bench/crossings.toml includes signoff/sqdemod.toml and adds the crossings and the benches that

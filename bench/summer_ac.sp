@@ -11,10 +11,10 @@
 *   servo, an ideal amplifier (gain 300) that holds the core's output common mode at vcm as the cmfb does at
 *   DC, its outputs carrying 1 pF each. V1 alone leaves the output common mode still to first order, so the
 *   servo does not touch the gate response.
-* - the wells' junction capacitance that Magic's extraction misses (subcircuit summer_wells_ext of
-*   spice/summer_wells.spice: the p-well sidewalls, and the area term beyond Magic's 0.12 fF/um^2);
-*   the extracted summer carries the rest. Run with --schematic the summer has no well capacitance but
-*   this part, so the figure reads high there.
+* - the wells' junction capacitance that Magic's extraction misses (spice/summer_wells.spice: the p-well
+*   sidewalls, and the area term beyond Magic's 0.12 fF/um^2), as the top level adds it; the extracted
+*   summer carries the rest. Run with --schematic the summer lacks that rest (25 fF a gate), so the
+*   figure reads a little high there.
 * The core and the bias are not cells of signoff/summer.toml: their netlists are plain includes here.
 .include bench/drive.inc
 .include build/xschem/core.spice
@@ -27,8 +27,8 @@ vv2 a2 c dc 0.1
 xd1 c a1 in1p in1n bal1k
 xd2 c a2 in2p in2n bal1k
 xbias vdd 0 0 pdb vbn vbp vbl vcm bias
-xdut vdd 0 in1p in1n in2p in2n vbn g1 g2 g3 g4 summer
-xwells vdd 0 g1 g2 g3 g4 summer_wells_ext
+xdut vdd 0 in1p in1n in2p in2n vbn g1 g2 g3 g4 pdb summer
+xwells vdd 0 g1 g2 g3 g4 summer_wells
 * bench servo on vs: vs = vsb + 300 * (vcm - (v(outp) + v(outn))/2)
 vvsb vsb 0 {vdd-0.3}
 bocm ocm 0 v = (v(outp) + v(outn)) / 2

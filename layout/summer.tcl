@@ -297,6 +297,49 @@ for {set k 0} {$k < 4} {incr k} {
   rect [expr {$x - 0.3}] $y [expr {$x + 0.3}] $ysrc($k) met3
 }
 
+# ---- power-down pull-ups MPG1..MPG4 ---------------------------------------------------------------
+# Four pfet_01v8 W 1 L 0.5 in a row in their own n-well (on vdd), in the follower section right of
+# the deep n-well (n-well to deep n-well >= 4.5 um), on the n-tap band that the followers' vdd
+# track reaches: sources down onto the n-tap band (met1), gates joined by a met1 bar to pdb (met2,
+# out to the right edge), each drain up through a via stack to a met3 strap down to its g track.
+set pcell [gen summer sky130_fd_pr__pfet_01v8 w 1.0 l 0.5 nf 1 guard 0 topc 1 botc 0]
+set dp [layer_bbox $pcell pdiff]
+set cp [layer_bbox $pcell pdc]
+set gp [layer_bbox $pcell pc]
+load summer
+set pdx [expr {([lindex $dp 0] + [lindex $dp 2]) / 2.0}]
+set pdy [expr {([lindex $dp 1] + [lindex $dp 3]) / 2.0}]
+set pxs [expr {[lindex $cp 0] + 0.085 - $pdx}]      ;# source strip (left) from the diffusion's centre
+set pxd [expr {[lindex $cp 2] - 0.085 - $pdx}]      ;# drain strip (right)
+set pgi [expr {[lindex $gp 1] - 0.03 - $pdy}]       ;# gate contact's met1, inner and outer edge
+set pgo [expr {[lindex $gp 3] + 0.03 - $pdy}]
+set pdh [expr {([lindex $dp 3] - [lindex $dp 1]) / 2.0}]
+set pnw0 [expr {$hx1 + $nb_dnw + 4.6}]               ;# n-well's left edge
+set pnw1 [expr {$X1 - $bw - 0.6}]                    ;# and right edge, inside the frame's side
+set ppitch [expr {($pnw1 - $pnw0 - 1.2) / 4.0}]      ;# four devices across, 0.6 from each well edge
+set ynt $yf                                          ;# n-tap band's centre, on the vdd track
+set yp [expr {$ynt + $bw / 2.0 + 0.5 + $pdh}]        ;# devices' diffusion centre
+rect $pnw0 [expr {$ynt - $bw / 2.0 - 0.6}] $pnw1 [expr {$yp + $pgo + 0.6}] nwell
+band [expr {$pnw0 + 0.3}] [expr {$ynt - $bw / 2.0}] [expr {$pnw1 - 0.3}] [expr {$ynt + $bw / 2.0}] nsubdiff nsubdiffcont
+rect $xnr [expr {$yf - 0.2}] [expr {$pnw0 + 0.6}] [expr {$yf + 0.2}] met2
+via12 [expr {$pnw0 + 0.6}] $yf
+set ypb [expr {$yp + $pgo + 0.2}]                     ;# pdb: met1 bar over the gate contacts
+for {set k 0} {$k < 4} {incr k} {
+  set x [expr {$pnw0 + 0.6 + ($k + 0.5) * $ppitch}]
+  place_at $pcell $pdx $pdy $x $yp XMPG[expr {$k + 1}]
+  set xs [expr {$x + $pxs}]; set xd [expr {$x + $pxd}]
+  rect [expr {$xs - 0.115}] $ynt [expr {$xs + 0.115}] [expr {$yp + $pdh - 0.1}] met1
+  rect [expr {$x - 0.25}] [expr {$yp + $pgi}] [expr {$x + 0.25}] [expr {$ypb + 0.2}] met1
+  via13 $xd $yp
+  set y $ykt(g[expr {$k + 1}])
+  via23 $xd $y
+  rect [expr {$xd - 0.3}] $y [expr {$xd + 0.3}] $yp met3
+  lappend xmpg $x
+}
+rect [expr {[lindex $xmpg 0] - 0.25}] [expr {$ypb - 0.2}] [expr {[lindex $xmpg 3] + 0.25}] [expr {$ypb + 0.2}] met1
+via12 [lindex $xmpg 3] $ypb
+rect [lindex $xmpg 3] [expr {$ypb - 0.2}] $xright [expr {$ypb + 0.2}] met2
+
 # ---- p-tap frame on vss: ring with two rungs -----------------------------------------------------
 ring $X0 $Ybot $X1 $Ytop $bw psubdiff psubdiffcont
 band $X0 [expr {$yr1 - $bw}] $X1 $yr1 psubdiff psubdiffcont
@@ -312,6 +355,7 @@ label_port vbn $xleft [expr {$yvbn - 0.2}] [expr {$xleft + 0.4}] [expr {$yvbn + 
 foreach n {g1 g2 g3 g4} {
   label_port $n [expr {$xright - 0.4}] [expr {$ykt($n) - 0.4}] $xright [expr {$ykt($n) + 0.4}] met2
 }
+label_port pdb [expr {$xright - 0.4}] [expr {$ypb - 0.2}] $xright [expr {$ypb + 0.2}] met2
 label_port vss $X0 [expr {$yk - 1.5}] [expr {$X0 + $bw}] [expr {$yk - 0.9}] met1
 
 # ---- check: centroids, wells ---------------------------------------------------------------------

@@ -1,6 +1,7 @@
 * sqdemod: square-law four-quadrant multiplier, synchronous demodulator (SKY130, 1.2 V).
 * Hand-written top level. The four leaf blocks are xschem schematics (xschem/*.sch), netlisted
-* into build/xschem/ by `make netlist`; the sign-off tool supplies them and the kit's models.
+* into build/xschem/ by `make netlist`, and drawn (layout/*.tcl); the sign-off tool supplies their
+* extracted netlists (or the schematics, with --schematic) and the kit's models.
 *
 * Ports: vdd vss in1p in1n (V1, sensor) in2p in2n (V2, carrier) outp outn pd.
 * pd: power-down, active high at CMOS levels of vdd (draws no static current); low: every row as
@@ -14,8 +15,8 @@ xsum  vdd vss in1p in1n in2p in2n vbn g1 g2 g3 g4 pdb summer
 xcore vs g1 g2 g3 g4 vbl outp outn vss core
 xcmfb vdd vss pd pdb outp outn vcm vbp vs cmfb
 xbias vdd vss pd pdb vbn vbp vbl vcm bias
-* the summer's well junctions (p-wells to deep n-well on g1..g4, deep n-well to substrate), which its
-* schematic cannot carry (ideal capacitors fail LVS): spice/summer_wells.spice
+* the part of the summer's well junctions (p-wells to deep n-well on g1..g4) that the extraction of the
+* drawn summer misses; its schematic cannot carry capacitors (they fail LVS): spice/summer_wells.spice
 xwells vdd vss g1 g2 g3 g4 summer_wells
 * Estimated loads of the routing between blocks (not drawn): ~0.08 fF/um for metal 1-2 over field
 * with fringe, lengths from the planned floorplan (summer left of the core, cmfb and bias below it).
