@@ -61,10 +61,20 @@ build/xschem/%.spice: xschem/%.sch
 pytest:
 	python3 -m pytest -q tests
 
+# Every configuration at once: the whole circuit's (the longest: its dc bench takes ~10 minutes a
+# corner on the four extracted blocks, one run a core) with SIGNOFF_JOBS runs at once, each block's
+# and the macro's beside it with 2; each prints into build/signoff-NAME.txt (its exit status into
+# build/signoff-NAME.rc), shown in turn once all have ended. Fails on a failing exit or a last line
+# other than SIGNOFF PASS or OPEN.
+SIGNOFF_JOBS ?= $(shell nproc)
 signoff: netlist layout
-	@set -o pipefail; status=0; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; signoff run $$c -j $$(nproc) | tee build/signoff-$$(basename $$c .toml).txt || status=1; \
-	  tail -n 1 build/signoff-$$(basename $$c .toml).txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); rm -f build/signoff-$$n.txt build/signoff-$$n.rc; \
+	  if [ $$n = sqdemod ]; then j=$(SIGNOFF_JOBS); else j=2; fi; \
+	  ( signoff run $$c -j $$j > build/signoff-$$n.txt 2>&1; echo $$? > build/signoff-$$n.rc ) & \
+	done; wait; status=0; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff-$$n.txt; \
+	  [ "$$(cat build/signoff-$$n.rc 2>/dev/null)" = 0 ] || status=1; \
+	  tail -n 1 build/signoff-$$n.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
