@@ -19,8 +19,11 @@
 #   make crossings dc, startup, stb, op, model, blk_bias, pd and wake at the 60 crossings of bench/crossings.toml, 8 runs at
 #                  once; writes the record doc/crossings.md (fails if a run failed)
 #   make mismatch  ft at ss_hot over 200 mismatch samples, dc at tt over 40; writes doc/mismatch.md
-#   make extracted dc and ac at the five sign-off corners, extracted core and schematic, 8 runs at
-#                  once; writes the record doc/extracted.md (a record outside CI, like the two above)
+#   make extracted the specification check three times, one run after the other: the core alone
+#                  extracted (bench/core_extracted.toml), all four blocks extracted
+#                  (signoff/sqdemod.toml) and the assembled macro (signoff/macro.toml; fails at once
+#                  if that file is not in the tree); writes the record doc/extracted.md (a record
+#                  outside CI, like the two above; fails if a run failed or a figure is missing)
 #   make noise     noise at 100 kHz at tt, extracted core: every generator's share of the output
 #                  noise (bench noise_sum) and one summing resistor alone (bench noise_res); writes
 #                  the record doc/noise.md (meas/noise_table.py; fails, writing nothing, if a run
@@ -223,25 +226,32 @@ mismatch: netlist layout
 	python3 meas/mismatch_table.py build/mismatch doc/mismatch.md --ft-samples $(FT_SAMPLES) \
 	  --dc-samples $(DC_SAMPLES) --made "make mismatch, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
 
-# Extracted against schematic: dc and ac at each corner of signoff/corners.toml, each run twice,
-# the core extracted (C only; the other blocks schematic) and every block its schematic. One line
-# "VIEW CORNER BENCH" a run; xargs starts them 8 at once, each signoff sim on one core with its own
-# --out folder; its exit status goes to build/extracted/VIEW/X/BENCH.rc after it ends (no file: it
-# never finished), its output to BENCH.log. The core is drawn anew first (`make layout`).
-.PHONY: extracted
-EXTRACTED_BENCHES := dc ac
+# The extracted record: every whole-circuit row at the five sign-off corners with the core alone
+# extracted (bench/core_extracted.toml: the other blocks their schematics) and with all four blocks
+# extracted (signoff/sqdemod.toml), and the assembled macro's gain (signoff/macro.toml, row
+# macro_gain). Three runs of the specification check, one after the other, each on
+# EXTRACTED_JOBS cores with its own --out folder build/extracted/NAME; its output goes to NAME.log,
+# its exit status to NAME.rc after it ends (no file: it never finished). The macro's
+# configuration must be in the tree: without it the target fails before any run.
+# meas/extracted_table.py reads the three folders and writes doc/extracted.md, failed cells and all;
+# it exits 1 if a run failed or a figure is missing.
+.PHONY: extracted extracted-configs
 EXTRACTED_JOBS ?= 8
-extracted: netlist layout
-	rm -rf build/extracted/ext build/extracted/sch build/extracted/runs.txt
+EXTRACTED_RUNS := core:bench/core_extracted.toml all:signoff/sqdemod.toml macro:signoff/macro.toml
+extracted-configs:
+	@for r in $(EXTRACTED_RUNS); do cfg=$${r#*:}; test -f $$cfg || { \
+	  echo "extracted: $$cfg is not in the tree; the record needs all three runs (core, all, macro)"; \
+	  exit 1; }; done
+
+extracted: extracted-configs netlist layout
+	rm -rf build/extracted
 	@mkdir -p build/extracted
-	@set -o pipefail; python3 meas/extracted_table.py --list-corners | while read -r c; do \
-	  for v in ext sch; do for b in $(EXTRACTED_BENCHES); do echo "$$v $$c $$b"; done; done; \
-	done > build/extracted/runs.txt
-	@xargs -P $(EXTRACTED_JOBS) -L 1 $(SHELL) -c 'd=build/extracted/$$0/$$1; mkdir -p $$d; \
-	  if [ "$$0" = sch ]; then view=--schematic; else view=; fi; \
-	  signoff sim signoff/sqdemod.toml $$2 --corner $$1 $$view -j 1 --out $$d/$$2 \
-	    > $$d/$$2.log 2>&1; rc=$$?; echo $$rc > $$d/$$2.rc; echo "== $$0 $$1 $$2: exit $$rc"' \
-	  < build/extracted/runs.txt
+	@for r in $(EXTRACTED_RUNS); do n=$${r%%:*}; cfg=$${r#*:}; \
+	  echo "== signoff run $$cfg --only spec -j $(EXTRACTED_JOBS) --out build/extracted/$$n"; \
+	  signoff run $$cfg --only spec -j $(EXTRACTED_JOBS) --out build/extracted/$$n \
+	    > build/extracted/$$n.log 2>&1; rc=$$?; echo $$rc > build/extracted/$$n.rc; \
+	  echo "   exit $$rc: $$(tail -n 1 build/extracted/$$n.log)"; \
+	done
 	python3 meas/extracted_table.py build/extracted doc/extracted.md \
 	  --made "make extracted, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
 

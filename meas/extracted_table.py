@@ -1,55 +1,67 @@
 #!/usr/bin/env python3
-"""Writes the extracted record (doc/extracted.md) from the runs of `make extracted`.
+"""Writes the extracted record (doc/extracted.md) from the three sign-off runs of `make extracted`.
 
-Usage: python3 meas/extracted_table.py RUNS OUT [--made TEXT] [--limits FILE] [--corners FILE]
-       python3 meas/extracted_table.py --list-corners [--corners FILE]
+Usage: python3 meas/extracted_table.py RUNS OUT [--made TEXT] [--limits FILE] [--rows FILE]
+                                       [--macro-limits FILE] [--corners FILE]
 
-RUNS holds, for each view V (ext: the core extracted, C only, the other blocks schematic; sch:
-every block its schematic), each corner X of the corners file and each bench B of BENCHES, the
-folder RUNS/V/X/B (the --out of `signoff sim signoff/sqdemod.toml B --corner X`, with
---schematic for sch), RUNS/V/X/B.rc (signoff sim's exit status, written after the run) and
-RUNS/V/X/B.log (its output). Exit 1 with a `row ..., missed` line is a run that ran and missed a
-sign-off row: its figures are read (meas/simrecord.py), and the miss shows against the limit here.
+RUNS holds, for each view V of VIEWS, the folder RUNS/V (the --out of `signoff run CONFIG --only
+spec`), RUNS/V.rc (its exit status, written after it ended) and RUNS/V.log (its output):
+core, the core alone extracted (bench/core_extracted.toml: the other blocks their schematics);
+all, all four blocks extracted (signoff/sqdemod.toml, the sign-off configuration); macro, the
+assembled macro extracted (signoff/macro.toml). Of each folder it reads spec/values.csv (columns
+row, where, value, unit, netlist; a line a row and corner, or a mismatch row's summary) and
+report.json (checks.spec: an item a binding row, with its status and, for a row that gave no
+value, the reason; notes).
 
-The record sets gain, nonlinearity and bandwidth of both views side by side at each corner, with
-the difference of the extracted figure against the schematic's in %, against the
-specification's rows (read from the limits file; a row binds only at its listed corners, and
-elsewhere its figure is recorded). A run that failed (no exit status, a failing exit, no log, an
-ngspice error), printed no readable figure, or ran another view than its folder says (its
-output names the netlists it ran) is marked failed in every cell it should fill, and is never
-read as a pass. Exits 1 (after writing OUT) when any run failed, 2 when OUT cannot be written or
-the limits or corners cannot be read.
+The record sets every row of the whole circuit (the [[spec]] rows of the limits file and of the
+rows file) at each corner, core alone against all four, with the difference of the second
+against the first in % and the status of the all-four figure against the row's limit: a row binds
+at the corners it lists (every corner when it lists none), elsewhere its figure is recorded, and
+a stretch row gates nothing. Then the macro's gain (row macro_gain of the macro's limits file)
+beside the all-four gain at each corner, against macro_gain's limits.
+
+A run that is missing, did not finish (no exit status), exited other than 0 or 1, has no
+values.csv or report.json, a row without a value, a garbled line, or a line on another view's
+netlists, is marked failed in every cell it should fill, and is never read as a pass. Exits 1
+(after writing OUT) when any cell failed or any line could not be read; 2 when OUT cannot be
+written or the limits, rows or corners file cannot be read.
 """
 import argparse
+import csv
+import json
+import math
 import os
 import re
 import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from simrecord import fmt, limit_text, margin, read_exit, read_run, sim_failure, sim_summary  # noqa: E402
-
-BENCHES = ["dc", "ac"]
-VIEWS = [("sch", "schematic"), ("ext", "extracted")]
-EXTRACTED_CELL = "core"
-
-# (bench, name, label, unit): each is held to the specification row whose figure is bench.name.
-FIGURES = [
-    ("dc", "gain", "gain", "1/V"),
-    ("dc", "nl_pct", "nonlinearity", "% of FS"),
-    ("ac", "bw_mhz", "bandwidth", "MHz"),
-]
+from simrecord import NUMBER, Figure, fmt, limit_text, margin, read_exit  # noqa: E402
 
 LIMITS = "signoff/sqdemod.limits.toml"
+ROWS = "bench/sqdemod_whole.toml"
+MACRO_LIMITS = "signoff/macro.limits.toml"
 CORNERS = "signoff/corners.toml"
-RUN_COMMANDS = {
-    "ext": "signoff sim signoff/sqdemod.toml BENCH --corner X -j 1 --out build/extracted/ext/X/BENCH",
-    "sch": ("signoff sim signoff/sqdemod.toml BENCH --corner X --schematic -j 1 "
-            "--out build/extracted/sch/X/BENCH"),
-}
+MACRO_ROW = "macro_gain"
+GAIN_FIGURE = "dc.gain"
 
-# The summary line of a signoff sim run names the blocks it ran as schematics.
-SCHEMATIC_OF = re.compile(r"^Schematic of (?P<cells>[^;.]+)")
+# key, words, configuration, netlist column(s) that values.csv must give for this view.
+# signoff writes "schematic" where a bench held a block with no layout (the core alone: summer,
+# cmfb and bias), "configured" for kind models with every block extracted, "layout" for kind analog.
+VIEWS = [
+    dict(key="core", words="core alone extracted", config="bench/core_extracted.toml",
+         netlists=("schematic", "configured")),
+    dict(key="all", words="all four extracted", config="signoff/sqdemod.toml",
+         netlists=("configured",)),
+    dict(key="macro", words="macro extracted", config="signoff/macro.toml",
+         netlists=("layout",)),
+]
+WORDS = {v["key"]: v["words"] for v in VIEWS}
+COMMAND = "signoff run {config} --only spec -j $(EXTRACTED_JOBS) --out build/extracted/{key}"
+HEADER = ["row", "where", "value", "unit", "netlist"]
+# signoff's note for a row whose bench held blocks as their schematics (no layout extracted).
+SCHEMATIC_NOTE = re.compile(
+    r"^(?P<cells>.+): simulated from the SPICE netlist, with no layout extracted$")
 
 
 class ConfigError(Exception):
@@ -64,276 +76,585 @@ def _load(path):
         raise ConfigError(f"{path}: {exc}") from None
 
 
-def corners(path=CORNERS):
-    """Names of the [[corner]] entries of the corners file, in its order."""
-    names = [c.get("name") for c in _load(path).get("corner", [])]
+def corner_entries(path=CORNERS):
+    """The [[corner]] entries of the corners file (dicts), in its order."""
+    found = _load(path).get("corner", [])
+    names = [c.get("name") for c in found]
     if not names or not all(isinstance(n, str) and n for n in names):
         raise ConfigError(f"{path}: no named [[corner]] entries")
     if len(set(names)) != len(names):
         raise ConfigError(f"{path}: a corner name is repeated")
-    return names
+    return found
 
 
-def limits(path=LIMITS, names=None):
-    """bench.name -> dict(row, lo, hi, binds): the specification row that holds each figure of
-    FIGURES; binds is the list of corners where the row holds (all of names when it lists none)."""
-    rows = {}
-    for spec in _load(path).get("spec", []):
-        rows.setdefault(spec.get("figure"), []).append(spec)
-    out = {}
-    for bench, name, label, _ in FIGURES:
-        key = f"{bench}.{name}"
-        found = rows.get(key, [])
-        if len(found) != 1:
-            raise ConfigError(f"{path}: {len(found)} [[spec]] rows hold {key}, not one")
-        spec = found[0]
-        lo, hi = spec.get("min"), spec.get("max")
-        for v in (lo, hi):
-            if v is not None and (isinstance(v, bool) or not isinstance(v, (int, float))):
-                raise ConfigError(f"{path}: row {spec.get('name')}: limit {v!r} is not a number")
-        if lo is None and hi is None:
-            raise ConfigError(f"{path}: row {spec.get('name')} has no min or max")
-        binds = spec.get("corners")
-        if binds is None:
-            binds = list(names or [])
-        elif names is not None and not set(binds) <= set(names):
-            raise ConfigError(f"{path}: row {spec.get('name')} names corners not in the corners file")
-        out[key] = dict(row=spec.get("name"), lo=lo, hi=hi, binds=list(binds))
-    return out
+def corners(path=CORNERS):
+    """Names of the [[corner]] entries of the corners file, in its order."""
+    return [c["name"] for c in corner_entries(path)]
 
 
-def view_failure(view, summary):
-    """Why a run that finished is not of its view, from its summary line; None if it is."""
-    if summary is None:
-        return "its output does not state the netlists it ran"
-    m = SCHEMATIC_OF.match(summary)
-    schematic = {c.strip() for c in m.group("cells").split(",")} if m else set()
-    if view == "ext" and EXTRACTED_CELL in schematic:
-        return f"ran the {EXTRACTED_CELL} as its schematic ({summary}), not extracted"
-    if view == "sch" and EXTRACTED_CELL not in schematic:
-        return f"did not run the {EXTRACTED_CELL} as its schematic ({summary})"
-    return None
+def _number(path, name, v):
+    if v is not None and (isinstance(v, bool) or not isinstance(v, (int, float))
+                          or not math.isfinite(v)):
+        raise ConfigError(f"{path}: row {name}: limit {v!r} is not a number")
+    return v
 
 
-def load_runs(runs_dir, names, benches=BENCHES):
-    """(view, corner, bench) -> Run; a run with a bad exit status, or of the wrong view, is
-    failed whatever it printed."""
-    out = {}
-    for view, _ in VIEWS:
-        for x in names:
-            for b in benches:
-                base = os.path.join(runs_dir, view, x, b)
-                why = sim_failure(base + ".rc", base + ".log")
-                summary = sim_summary(base + ".log")
-                if why is None:
-                    why = view_failure(view, summary)
-                run = read_run(os.path.join(base, "spec", b, x), failure=why)
-                run.row_missed = why is None and read_exit(base + ".rc")[0] == 1
-                run.summary = summary
-                out[(view, x, b)] = run
-    return out
-
-
-def difference_pct(sch, ext):
-    """Extracted against schematic, in % of the schematic's figure; None if the schematic is 0."""
-    if sch == 0:
-        return None
-    return 100.0 * (ext - sch) / abs(sch)
-
-
-def summarise(names, runs, lims, figures=FIGURES):
-    """One entry a (figure, corner), in FIGURES' order then the corners' order."""
+def read_rows(paths, corner_list):
+    """The [[spec]] rows of the files, in their order: dicts name, figure, lo, hi, unit, binds
+    (the corners where the row binds: those it lists, every corner when it lists none, the typical
+    corner for a mismatch row that lists none), stretch, reason."""
+    names = [c["name"] for c in corner_list]
+    typical = next((c["name"] for c in corner_list if c.get("process") == "tt"), names[0])
     rows = []
-    for bench, name, label, unit in figures:
-        lim = lims[f"{bench}.{name}"]
-        for x in names:
-            binding = x in lim["binds"]
-            cells = {}
-            for view, _ in VIEWS:
-                f = runs[(view, x, bench)].figure(name)
-                miss = f.ok and binding and margin(f.value, lim["lo"], lim["hi"]) < 0
-                cells[view] = (f, miss)
-            (fs, _), (fe, _) = cells["sch"], cells["ext"]
-            diff = difference_pct(fs.value, fe.value) if fs.ok and fe.ok else None
-            failed = [v for v, _ in VIEWS if not cells[v][0].ok]
-            missed = [v for v, _ in VIEWS if cells[v][1]]
-            words = dict(VIEWS)
-            parts = []
-            if failed:
-                parts.append("FAILED: " + ", ".join(words[v] for v in failed))
-            if missed:
-                parts.append("missed: " + ", ".join(words[v] for v in missed))
-            if parts:
-                status = "; ".join(parts)
-            elif not binding:
-                status = "recorded"
+    for path in paths:
+        for spec in _load(path).get("spec", []):
+            name = spec.get("name")
+            if not isinstance(name, str) or not name:
+                raise ConfigError(f"{path}: a [[spec]] row has no name")
+            if name in [r["name"] for r in rows]:
+                raise ConfigError(f"{path}: row {name} is given twice")
+            lo, hi = _number(path, name, spec.get("min")), _number(path, name, spec.get("max"))
+            stretch = bool(spec.get("stretch", False))
+            if lo is None and hi is None and not stretch:
+                raise ConfigError(f"{path}: row {name} has no min or max")
+            listed = spec.get("corners")
+            if listed is None:
+                binds = [typical] if spec.get("samples") else list(names)
+            elif not listed or not set(listed) <= set(names):
+                raise ConfigError(f"{path}: row {name} names corners not in the corners file")
             else:
-                status = "met"
-            rows.append(dict(bench=bench, name=name, label=label, unit=unit, corner=x,
-                             binding=binding, cells=cells, diff=diff, failed=failed,
-                             missed=missed, status=status, **lim))
+                binds = [x for x in names if x in listed]
+            rows.append(dict(name=name, figure=spec.get("figure", ""), lo=lo, hi=hi,
+                             unit=spec.get("unit", ""), binds=binds, stretch=stretch,
+                             reason=spec.get("reason", "")))
     return rows
 
 
-def worsts(names, rows):
-    """Per figure: the largest |difference| and the extracted figure with the least margin over
-    its binding corners (the first corner in the corners' order on a tie); None where no corner
-    gave one."""
-    out = {}
-    for bench, name, label, unit in FIGURES:
-        mine = [r for r in rows if (r["bench"], r["name"]) == (bench, name)]
-        diffs = [(r["corner"], r["diff"]) for r in mine if r["diff"] is not None]
-        largest = max(diffs, key=lambda cd: abs(cd[1])) if diffs else None
-        ext = [(r["corner"], r["cells"]["ext"][0].value, margin(r["cells"]["ext"][0].value,
-                                                                 r["lo"], r["hi"]))
-               for r in mine if r["binding"] and r["cells"]["ext"][0].ok]
-        least = min(ext, key=lambda cvm: cvm[2]) if ext else None
-        n_bind = sum(1 for r in mine if r["binding"])
-        out[(bench, name)] = dict(label=label, unit=unit, largest=largest,
-                                  least=least[:2] if least else None,
-                                  gave=len(ext), binding=n_bind)
+def limits(path, names, figures=("dc.gain", "dc.nl_pct", "ac.bw_mhz")):
+    """figure (BENCH.NAME) -> dict(row, lo, hi, binds) for the [[spec]] rows of one limits file
+    over the corners names (binds as read_rows gives it); each of figures must be held by
+    exactly one row."""
+    found = {}
+    for r in read_rows([path], [dict(name=x) for x in names]):
+        found.setdefault(r["figure"], []).append(r)
+    for f in figures:
+        if len(found.get(f, [])) != 1:
+            raise ConfigError(f"{path}: {len(found.get(f, []))} [[spec]] rows hold {f}, not one")
+    return {f: dict(row=rs[0]["name"], lo=rs[0]["lo"], hi=rs[0]["hi"], binds=rs[0]["binds"])
+            for f, rs in found.items() if len(rs) == 1}
+
+
+def config(limits_path=LIMITS, rows_path=ROWS, macro_path=MACRO_LIMITS, corners_path=CORNERS):
+    """(corner names, whole-circuit rows, the whole circuit's gain row, the macro's gain row)."""
+    corner_list = corner_entries(corners_path)
+    whole = read_rows([limits_path, rows_path], corner_list)
+    gain = [r for r in whole if r["figure"] == GAIN_FIGURE]
+    if len(gain) != 1:
+        raise ConfigError(f"{limits_path}, {rows_path}: {len(gain)} rows hold {GAIN_FIGURE}, "
+                          "not one")
+    macro = [r for r in read_rows([macro_path], corner_list) if r["name"] == MACRO_ROW]
+    if len(macro) != 1:
+        raise ConfigError(f"{macro_path}: no row {MACRO_ROW}")
+    if macro[0]["lo"] is None and macro[0]["hi"] is None:
+        raise ConfigError(f"{macro_path}: row {MACRO_ROW} has no min or max")
+    return [c["name"] for c in corner_list], whole, gain[0], macro[0]
+
+
+def corner_of(where):
+    """The corner of a values.csv 'where': its first word ('ss_hot ftmax=5, mean of 40 samples')."""
+    words = where.split()
+    return words[0].rstrip(",") if words else ""
+
+
+class View:
+    """One sign-off run, read back: whole-run failure, figures by (row, where), spec items, notes."""
+
+    def __init__(self, spec, runs_dir, rows, names):
+        self.key = spec["key"]
+        self.corner_names = list(names)
+        self.words = spec["words"]
+        self.netlists = spec["netlists"]
+        self.folder = os.path.join(runs_dir, self.key)
+        self.rows = {r["name"]: r for r in rows}
+        self.failure = None
+        self.values = {}          # (row, where) -> Figure
+        self.wheres = {}          # row -> [where, ...] in the file's order
+        self.row_why = {}         # row -> why all its cells failed in this view
+        self.items = {}           # row -> (status, text)
+        self.notes = []
+        self.problems = []        # lines that could not be read, whatever their cell
+        self.extra = []           # rows of the run that this record does not hold
+        self.netlist_count = {}
+        self.schematic_cells = []
+        self.name = self.verdict = None
+        self.rc = None
+        self._read()
+
+    def _fail(self, why):
+        if self.failure is None:
+            self.failure = why
+
+    def _read(self):
+        if not os.path.isdir(self.folder):
+            self._fail(f"no run folder {self.folder}")
+            return
+        self.rc, why = read_exit(self.folder + ".rc")
+        if why is not None:
+            self._fail(why)
+        elif self.rc not in (0, 1):
+            self._fail(f"signoff run exited {self.rc} (see {self.folder}.log)")
+        self._read_report(os.path.join(self.folder, "report.json"))
+        self._read_values(os.path.join(self.folder, "spec", "values.csv"))
+        if self.failure is None:
+            self._check_rows()
+
+    def _read_report(self, path):
+        try:
+            with open(path, "r", encoding="utf-8") as fh:
+                report = json.load(fh)
+        except FileNotFoundError:
+            self._fail(f"no report.json in {self.folder}")
+            return
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
+            self._fail(f"report.json unreadable: {exc}")
+            return
+        spec = report.get("checks", {}).get("spec") if isinstance(report, dict) else None
+        if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+            self._fail("report.json holds no spec check with its items")
+            return
+        self.name, self.verdict = report.get("name"), report.get("verdict")
+        for item in spec["items"]:
+            if not isinstance(item, dict) or not isinstance(item.get("name"), str):
+                self._fail(f"report.json: a spec item without a name: {item!r}")
+                return
+            self.items[item["name"]] = (str(item.get("status")), str(item.get("text", "")))
+        self.notes = [n for n in spec.get("notes", []) if isinstance(n, str)]
+        for note in self.notes:
+            m = SCHEMATIC_NOTE.match(note)
+            if m:
+                for c in re.split(r",\s*| and ", m.group("cells")):
+                    if c and c not in self.schematic_cells:
+                        self.schematic_cells.append(c)
+
+    def _read_values(self, path):
+        try:
+            with open(path, "r", encoding="utf-8", newline="") as fh:
+                lines = list(csv.reader(fh))
+        except FileNotFoundError:
+            self._fail(f"no spec/values.csv in {self.folder}")
+            return
+        except (OSError, UnicodeDecodeError, csv.Error) as exc:
+            self._fail(f"spec/values.csv unreadable: {exc}")
+            return
+        if not lines or lines[0] != HEADER:
+            self._fail(f"spec/values.csv does not start with the line {','.join(HEADER)}")
+            return
+        for n, fields in enumerate(lines[1:], start=2):
+            if not fields or fields == [""]:
+                continue
+            self._read_line(n, fields)
+
+    def _read_line(self, n, fields):
+        text = ",".join(fields)
+        row = fields[0].strip()
+        where = fields[1].strip() if len(fields) > 1 else ""
+        known = row in self.rows
+        if len(fields) != len(HEADER) or not where:
+            why = f"values.csv line {n} garbled: {text!r}"
+            self.problems.append(why)
+            if known:
+                self.row_why.setdefault(row, why)
+            else:
+                # no row to hold it to: any cell of this run could be the one it should fill
+                self._fail(why)
+            return
+        value, unit, netlist = (f.strip() for f in fields[2:])
+        if not known:
+            if NUMBER.match(value) and math.isfinite(float(value)):
+                self.extra.append(row)
+            else:
+                self.problems.append(f"values.csv line {n} garbled: {text!r}")
+                self._fail(f"values.csv line {n} garbled: {text!r}")
+            return
+        self.netlist_count[netlist] = self.netlist_count.get(netlist, 0) + 1
+        if NUMBER.match(value) and math.isfinite(float(value)):
+            fig = Figure(float(value))
+        else:
+            fig = Figure(why=f"values.csv line {n}: value {value!r} is not a number")
+            self.problems.append(f"values.csv line {n} garbled: {text!r}")
+        expect_unit = self.rows[row]["unit"]
+        if fig.ok and unit != expect_unit:
+            fig = Figure(why=f"values.csv line {n}: unit {unit!r}, not the row's {expect_unit!r}")
+            self.problems.append(fig.why)
+        if fig.ok and netlist not in self.netlists:
+            fig = Figure(why=f"values.csv line {n}: netlist {netlist!r}, not this view's "
+                             f"({' or '.join(self.netlists)})")
+        if fig.ok and corner_of(where) not in self.corner_names:
+            fig = Figure(why=f"values.csv line {n}: {where!r} names no corner of the corners file")
+        old = self.values.get((row, where))
+        if old is not None:
+            if not (old.ok and fig.ok and old.value == fig.value):
+                fig = Figure(why=f"values.csv gives {row} at {where} twice, differently")
+                self.problems.append(fig.why)
+        else:
+            self.wheres.setdefault(row, []).append(where)
+        self.values[(row, where)] = fig
+
+    def _check_rows(self):
+        if self.key == "core" and "core" in self.schematic_cells:
+            self._fail(f"ran the core as its schematic (report.json: "
+                       f"{', '.join(self.schematic_cells)} simulated from the SPICE netlist)")
+        elif self.key != "core" and self.schematic_cells:
+            self._fail(f"ran {', '.join(self.schematic_cells)} as schematics (report.json), "
+                       "not extracted")
+        elif (self.key == "core" and self.netlist_count.get("schematic")
+              and not self.schematic_cells):
+            self._fail("values.csv gives schematic netlists, and report.json does not say "
+                       "which blocks were schematics")
+        for name, r in self.rows.items():
+            item = self.items.get(name)
+            if r["stretch"]:
+                continue
+            if item is None:
+                self.row_why.setdefault(name, f"report.json has no item for row {name}")
+            elif item[0] not in ("pass", "fail"):
+                self.row_why.setdefault(name, f"report.json: {item[0]}: {item[1]}")
+            elif item[0] == "fail" and not self._misses(r):
+                # signoff failed the row, and no figure here misses its limit: not a pass
+                self.row_why.setdefault(name, f"report.json: fail: {item[1]}")
+
+    def _misses(self, r):
+        return any(f.ok and margin(f.value, r["lo"], r["hi"]) < 0
+                   for (name, _), f in self.values.items() if name == r["name"])
+
+    def cell(self, row, where):
+        """The Figure of one row at one where in this view."""
+        if self.failure is not None:
+            return Figure(why=self.failure)
+        if row in self.row_why:
+            return Figure(why=self.row_why[row])
+        if corner_of(where) not in self.corner_names:
+            return Figure(why=f"{where!r} names no corner of the corners file")
+        fig = self.values.get((row, where))
+        if fig is not None:
+            return fig
+        why = f"values.csv has no value of {row} at {where}"
+        item = self.items.get(row)
+        if item is not None and item[0] != "pass" and item[1]:
+            why += f" (report.json: {item[1]})"
+        stretch = [n for n in self.notes if n.startswith(f"stretch row {row},")]
+        if stretch:
+            why += f" (report.json: {stretch[0]})"
+        return Figure(why=why)
+
+
+def load_views(runs_dir, names, whole, macro):
+    return {v["key"]: View(v, runs_dir, [macro] if v["key"] == "macro" else whole, names)
+            for v in VIEWS}
+
+
+def difference_pct(base, other):
+    """other against base, in % of base; None if base is 0."""
+    if base == 0:
+        return None
+    return 100.0 * (other - base) / abs(base)
+
+
+def wheres_of(row, names, views):
+    """Where a row stands in the table: each where that a view gave, grouped by corner in the
+    corners' order (wheres on no known corner last), and each binding corner that none gave."""
+    given = []
+    for v in views:
+        if v.failure is None:
+            given += [w for w in v.wheres.get(row["name"], []) if w not in given]
+    out = []
+    for x in names:
+        mine = [w for w in given if corner_of(w) == x]
+        if not mine and x in row["binds"]:
+            mine = [x]
+        out += mine
+    return out + [w for w in given if corner_of(w) not in names]
+
+
+def judge(row, where, fig):
+    """(binding, missed) of a figure of a row at a where."""
+    binding = not row["stretch"] and corner_of(where) in row["binds"]
+    limited = row["lo"] is not None or row["hi"] is not None
+    missed = fig.ok and limited and margin(fig.value, row["lo"], row["hi"]) < 0
+    return binding, missed
+
+
+def status_text(row, binding, fig, missed):
+    if not fig.ok:
+        return "FAILED"
+    if row["stretch"]:
+        if row["lo"] is None and row["hi"] is None:
+            return "measured (stretch row, gates nothing)"
+        return ("missed" if missed else "met") + " (stretch row, gates nothing)"
+    if not binding:
+        return "recorded"
+    return "missed" if missed else "met"
+
+
+def summarise(names, whole, views):
+    """One entry a (row, where) of the whole circuit, in the rows' order."""
+    out = []
+    for row in whole:
+        for where in wheres_of(row, names, [views["core"], views["all"]]):
+            core, full = views["core"].cell(row["name"], where), views["all"].cell(row["name"], where)
+            binding, missed = judge(row, where, full)
+            _, core_missed = judge(row, where, core)
+            diff = difference_pct(core.value, full.value) if core.ok and full.ok else None
+            out.append(dict(row=row, where=where, corner=corner_of(where), binding=binding,
+                            core=core, all=full,
+                            core_missed=core_missed and (binding or row["stretch"]),
+                            missed=missed and (binding or row["stretch"]), diff=diff,
+                            status=status_text(row, binding, full, missed)))
     return out
 
 
-def cell_text(f, miss):
-    if not f.ok:
+def summarise_macro(names, gain, macro, views):
+    """One entry a where of the macro's gain, beside the all-four gain at its corner."""
+    out = []
+    for where in wheres_of(macro, names, [views["macro"]]):
+        fig = views["macro"].cell(macro["name"], where)
+        full = views["all"].cell(gain["name"], corner_of(where))
+        binding, missed = judge(macro, where, fig)
+        diff = difference_pct(full.value, fig.value) if fig.ok and full.ok else None
+        out.append(dict(row=macro, where=where, corner=corner_of(where), binding=binding,
+                        all=full, macro=fig, missed=missed and binding, diff=diff,
+                        status=status_text(macro, binding, fig, missed)))
+    return out
+
+
+def worsts(entries, key):
+    """Over entries of one row: the largest |difference| (where, %), and the figure of view key
+    with the least margin over the binding wheres (where, value); the first in order on a tie;
+    None where none gave one. Also how many binding wheres gave no figure of view key."""
+    diffs = [(e["where"], e["diff"]) for e in entries if e["diff"] is not None]
+    largest = max(diffs, key=lambda wd: abs(wd[1])) if diffs else None
+    row = entries[0]["row"] if entries else None
+    limited = row is not None and (row["lo"] is not None or row["hi"] is not None)
+    gave = [(e["where"], e[key].value) for e in entries if e["binding"] and e[key].ok]
+    least = (min(gave, key=lambda wv: margin(wv[1], row["lo"], row["hi"]))
+             if gave and limited else None)
+    short = sum(1 for e in entries if e["binding"] and not e[key].ok)
+    return dict(largest=largest, least=least, short=short,
+                binding=sum(1 for e in entries if e["binding"]))
+
+
+def cell_text(fig, miss=False):
+    if not fig.ok:
         return "**failed**"
-    return f"**{fmt(f.value)} miss**" if miss else fmt(f.value)
+    return f"**{fmt(fig.value)} miss**" if miss else fmt(fig.value)
 
 
-def diff_text(r):
-    if r["failed"]:
+def diff_text(e, base="core", other="all"):
+    """The difference cell: other against base."""
+    if e["diff"] is not None:
+        return f"{e['diff']:+.2f}"
+    if not (e[base].ok and e[other].ok):
         return "**failed**"
-    if r["diff"] is None:
-        return "undefined (schematic 0)"
-    return f"{r['diff']:+.2f}"
+    return f"undefined ({WORDS[base]} 0)"
 
 
-def render(names, runs, rows, lims, made, summaries):
-    failed_runs = [(k, r.failure) for k, r in runs.items() if r.failure is not None]
-    bw = lims["ac.bw_mhz"]
-    bw_binds = ", ".join(bw["binds"])
+def limit_cell(row, binding):
+    if row["stretch"]:
+        return f"{limit_text(row['lo'], row['hi'])} (stretch row)"
+    if not binding:
+        return f"recorded (binds at {', '.join(row['binds'])} only)"
+    return limit_text(row["lo"], row["hi"])
+
+
+def status_cell(status):
+    plain = status in ("met", "recorded") or status.startswith(("met (", "measured ("))
+    return status if plain else f"**{status}**"
+
+
+def _failures(entries, keys):
+    """(view key, row, where, why) of each failed cell."""
+    return [(k, e["row"]["name"], e["where"], e[k].why) for e in entries for k in keys
+            if not e[k].ok]
+
+
+def render(names, whole, gain, macro, views, rows, mrows, made):
     out = [
         "<!-- Generated by meas/extracted_table.py; do not edit by hand. -->",
         "# Extracted record",
         "",
         "Generated by meas/extracted_table.py (`python3 meas/extracted_table.py build/extracted "
-        "doc/extracted.md`) from the runs of `make extracted`: at each of the "
-        f"{len(names)} corners of the sign-off configuration ({', '.join(names)}), the benches "
-        f"{', '.join(BENCHES)}, each run twice: extracted as `{RUN_COMMANDS['ext']}`, schematic as "
-        f"`{RUN_COMMANDS['sch']}`.",
+        "doc/extracted.md`) from the three runs of `make extracted`, one after the other, each the "
+        f"specification check alone at the {len(names)} sign-off corners ({', '.join(names)}):",
         "",
-        f"Run: {made}. Netlists, as the runs state them: "
-        + ("; ".join(f"{s} ({c} runs)" for s, c in summaries) or "not stated by any run")
-        + ". Kit models of each corner. These runs gate nothing; sign-off itself is "
-        "`signoff run signoff/sqdemod.toml`.",
-        "",
-        "The two views. **Extracted**: the core (the PMOS quad and the triode NMOS loads) as drawn "
-        "by layout/core.tcl (`make layout`, build/core.gds), extracted by signoff with capacitance "
-        "only (no wire resistance); the summer, cmfb and bias are their schematics, and the top "
-        "level adds its estimated loads of the routing outside the core. **Schematic**: every "
-        "block is its xschem netlist (build/xschem/), with the top level's estimated wire loads "
-        "between the blocks and none for the wiring inside the core.",
-        "",
-        f"Runs: {len(runs)}; failed: {len(failed_runs)}. A cell marked **failed** is a run that "
-        "failed or printed no readable figure: it is not a pass. **miss** marks a value outside "
-        "the specification's limit. The difference is (extracted - schematic) / schematic in %. "
-        f"The bandwidth row binds at {bw_binds} only (the specification sets bandwidth at the slow "
-        "corner at both ends of the temperature range); at the other corners bandwidth is "
-        "recorded, against no limit.",
-        "",
-        "| corner | figure | unit | limit | schematic | extracted | difference (%) | status |",
-        "|---|---|---|---|---|---|---|---|",
     ]
-    for x in names:
-        for r in (r for r in rows if r["corner"] == x):
-            if r["binding"]:
-                lim = limit_text(r["lo"], r["hi"])
+    for v in VIEWS:
+        out.append(f"- {v['words']}: `{COMMAND.format(**v)}`")
+    out += ["", f"Run: {made}. As each run reports itself:", ""]
+    for v in VIEWS:
+        r = views[v["key"]]
+        if r.name is None and r.rc is None:
+            said = "no report"
+        else:
+            said = (f"configuration {r.name or '(unnamed)'}, verdict {r.verdict or '(none)'}, "
+                    f"exit {r.rc if r.rc is not None else '(none: did not finish)'}")
+        nl = ", ".join(f"{k} ({n} lines)" for k, n in sorted(r.netlist_count.items())) or "none"
+        sch = ", ".join(r.schematic_cells) or "none"
+        out.append(f"- {v['words']}: {said}; netlist column of spec/values.csv: {nl}; blocks it "
+                   f"says were simulated from their schematics: {sch}.")
+    out += [
+        "",
+        "The views. **Core alone extracted** (bench/core_extracted.toml): the core (the PMOS quad "
+        "and the triode NMOS loads) as drawn by layout/core.tcl, extracted by signoff with "
+        "capacitance only (no wire resistance); the summer, cmfb and bias are their schematics "
+        "(build/xschem/). The summer's schematic lacks the well capacitance that Magic extracts "
+        "from the drawn summer (the followers' p-wells over the deep n-well, 25.1 fF from each of "
+        "g1..g4 to vdd, and the deep n-well's capacitance between the rails, which the benches' "
+        "ideal supplies make moot), as spice/summer_wells.spice says: the top level adds beside the "
+        "summer only the part of the wells that the extraction misses. "
+        "**All four extracted** (signoff/sqdemod.toml, the sign-off configuration): summer, core, "
+        "cmfb and bias as drawn (layout/summer.tcl, core.tcl, cmfb.tcl, bias.tcl), each extracted "
+        "with capacitance only. Both views run the same benches and rows (bench/sqdemod_whole.toml) "
+        "on the hand-written top level spice/sqdemod.spice, with its estimated loads of the routing "
+        "between the blocks and the summer's missed well junctions (summer_wells). **Macro "
+        "extracted** (signoff/macro.toml, bench macro_dc): the IP drawn and assembled as one cell, "
+        "every block and the wiring between them, extracted as that configuration sets it; "
+        "row macro_gain of signoff/macro.limits.toml.",
+        "",
+        "A cell marked **failed** is a figure that a run did not give (the run missing or "
+        "unfinished, no values.csv or report.json, the row without a value, a garbled line, a "
+        "figure on another view's netlists): it is not a pass, and the reasons are listed below. "
+        "**miss** marks a figure outside its row's limit at a corner where the row binds. The "
+        "difference is (all four - core alone) / |core alone| in %. The status is that of the "
+        "all-four figure: met or missed where the row binds, recorded elsewhere. These runs are "
+        "records; sign-off itself is `signoff run signoff/sqdemod.toml`.",
+    ]
+    fewer = [r for r in whole if not r["stretch"] and r["binds"] != names]
+    if fewer:
+        out += ["", f"Rows that bind at fewer corners than the {len(names)}: " + "; ".join(
+            f"{r['name']} at {', '.join(r['binds'])} ({r['reason'] or 'no reason given'})"
+            for r in fewer) + "."]
+    stretch = [r["name"] for r in whole if r["stretch"]]
+    if stretch:
+        out += ["", f"Stretch rows, printed and gating nothing: {', '.join(stretch)}."]
+    out += ["", "## Whole circuit: core alone against all four extracted", "",
+            "| row | corner | core alone extracted | all four extracted | difference (%) | limit "
+            "| status |",
+            "|---|---|---|---|---|---|---|"]
+    for e in rows:
+        r = e["row"]
+        unit = f", {r['unit']}" if r["unit"] else ""
+        out.append(f"| {r['name']} ({r['figure']}{unit}) | {e['where']} | "
+                   f"{cell_text(e['core'], e['core_missed'])} | {cell_text(e['all'], e['missed'])} | "
+                   f"{diff_text(e)} | {limit_cell(r, e['binding'])} | {status_cell(e['status'])} |")
+    out += ["", "Per row, over the corners that gave both views (largest difference) and over "
+            "the corners where the row binds (least margin of the all-four figure):", ""]
+    for row in whole:
+        mine = [e for e in rows if e["row"] is row]
+        w = worsts(mine, "all")
+        out.append(f"- {row['name']}: " + _worst_words(w, row, "all-four"))
+    g = macro
+    out += ["", "## The macro's gain beside the all-four gain", "",
+            f"Row {g['name']} ({g['figure']}), against its limits "
+            f"({limit_text(g['lo'], g['hi'])} {g['unit']}), beside row {gain['name']} "
+            f"({gain['figure']}) of the all-four run at the same corner; the difference is "
+            "(macro - all four) / |all four| in %, the status that of the macro's figure.", "",
+            f"| corner | all four extracted, {gain['name']} ({gain['unit']}) | macro extracted, "
+            f"{g['name']} ({g['unit']}) | difference (%) | limit | status |",
+            "|---|---|---|---|---|---|"]
+    for e in mrows:
+        out.append(f"| {e['where']} | {cell_text(e['all'])} | {cell_text(e['macro'], e['missed'])} | "
+                   f"{diff_text(e, 'all', 'macro')} | {limit_cell(g, e['binding'])} | "
+                   f"{status_cell(e['status'])} |")
+    out += ["", f"- {g['name']}: " + _worst_words(worsts(mrows, "macro"), g, "macro")]
+    out += ["", "## Failed", ""]
+    whole_failed = [(v["words"], views[v["key"]].failure) for v in VIEWS
+                    if views[v["key"]].failure is not None]
+    cells = _failures(rows, ("core", "all")) + _failures(mrows, ("all", "macro"))
+    problems = [(v["words"], p) for v in VIEWS for p in views[v["key"]].problems]
+    if not (whole_failed or cells or problems):
+        out.append("None: every run finished and gave every figure of this record.")
+    for words, why in whole_failed:
+        out.append(f"- run {words}: {why}")
+    if cells:
+        out += ["", f"Cells without a figure: {len(cells)}. By run and row, with the reason:", ""]
+        groups = {}
+        for k, name, where, why in cells:
+            if why == views[k].failure:
+                # the whole run failed: every cell of it, on one line
+                groups.setdefault((k, None, why), []).append(where)
+            elif where not in groups.setdefault((k, name, why), []):
+                groups[(k, name, why)].append(where)
+        for (k, name, why), wheres in groups.items():
+            if name is None:
+                out.append(f"- {WORDS[k]}, every cell of the run ({len(wheres)}): {why}")
             else:
-                lim = f"recorded (binds at {', '.join(r['binds'])} only)"
-            status = r["status"] if r["status"] in ("met", "recorded") else f"**{r['status']}**"
-            out.append(f"| {x} | {r['label']} ({r['bench']}.{r['name']}) | {r['unit']} | {lim} | "
-                       f"{cell_text(*r['cells']['sch'])} | {cell_text(*r['cells']['ext'])} | "
-                       f"{diff_text(r)} | {status} |")
-    out += ["", "Per figure, over the corners that gave both views (largest difference) and over "
-            "the row's binding corners (least margin of the extracted figure):", ""]
-    for (bench, name), w in worsts(names, rows).items():
-        big = (f"largest difference {w['largest'][1]:+.2f} % at {w['largest'][0]}"
-               if w["largest"] else "no difference: no corner gave both views")
-        least = (f"least margin, extracted, {fmt(w['least'][1])} {w['unit']} at {w['least'][0]}"
-                 if w["least"] else "no extracted figure at a binding corner")
-        short = w["binding"] - w["gave"]
-        tail = f" (**{short} of {w['binding']} binding corners without an extracted figure**)" \
-            if short else ""
-        out.append(f"- {w['label']} ({bench}.{name}): {big}; {least}{tail}.")
-    out += ["", "## Failed runs", ""]
-    if failed_runs:
-        words = dict(VIEWS)
-        for (view, x, b), why in failed_runs:
-            out.append(f"- {words[view]} {x} {b}: {why}")
-    else:
-        out.append("None: every run finished, of its view, with no ngspice error.")
-    noted = [k for k, r in runs.items() if getattr(r, "row_missed", False)]
-    if noted:
-        words = dict(VIEWS)
-        out += ["", "Runs where signoff sim reported a missed sign-off row (exit 1; their figures "
-                "are read above):", ""]
-        out += [f"- {words[v]} {x} {b}" for v, x, b in noted]
-    missing = [(v, r["corner"], r["bench"], r["name"], r["cells"][v][0].why)
-               for r in rows for v, _ in VIEWS
-               if not r["cells"][v][0].ok and runs[(v, r["corner"], r["bench"])].failure is None]
-    if missing:
-        words = dict(VIEWS)
-        out += ["", "Runs that finished but gave no readable figure:", ""]
-        out += [f"- {words[v]} {x} {b}.{n}: {why}" for v, x, b, n, why in missing]
+                out.append(f"- {WORDS[k]}, {name} at {', '.join(wheres)}: {why}")
+    if problems:
+        out += ["", "Lines that could not be read:", ""]
+        out += [f"- {words}: {p}" for words, p in problems]
+    extra = [(v["words"], x) for v in VIEWS for x in dict.fromkeys(views[v["key"]].extra)]
+    if extra:
+        out += ["", "Rows in a run that this record does not hold: "
+                + "; ".join(f"{x} ({w})" for w, x in extra) + "."]
     return "\n".join(out) + "\n"
+
+
+def _worst_words(w, row, whose):
+    unit = f" {row['unit']}" if row["unit"] else ""
+    big = (f"largest difference {w['largest'][1]:+.2f} % at {w['largest'][0]}" if w["largest"]
+           else "no difference: no corner gave both figures")
+    if row["stretch"]:
+        least = "a stretch row, binding nowhere"
+    elif w["least"]:
+        least = f"least margin, {whose} figure, {fmt(w['least'][1])}{unit} at {w['least'][0]}"
+    else:
+        least = f"no {whose} figure where the row binds"
+    article = "an" if whose[0] in "aeiou" else "a"
+    tail = (f" (**{w['short']} of {w['binding']} binding corners without {article} {whose} figure**)"
+            if w["short"] else "")
+    return f"{big}; {least}{tail}."
 
 
 def main(argv=None):
     p = argparse.ArgumentParser(prog="extracted_table.py", description=__doc__.splitlines()[0])
-    p.add_argument("runs", nargs="?")
-    p.add_argument("out", nargs="?")
+    p.add_argument("runs")
+    p.add_argument("out")
     p.add_argument("--made", default="the last `make extracted` (date not given)",
                    help="which run made the folders (date, tree), for the record's header")
     p.add_argument("--limits", default=LIMITS, help="the specification's limits file")
+    p.add_argument("--rows", default=ROWS, help="the whole circuit's benches and own rows")
+    p.add_argument("--macro-limits", default=MACRO_LIMITS, help="the macro's limits file")
     p.add_argument("--corners", default=CORNERS, help="the corners file")
-    p.add_argument("--list-corners", action="store_true",
-                   help="print the corners' names, one a line, and exit")
     args = p.parse_args(argv)
     try:
-        names = corners(args.corners)
-        if args.list_corners:
-            print("\n".join(names))
-            return 0
-        if not args.runs or not args.out:
-            p.error("RUNS and OUT are needed")
-        lims = limits(args.limits, names)
+        names, whole, gain, macro = config(args.limits, args.rows, args.macro_limits, args.corners)
     except ConfigError as exc:
         print(f"extracted_table.py: error: {exc}", file=sys.stderr)
         return 2
-    runs = load_runs(args.runs, names)
-    rows = summarise(names, runs, lims)
-    counts = {}
-    for r in runs.values():
-        if r.summary:
-            counts[r.summary] = counts.get(r.summary, 0) + 1
-    text = render(names, runs, rows, lims, args.made, sorted(counts.items()))
+    views = load_views(args.runs, names, whole, macro)
+    rows = summarise(names, whole, views)
+    mrows = summarise_macro(names, gain, macro, views)
+    text = render(names, whole, gain, macro, views, rows, mrows, args.made)
     try:
         with open(args.out, "w", encoding="utf-8") as fh:
             fh.write(text)
     except OSError as exc:
         print(f"extracted_table.py: error: {exc}", file=sys.stderr)
         return 2
-    for r in rows:
-        print(f"{r['corner']} {r['bench']}.{r['name']}: schematic "
-              f"{cell_text(*r['cells']['sch']).strip('*')}, extracted "
-              f"{cell_text(*r['cells']['ext']).strip('*')}, {diff_text(r).strip('*')} %: "
-              f"{r['status']}")
-    failed = [k for k, r in runs.items() if r.failure is not None]
-    lost = sum(len(r["failed"]) for r in rows)
-    if failed or lost:
-        print(f"extracted_table.py: {len(failed)} failed runs, {lost} cells without a figure; "
-              f"see {args.out}", file=sys.stderr)
+    for e in rows:
+        print(f"{e['row']['name']} {e['where']}: core alone {cell_text(e['core']).strip('*')}, "
+              f"all four {cell_text(e['all']).strip('*')}, {diff_text(e).strip('*')} %: {e['status']}")
+    for e in mrows:
+        print(f"{macro['name']} {e['where']}: all four {cell_text(e['all']).strip('*')}, macro "
+              f"{cell_text(e['macro']).strip('*')}, {diff_text(e, 'all', 'macro').strip('*')} %: "
+              f"{e['status']}")
+    failed = (_failures(rows, ("core", "all")) + _failures(mrows, ("all", "macro")))
+    broken = [v for v in views.values() if v.failure is not None or v.problems]
+    if failed or broken:
+        print(f"extracted_table.py: {len(failed)} cells without a figure, "
+              f"{sum(v.failure is not None for v in views.values())} failed runs, "
+              f"{sum(len(v.problems) for v in views.values())} unreadable lines; see {args.out}",
+              file=sys.stderr)
         return 1
     return 0
 

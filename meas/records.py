@@ -46,10 +46,10 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import modelbench  # noqa: E402
 import sqmeas  # noqa: E402
-from extracted_table import ConfigError, view_failure  # noqa: E402
+from extracted_table import ConfigError  # noqa: E402
 from extracted_table import limits as spec_limits  # noqa: E402
 from simrecord import (FIGURE_LINE, NGSPICE_ERROR, Figure, Run, read_exit, read_run,  # noqa: E402
-                       sim_failure, sim_summary)
+                       sim_failure, sim_summary, view_failure)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = os.path.join(ROOT, "signoff", "corners.toml")

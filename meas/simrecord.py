@@ -166,6 +166,25 @@ def sim_summary(log_path):
     return None
 
 
+# The summary line of a signoff sim run names the blocks it ran as schematics.
+SCHEMATIC_OF = re.compile(r"^Schematic of (?P<cells>[^;.]+)")
+EXTRACTED_CELL = "core"
+
+
+def view_failure(view, summary):
+    """Why a signoff sim run that finished is not of its view (ext: the core extracted; sch: the
+    core its schematic), from its summary line (sim_summary); None if it is."""
+    if summary is None:
+        return "its output does not state the netlists it ran"
+    m = SCHEMATIC_OF.match(summary)
+    schematic = {c.strip() for c in m.group("cells").split(",")} if m else set()
+    if view == "ext" and EXTRACTED_CELL in schematic:
+        return f"ran the {EXTRACTED_CELL} as its schematic ({summary}), not extracted"
+    if view == "sch" and EXTRACTED_CELL not in schematic:
+        return f"did not run the {EXTRACTED_CELL} as its schematic ({summary})"
+    return None
+
+
 def margin(value, lo=None, hi=None):
     """Distance of value inside its limits (negative outside); the nearer limit counts."""
     m = []

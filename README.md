@@ -144,7 +144,7 @@ core each):
 
     make crossings    # dc, startup, stb, op, model, blk_bias, pd, wake at the 60 crossings -> doc/crossings.md
     make mismatch     # ft at ss_hot, 200 samples; dc at tt, 40 samples -> doc/mismatch.md
-    make extracted    # dc and ac at the five corners, schematic and extracted -> doc/extracted.md
+    make extracted    # whole-circuit rows, core alone against all four extracted; the macro's gain -> doc/extracted.md
     make noise        # noise contributors at 100 kHz at tt, extracted core -> doc/noise.md
     make records      # the model's long records -> doc/records/*.md
     make datasheet    # the runs and plots of the datasheet -> doc/img/*.png
