@@ -21,6 +21,8 @@ The model (model/sqdemod.va):
 - `sqmodel.py`: the model's parameters from the block benches' records (bench blk_summer's figures and gate AC record, bench blk_core's figures and gate sweep): the quad law I = kp/2 xe^2 (1 + theta xe) with its moderate-inversion tail fitted to the gate sweep (Levenberg-Marquardt, relative error, fails above 1 %), the curvature K = [I(d) + I(-d) - 2 I(0)]/d^2, the second-order gate response fitted to the AC record up to 150 MHz (fails above 5 %), the .model card. A missing or garbled record, an error line, a figure printed twice with two values or not a finite number raises ModelError. `python3 meas/sqmodel.py --case RUN OUT --made TEXT` writes the model tests' case (`make model-case`).
 - `modelbench.py`: the command of bench `model` (signoff/sqdemod.toml), run by signoff at each corner: compiles the model, runs the two block benches with the corner's models and cells, extracts the parameters, runs the model's 10 MHz demodulation (model/demod.sp, 200 periods after 20) and four-point DC gain (model/dc4.sp) and the transistors' demod bench (bench/demod.sp), prints `gain_err_pct` = 100 |G_model - G_transistors| / |G_transistors|, `dc_err_pct` (model against the core bench, four-point DC) and the parameters; exits non-zero with no figure when a step fails. With `--ac` (bench model_ac of bench/crossings.toml) it extracts the parameters anew and prints the -3 dB bandwidth of the model (model/ac.sp) and of the transistors (bench/ac.sp) and `bw_err_pct`.
 
+Wire loads: `wireload.py TOP MACRO LEAF...` (`make wireload`): for each net that the top level (spice/sqdemod.spice) gives an estimated load (its cw_* lines), the estimate and the extracted wire load, the macro's total capacitance on the net (every capacitor with a terminal on it, to ground and to other nets, in `signoff extract signoff/macro.toml`'s build/extracted/sqdemod.spice) less the totals of the block ports that the top level joins to it, each block extracted alone (build/extracted/{summer,core,cmfb,bias}.spice), as a Markdown table; it fails, printing no table, on a missing or unreadable file, a value that is not a number, a port count that differs from the block's netlist, an estimated net that joins fewer than two block ports of the netlists given, or an estimated net missing in the macro.
+
 Plots: `plot_layout.py GDS PNG` draws `doc/img/core_layout.png`, the drawn core from build/core.gds (KLayout's Python module). `make datasheet` draws the others from the runs it makes under build/datasheet/ (`plot_records.py` reads and checks them: a run that failed, a missing or garbled record, or a record that disagrees with what its run printed fails with no plot): `plot_datasheet.py` (DC transfer at tt, AC response at the five corners with each -3 dB point), `plot_demod.py` (the 10 MHz demodulation at tt), `plot_model.py` (model against transistors at the five corners, bench model), `plot_ft_hist.py` (feedthrough of the `make mismatch` samples at ss_hot, with the count over 5 %), `plot_wake.py` (a wake-up from power-down at tt: pd, the reference current and the demodulated output, bench wake).
 
 Model records: `records.py` (`make records`) lists each record's runs (`jobs`), runs the model's decks with a corner's .model card (`deck`) and writes doc/records/*.md (`write`): the model's 41 x 41 DC surface against the transistors' dc bench, the 10,000-period demodulation (spectrum over whole periods, ripple after a first-order low-pass, a time-step check), gain and nonlinearity against the input common mode (transistors), and the model bench over supply and temperature; a failed or garbled run is marked failed in the record and the generator exits 1 after writing.
