@@ -17,7 +17,8 @@
 #                  -> build/summer.gds
 #   make layout-macro the macro: layout/sqdemod.tcl in Magic, in an empty build/layout-macro/, reads the
 #                  four blocks' GDS -> build/sqdemod.gds (signoff/macro.toml signs it off)
-#   make layout-png doc/img/core_layout.png from build/core.gds (committed; meas/plot_layout.py)
+#   make layout-png doc/img/core_layout.png and doc/img/sqdemod_layout.png (the macro) from build/core.gds
+#                  and build/sqdemod.gds (committed; meas/plot_layout.py)
 #   make wireload  the wire loads between blocks: the top level's estimates (cw_*) against what the
 #                  drawn macro's extracted wiring adds on each net (meas/wireload.py; prints a table)
 #   make blocks    the block benches at tt (bench/blk_*.sp, each block loaded by its next stage)
@@ -219,8 +220,9 @@ wireload: netlist layout
 	signoff extract signoff/macro.toml
 	python3 meas/wireload.py spice/sqdemod.spice build/extracted/sqdemod.spice $(CELLS:%=build/extracted/%.spice)
 
-layout-png: layout-core
+layout-png: layout
 	python3 meas/plot_layout.py build/core.gds doc/img/core_layout.png
+	python3 meas/plot_layout.py build/sqdemod.gds doc/img/sqdemod_layout.png
 
 # bench/crossings.toml includes signoff/sqdemod.toml and adds the crossings and the benches that
 # sign-off does not run; typed out by its generator.

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Plot of the drawn core: a GDS rendered by KLayout with the kit's layer colours.
+"""Plot of a drawn layout: a GDS rendered by KLayout with the kit's layer colours.
 
 Usage: python3 meas/plot_layout.py GDS OUT_PNG [--lyp FILE]
-GDS is the layout that `make layout` writes (build/core.gds, from layout/core.tcl). Renders its one
+GDS is a layout that `make layout` writes (build/core.gds from layout/core.tcl, build/sqdemod.gds,
+the macro, from layout/sqdemod.tcl). Renders its one
 top cell with KLayout's Python module (all levels of hierarchy, the kit's layer properties, by
 default $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp), frames it with axes in um and a title
 that names this generator, and writes a small PNG. Prints the top cell's bounding box:
