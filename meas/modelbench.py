@@ -12,7 +12,8 @@ core extracted), SIGNOFF_DIR (the run folder), SIGNOFF_TEMP and SIGNOFF_VDD set.
   5. runs the transistors' demod bench (bench/demod.sp: the whole circuit, spice/sqdemod.spice);
 and prints, as `name = value` lines: gain_err_pct = 100 |G_model - G_transistors| / |G_transistors|
 (the model_gain row), both gains, the DC four-point check against the core bench (dc_err_pct)
-and the extracted parameters. With --ac (bench model_ac, no row) it makes its own extraction in
+and the extracted parameters, with the worst errors of the law's fit (fit_err_pct) and of the
+gate response's (gate_fit_err_pct). With --ac (bench model_ac, no row) it makes its own extraction in
 its own folder and prints instead both -3 dB bandwidths, V1 swept with V2 at 100 mV (model/ac.sp
 against bench/ac.sp), and bw_err_pct. Nothing is shared with another bench or cached: every
 record is made in this run. Exits non-zero when a step fails (a tool missing, a simulation error, a record missing
@@ -195,6 +196,7 @@ def model_bench(root, folder, header, netlist, temp_c, vdd):
 
     u, current = sqmodel.core_sweep(core)
     fitted = sqmodel.fit_law(u, current, sqmodel.thermal_voltage(temp_c))
+    gate = sqmodel.fit_gate_response(*gate_record(os.path.join(folder, "blk_summer_ac.txt")))
     return {
         "gain_err_pct": relative_pct(model["gain"], transistors["gain"]),
         "model_gain": model["gain"],
@@ -214,6 +216,8 @@ def model_bench(root, folder, header, netlist, temp_c, vdd):
         "fgn_mhz": params["fgn"] / 1e6,
         "qg": params["qg"],
         "fgz_mhz": params["fgz"] / 1e6,
+        "fgp_mhz": params["fgp"] / 1e6,
+        "gate_fit_err_pct": 100.0 * gate["worst_rel"],
         "rout_kohm": core["rl_kohm"],
         "fo_mhz": core["fo_mhz"],
         "rin_kohm": summer["rin_kohm"],

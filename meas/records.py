@@ -96,7 +96,7 @@ MODEL_FIGURES = (
     ("kp_ma", "kp", "mA/V^2"), ("vov0_v", "vov0", "V"), ("theta_pv", "theta", "1/V"),
     ("nsub", "nsub", ""), ("g_v", "g, gate per volt of V1", "V/V"), ("rin_kohm", "rin", "kOhm"),
     ("rout_kohm", "rout", "kOhm"), ("fgn_mhz", "fgn", "MHz"), ("qg", "qg", ""),
-    ("fgz_mhz", "fgz", "MHz"),
+    ("fgz_mhz", "fgz", "MHz"), ("fgp_mhz", "fgp", "MHz"),
 )
 PVT_FIGURES = ("model_gain", "tr_gain", "gain_err_pct", "model_dc_gain", "core_dc_gain",
                "dc_err_pct")

@@ -6,8 +6,12 @@ parameters as a .model card. Its equations are those of model/sqdemod.va:
 
   summer  rin = the input resistor (rin_kohm), gf = the follower gain, f01..f04 the gates' rest
           levels at the bench's input common mode (0.78 V); the gate response
-          H(s) = (1 + s/wz) / (1 + s/(w0 q) + s^2/w0^2) fitted (fgn = w0/2pi, qg, fgz = wz/2pi)
-          to v(g1)/V1 from 100 kHz to 150 MHz, relative to its 100 kHz value (blk_summer_ac.txt);
+          H(s) = (1 + s/wz) / ((1 + s/(w0 q) + s^2/w0^2) (1 + s/wp)) fitted (fgn = w0/2pi, qg,
+          fgz = wz/2pi, fgp = wp/2pi) to v(g1)/V1 from 100 kHz to 150 MHz, relative to its 100 kHz
+          magnitude (blk_summer_ac.txt); the real pole is the drawn summing resistors' (two segments
+          with their capacitance to the substrate at the middle) and the drawn wiring's, and is
+          kept at or below GATE_POLE_MAX_HZ (a record that needs no pole gets it there; the
+          schematic summer shows one near 3.5 GHz at tt);
   core    I(x) = kp/2 * xe^2 * (1 + theta*xe), xe = 2 n Vt ln(1 + exp(x / (2 n Vt))),
           x = vov0 - u, fitted (kp, vov0, theta, n) to the current of one quad device against a
           common gate move u over -2d..2d (iq_ua_00..16, d = g*0.1), in relative error;
@@ -166,28 +170,51 @@ def fit_law(u, current, vt, iterations=200):
 # The band over which the gate response is fitted: the carrier, its harmonics that matter, and
 # the response's peak and fall (it is -3 dB near 50 MHz at tt).
 GATE_FIT_MAX_HZ = 150e6
+# The highest real pole the fit gives: 100 times the band's top. A pole there moves the response
+# by 1 % at 150 MHz, most of which the zero takes up (a response with no pole at all is then fitted
+# within 0.6 %); a record that needs no pole, or one further out, gets fgp held here, and the
+# other three fitted with it.
+GATE_POLE_MAX_HZ = 100.0 * GATE_FIT_MAX_HZ
+# The worst relative error of the gate response's fit that is accepted.
+GATE_FIT_MAX_REL = 0.05
 
 
 def gate_response(p, freq):
-    fgn, qg, fgz = p
+    """H(f) = (1 + s/fgz) / ((1 + s/(fgn qg) + (s/fgn)^2) (1 + s/fgp)), s = j f (Hz throughout).
+    p = (fgn, qg, fgz, fgp); a 3-tuple (fgn, qg, fgz) is the response without the real pole."""
+    fgn, qg, fgz = p[:3]
     s = 1j * np.asarray(freq, dtype=float)
-    return (1.0 + s / fgz) / (1.0 + s / (fgn * qg) + (s / fgn) ** 2)
+    h = (1.0 + s / fgz) / (1.0 + s / (fgn * qg) + (s / fgn) ** 2)
+    if len(p) > 3:
+        h = h / (1.0 + s / p[3])
+    return h
 
 
 def fit_gate_response(freq, h, iterations=200):
-    """Fit fgn, qg, fgz of gate_response to the complex response h(freq), taken relative to its
-    first point (the low-frequency gain), up to GATE_FIT_MAX_HZ; relative complex error.
+    """Fit fgn, qg, fgz, fgp of gate_response to the complex response h(freq), taken relative to
+    its first point's magnitude (the low-frequency gain; the point's phase, about -0.1 degree at
+    100 kHz, is the response's own and is fitted), up to GATE_FIT_MAX_HZ; relative complex error.
 
-    Returns dict(fgn, qg, fgz, worst_rel) or raises ModelError (a record with too few points, not
-    starting well below the band, or a fit worse than 5 %)."""
+    Two fits, the better one kept (least squares of the relative error): the three others with
+    the pole held at GATE_POLE_MAX_HZ, then all four from that result with the pole started at
+    1, 4 and 20 times the band's top, the pole kept at or below GATE_POLE_MAX_HZ.
+    Returns dict(fgn, qg, fgz, fgp, pole_held, worst_rel), pole_held True when the held pole
+    fitted better, or raises ModelError (a record with too few points, not starting well below
+    the band, with a value that is not finite or zero, or a fit worse than GATE_FIT_MAX_REL)."""
     freq = np.asarray(freq, dtype=float)
     h = np.asarray(h, dtype=complex)
-    if freq.shape != h.shape or freq.size < 20 or np.any(np.diff(freq) <= 0):
+    if freq.shape != h.shape or freq.ndim != 1 or freq.size < 20:
+        raise ModelError("the gate response needs at least 20 rising frequencies")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(h))):
+        raise ModelError("the gate response holds a value that is not a finite number")
+    if np.any(np.diff(freq) <= 0):
         raise ModelError("the gate response needs at least 20 rising frequencies")
     if not (freq[0] <= 1e6 and freq[-1] >= GATE_FIT_MAX_HZ) or h[0] == 0:
         raise ModelError("the gate response must run from 1 MHz or less to 150 MHz or more")
     sel = freq <= GATE_FIT_MAX_HZ
-    f, hn = freq[sel], h[sel] / h[0]
+    f, hn = freq[sel], h[sel] / abs(h[0])
+    if f.size < 20:
+        raise ModelError("the gate response needs at least 20 frequencies up to 150 MHz")
     if np.any(np.abs(hn) == 0):
         raise ModelError("the gate response has a zero magnitude in the band")
 
@@ -195,16 +222,35 @@ def fit_gate_response(freq, h, iterations=200):
         r = (gate_response(p, f) - hn) / np.abs(hn)
         return np.concatenate([r.real, r.imag])
 
-    # start: natural frequency where the phase passes -90 degrees, no peaking, a far zero
+    def cost(p):
+        return float(np.sum(residual(p) ** 2))
+
+    # pole held: start at the natural frequency where the phase passes -90 degrees, no peaking,
+    # a far zero
     phase = np.unwrap(np.angle(hn))
     below = np.nonzero(phase < -np.pi / 2)[0]
     start = f[below[0]] if below.size else f[-1]
-    p = levenberg_marquardt(residual, [start, 0.7, 10.0 * start], lambda t: bool(np.all(t > 0)),
-                            "the gate response's fit", iterations, rel_tol=1e-12, abs_tol=0.0)
-    worst = float(np.max(np.abs(gate_response(p, f) - hn) / np.abs(hn)))
-    if worst > 0.05:
+    held = levenberg_marquardt(lambda p: residual([*p, GATE_POLE_MAX_HZ]),
+                               [start, 0.7, 10.0 * start], lambda t: bool(np.all(t > 0)),
+                               "the gate response's fit", iterations, rel_tol=1e-12, abs_tol=0.0)
+    best = np.array([*held, GATE_POLE_MAX_HZ])
+    best_cost = cost(best)
+    pole_held = True
+    for pole in (1.0, 4.0, 20.0):
+        p = levenberg_marquardt(residual, [*held, pole * GATE_FIT_MAX_HZ],
+                                lambda t: bool(np.all(t > 0)) and t[3] <= GATE_POLE_MAX_HZ,
+                                "the gate response's fit", iterations, rel_tol=1e-12,
+                                abs_tol=0.0)
+        c = cost(p)
+        if math.isfinite(c) and c < best_cost:
+            best, best_cost, pole_held = p, c, False
+    if not all(math.isfinite(v) for v in best):
+        raise ModelError("the gate response's fit gave a value that is not finite")
+    worst = float(np.max(np.abs(gate_response(best, f) - hn) / np.abs(hn)))
+    if not worst <= GATE_FIT_MAX_REL:
         raise ModelError(f"the gate response does not fit (worst error {worst:.1%})")
-    return {"fgn": float(p[0]), "qg": float(p[1]), "fgz": float(p[2]), "worst_rel": worst}
+    return {"fgn": float(best[0]), "qg": float(best[1]), "fgz": float(best[2]),
+            "fgp": float(best[3]), "pole_held": pole_held, "worst_rel": worst}
 
 
 def core_sweep(core):
@@ -239,7 +285,7 @@ def model_parameters(summer, core, gate_ac, temp_c, gg):
         "vcmi0": VCM_IN,
         "f01": summer["f01_v"], "f02": summer["f02_v"],
         "f03": summer["f03_v"], "f04": summer["f04_v"],
-        "fgn": gate["fgn"], "qg": gate["qg"], "fgz": gate["fgz"],
+        "fgn": gate["fgn"], "qg": gate["qg"], "fgz": gate["fgz"], "fgp": gate["fgp"],
         "f0": core_f0(summer),
         "kp": fitted["kp"], "vov0": fitted["vov0"], "theta": fitted["theta"],
         "nsub": fitted["nsub"],

@@ -7,9 +7,12 @@
 //   summer  each pin sees two poly resistors rin to the summing nodes s1..s4 (s1 = (in1p+in2p)/2,
 //           s2 = (in1n+in2n)/2, s3 = (in1p+in2n)/2, s4 = (in1n+in2p)/2); a source follower of
 //           gain gf moves each quad gate to gk = f0k + gf*(sk - vcmi0) through the gate response
-//           H(s) = (1 + s/wz) / (1 + s/(w0*q) + s^2/w0^2): the follower's output impedance rises
-//           with frequency (its gate is fed from the resistors), so with the quad's gates it peaks
-//           (fitted on the summer bench loaded by the quad, from 100 kHz to 150 MHz);
+//           H(s) = (1 + s/wz) / ((1 + s/(w0*q) + s^2/w0^2) * (1 + s/wp)): the follower's output
+//           impedance rises with frequency (its gate is fed from the resistors), so with the quad's
+//           gates it peaks; the drawn summing resistors, two segments in series with their
+//           capacitance to the substrate at the middle, and the drawn wiring add the real pole wp
+//           (fitted on the summer bench loaded by the quad, from 100 kHz to 150 MHz; a record that
+//           needs no pole holds wp at 100 times the band's top, 15 GHz, meas/sqmodel.py);
 //   core    each quad device carries I = kp/2*xe^2*(1 + theta*xe), xe the overdrive
 //           x = vov0 - (gk - f0) + dvs through a smooth moderate-inversion tail
 //           xe = 2*n*Vt*ln(1 + exp(x/(2*n*Vt))); M1, M2 (gates g1, g2) feed outp, M3, M4 feed outn;
@@ -34,8 +37,8 @@
 // ddt and plain expressions only: OpenVAF is continuous-time (no transition, cross, timer,
 // absdelay or idtmod).
 // Parameters come from the block benches at the same corner (meas/sqmodel.py, run by the model
-// bench meas/modelbench.py); the defaults are the typical corner's (model bench at tt, extracted
-// core, other blocks schematic), except fcm, idd, idd_pd and tau_wake (see their lines).
+// bench meas/modelbench.py); the defaults are the typical corner's (model bench at tt, every block
+// extracted), except fcm, idd, idd_pd and tau_wake (see their lines).
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -47,28 +50,31 @@ module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn, pd);
     electrical s1, s2, s3, s4;      // summing nodes: the followers' gates
     electrical a1, a2, a3, a4;      // gate response, first state (volts)
     electrical b1, b2, b3, b4;      // gate response, second state (its rate over w0, volts)
+    electrical p1, p2, p3, p4;      // gate response, the real pole's state: the quad's gates (volts)
     electrical dvs;                 // the cmfb's move of the quad's source (volts)
     electrical en;                  // wake state: 1 awake, 0 in power-down (volts as a number)
 
     // summer
-    parameter real rin   = 19.6e3  from (0:inf);      // each input resistor, Ohm
-    parameter real gf    = 0.978   from (0:inf);      // follower gain, gate per summing node
+    parameter real rin   = 19.76e3 from (0:inf);      // each input resistor, Ohm
+    parameter real gf    = 0.973   from (0:inf);      // follower gain, gate per summing node
     parameter real vcmi0 = 0.78;                      // input common mode the rest levels belong to, V
-    parameter real f01   = 0.2516;                    // rest level of each gate at vcmi0, V
-    parameter real f02   = 0.2516;
-    parameter real f03   = 0.2516;
-    parameter real f04   = 0.2516;
-    parameter real fgn   = 40.3e6  from (0:inf);      // gate response: natural frequency, Hz
-    parameter real qg    = 0.96    from (0:inf);      // gate response: quality factor
+    parameter real f01   = 0.2412;                    // rest level of each gate at vcmi0, V
+    parameter real f02   = 0.2412;
+    parameter real f03   = 0.2412;
+    parameter real f04   = 0.2412;
+    parameter real fgn   = 39.7e6  from (0:inf);      // gate response: natural frequency, Hz
+    parameter real qg    = 0.905   from (0:inf);      // gate response: quality factor
     parameter real fgz   = 148e6   from (0:inf);      // gate response: zero, Hz
+    parameter real fgp   = 660e6   from (0:inf);      // gate response: real pole, Hz (the drawn
+                                                      // resistors' distributed RC and wiring)
     // core
-    parameter real f0    = 0.2516;                    // gate level the core was fitted at, V
-    parameter real kp    = 0.729e-3 from (0:inf);     // square-law coefficient, A/V^2
-    parameter real vov0  = 0.200;                     // overdrive at rest (gates at f0), V
-    parameter real theta = 0.65;                      // mobility term, 1/V
-    parameter real nsub  = 1.60    from (0:inf);      // slope factor of the moderate-inversion tail
-    parameter real rout  = 4.50e3  from (0:inf);      // output resistance a side, Ohm
-    parameter real cint  = 0.206e-12 from [0:inf);    // own capacitance a side, F
+    parameter real f0    = 0.2412;                    // gate level the core was fitted at, V
+    parameter real kp    = 0.710e-3 from (0:inf);     // square-law coefficient, A/V^2
+    parameter real vov0  = 0.211;                     // overdrive at rest (gates at f0), V
+    parameter real theta = 0.70;                      // mobility term, 1/V
+    parameter real nsub  = 1.59    from (0:inf);      // slope factor of the moderate-inversion tail
+    parameter real rout  = 3.92e3  from (0:inf);      // output resistance a side, Ohm
+    parameter real cint  = 0.289e-12 from [0:inf);    // own capacitance a side, F
     parameter real vocm  = 0.116;                     // output common mode, V
     parameter real vos   = 0.0;                       // output offset, V
     parameter real ft1   = 0.0;                       // feedthrough of V1, V per V of gate difference
@@ -85,7 +91,8 @@ module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn, pd);
     // power-down: half-width of the pin's threshold region around vdd/2, V
     parameter real vpdw  = 0.06    from (0:inf);
 
-    real w0, rz, nvt2, itot0, gm0, y1, y2, y3, y4, x1, x2, x3, x4, i1, i2, i3, i4, w1, w2, vst;
+    real w0, wp, rz, nvt2, itot0, gm0, y1, y2, y3, y4, g1, g2, g3, g4;
+    real x1, x2, x3, x4, i1, i2, i3, i4, w1, w2, vst;
     real upd, spd;
 
     // quad device current against its overdrive: square law, mobility term, moderate-inversion tail
@@ -104,6 +111,7 @@ module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn, pd);
 
     analog begin
         w0   = 2.0 * `M_PI * fgn;
+        wp   = 2.0 * `M_PI * fgp;
         rz   = fgn / fgz;
         nvt2 = 2.0 * nsub * $vt;
         itot0 = 4.0 * iquad(vov0, kp, theta, nvt2);
@@ -119,7 +127,7 @@ module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn, pd);
         I(in1n, s4) <+ V(in1n, s4) / rin;
         I(in2p, s4) <+ V(in2p, s4) / rin;
 
-        // followers: a' = w0*b, b' = w0*(target - a - b/q), gate = a + (w0/wz)*b (1 S branches)
+        // followers: a' = w0*b, b' = w0*(target - a - b/q), y = a + (w0/wz)*b (1 S branches)
         I(a1, vss) <+ ddt(V(a1, vss)) / w0 - V(b1, vss);
         I(b1, vss) <+ ddt(V(b1, vss)) / w0 - (f01 + gf * (V(s1, vss) - vcmi0) - V(a1, vss) - V(b1, vss) / qg);
         I(a2, vss) <+ ddt(V(a2, vss)) / w0 - V(b2, vss);
@@ -132,12 +140,21 @@ module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn, pd);
         y2 = V(a2, vss) + rz * V(b2, vss);
         y3 = V(a3, vss) + rz * V(b3, vss);
         y4 = V(a4, vss) + rz * V(b4, vss);
+        // the real pole: p' = wp*(y - p), the gate g = p (1 S branches)
+        I(p1, vss) <+ ddt(V(p1, vss)) / wp - (y1 - V(p1, vss));
+        I(p2, vss) <+ ddt(V(p2, vss)) / wp - (y2 - V(p2, vss));
+        I(p3, vss) <+ ddt(V(p3, vss)) / wp - (y3 - V(p3, vss));
+        I(p4, vss) <+ ddt(V(p4, vss)) / wp - (y4 - V(p4, vss));
+        g1 = V(p1, vss);
+        g2 = V(p2, vss);
+        g3 = V(p3, vss);
+        g4 = V(p4, vss);
 
         // core: a device's overdrive falls as its gate rises (PMOS) and rises with the source
-        x1 = vov0 - (y1 - f0) + V(dvs, vss);
-        x2 = vov0 - (y2 - f0) + V(dvs, vss);
-        x3 = vov0 - (y3 - f0) + V(dvs, vss);
-        x4 = vov0 - (y4 - f0) + V(dvs, vss);
+        x1 = vov0 - (g1 - f0) + V(dvs, vss);
+        x2 = vov0 - (g2 - f0) + V(dvs, vss);
+        x3 = vov0 - (g3 - f0) + V(dvs, vss);
+        x4 = vov0 - (g4 - f0) + V(dvs, vss);
         i1 = iquad(x1, kp, theta, nvt2);
         i2 = iquad(x2, kp, theta, nvt2);
         i3 = iquad(x3, kp, theta, nvt2);
@@ -147,8 +164,8 @@ module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn, pd);
         I(dvs, vss) <+ ddt(V(dvs, vss)) / (2.0 * `M_PI * fcm) + (i1 + i2 + i3 + i4 - itot0) / (4.0 * gm0);
 
         // static terms: offset, and the gate differences that carry V1 and V2 (rest levels out)
-        w1 = 0.25 * ((y1 - y2 - (f01 - f02)) + (y3 - y4 - (f03 - f04)));
-        w2 = 0.25 * ((y1 - y2 - (f01 - f02)) - (y3 - y4 - (f03 - f04)));
+        w1 = 0.25 * ((g1 - g2 - (f01 - f02)) + (g3 - g4 - (f03 - f04)));
+        w2 = 0.25 * ((g1 - g2 - (f01 - f02)) - (g3 - g4 - (f03 - f04)));
         vst = vos + ft1 * w1 + ft2 * w2;
 
         // pd: the pin against half the supply, a smooth step over vdd/2 -+ vpdw (0 low, 1 high)

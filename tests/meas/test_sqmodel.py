@@ -77,18 +77,127 @@ class LawFit(unittest.TestCase):
 
 
 class GateFit(unittest.TestCase):
-    def test_gives_back_known_response(self):
-        freq = np.logspace(5, 9, 161)
-        truth = (40e6, 0.96, 148e6)
-        h = 0.465 * sqmodel.gate_response(truth, freq)
-        fitted = sqmodel.fit_gate_response(freq, h)
-        for key, value in zip(("fgn", "qg", "fgz"), truth):
-            self.assertAlmostEqual(fitted[key] / value, 1.0, delta=0.01, msg=key)
+    # the band of the summer bench's AC record: 100 kHz to 1 GHz, 40 points a decade
+    FREQ = np.logspace(5, 9, 161)
+    # the drawn summer at tt: natural frequency, quality factor, zero and the resistors' pole
+    DRAWN = (39.7e6, 0.906, 148e6, 681e6)
+    # a response without the real pole (the schematic summer's three-parameter fit at tt)
+    SCHEMATIC = (41.4e6, 0.914, 163e6)
+
+    def test_gives_back_a_known_pole(self):
+        h = 0.463 * sqmodel.gate_response(self.DRAWN, self.FREQ)
+        fitted = sqmodel.fit_gate_response(self.FREQ, h)
+        for key, value in zip(("fgn", "qg", "fgz", "fgp"), self.DRAWN):
+            self.assertAlmostEqual(fitted[key] / value, 1.0, delta=0.002, msg=key)
+        self.assertFalse(fitted["pole_held"])
+        self.assertLess(fitted["worst_rel"], 1e-4)
+
+    def test_pole_twice_or_half_as_far_is_told_apart(self):
+        # the same response with the pole at 2 fp or fp/2 gives its own pole back, not 681 MHz
+        for scale in (2.0, 0.5):
+            truth = self.DRAWN[:3] + (scale * self.DRAWN[3],)
+            fitted = sqmodel.fit_gate_response(self.FREQ, sqmodel.gate_response(truth, self.FREQ))
+            self.assertAlmostEqual(fitted["fgp"] / truth[3], 1.0, delta=0.002, msg=scale)
+            self.assertGreater(abs(fitted["fgp"] / self.DRAWN[3] - 1.0), 0.4, msg=scale)
+
+    def test_without_the_pole_misses_the_drawn_summer(self):
+        # the drawn summer's response is not second order with a zero: that form, the pole held
+        # far out, misses it by more than the 5 % bar (8.3 % on the tt record)
+        h = sqmodel.gate_response(self.DRAWN, self.FREQ)
+        held = sqmodel.gate_response(self.DRAWN[:3] + (sqmodel.GATE_POLE_MAX_HZ,), self.FREQ)
+        band = self.FREQ <= sqmodel.GATE_FIT_MAX_HZ
+        self.assertGreater(np.max(np.abs(held[band] - h[band]) / np.abs(h[band])), 0.05)
+
+    def test_response_without_a_pole_holds_it_at_the_limit(self):
+        # the three-parameter form (no pole): the pole held at 100 times the band's top, the
+        # three others within 2 % (the zero takes up most of the held pole: fgz 1.6 % low) and
+        # the response within 0.6 %
+        for truth in (self.SCHEMATIC, (40e6, 0.96, 148e6)):
+            h = 0.465 * sqmodel.gate_response(truth, self.FREQ)
+            fitted = sqmodel.fit_gate_response(self.FREQ, h)
+            self.assertTrue(fitted["pole_held"], msg=truth)
+            self.assertEqual(fitted["fgp"], sqmodel.GATE_POLE_MAX_HZ)
+            self.assertEqual(sqmodel.GATE_POLE_MAX_HZ, 100 * sqmodel.GATE_FIT_MAX_HZ)
+            for key, value in zip(("fgn", "qg", "fgz"), truth):
+                self.assertAlmostEqual(fitted[key] / value, 1.0, delta=0.02, msg=key)
+            self.assertLess(fitted["worst_rel"], 0.006)
+
+    def test_pole_near_the_limit_is_fitted_free(self):
+        # a pole at 3.5 GHz (the schematic summer shows one there at tt) is below the limit:
+        # fitted, not held
+        truth = self.SCHEMATIC + (3.5e9,)
+        fitted = sqmodel.fit_gate_response(self.FREQ, sqmodel.gate_response(truth, self.FREQ))
+        self.assertFalse(fitted["pole_held"])
+        self.assertAlmostEqual(fitted["fgp"] / truth[3], 1.0, delta=0.01)
+
+    def test_case_record_fits(self):
+        # the typical corner's record (tests/cases/model_tt/gate_ac.txt) within 1 %
+        _, _, gate = case_records()
+        fitted = sqmodel.fit_gate_response(*gate)
+        self.assertLess(fitted["worst_rel"], 0.01)
+        self.assertLessEqual(fitted["fgp"], sqmodel.GATE_POLE_MAX_HZ)
 
     def test_record_without_the_band_fails(self):
         freq = np.logspace(5, 7, 81)
         with self.assertRaises(ModelError):
-            sqmodel.fit_gate_response(freq, sqmodel.gate_response((40e6, 0.96, 148e6), freq))
+            sqmodel.fit_gate_response(freq, sqmodel.gate_response(self.DRAWN, freq))
+
+    def test_short_record_fails(self):
+        # 10 points over the whole band: too few to fit four parameters
+        freq = np.logspace(5, 9, 10)
+        with self.assertRaises(ModelError):
+            sqmodel.fit_gate_response(freq, sqmodel.gate_response(self.DRAWN, freq))
+
+    def test_record_short_in_the_band_fails(self):
+        # 20 points, but only 10 of them up to 150 MHz
+        freq = np.concatenate([np.logspace(5, 8, 10), np.logspace(8.3, 9, 10)])
+        with self.assertRaises(ModelError):
+            sqmodel.fit_gate_response(freq, sqmodel.gate_response(self.DRAWN, freq))
+
+    def test_garbled_record_fails(self):
+        h = sqmodel.gate_response(self.DRAWN, self.FREQ)
+        for bad in (math.nan, math.inf):
+            g = h.copy()
+            g[40] = bad
+            with self.assertRaises(ModelError, msg=bad):
+                sqmodel.fit_gate_response(self.FREQ, g)
+        with self.assertRaises(ModelError):     # frequencies out of order
+            sqmodel.fit_gate_response(self.FREQ[::-1], h)
+        with self.assertRaises(ModelError):     # a zero in the band
+            g = h.copy()
+            g[60] = 0.0
+            sqmodel.fit_gate_response(self.FREQ, g)
+        with self.assertRaises(ModelError):     # lengths that differ
+            sqmodel.fit_gate_response(self.FREQ, h[:-1])
+
+    def test_response_that_is_no_gate_response_fails(self):
+        # the record's columns shuffled: no H(s) of this form fits it within 5 %
+        h = sqmodel.gate_response(self.DRAWN, self.FREQ)
+        g = np.random.default_rng(7).permutation(h)
+        g[0] = h[0]
+        with self.assertRaises(ModelError):
+            sqmodel.fit_gate_response(self.FREQ, g)
+
+    def test_garbled_record_file_fails(self):
+        # a line of the wrdata file garbled: the model bench's reader refuses it
+        tmp = tempfile.mkdtemp()
+        try:
+            with open(os.path.join(CASE, "gate_ac.txt"), encoding="utf-8") as handle:
+                lines = handle.read().splitlines()
+            lines[50] = lines[50][:20] + "x" + lines[50][21:]
+            path = os.path.join(tmp, "gate_ac.txt")
+            with open(path, "w", encoding="utf-8") as handle:
+                handle.write("\n".join(lines) + "\n")
+            with self.assertRaises(modelbench.BenchError):
+                modelbench.gate_record(path)
+        finally:
+            shutil.rmtree(tmp)
+
+    def test_card_carries_the_pole(self):
+        summer, core, gate = case_records()
+        params = sqmodel.model_parameters(summer, core, gate, 27.0, summer["g1_v"])
+        self.assertIn(" fgp=", sqmodel.model_card(params))
+        self.assertGreater(params["fgp"], 0)
 
 
 class Records(unittest.TestCase):

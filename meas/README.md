@@ -18,7 +18,7 @@ Record generators (read the `name = value` lines that `signoff sim` runs printed
 - `noise_table.py RUNS OUT`: `doc/noise.md` from `make noise` (benches noise_sum and noise_res at tt): reads the per-generator summary noise_sum.raw (each generator's output-noise amplitude at 100 kHz), groups the generators' powers (squares of their totals) by block (summing resistors, followers, sinks, well junctions, quad, loads, cmfb, bias, bench source resistors, other; the core's devices named from the run's core netlist by their nets) and by mechanism (thermal: .id .rd .rs .rg .rb* and a resistor's _thermal; 1/f: .1overf, _1overf; gate: .ig*), refers each to the differential V1 input as 2 x output/|dVout/dV1| (|dVout/dV1| = onoise/inoise), and sets each group beside its hand equation from the deck's operating-point and small-signal figures, with the floor at the specification's limits and the one-resistor check (.noise against sqrt(4kTR)). It fails, writing nothing, on a failed run, a missing or empty file, an unparsed line or vector, a missing onoise or inoise total, a generator whose parts do not add up to its total, generators that do not add up to onoise squared within 1 %, or a missing figure.
 
 The model (model/sqdemod.va):
-- `sqmodel.py`: the model's parameters from the block benches' records (bench blk_summer's figures and gate AC record, bench blk_core's figures and gate sweep): the quad law I = kp/2 xe^2 (1 + theta xe) with its moderate-inversion tail fitted to the gate sweep (Levenberg-Marquardt, relative error, fails above 1 %), the curvature K = [I(d) + I(-d) - 2 I(0)]/d^2, the second-order gate response fitted to the AC record up to 150 MHz (fails above 5 %), the .model card. A missing or garbled record, an error line, a figure printed twice with two values or not a finite number raises ModelError. `python3 meas/sqmodel.py --case RUN OUT --made TEXT` writes the model tests' case (`make model-case`).
+- `sqmodel.py`: the model's parameters from the block benches' records (bench blk_summer's figures and gate AC record, bench blk_core's figures and gate sweep): the quad law I = kp/2 xe^2 (1 + theta xe) with its moderate-inversion tail fitted to the gate sweep (Levenberg-Marquardt, relative error, fails above 1 %), the curvature K = [I(d) + I(-d) - 2 I(0)]/d^2, the gate response, second order with a zero and a real pole (fgn, qg, fgz, fgp; the pole held at 15 GHz, 100 times the band's top, when the record needs none), fitted to the AC record up to 150 MHz relative to its 100 kHz magnitude (fails above 5 %, or on a record that is short, garbled or not finite), the .model card. A missing or garbled record, an error line, a figure printed twice with two values or not a finite number raises ModelError. `python3 meas/sqmodel.py --case RUN OUT --made TEXT` writes the model tests' case (`make model-case`).
 - `modelbench.py`: the command of bench `model` (signoff/sqdemod.toml), run by signoff at each corner: compiles the model, runs the two block benches with the corner's models and cells, extracts the parameters, runs the model's 10 MHz demodulation (model/demod.sp, 200 periods after 20) and four-point DC gain (model/dc4.sp) and the transistors' demod bench (bench/demod.sp), prints `gain_err_pct` = 100 |G_model - G_transistors| / |G_transistors|, `dc_err_pct` (model against the core bench, four-point DC) and the parameters; exits non-zero with no figure when a step fails. With `--ac` (bench model_ac of bench/crossings.toml) it extracts the parameters anew and prints the -3 dB bandwidth of the model (model/ac.sp) and of the transistors (bench/ac.sp) and `bw_err_pct`.
 
 Wire loads: `wireload.py TOP MACRO LEAF...` (`make wireload`): for each net that the top level (spice/sqdemod.spice) gives an estimated load (its cw_* lines), the estimate and the extracted wire load, the macro's total capacitance on the net (every capacitor with a terminal on it, to ground and to other nets, in `signoff extract signoff/macro.toml`'s build/extracted/sqdemod.spice) less the totals of the block ports that the top level joins to it, each block extracted alone (build/extracted/{summer,core,cmfb,bias}.spice), as a Markdown table; it fails, printing no table, on a missing or unreadable file, a value that is not a number, a port count that differs from the block's netlist, an estimated net that joins fewer than two block ports of the netlists given, or an estimated net missing in the macro.
