@@ -245,6 +245,14 @@ class Records(unittest.TestCase):
         with self.assertRaises(ModelError):
             sqmodel.read_record(path, sqmodel.CORE_FIGURES)
 
+    def test_case_readme_names_the_netlists(self):
+        # the case's README states each block's netlist as the run's cells.spice heads it
+        with open(os.path.join(self.tmp, "cells.spice"), "w", encoding="utf-8") as handle:
+            handle.write("* The cells of bench model\n* summer, extracted by Magic\n.subckt summer\n"
+                         ".ends\n* core\n.subckt core\n.ends\n")
+        self.assertEqual(sqmodel.run_netlists(self.tmp), "summer extracted, core schematic")
+        self.assertIn("not stated", sqmodel.run_netlists(os.path.join(self.tmp, "none")))
+
     def test_two_values_fail(self):
         path = self.garbled("gain = ", "gain = 1.0\ngain = ")
         with self.assertRaises(ModelError):
