@@ -82,8 +82,8 @@ build/macro/sqdemod.spice: $(NETLISTS) spice/sqdemod.spice
 pytest:
 	python3 -m pytest -q tests
 
-# Every configuration at once: the whole circuit's (the longest: its dc bench takes ~10 minutes a
-# corner on the four extracted blocks, one run a core) with SIGNOFF_JOBS runs at once, each block's
+# Every configuration at once: the whole circuit's (the longest: ~70 runs on the four extracted
+# blocks, one run a core) with SIGNOFF_JOBS runs at once, each block's
 # and the macro's beside it with 2; each prints into build/signoff-NAME.txt (its exit status into
 # build/signoff-NAME.rc), shown in turn once all have ended. Fails on a failing exit or a last line
 # other than SIGNOFF PASS or OPEN.

@@ -7,8 +7,8 @@
 * which needs no point order (checked: exactly four points, else no figure). V1 and V2 are the
 * amplitudes of each input's balanced halves, each line through 1 kOhm (bench/drive.inc, bal1k),
 * common mode 0.78 V (interface requirement); pd tied low; 1 pF on each output, as bench dc.
-* Four points, not the 41 x 41 grid: that takes ~9 minutes a corner on the extracted blocks (many
-* points need gmin stepping).
+* Four points, not bench dc's 41 x 41 grid: the row reads only the gain, and four points take
+* seconds.
 * No spice/summer_wells.spice: the part of the summer's well junctions that the extraction misses
 * is a capacitance on internal nets (g1..g4 to vdd), which changes no DC figure.
 .include bench/drive.inc

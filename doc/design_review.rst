@@ -4,7 +4,8 @@ Design review of sqdemod
 The cases that reviews of the plan and of the landed circuit found, in the project's own words: the
 failing case, how severe it is, the fix (or the reason for none) and the test or run that now
 covers it. Each figure names its run. "signoff run" is ``signoff run signoff/sqdemod.toml`` (the
-core extracted, the other blocks schematic, at the five locked corners); "crossings" is the record
+four blocks extracted, C only, with the macro's extracted wiring between them, at the five locked
+corners; rows before the blocks were drawn were read with the core alone extracted); "crossings" is the record
 doc/crossings.md (``make crossings``: dc, startup, stb and op at the 60 crossings of the
 specification's ranges, schematic); block benches run as ``signoff sim bench/crossings.toml
 BENCH --corner X --schematic``. Where the covering part is not built yet, the row says so and the
@@ -290,12 +291,54 @@ Found while building
        quad cannot conduct. Design notes (power-down header leakage).
      - Crossings: pd_idd at every crossing (doc/crossings.md, bench pd); bench pd's split of
        the current (ihdr_ua, isum_ua, irest_ua).
+   * - B9
+     - The summer drawn from its schematic as it stood before the power-down mode: no MPG1..MPG4,
+       no pdb port. LVS against the new schematic would fail, and the extracted summer would lose
+       the pull-ups that hold the power-down supply current (B8).
+     - high
+     - MPG1..MPG4 drawn in their own n-well beside the followers' deep n-well, gates on a pdb
+       port. Design notes (summer layout: drawn without the power-down pull-ups).
+     - lvs of signoff/summer.toml; the pd_idd row with the summer extracted (signoff run).
+   * - B10
+     - With the summer drawn and extracted, the model's gate response (second order with a zero)
+       no longer fits the summer bench's record (8.3 % at tt, up to 11.2 % at ss_cold against the
+       fit's 5 % bar): the model row had no figure at any corner.
+     - high (a row without a figure)
+     - A real pole fgp in the gate response (660 MHz at tt: the drawn resistors' middle-node
+       capacitance and the wiring), fitted at each corner with the same bar. Design notes (model:
+       the drawn summer's gate response).
+     - The model_gain row (signoff run), gate_fit_err_pct printed by the model bench; the model's
+       tests (a known pole, the held pole, garbled records).
+   * - B11
+     - Two different devices under one generated cell name (the cmfb's tail 8/1 and the bias's
+       MP6 4/1, both sky130_fd_pr__pfet_01v8_lvt_3YZZGM): the macro read from the blocks' GDS
+       would call the bias's device in the cmfb, with Magic's DRC still zero.
+     - high
+     - The macro script compares same-named device cells byte for byte before each read and
+       renames a clashing one. Design notes (macro layout: two different devices under one
+       generated cell name).
+     - lvs of signoff/macro.toml (77 devices, 34 nets matched).
+   * - B12
+     - g1..g4 wired with the same length and layers in the macro but unequal loads (11.7 ..
+       14.8 fF): neighbouring gate columns coupled ~6 fF, joining signals of opposite sign.
+     - medium
+     - Each gate column and each output column between vss shields: 13.5 .. 14.1 fF, partners
+       within 0.1 fF. Design notes (macro layout: g1..g4 of equal length with unequal loads).
+     - make wireload (meas/wireload.py), whose figures the top level carries.
+   * - B13
+     - With the four blocks drawn and extracted, the CM loop's gain at fs, 1.32 V, 70 C, high R is
+       29.57 dB, under the 30 dB that L4's fix asks at every crossing (30.22 dB on the schematics).
+     - low (an aim, not a row)
+     - None yet: more loop gain is a circuit change that the drawn cmfb would have to follow.
+       On signoff/pending (cm_loop_gain_drawn).
+     - ``signoff sim bench/crossings.toml stb --corner fs_v132_t70_rhigh`` (extracted blocks).
 
 Review of the plan beyond the first release (N1..N5)
 ----------------------------------------------------
 
 Findings on the plan's steps 1 to 4 (noise and margins, power-down, every block drawn, quadrature
-channel). Steps 1 and 2 are built; N3 and N5 belong to parts not built yet, each on signoff/pending.
+channel). Steps 1 to 3 are built; N5 belongs to the quadrature channel, not built yet, on
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -339,9 +382,15 @@ channel). Steps 1 and 2 are built; N3 and N5 belong to parts not built yet, each
      - The cmfb's 45 x 45 um MIM cannot be drawn as one device (the kit's generator stops at
        30 x 30 um).
      - medium
-     - Planned: the array that the layout draws, in the schematic, and stb again. Not built: the
-       drawn cmfb is on signoff/pending (cmfb).
-     - lvs of the cmfb's configuration and stb, once built.
+     - Cc in the schematic as the 2 x 2 array of 22.5 x 22.5 um units that the layout draws (the
+       same 2025 um^2 of plate; 22.4 um lost 0.75 % of Cc at the low-capacitance corner), stb
+       run again before drawing: phase margin 68.2 deg (ff_cold) .. 80.3 deg (ss_cold), loop
+       gain 38.9 .. 40.6 dB at the five corners (schematics), and at the four crossings that
+       bound it within 0.4 deg of the single plate (67.55 deg at ff, 1.32 V, 70 C, low R). Design
+       notes (cmfb layout: Cc cannot be one MIM device).
+     - lvs of signoff/cmfb.toml (the four units matched) and its row cmfb_alone_phase_margin
+       (bench cmfb_stb, the drawn cmfb); the cmfb_phase_margin row with every block extracted
+       (signoff run); stb in the crossings.
    * - N4
      - The quadrature IP (two channels, one reference) would exceed 370 uA, and the noise
        attempts could spend the same margin.

@@ -34,56 +34,65 @@ few nanoamps from the supply, outputs at vss, awake again within 1 us of pd fall
 
 Blocks: `xschem/summer.sch`, `xschem/core.sch`, `xschem/cmfb.sch`, `xschem/bias.sch` (leaf cells,
 each device's size with its reason beside it); top level `spice/sqdemod.spice` (hand-written, with
-estimated loads of the routing between blocks). The core (quad and loads) is drawn:
-`layout/core.tcl`, a Magic script with the kit's device generators (quad as a two-row common
-centroid with dummies, loads ABBA with dummies, n-tap and p-tap rings), 32.9 x 47.9 um;
-`make layout` writes build/core.gds, and its picture is doc/img/core_layout.png.
+the loads of the drawn wiring between blocks). Every block is drawn by a Magic script with the
+kit's device generators, `layout/summer.tcl`, `layout/core.tcl`, `layout/cmfb.tcl` and
+`layout/bias.tcl` (summer 80.7 x 163.8 um, core 32.9 x 47.9 um, cmfb 92.8 x 86.4 um, bias
+92.6 x 73.4 um), and the macro `layout/sqdemod.tcl` places them and wires them with straight runs
+of metal: 203.6 x 212.6 um (43,284 um^2), pins vdd vss in1p in1n in2p in2n outp outn pd.
+`make layout` writes build/{summer,core,cmfb,bias,sqdemod}.gds; the pictures are
+doc/img/sqdemod_layout.png and doc/img/core_layout.png.
 
 ## Results
 
-Figures from `signoff run signoff/sqdemod.toml` (the run that CI makes, `make test`): the core is
-the **extracted** layout (C only), summer, cmfb and bias their **schematics** with the estimated
-loads of the routing between blocks; the model row is the **model** against those transistors.
-Worst over the row's corners unless a corner is named. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V,
-70 C, high R and C), ss_cold (1.14 V, 0 C, high R and C), ff_cold (1.32 V, 0 C, low R and C),
-ff_cold_rhigh (1.32 V, 0 C, ff with high R and C). The datasheet (`doc/datasheet.md`) gives every
-row at every corner with its margin.
+Figures from `signoff run signoff/sqdemod.toml` (the run that CI makes, `make test`): all four
+blocks are their **extracted** layouts (C only), with the loads of the macro's extracted wiring
+between them; the model row is the **model** against those transistors. Worst over the row's
+corners unless a corner is named. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 70 C, high R and C),
+ss_cold (1.14 V, 0 C, high R and C), ff_cold (1.32 V, 0 C, low R and C), ff_cold_rhigh (1.32 V,
+0 C, ff with high R and C). The datasheet (`doc/datasheet.md`) gives every row at every corner
+with its margin, and doc/extracted.md each row with the core alone extracted beside all four.
 
 | row | limit | result | where | netlist | status |
 |---|---|---|---|---|---|
-| gain Vout/(V1 V2), DC, four-point at +-100 mV | 2 to 6 /V | 3.11 .. 3.95 /V (tt 3.39) | ff_cold .. ss_cold | extracted core | met |
-| nonlinearity, of full scale (41 x 41 grid) | <= 4 % | 2.59 % | ss_cold | extracted core | met |
-| feedthrough, 40 mismatch samples, <= 5 % of FS in >= 38 | yield >= 0.95 | 1.00 (40 of 40; worst 3.02 %) | ss_hot | extracted core | met |
-| bandwidth, V1 swept, V2 = 100 mV | >= 20 MHz | 27.2 MHz | ss_hot | extracted core | met |
-| CMFB phase margin | >= 55 deg | 67.8 deg | ff_cold | extracted core | met |
-| reference start-up, 10 us ramp | <= 20 us | 8.45 us | ss_hot | extracted core | met |
-| supply current | <= 370 uA | 233 uA | tt | extracted core | met |
-| model's 10 MHz gain against the transistors' | <= 10 % | 6.12 % (2.49 .. 6.12 %) | ss_cold | model | met |
-| demodulated gain, 10 MHz carrier | 2 to 6 /V | 3.18 .. 4.04 /V (tt 3.47) | ff_cold .. ss_cold | extracted core | met |
-| quadrature output, 10 MHz, share of in-phase | <= 5 % | 0.038 % | tt | extracted core | met |
-| input noise at 100 kHz (stretch row) | <= 50 nV/rtHz | 197 nV/rtHz | tt | extracted core | **unmet** (pending; analysed in doc/noise.md, three attempts in the design notes, out of reach) |
-| power-down: supply current with pd high (project row) | <= 1 uA | 3.6 nA (0.09 .. 3.6 nA; <= 0.22 uA over the crossings) | ss_hot | extracted core | met |
-| power-down: outputs with pd high, from vss (project row) | <= 50 mV | 0.001 mV | ss_hot | extracted core | met |
-| wake-up: pd falling to the demodulated output within 1 % (project row) | <= 20 us | 0.9 us (0.5 .. 0.9 us; <= 1.1 us over the crossings) | ss_cold | extracted core | met |
-| pd toggled five times, carrier running: reference starts (project row) | 5 of 5 | 5 of 5 | every corner | extracted core | met |
+| gain Vout/(V1 V2), DC, four-point at +-100 mV | 2 to 6 /V | 3.13 .. 3.96 /V (tt 3.40) | ff_cold .. ss_cold | extracted | met |
+| nonlinearity, of full scale (41 x 41 grid) | <= 4 % | 2.62 % | ss_cold | extracted | met |
+| feedthrough, 40 mismatch samples, <= 5 % of FS in >= 38 | yield >= 0.95 | 1.00 (40 of 40; worst 2.50 %) | ss_hot | extracted | met |
+| bandwidth, V1 swept, V2 = 100 mV | >= 20 MHz | 26.4 MHz | ss_hot | extracted | met |
+| CMFB phase margin | >= 55 deg | 69.5 deg | ff_cold | extracted | met |
+| reference start-up, 10 us ramp | <= 20 us | 8.24 us | ss_hot | extracted | met |
+| supply current | <= 370 uA | 234 uA | tt | extracted | met |
+| model's 10 MHz gain against the transistors' | <= 10 % | 6.91 % (2.84 .. 6.91 %) | ss_cold | model | met |
+| demodulated gain, 10 MHz carrier | 2 to 6 /V | 3.18 .. 4.03 /V (tt 3.47) | ff_cold .. ss_cold | extracted | met |
+| quadrature output, 10 MHz, share of in-phase | <= 5 % | 0.15 % | tt | extracted | met |
+| input noise at 100 kHz (stretch row) | <= 50 nV/rtHz | 196 nV/rtHz | tt | extracted | **unmet** (pending; analysed in doc/noise.md, three attempts in the design notes, out of reach) |
+| power-down: supply current with pd high (project row) | <= 1 uA | 3.7 nA (0.17 .. 3.7 nA; <= 0.22 uA over the crossings) | ss_hot | extracted | met |
+| power-down: outputs with pd high, from vss (project row) | <= 50 mV | 0.001 mV | ss_hot | extracted | met |
+| wake-up: pd falling to the demodulated output within 1 % (project row) | <= 20 us | 1.1 us (0.6 .. 1.1 us) | ss_cold | extracted | met |
+| pd toggled five times, carrier running: reference starts (project row) | 5 of 5 | 5 of 5 | every corner | extracted | met |
+| drawn summer alone: bandwidth to the gates, bench summer_ac (`signoff run signoff/summer.toml`) | >= 20 MHz | 42.8 MHz (42.8 .. 42.9) | ss_hot | extracted summer | met |
 | drawn core alone: nonlinearity, bench core_dc (`signoff run signoff/core.toml`) | <= 4 % | 1.68 % (0.94 .. 1.68 %) | ss_cold | extracted core | met |
+| drawn cmfb alone: CM loop phase margin, bench cmfb_stb (`signoff run signoff/cmfb.toml`) | >= 55 deg | 69.7 deg (69.7 .. 80.9) | ff_cold | extracted cmfb | met |
+| drawn bias alone: start-up, bench bias_startup (`signoff run signoff/bias.toml`) | <= 20 us | 8.25 us (7.30 .. 8.25) | ss_hot | extracted bias | met |
+| macro: gain, four-point DC (`signoff run signoff/macro.toml`, bench macro_dc) | 2 to 6 /V | 3.13 .. 3.96 /V (tt 3.40) | ff_cold .. ss_cold | extracted macro | met |
 
-`signoff run signoff/core.toml` judges the drawn core: DRC (KLayout deck and Magic's full rules)
-zero, LVS matched against build/xschem/core.spice, and the core's own row (bench core_dc: gates
-driven through the followers' output resistance, output common mode held by a bench servo).
-Planted faults, each caught in every run: 1 (the start-up device's gate tied off, against the
-start-up row), 2 (the core's load gates taken from vcm instead of vbl at the top level, a slip
-between blocks that only the model row sees) and 4 (a power-down switch of the reference driven
-from the wrong side of the pd inverter, against the wake-up row) in signoff/sqdemod.toml, 3 (two quad gates
-exchanged on one finger pair of the layout, against LVS) in signoff/core.toml. signoff labels a
-row "met on the schematic" while any block is a schematic; the figures above are with the
-extracted core wherever the netlist column says so.
+`signoff run signoff/BLOCK.toml` judges each drawn block (summer, core, cmfb, bias) and the macro:
+DRC (KLayout deck and Magic's full rules) zero, LVS matched against its xschem netlist (the
+macro against the top level with its four leaves, build/macro/sqdemod.spice, generated by `make
+netlist`), and its own row on its extracted netlist (the table's last five lines). Planted faults,
+each caught in every run: 1 (the start-up device drawn with its gate on the pd track in the bias
+block's layout, against the start-up row), 2 (the core's load gates taken from vcm instead of vbl
+at the top level, a slip between blocks that only the model row sees) and 4 (a power-down switch
+of the reference drawn onto the wrong node of the bias block, against the power-down supply-current
+row) in signoff/sqdemod.toml; 3 (two quad gates exchanged on one finger pair of the core's layout)
+in signoff/core.toml and 5 (a summing resistor's input end on the wrong input track of the summer's
+layout) in signoff/summer.toml, both against LVS.
 
 The Verilog-A model (`model/sqdemod.va`, compiled with OpenVAF) reads as the circuit's equations;
 the model bench (bench `model`, meas/modelbench.py) extracts its parameters at each corner from
 the summer's and the core's block benches run with that corner's models, then runs the model and
-the whole circuit demodulating a 10 MHz carrier: the model reads the gain 2.5 .. 6.1 % high, its
-four-point DC gain is within 0.54 % of the core bench's, and its small-signal bandwidth reads
+the whole circuit demodulating a 10 MHz carrier: the model reads the gain 2.8 .. 6.9 % high, its
+four-point DC gain is within 0.54 % of the core bench's (the gate response has a real pole fgp,
+518 .. 851 MHz, that the drawn summer's resistors and wiring add), and its small-signal bandwidth reads
 9 .. 11 % high (bench model_ac, `make datasheet`; causes in the design notes). The model has the
 power-down pin pd as its last port, as the circuit: outputs to vss and the supply current to its
 leakage idd_pd (0.9 nA) with pd high, a first-order wake-up of time constant tau_wake (0.13 us)
@@ -108,13 +117,13 @@ temperature).
 What is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints:
 the noise stretch row (out of reach in this architecture: doc/noise.md and three recorded attempts
 in the design notes), the plan's aim for the quad's least overdrive at full scale (out of reach:
-three recorded attempts in the design notes), and the parts not built yet: the drawn summer, cmfb
-and bias, the assembled macro and the quadrature channel.
+three recorded attempts in the design notes), the CM loop's 30 dB aim at every crossing, missed by
+0.4 dB at one crossing with the blocks drawn, and the part not built yet: the quadrature channel.
 
 ## Set-up
 
 The project needs, on PATH: **`signoff`** (the sign-off tool that judges the design), ngspice,
-openvaf (the Verilog-A model), xschem, magic (the core's layout), netgen and klayout (used by signoff for LVS and DRC), python3,
+openvaf (the Verilog-A model), xschem, magic (the layouts), netgen and klayout (used by signoff for LVS and DRC), python3,
 make, and the SKY130 kit under `$PDK_ROOT` (default /opt/pdk). Python packages
 are in `requirements.txt`.
 
@@ -129,8 +138,8 @@ the pending list):
     make setup test
 
 `.ci/run` installs what the tests use and calls `make test`. Only a last line **SIGNOFF PASS** is
-signed off; SIGNOFF OPEN means that all that failed is on `signoff/pending`. Both configurations
-end SIGNOFF PASS (the noise row is a stretch row: signoff prints it and it gates nothing).
+signed off; SIGNOFF OPEN means that all that failed is on `signoff/pending`. Every configuration
+(sqdemod, summer, core, cmfb, bias, macro; `make test` runs them side by side) ends SIGNOFF PASS (the noise row is a stretch row: signoff prints it and it gates nothing).
 
 While working: `signoff sim signoff/sqdemod.toml BENCH --corner tt` runs one bench at one corner.
 `bench/crossings.toml` (typed out by `tools/gen_crossings.py`) includes the sign-off configuration
@@ -155,7 +164,7 @@ typical corner's block-bench records that the model's tests read (tests/cases/mo
 ## Layout of the project
 
 `xschem/` leaf schematics; `spice/` top level; `model/` the Verilog-A model and its decks;
-`layout/` the core's Magic script; `bench/` ngspice decks, one a row (and block
+`layout/` the Magic scripts of the four blocks and the macro; `bench/` ngspice decks, one a row (and block
 benches `blk_*.sp`, `op.sp`); `meas/` measurement code (Python; `meas/README.md` gives each
 figure's definition); `tests/meas/` its tests; `tests/cases/` the model tests' records; `tests/faults/` planted faults; `signoff/`
 configuration, locked limits and corners, pending list; `doc/` datasheet, design review, design

@@ -283,18 +283,32 @@ The main job: the whole circuit demodulating a 10 MHz carrier, V1 = V2 = 100 mV 
 
 ## Layout
 
-The core (quad and triode loads) is drawn by layout/core.tcl with the kit's Magic device
-generators: 32.9 x 47.9 um (1574 um^2). The quad stands as two rows A B C D D C B A /
-C D A B B A D C with a dummy at each row end (every device's centroid at the array's centre), the
-loads A B B A with dummies (two 8/4 fingers a load), an n-tap ring on vs and a p-tap ring on vss. DRC zero and LVS matched
-(`signoff run signoff/core.toml`). The summer, cmfb and bias are not drawn: they are simulated as
-schematics with estimated wire loads.
+Every block is drawn by a Magic script of its own with the kit's device generators (layout/*.tcl,
+`make layout`), and each is signed off alone: DRC zero (KLayout deck and Magic's full rules), LVS
+matched against its xschem netlist, and its own row on its extracted netlist (`signoff run
+signoff/BLOCK.toml`, figures from runs of that command on this page's tree).
+
+| block | size (um) | area (um^2) | drawn as | its own row (worst corner) |
+|---|---|---|---|---|
+| summer | 80.67 x 163.80 | 13,234 | the eight summing res_high_po as one common-centroid row of 16 segments with a dummy at each end (every resistor's and every sum's centroid at the row's centre); the four followers in one deep n-well, each in its own p-well (body = source); the four sinks as one 42-finger row with dummies; the power-down pull-ups MPG1..4 in their own n-well | summer_bandwidth >= 20 MHz at ss_hot and ss_cold (bench summer_ac) |
+| core | 32.89 x 47.86 | 1,574 | the quad as two rows A B C D D C B A / C D A B B A D C with end dummies (every device's centroid at the array's centre), the loads A B B A with dummies (two 8/4 fingers a load); an n-tap ring on vs, a p-tap ring on vss | nonlinearity of the core alone <= 4 % (bench core_dc) |
+| cmfb | 92.75 x 86.43 | 8,028 | the header (20 fingers) along the top edge that faces the core's vs; each DDA input pair as an A B B A common centroid; the sense diodes and pull-downs matched with dummies; Cc as a 2 x 2 array of 22.5 x 22.5 um MIM units, RZ beside it | phase margin of the CM loop through the drawn cmfb >= 55 deg (bench cmfb_stb) |
+| bias | 92.57 x 73.36 | 6,791 | the PMOS mirror units in one row with dummies; MN1 in the middle of MN2a..d; Rs and Rcm in one res_high_po array with dummies; the start-up and power-down devices | reference start-up <= 20 us (bench bias_startup) |
+| **macro** (sqdemod) | **203.62 x 212.58** | **43,284** | the four blocks read as drawn and wired by layout/sqdemod.tcl with straight runs (no router): summer on the left, a routing channel, bias, core and cmfb on the right top to bottom, the core on the cmfb's header; g1..g4 of equal length (92.5 um) and layers, outp and outn of equal length (130.9 um), each between vss shields; vs one 15 um met3 plate into the core's n-tap ring | macro_gain, 2 to 6 /V at every corner (bench macro_dc, the extracted macro) |
+
+The macro's pins are vdd, vss, in1p, in2p, in1n and in2n on its left edge and pd, outp and outn on
+its bottom edge. Its extracted wiring between the blocks adds 11.8 .. 33.6 fF a net (`make
+wireload`: the macro's capacitance on each net less the blocks' own, each extracted alone), which
+the top level now carries (spice/sqdemod.spice), so every whole-circuit row reads the four
+extracted blocks and the drawn wiring.
+
+![macro layout](img/sqdemod_layout.png)
 
 ![core layout](img/core_layout.png)
 
 The PNGs are generated: meas/plot_datasheet.py, meas/plot_demod.py, meas/plot_model.py,
 meas/plot_ft_hist.py (`make datasheet`), meas/records.py (`make records`) and meas/plot_layout.py
-(`make layout-png`), each from the runs named in its caption.
+(`make layout-png`: the core and the macro), each from the runs named in its caption.
 
 ## Not met
 
