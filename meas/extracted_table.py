@@ -514,8 +514,8 @@ def render(names, whole, gain, macro, views, rows, mrows, made):
         "**All four extracted** (signoff/sqdemod.toml, the sign-off configuration): summer, core, "
         "cmfb and bias as drawn (layout/summer.tcl, core.tcl, cmfb.tcl, bias.tcl), each extracted "
         "with capacitance only. Both views run the same benches and rows (bench/sqdemod_whole.toml) "
-        "on the hand-written top level spice/sqdemod.spice, with its estimated loads of the routing "
-        "between the blocks and the summer's missed well junctions (summer_wells). **Macro "
+        "on the hand-written top level spice/sqdemod.spice, with the loads of the routing "
+        "between the blocks (the drawn macro's, as its extraction gives them) and the summer's missed well junctions (summer_wells). **Macro "
         "extracted** (signoff/macro.toml, bench macro_dc): the IP drawn and assembled as one cell, "
         "every block and the wiring between them, extracted as that configuration sets it; "
         "row macro_gain of signoff/macro.limits.toml.",

@@ -7,9 +7,9 @@ mean of its output is the in-phase part of the sensor's response. It works from 
 into 1 pF a side.
 
 Every figure says where it comes from:
-- **extracted**: `signoff run signoff/sqdemod.toml` (the run that CI makes), the core (quad and
-  loads) extracted from its layout with capacitance only, summer, cmfb and bias as schematics with
-  estimated loads of the routing between blocks. The figures below were read from a run of that
+- **extracted**: `signoff run signoff/sqdemod.toml` (the run that CI makes), all four blocks
+  (summer, core, cmfb, bias) extracted from their layouts with capacitance only, with the loads of
+  the macro's extracted wiring between them (spice/sqdemod.spice). The figures below were read from a run of that
   command made on this page's circuit and benches (build/signoff/sqdemod/spec/values.csv); CI
   makes the same run on every landing.
 - **schematic**: the crossing record, doc/crossings.md (`make crossings`), every block a schematic.
@@ -104,9 +104,14 @@ Margin: to the nearer limit, at the row's worst corner. All figures **extracted*
 extracted) and doc/extracted.md. (b) Not a binding corner of the row: from `make datasheet`
 (bench idd at each corner, extracted).
 
-The drawn core alone (`signoff run signoff/core.toml`): DRC zero, LVS matched, and its row
+Each drawn block alone and the macro (`signoff run signoff/BLOCK.toml`): DRC zero, LVS matched,
+and its own row on its extracted netlist: the summer's bandwidth to the gates 42.8 .. 42.9 MHz at
+ss_hot and ss_cold against 20 (bench summer_ac); the core's nonlinearity 0.94 .. 1.68 % against 4
 (bench core_dc: gates driven through the followers' output resistance, output common mode held by
-a bench servo) nonlinearity 0.94 .. 1.68 % over the five corners against 4 %.
+a bench servo); the CM loop's phase margin through the drawn cmfb 69.7 .. 80.9 deg against 55
+(bench cmfb_stb); the reference's start-up 7.30 .. 8.25 us against 20 (bench bias_startup); the
+macro's four-point DC gain 3.125 .. 3.958 /V against 2 .. 6 (bench macro_dc, the macro extracted
+with all its wiring).
 
 Schematic against extracted core (doc/extracted.md, `make extracted`, both views at the five
 corners): gain within 0.39 %, nonlinearity within 0.77 %, bandwidth -2.0 .. -2.1 % (the drawn
@@ -205,8 +210,10 @@ the supply.
 
 model/sqdemod.va (OpenVAF, `make model`; ports as the IP's) reads as the circuit's equations:
 the eight input resistors to the summing nodes; per gate a follower of gain gf and a second-order
-gate response with a zero (the followers are fed from the resistors, so their output impedance
-rises with frequency and the gate response peaks: +2.4 % at 10 MHz, +11 % near 27 MHz at tt); each
+gate response with a zero and a real pole (the followers are fed from the resistors, so their
+output impedance rises with frequency and the gate response peaks; the pole, fgp 518 .. 851 MHz
+over the five corners, is the drawn summing resistors' middle-node capacitance and wiring: design
+notes, model: the drawn summer's gate response); each
 quad device's current kp/2 xe^2 (1 + theta xe) with a smooth moderate-inversion tail; the CM loop
 as a first-order move of the quad's source that returns the quad's total current to its rest
 value; the loads as the output resistance at the operating point, with the output capacitance;
