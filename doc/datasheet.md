@@ -71,7 +71,7 @@ differential swing. Full scale (FS) is abs(Vout) at V1 = V2 = 100 mV (34 mV at t
 | source impedance | 1 kOhm on each input line (every figure here is with it) | specification |
 | input resistance | each pin sees one summing resistor rin to the common mode under balanced drive: rin = 19.6 kOhm at tt, 16.6 .. 22.8 kOhm over the five corners | model bench (bench blk_summer), schematic summer |
 | load | 1 pF from each output to ground | specification |
-| output resistance | 3.91 kOhm a side at tt, 3.41 .. 4.46 kOhm over the five corners (loads and quad, at vcm) | model bench (bench blk_core), extracted core |
+| output resistance | 3.91 kOhm a side at tt, 3.42 .. 4.47 kOhm over the five corners (loads and quad, at vcm) | model bench (bench blk_core), all four blocks extracted |
 | output common mode | vcm from the reference: 0.116 V at tt; 0.089 .. 0.169 V over the 60 crossings | bench op, crossings record (schematic) |
 
 Below 0.70 V of input common mode the nonlinearity row fails first (5.5 .. 6.6 % at 0.68 V at
@@ -88,17 +88,17 @@ Margin: to the nearer limit, at the row's worst corner. All figures **extracted*
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | margin | source |
 |---|---|---|---|---|---|---|---|---|
-| gain Vout/(V1 V2), DC, four-point at +-100 mV (1/V) | 2 .. 6 | 3.391 | 3.510 | 3.953 | 3.114 | 3.750 | 1.11 (ff_cold, to 2) | bench dc |
-| nonlinearity, % of FS (41 x 41 grid) | <= 4 | 1.41 | 1.51 | 2.59 | 1.14 | 1.92 | 1.41 (ss_cold) | bench dc |
-| feedthrough: samples <= 5 % of FS, of 40 (mismatch) | >= 38 | | 40 (worst 3.02 %) | | | | 2 samples | bench ft |
-| bandwidth, V1 swept, V2 = 100 mV (MHz) | >= 20 at ss | 31.9 (a) | 27.2 | 28.4 | 37.8 (a) | 28.5 (a) | 7.2 (ss_hot) | bench ac |
-| CMFB phase margin (deg) | >= 55 | 73.5 | 78.0 | 79.8 | 67.8 | 77.1 | 12.8 (ff_cold) | bench stb |
-| reference start-up from a 10 us ramp (us) | <= 20 | 8.11 | 8.45 | 8.28 | 7.71 | 7.53 | 11.6 (ss_hot) | bench startup |
-| supply current (uA) | <= 370 at tt | 233 | 212 (b) | 166 (b) | 283 (b) | 175 (b) | 137 (tt) | bench idd |
-| model's 10 MHz gain against the transistors' (%) | <= 10 | 3.87 | 5.48 | 6.12 | 2.49 | 4.09 | 3.88 (ss_cold) | bench model (**model** against extracted) |
-| main function: 10 MHz demodulation, in phase (1/V) | 2 .. 6 | 3.467 | 3.589 | 4.037 | 3.177 | 3.840 | 1.18 (ff_cold, to 2) | bench demod |
-| quadrature output, 10 MHz, long record (% of in-phase) | <= 5 at tt | 0.038 | | | | | 4.96 | bench demod_tt |
-| input noise at 100 kHz, V2 = 100 mV (nV/rtHz), stretch | < 50 at tt | 197 | | | | | **unmet** | bench noise, .noise estimate |
+| gain Vout/(V1 V2), DC, four-point at +-100 mV (1/V) | 2 .. 6 | 3.399 | 3.515 | 3.958 | 3.125 | 3.760 | 1.125 (ff_cold, to 2) | bench dc |
+| nonlinearity, % of FS (41 x 41 grid) | <= 4 | 1.42 | 1.53 | 2.62 | 1.15 | 1.93 | 1.38 (ss_cold) | bench dc |
+| feedthrough: samples <= 5 % of FS, of 40 (mismatch) | >= 38 | | 40 (worst 2.50 %) | | | | 2 samples | bench ft |
+| bandwidth, V1 swept, V2 = 100 mV (MHz) | >= 20 at ss | BWTT (a) | 26.4 | 27.5 | BWFF (a) | BWFR (a) | 6.4 (ss_hot) | bench ac |
+| CMFB phase margin (deg) | >= 55 | 74.9 | 79.1 | 80.7 | 69.5 | 78.3 | 14.5 (ff_cold) | bench stb |
+| reference start-up from a 10 us ramp (us) | <= 20 | 7.89 | 8.24 | 8.07 | 7.50 | 7.28 | 11.8 (ss_hot) | bench startup |
+| supply current (uA) | <= 370 at tt | 234 | IDSH (b) | IDSC (b) | IDFC (b) | IDFR (b) | 136 (tt) | bench idd |
+| model's 10 MHz gain against the transistors' (%) | <= 10 | 4.40 | 6.18 | 6.91 | 2.84 | 4.98 | 3.09 (ss_cold) | bench model (**model** against extracted) |
+| main function: 10 MHz demodulation, in phase (1/V) | 2 .. 6 | 3.466 | 3.583 | 4.027 | 3.182 | 3.830 | 1.18 (ff_cold, to 2) | bench demod |
+| quadrature output, 10 MHz, long record (% of in-phase) | <= 5 at tt | 0.148 | | | | | 4.85 | bench demod_tt |
+| input noise at 100 kHz, V2 = 100 mV (nV/rtHz), stretch | < 50 at tt | 196 | | | | | **unmet** | bench noise, .noise estimate |
 
 (a) Not a binding corner of the row: from `make datasheet` (bench ac at each corner,
 extracted) and doc/extracted.md. (b) Not a binding corner of the row: from `make datasheet`
@@ -113,12 +113,17 @@ a bench servo); the CM loop's phase margin through the drawn cmfb 69.7 .. 80.9 d
 macro's four-point DC gain 3.125 .. 3.958 /V against 2 .. 6 (bench macro_dc, the macro extracted
 with all its wiring).
 
-Schematic against extracted core (doc/extracted.md, `make extracted`, both views at the five
-corners): gain within 0.39 %, nonlinearity within 0.77 %, bandwidth -2.0 .. -2.1 % (the drawn
-core's wiring).
+The core alone extracted against all four blocks extracted (doc/extracted.md, `make extracted`,
+every row at the five corners): gain +0.14 .. +0.35 %, nonlinearity +0.65 .. +1.16 %, bandwidth
+-4.1 .. -4.4 % (the drawn summer's resistors and wiring, and the macro's wiring), phase margin
++0.8 .. +2.4 %, demodulated gain -0.01 .. -0.68 %; the model's error grows from 2.3 .. 5.7 % to
+2.8 .. 6.9 % (the in-place gates slow further than the summer bench sees), the quadrature output
+from 0.036 to 0.148 % of the in-phase output (the drawn summer's residual asymmetry between the
+four gates). The extracted macro's four-point DC gain equals the whole circuit's at every corner
+to 0.01 % (extraction with capacitance only changes no DC figure).
 
 The stretch row (input noise) is an estimate from .noise (ngspice has no periodic noise, and its
-devices are silent in transient): 197 nV/rtHz at tt. Its contributors, by block and mechanism
+devices are silent in transient): 196 nV/rtHz at tt, all four blocks extracted. Its contributors, by block and mechanism
 beside their hand equations, and the floor this architecture allows are in doc/noise.md
 (`make noise`); three attempts at the row are recorded in the design notes (input noise). The
 row is out of reach in this architecture within the supply-current row and the gain window; the
@@ -138,9 +143,9 @@ switches are off: standard-threshold W=1 L=0.5, 4 fA .. 2.3 pA of leakage each a
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | source |
 |---|---|---|---|---|---|---|---|
-| supply current with pd high (nA) | <= 1000 | 0.88 | 3.6 | 0.09 | 0.73 | 0.73 | bench pd |
-| outputs with pd high, from vss (mV) | <= 50 | 0.0003 | 0.0011 | 0.00003 | 0.0003 | 0.0003 | bench pd |
-| wake-up: pd falling to the 10 MHz demodulated output within 1 % (us) | <= 20 | 0.6 | 0.8 | 0.9 | 0.5 | 0.8 | bench wake |
+| supply current with pd high (nA) | <= 1000 | 0.96 | 3.7 | 0.17 | 0.82 | 0.82 | bench pd |
+| outputs with pd high, from vss (mV) | <= 50 | 0.0003 | 0.0011 | 0.00004 | 0.0003 | 0.0003 | bench pd |
+| wake-up: pd falling to the 10 MHz demodulated output within 1 % (us) | <= 20 | 0.8 | 1.0 | 1.1 | 0.6 | 0.9 | bench wake |
 | pd toggled five times, carrier running: reference starts | 5 of 5 | 5 | 5 | 5 | 5 | 5 | bench toggle |
 
 Over the 60 crossings (doc/crossings.md, `make crossings`, **schematic**): supply current with pd
@@ -234,22 +239,23 @@ of signoff/sqdemod.toml) runs at each corner with that corner's models: bench bl
 summer loaded by the real core) gives rin, gf, the gates' rest levels and the gate response;
 bench blk_core (the core driven as the summer drives it, loaded by 1 pF and the real cmfb) gives
 the device law, fitted to a 17-point gate sweep, the curvature K, the output resistance and pole
-and the offsets. At tt: K = 1.041 mA/V^2 (curvature), kp = 0.708 mA/V^2, vov0 = 0.211 V, theta =
-0.71 /V, slope factor 1.59; the card of each corner is listed in doc/records/dc_surface.md.
+and the offsets. At tt (bench model, all four blocks extracted): K = 1.040 mA/V^2 (curvature), kp =
+0.710 mA/V^2, vov0 = 0.211 V, theta = 0.70 /V, slope factor 1.59; gate response fgn 39.7 MHz, qg
+0.905, fgz 148 MHz, fgp 660 MHz (fitted within 0.17 %); the cards of the core-alone tree (three-parameter gate response) are listed in doc/records/dc_surface.md.
 
 Accuracy (**model** against **extracted**; over the 60 crossings, on the schematic, the 10 MHz gain
 error is 1.72 .. 8.60 %, worst at fs, 1.32 V, 70 C, low R, doc/crossings.md):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | source |
 |---|---|---|---|---|---|---|
-| 10 MHz demodulated gain, model (1/V) | 3.601 | 3.785 | 4.283 | 3.256 | 3.997 | bench model |
-| the same, transistors (1/V) | 3.467 | 3.589 | 4.037 | 3.177 | 3.840 | bench model |
-| model against transistors (%) (row, <= 10) | 3.87 | 5.48 | 6.12 | 2.49 | 4.09 | bench model |
+| 10 MHz demodulated gain, model (1/V) | 3.618 | 3.805 | 4.305 | 3.272 | 4.021 | bench model |
+| the same, transistors (1/V) | 3.466 | 3.583 | 4.027 | 3.182 | 3.830 | bench model |
+| model against transistors (%) (row, <= 10) | 4.40 | 6.18 | 6.91 | 2.84 | 4.98 | bench model |
 | four-point DC gain, model against the core bench (%) | 0.09 | 0.19 | 0.54 | 0.17 | 0.15 | bench model |
-| DC surface, largest difference at the 121 shared points (% of FS) | 0.17 | 0.19 | 0.10 | 0.36 | 1.13 | doc/records/dc_surface.md |
+| DC surface, largest difference at the 121 shared points (% of FS) | 0.17 | 0.19 | 0.10 | 0.36 | 1.13 | doc/records/dc_surface.md (core alone extracted, before the gate pole) |
 | -3 dB bandwidth, model against transistors (%) | +10.5 | +10.2 | +10.5 | +11.1 | +9.1 | bench model_ac (`make datasheet`) |
 
-The model reads the 10 MHz gain 2.5 .. 6.1 % high and the small-signal bandwidth 9 .. 11 % high.
+The model reads the 10 MHz gain 2.8 .. 6.9 % high and the small-signal bandwidth MBW % high.
 Two interactions between blocks that neither block bench holds account for the bandwidth (design
 notes, model bandwidth): the gates that V2 turns on are slower than the others, and the output
 node is ~4 % slower in place than with ideal gate sources. The model holds no headroom limit: it
