@@ -102,13 +102,14 @@ Records outside CI (generated files, each naming its run; failures recorded too)
 `doc/crossings.md` (`make crossings`, schematic: dc, startup, stb, op, the model bench, the
 bias bench and the power-down benches pd and wake at the 60 crossings of process tt ss ff sf fs x supply 1.14 and 1.32 V x 0 and 70 C x
 poly low, typical, high; every row and budget met: nonlinearity <= 3.18 % (the plan's 3.2 % aim
-met), gain 2.27 .. 4.45 /V, the model within 8.60 % of the transistors; the quad's least
+met), gain 2.27 .. 4.45 /V, the model within 8.35 % of the transistors; the quad's least
 full-scale overdrive, 18.4 mV at sf, 1.14 V, 0 C, high R, against the plan's 80 mV aim),
-`doc/mismatch.md` (`make mismatch`: feedthrough 200 of 200 under 5 % at ss_hot, worst 3.74 %;
-offset sigma 1.9 mV and gain sigma/mean 2.4 % at tt), `doc/extracted.md` (`make extracted`:
-schematic against extracted core at the five corners, within 0.39 % in gain, 2.1 % in
-bandwidth), `doc/noise.md` (`make noise`: the contributors to the noise at 100 kHz at tt,
-extracted core, by block and mechanism, beside their hand equations, and the floor at the
+`doc/mismatch.md` (`make mismatch`, all four blocks extracted: feedthrough 200 of 200 under 5 %
+at ss_hot, worst 3.73 %; offset sigma 2.0 mV and gain sigma/mean 2.9 % at tt), `doc/extracted.md` (`make extracted`:
+every whole-circuit row at the five corners with the core alone extracted beside all four
+extracted, gain within 0.35 %, bandwidth 4.1 .. 4.4 % lower with all four; the macro's gain equal
+to the whole circuit's), `doc/noise.md` (`make noise`: the contributors to the noise at 100 kHz at
+tt, on the tree with the core alone extracted, by block and mechanism, beside their hand equations, and the floor at the
 specification's limits), and on the model `doc/records/` (`make records`: the 41 x 41 DC surface at every
 corner, 10,000 carrier periods with the output spectrum and the ripple after a low-pass, gain and
 nonlinearity against the input common mode on the transistors, gain against supply and
@@ -154,7 +155,7 @@ core each):
     make crossings    # dc, startup, stb, op, model, blk_bias, pd, wake at the 60 crossings -> doc/crossings.md
     make mismatch     # ft at ss_hot, 200 samples; dc at tt, 40 samples -> doc/mismatch.md
     make extracted    # whole-circuit rows, core alone against all four extracted; the macro's gain -> doc/extracted.md
-    make noise        # noise contributors at 100 kHz at tt, extracted core -> doc/noise.md
+    make noise        # noise contributors at 100 kHz at tt -> doc/noise.md
     make records      # the model's long records -> doc/records/*.md
     make datasheet    # the runs and plots of the datasheet -> doc/img/*.png
 

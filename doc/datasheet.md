@@ -160,11 +160,11 @@ settles (within 1 % 0.6 us after pd falls):
 
 ## Mismatch
 
-doc/mismatch.md (`make mismatch`, extracted core, signoff's fixed seeds):
-- feedthrough at ss_hot over 200 samples: 200 of 200 at most 5 % of FS; worst 3.74 % (sample 184),
-  mean 1.27 %, sigma 0.72 % (the row's own 40-sample run: 40 of 40, worst 3.02 %);
-- output offset at tt over 40 samples: sigma 1.94 mV, largest 5.5 mV (about 16 % of FS);
-- gain at tt over 40 samples: mean 3.388 /V, sigma/mean 2.4 % (3.24 .. 3.55 /V).
+doc/mismatch.md (`make mismatch`, all four blocks extracted, signoff's fixed seeds):
+- feedthrough at ss_hot over 200 samples: 200 of 200 at most 5 % of FS; worst 3.73 % (sample 102),
+  mean 1.21 %, sigma 0.73 % (the row's own 40-sample run: 40 of 40, worst 2.50 %);
+- output offset at tt over 40 samples: sigma 1.99 mV, largest 4.9 mV (about 14 % of FS);
+- gain at tt over 40 samples: mean 3.391 /V, sigma/mean 2.9 % (3.23 .. 3.60 /V).
 
 ![Feedthrough histogram](img/ft_histogram.png)
 
@@ -177,22 +177,24 @@ runs; the row binds at tt only). It follows the reference current, which grows a
 
 ## Over the specification's ranges
 
-doc/crossings.md (`make crossings`, **schematic**): the full factorial of process (tt ss ff sf
+doc/crossings.md (`make crossings`, **schematic**, with the loads of the macro's drawn wiring
+between the blocks): the full factorial of process (tt ss ff sf
 fs), supply (1.14, 1.32 V), temperature (0, 70 C) and poly (low, typical, high), 60 crossings,
 benches dc, startup, stb and op at each, with the model bench (the summer's and the core's block
 benches, the model and the whole circuit's 10 MHz demodulation), the bias block's bench and the power-down benches pd and wake. Every
-row and design budget is met at every crossing; the worst of each:
+row and design budget is met at every crossing on the schematics (the CM loop's budget is missed
+by 0.4 dB at one crossing with the blocks extracted, below); the worst of each:
 
 | figure | worst crossing | limit or budget |
 |---|---|---|
 | gain | 2.27 /V (fs, 1.32 V, 70 C, low R) .. 4.45 /V (sf, 1.32 V, 0 C, high R) | 2 .. 6 |
 | nonlinearity | 3.18 % (sf, 1.14 V, 0 C, high R) | <= 4 % (design aim <= 3.2 %) |
-| demodulated gain, 10 MHz | 2.32 /V (fs, 1.32 V, 70 C, low R) .. 4.65 /V (sf, 1.32 V, 0 C, high R) | 2 .. 6 |
-| model against transistors, 10 MHz | 8.60 % (fs, 1.32 V, 70 C, low R); 1.72 % at best | <= 10 % |
-| start-up | 9.24 us (fs, 1.14 V, 70 C, low R) | <= 20 us |
-| CMFB phase margin | 67.5 deg (ff, 1.32 V, 70 C, low R) | >= 55 deg |
-| CM loop DC gain | 30.22 dB (fs, 1.32 V, 70 C, high R) | >= 30 dB (budget) |
-| header drop, full scale | 67.5 mV (sf, 1.14 V, 0 C, low R) | >= 60 mV (budget) |
+| demodulated gain, 10 MHz | 2.33 /V (fs, 1.32 V, 70 C, low R) .. 4.65 /V (sf, 1.32 V, 0 C, high R) | 2 .. 6 |
+| model against transistors, 10 MHz | 8.35 % (fs, 1.32 V, 70 C, low R); 1.58 % at best | <= 10 % |
+| start-up | 9.06 us (fs, 1.14 V, 70 C, low R) | <= 20 us |
+| CMFB phase margin | 67.6 deg (ff, 1.32 V, 70 C, low R) | >= 55 deg |
+| CM loop DC gain | 30.22 dB (fs, 1.32 V, 70 C, high R); 29.57 dB there with the four blocks extracted (`signoff sim bench/crossings.toml stb --corner fs_v132_t70_rhigh`, on signoff/pending) | >= 30 dB (budget) |
+| header drop, full scale | 67.7 mV (sf, 1.14 V, 0 C, low R) | >= 60 mV (budget) |
 | follower sink Vds - Vdsat, full scale | 40 mV (fs, 1.32 V, 70 C, low R) | >= 30 mV (budget) |
 | cmfb input pair Vsd - Vdsat, full scale | 43 mV (fs, 1.14 V, 70 C, high R) | >= 30 mV (budget) |
 | vbl mirror Vsd - Vdsat | 52 mV (fs, 1.14 V, 70 C, low R) | >= 30 mV (budget) |
@@ -244,7 +246,7 @@ and the offsets. At tt (bench model, all four blocks extracted): K = 1.040 mA/V^
 0.905, fgz 148 MHz, fgp 660 MHz (fitted within 0.17 %); the cards of the core-alone tree (three-parameter gate response) are listed in doc/records/dc_surface.md.
 
 Accuracy (**model** against **extracted**; over the 60 crossings, on the schematic, the 10 MHz gain
-error is 1.72 .. 8.60 %, worst at fs, 1.32 V, 70 C, low R, doc/crossings.md):
+error is 1.58 .. 8.35 %, worst at fs, 1.32 V, 70 C, low R, doc/crossings.md):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | source |
 |---|---|---|---|---|---|---|
