@@ -73,19 +73,22 @@ def limit_number(row, key):
 
 
 def view_of(summary):
-    """The netlists a run states it ran, in words for a plot: 'extracted core; summer, cmfb,
-    bias schematics', or 'schematic' when every block was its schematic."""
+    """The netlists a run states it ran, in words for a plot: 'every block extracted', 'extracted
+    core; summer, cmfb, bias schematics' (the drawn blocks it read, then the schematics), or
+    'schematic' when every block was its schematic."""
     if summary is None:
         raise PlotError("the run's output does not state the netlists it ran")
     m = SCHEMATIC_OF.match(summary)
     schematic = [c.strip() for c in m.group("cells").split(",")] if m else []
     if set(CELLS) <= set(schematic):
         return "schematic"
-    if "core" in schematic:
+    unknown = [c for c in schematic if c not in CELLS]
+    if unknown:
         raise PlotError(f"the run states netlists this plot cannot name: {summary}")
     if not schematic:
-        return "extracted core"
-    return f"extracted core; {', '.join(schematic)} schematics"
+        return "every block extracted"
+    extracted = [c for c in CELLS if c not in schematic]
+    return f"extracted {', '.join(extracted)}; {', '.join(schematic)} schematics"
 
 
 def command_run(folder, failure=None):

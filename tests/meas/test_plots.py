@@ -6,6 +6,7 @@ that did not run, or a record that is missing, garbled or not its run's, fails w
 import os
 import subprocess
 import sys
+import unittest
 
 import numpy as np
 
@@ -435,3 +436,34 @@ class FtHistogram(RunFolders):
         png = os.path.join(self.dir, "h.png")
         rc, _, _ = run(FT_HIST, self.mismatch_runs(rc="2"), png, "--samples", "10")
         self.assertNoPlot(rc, png)
+
+
+class ViewOf(unittest.TestCase):
+    """The words a plot gives for the netlists that its run states."""
+
+    def setUp(self):
+        import plot_records
+        self.pr = plot_records
+
+    def test_every_block_extracted(self):
+        self.assertEqual(self.pr.view_of("Configured netlists; runs in x/spec"), "every block extracted")
+
+    def test_core_alone_extracted(self):
+        self.assertEqual(self.pr.view_of("Schematic of summer, cmfb, bias; runs in x/spec"),
+                         "extracted core; summer, cmfb, bias schematics")
+
+    def test_one_block_schematic(self):
+        self.assertEqual(self.pr.view_of("Schematic of summer; runs in x/spec"),
+                         "extracted core, cmfb, bias; summer schematics")
+
+    def test_every_block_schematic(self):
+        self.assertEqual(self.pr.view_of("Schematic of summer, core, cmfb, bias; runs in x/spec"),
+                         "schematic")
+
+    def test_unknown_block_fails(self):
+        with self.assertRaises(self.pr.PlotError):
+            self.pr.view_of("Schematic of mixer; runs in x/spec")
+
+    def test_no_statement_fails(self):
+        with self.assertRaises(self.pr.PlotError):
+            self.pr.view_of(None)

@@ -93,7 +93,7 @@ the summer's and the core's block benches run with that corner's models, then ru
 the whole circuit demodulating a 10 MHz carrier: the model reads the gain 2.8 .. 6.9 % high, its
 four-point DC gain is within 0.54 % of the core bench's (the gate response has a real pole fgp,
 518 .. 851 MHz, that the drawn summer's resistors and wiring add), and its small-signal bandwidth reads
-9 .. 11 % high (bench model_ac, `make datasheet`; causes in the design notes). The model has the
+10 .. 12 % high (bench model_ac, `make datasheet`; causes in the design notes). The model has the
 power-down pin pd as its last port, as the circuit: outputs to vss and the supply current to its
 leakage idd_pd (0.9 nA) with pd high, a first-order wake-up of time constant tau_wake (0.13 us)
 after pd falls, both from the tt benches pd and wake (the datasheet's model section).

@@ -91,10 +91,10 @@ Margin: to the nearer limit, at the row's worst corner. All figures **extracted*
 | gain Vout/(V1 V2), DC, four-point at +-100 mV (1/V) | 2 .. 6 | 3.399 | 3.515 | 3.958 | 3.125 | 3.760 | 1.125 (ff_cold, to 2) | bench dc |
 | nonlinearity, % of FS (41 x 41 grid) | <= 4 | 1.42 | 1.53 | 2.62 | 1.15 | 1.93 | 1.38 (ss_cold) | bench dc |
 | feedthrough: samples <= 5 % of FS, of 40 (mismatch) | >= 38 | | 40 (worst 2.50 %) | | | | 2 samples | bench ft |
-| bandwidth, V1 swept, V2 = 100 mV (MHz) | >= 20 at ss | BWTT (a) | 26.4 | 27.5 | BWFF (a) | BWFR (a) | 6.4 (ss_hot) | bench ac |
+| bandwidth, V1 swept, V2 = 100 mV (MHz) | >= 20 at ss | 30.7 (a) | 26.4 | 27.5 | 36.1 (a) | 27.3 (a) | 6.4 (ss_hot) | bench ac |
 | CMFB phase margin (deg) | >= 55 | 74.9 | 79.1 | 80.7 | 69.5 | 78.3 | 14.5 (ff_cold) | bench stb |
 | reference start-up from a 10 us ramp (us) | <= 20 | 7.89 | 8.24 | 8.07 | 7.50 | 7.28 | 11.8 (ss_hot) | bench startup |
-| supply current (uA) | <= 370 at tt | 234 | IDSH (b) | IDSC (b) | IDFC (b) | IDFR (b) | 136 (tt) | bench idd |
+| supply current (uA) | <= 370 at tt | 234 | 213 (b) | 167 (b) | 283 (b) | 175 (b) | 136 (tt) | bench idd |
 | model's 10 MHz gain against the transistors' (%) | <= 10 | 4.40 | 6.18 | 6.91 | 2.84 | 4.98 | 3.09 (ss_cold) | bench model (**model** against extracted) |
 | main function: 10 MHz demodulation, in phase (1/V) | 2 .. 6 | 3.466 | 3.583 | 4.027 | 3.182 | 3.830 | 1.18 (ff_cold, to 2) | bench demod |
 | quadrature output, 10 MHz, long record (% of in-phase) | <= 5 at tt | 0.148 | | | | | 4.85 | bench demod_tt |
@@ -170,10 +170,11 @@ doc/mismatch.md (`make mismatch`, all four blocks extracted, signoff's fixed see
 
 ## Supply current
 
-From the idd bench (transient mean, inputs at their common mode, extracted core): 233 uA at tt,
-212 uA at ss_hot, 166 uA at ss_cold, 283 uA at ff_cold, 175 uA at ff_cold_rhigh (`make datasheet`
-runs; the row binds at tt only). It follows the reference current, which grows as 1/Rs^2: 3.95
-(ss_cold) .. 6.80 uA (ff_cold) at the five corners, 3.79 .. 9.47 uA over the crossings.
+From the idd bench (transient mean, inputs at their common mode, every block extracted): 234 uA
+at tt, 213 uA at ss_hot, 167 uA at ss_cold, 283 uA at ff_cold, 175 uA at ff_cold_rhigh (`make
+datasheet` runs; the row binds at tt only). It follows the reference current, which grows as
+1/Rs^2: 4.15 (ss_cold) .. 7.04 uA (ff_cold) at the five corners (bench startup, read as v(vcm) over a
+replica of Rcm), 3.98 .. 9.80 uA over the crossings.
 
 ## Over the specification's ranges
 
@@ -255,9 +256,9 @@ error is 1.58 .. 8.35 %, worst at fs, 1.32 V, 70 C, low R, doc/crossings.md):
 | model against transistors (%) (row, <= 10) | 4.40 | 6.18 | 6.91 | 2.84 | 4.98 | bench model |
 | four-point DC gain, model against the core bench (%) | 0.09 | 0.19 | 0.54 | 0.17 | 0.15 | bench model |
 | DC surface, largest difference at the 121 shared points (% of FS) | 0.17 | 0.19 | 0.10 | 0.36 | 1.13 | doc/records/dc_surface.md (core alone extracted, before the gate pole) |
-| -3 dB bandwidth, model against transistors (%) | +10.5 | +10.2 | +10.5 | +11.1 | +9.1 | bench model_ac (`make datasheet`) |
+| -3 dB bandwidth, model against transistors (%) | +11.0 | +10.6 | +10.9 | +11.6 | +10.0 | bench model_ac (`make datasheet`) |
 
-The model reads the 10 MHz gain 2.8 .. 6.9 % high and the small-signal bandwidth MBW % high.
+The model reads the 10 MHz gain 2.8 .. 6.9 % high and the small-signal bandwidth 10 .. 12 % high.
 Two interactions between blocks that neither block bench holds account for the bandwidth (design
 notes, model bandwidth): the gates that V2 turns on are slower than the others, and the output
 node is ~4 % slower in place than with ideal gate sources. The model holds no headroom limit: it
