@@ -30,7 +30,7 @@
 #                  (signoff/sqdemod.toml) and the assembled macro (signoff/macro.toml; fails at once
 #                  if that file is not in the tree); writes the record doc/extracted.md (a record
 #                  outside CI, like the two above; fails if a run failed or a figure is missing)
-#   make noise     noise at 100 kHz at tt, extracted core: every generator's share of the output
+#   make noise     noise at 100 kHz at tt, schematic: every generator's share of the output
 #                  noise (bench noise_sum) and one summing resistor alone (bench noise_res); writes
 #                  the record doc/noise.md (meas/noise_table.py; fails, writing nothing, if a run
 #                  failed or the generators do not add up to the total)
@@ -297,7 +297,8 @@ extracted: extracted-configs netlist layout
 	  --made "make extracted, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
 
 # Noise at 100 kHz at tt (a record outside CI): benches noise_sum (the whole circuit, .noise with a
-# per-generator summary, the core extracted) and noise_res (one summing resistor alone) of
+# per-generator summary, every block its schematic: the summary names the schematic's devices,
+# which the extracted blocks renumber) and noise_res (one summing resistor alone) of
 # bench/crossings.toml, one after the other on one core each; a run's exit status goes to
 # build/noise/B.rc after it ends, its output to B.log. meas/noise_table.py groups the generators by
 # block and mechanism, checks that they add up to the output noise, sets each group beside its hand
@@ -307,7 +308,7 @@ noise: netlist layout bench/crossings.toml
 	rm -rf build/noise
 	@mkdir -p build/noise
 	@for b in sum res; do \
-	  signoff sim bench/crossings.toml noise_$$b --corner tt -j 1 --out build/noise/$$b \
+	  signoff sim bench/crossings.toml noise_$$b --corner tt --schematic -j 1 --out build/noise/$$b \
 	    > build/noise/$$b.log 2>&1; rc=$$?; echo $$rc > build/noise/$$b.rc; echo "== tt noise_$$b: exit $$rc"; \
 	done
 	python3 meas/noise_table.py build/noise doc/noise.md \

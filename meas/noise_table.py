@@ -3,7 +3,7 @@
 
 Usage: python3 meas/noise_table.py RUNS OUT [--made TEXT] [--limits FILE]
 
-RUNS holds two runs of `signoff sim bench/crossings.toml B --corner tt -j 1 --out RUNS/S`:
+RUNS holds two runs of `signoff sim bench/crossings.toml B --corner tt --schematic -j 1 --out RUNS/S`:
 S = sum, bench noise_sum (the whole circuit, .noise at 100 kHz with one point a summary), and
 S = res, bench noise_res (one summing resistor alone), each with RUNS/S.rc (signoff sim's exit
 status, written after the run) and RUNS/S.log (its output). From the sum run it reads
@@ -43,8 +43,8 @@ RAW = "noise_sum.raw"
 CELLS = "cells.spice"
 LIMITS = "signoff/sqdemod.limits.toml"
 COMMAND = {
-    "sum": "signoff sim bench/crossings.toml noise_sum --corner tt -j 1 --out build/noise/sum",
-    "res": "signoff sim bench/crossings.toml noise_res --corner tt -j 1 --out build/noise/res",
+    "sum": "signoff sim bench/crossings.toml noise_sum --corner tt --schematic -j 1 --out build/noise/sum",
+    "res": "signoff sim bench/crossings.toml noise_res --corner tt --schematic -j 1 --out build/noise/res",
 }
 
 # Parts of a generator, by the suffix ngspice gives them, and their mechanism.

@@ -125,7 +125,7 @@ to 0.01 % (extraction with capacitance only changes no DC figure).
 The stretch row (input noise) is an estimate from .noise (ngspice has no periodic noise, and its
 devices are silent in transient): 196 nV/rtHz at tt, all four blocks extracted. Its contributors, by block and mechanism
 beside their hand equations, and the floor this architecture allows are in doc/noise.md
-(`make noise`); three attempts at the row are recorded in the design notes (input noise). The
+(`make noise`, every block its schematic: 196.9 nV/rtHz); three attempts at the row are recorded in the design notes (input noise). The
 row is out of reach in this architecture within the supply-current row and the gain window; the
 kept attempt (loads 8/4) took it from 203 to 197 nV/rtHz with the nonlinearity change below.
 
@@ -328,9 +328,9 @@ meas/plot_ft_hist.py (`make datasheet`), meas/records.py (`make records`) and me
 
 ## Not met
 
-signoff/pending lists, with reasons: the noise stretch row (197 nV/rtHz at tt against 50; its
+signoff/pending lists, with reasons: the noise stretch row (196 nV/rtHz at tt against 50; its
 contributors in doc/noise.md, three attempts in the design notes: out of reach in this
 architecture), the plan's aim for the quad's least full-scale overdrive (80 mV; 18.4 mV at sf,
-1.14 V, 0 C, high R, out of reach: design notes, nonlinearity margin), and the parts not built
-yet: the drawn summer, cmfb and bias, the assembled macro, the power-down mode and the quadrature
-channel.
+1.14 V, 0 C, high R, out of reach: design notes, nonlinearity margin), the design review's aim of
+30 dB of CM loop gain at every crossing (29.57 dB at fs, 1.32 V, 70 C, high R with the four blocks
+extracted; 30.22 dB on the schematics), and the part not built yet: the quadrature channel.
