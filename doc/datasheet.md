@@ -24,7 +24,7 @@ Every figure says where it comes from:
   in1p in1n in2p in2n   (each through 1 kOhm; common mode 0.78 V)
     |    |    |    |
  +--v----v----v----v--+  g1..g4  +------------------------+  outp, outn
- | summer             |--------->| core (drawn)           |----------+---> 1 pF each
+ | summer             |--------->| core                   |----------+---> 1 pF each
  |  8 res_high_po sums|          |  quad: 4 pfet_01v8_lvt |          |
  |  4 nfet followers  |          |  2 triode nfet loads   |          |
  +---------^----------+          +----^-------------^-----+          |
