@@ -293,7 +293,12 @@ extracted: extracted-configs netlist layout
 	    > build/extracted/$$n.log 2>&1; rc=$$?; echo $$rc > build/extracted/$$n.rc; \
 	  echo "   exit $$rc: $$(tail -n 1 build/extracted/$$n.log)"; \
 	done
-	python3 meas/extracted_table.py build/extracted doc/extracted.md \
+	@{ signoff extract signoff/sqdemod.toml --to build/extracted/netlists && \
+	   signoff extract signoff/macro.toml --to build/extracted/netlists && \
+	   python3 meas/wireload.py spice/sqdemod.spice build/extracted/netlists/sqdemod.spice \
+	     $(CELLS:%=build/extracted/netlists/%.spice) > build/extracted/wireload.md; \
+	 } > build/extracted/wireload.log 2>&1; echo "== wire loads: exit $$? (build/extracted/wireload.md)"
+	python3 meas/extracted_table.py build/extracted doc/extracted.md --wireload build/extracted/wireload.md \
 	  --made "make extracted, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
 
 # Noise at 100 kHz at tt (a record outside CI): benches noise_sum (the whole circuit, .noise with a

@@ -615,6 +615,39 @@ def _worst_words(w, row, whose):
     return f"{big}; {least}{tail}."
 
 
+
+WIRELOAD_HEAD = "| net | estimate fF | extracted fF |"
+
+
+def wireload_section(path):
+    """The section on the wire loads between the blocks from meas/wireload.py's table (its output
+    saved to PATH): (text, failure). The table must start with WIRELOAD_HEAD, hold at least one net,
+    and give numbers in its estimate and extracted columns; otherwise the section says why, and
+    failure is that reason."""
+    head = ("## Wire loads between the blocks\n\nThe top level's loads of the routing between the "
+            "blocks (spice/sqdemod.spice, cw_*) against what the drawn macro's extracted wiring adds on "
+            "each net (meas/wireload.py: the macro's capacitance on the net less the blocks' own, each "
+            "extracted alone; C only), from `make extracted`'s run of it. The top level's figures were set "
+            "from this table once the macro was drawn; the floorplan's estimates before it were 5 fF "
+            "(g1..g4), 6 fF (outp, outn, vs, vbl, pdb), 8 fF (vcm, vbp, pd) and 15 fF (vbn).\n\n")
+    try:
+        with open(path, encoding="utf-8") as fh:
+            lines = [ln.rstrip("\n") for ln in fh if ln.startswith("|")]
+    except OSError as exc:
+        why = f"no wire-load table: {exc}"
+        return head + f"**failed**: {why}\n", why
+    if not lines or not lines[0].startswith(WIRELOAD_HEAD) or len(lines) < 3:
+        why = f"{path}: not a wire-load table of meas/wireload.py"
+        return head + f"**failed**: {why}\n", why
+    for ln in lines[2:]:
+        cells = [c.strip() for c in ln.strip("|").split("|")]
+        try:
+            float(cells[1]), float(cells[2])
+        except (IndexError, ValueError):
+            why = f"{path}: garbled line: {ln}"
+            return head + f"**failed**: {why}\n", why
+    return head + "\n".join(lines) + "\n", None
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="extracted_table.py", description=__doc__.splitlines()[0])
     p.add_argument("runs")
@@ -625,6 +658,7 @@ def main(argv=None):
     p.add_argument("--rows", default=ROWS, help="the whole circuit's benches and own rows")
     p.add_argument("--macro-limits", default=MACRO_LIMITS, help="the macro's limits file")
     p.add_argument("--corners", default=CORNERS, help="the corners file")
+    p.add_argument("--wireload", help="meas/wireload.py's table, saved: appended as its own section")
     args = p.parse_args(argv)
     try:
         names, whole, gain, macro = config(args.limits, args.rows, args.macro_limits, args.corners)
@@ -635,6 +669,10 @@ def main(argv=None):
     rows = summarise(names, whole, views)
     mrows = summarise_macro(names, gain, macro, views)
     text = render(names, whole, gain, macro, views, rows, mrows, args.made)
+    wire_failure = None
+    if args.wireload is not None:
+        section, wire_failure = wireload_section(args.wireload)
+        text = text.rstrip("\n") + "\n\n" + section
     try:
         with open(args.out, "w", encoding="utf-8") as fh:
             fh.write(text)
@@ -650,7 +688,9 @@ def main(argv=None):
               f"{e['status']}")
     failed = (_failures(rows, ("core", "all")) + _failures(mrows, ("all", "macro")))
     broken = [v for v in views.values() if v.failure is not None or v.problems]
-    if failed or broken:
+    if wire_failure is not None:
+        print(f"extracted_table.py: {wire_failure}", file=sys.stderr)
+    if failed or broken or wire_failure is not None:
         print(f"extracted_table.py: {len(failed)} cells without a figure, "
               f"{sum(v.failure is not None for v in views.values())} failed runs, "
               f"{sum(len(v.problems) for v in views.values())} unreadable lines; see {args.out}",

@@ -663,3 +663,33 @@ class Document(FakeRuns):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class WireLoadSection(unittest.TestCase):
+    """The wire-load table of meas/wireload.py, appended to the record as its own section."""
+
+    def write(self, text):
+        fd, path = tempfile.mkstemp(suffix=".md")
+        with os.fdopen(fd, "w") as fh:
+            fh.write(text)
+        self.addCleanup(os.remove, path)
+        return path
+
+    def test_table_is_kept(self):
+        path = self.write("| net | estimate fF | extracted fF | macro fF | blocks alone fF |\n"
+                          "|---|---|---|---|---|\n| g1 | 13.5 | 13.5 | 119.1 | 105.6 |\n")
+        text, failure = et.wireload_section(path)
+        self.assertIsNone(failure)
+        self.assertIn("| g1 | 13.5 | 13.5 | 119.1 | 105.6 |", text)
+
+    def test_missing_table_fails(self):
+        text, failure = et.wireload_section("/nonexistent/wireload.md")
+        self.assertIsNotNone(failure)
+        self.assertIn("**failed**", text)
+
+    def test_empty_or_garbled_table_fails(self):
+        for body in ("", "| net | estimate fF | extracted fF |\n|---|---|---|\n| g1 | 5f | x |\n",
+                     "| something else |\n|---|\n| 1 |\n"):
+            text, failure = et.wireload_section(self.write(body))
+            self.assertIsNotNone(failure, body)
+            self.assertIn("**failed**", text)
