@@ -546,7 +546,7 @@ def render_dc(rows, made, out):
         f"{RUNS}/model/X`). **Transistor** figures are the dc bench's (`signoff sim {CONFIG} dc "
         f"--corner X --at {TR_DCSTEP_AT} -j 1 --out {RUNS}/dc/tr/X`, bench/dc.sp at 11 x 11 points, "
         "20 mV steps; sign-off runs the same bench at 5 mV steps), the "
-        "core extracted (C only), the other blocks schematic; netlists as the runs state them: "
+        "four blocks extracted (C only); netlists as the runs state them: "
         + "; ".join(sorted({r['summary'] for r in rows if r.get('summary')}) or
                     ["not stated by any run"]) + ".")
     text += [
@@ -683,8 +683,8 @@ def render_demod(rec, made, out, png):
         "Long demodulation: model at tt, 10 MHz carrier", "demod", "records-demod", out, made,
         "All figures are the **model's** (Verilog-A, model/sqdemod.va, with the .model card that "
         f"the model bench extracted at tt: `signoff sim {CONFIG} model --corner tt -j 1 --out "
-        f"{RUNS}/model/tt`; the transistors' part of that run is the core extracted, the other "
-        "blocks schematic). Deck model/demod_long.sp: V1 = V2 = 100 mV at 10 MHz, in phase, each "
+        f"{RUNS}/model/tt`; the transistors' part of that run is every block extracted, "
+        "C only). Deck model/demod_long.sp: V1 = V2 = 100 mV at 10 MHz, in phase, each "
         "line through 1 kOhm, 1 pF on each output, 27 C, 1.2 V.")
     long = rec.get("long")
     text += [
@@ -889,8 +889,8 @@ def render_cm(tr, model, names, lims, made, out):
         "**Transistor** figures are the dc bench's (`signoff sim "
         f"{CONFIG} dc --corner X --at vcmi=V --at {TR_DCSTEP_AT} -j 1 --out {RUNS}/cm/tr/X/vcmi_V`; "
         "bench/dc.sp at 11 x 11 points over +-100 mV, its `.param vcmi` the inputs' common mode; "
-        "sign-off runs the same bench at 5 mV steps), the core "
-        "extracted (C only), the other blocks schematic; netlists as the runs state them: "
+        "sign-off runs the same bench at 5 mV steps), the four blocks "
+        "extracted (C only); netlists as the runs state them: "
         + ("; ".join(summaries) or "not stated by any run") + ". **Model** figures are the "
         "Verilog-A model's at tt (model/dc_surface.sp at the same common mode, with the .model "
         f"card that the model bench extracted at tt at 0.78 V: `signoff sim {CONFIG} model "
@@ -1002,8 +1002,8 @@ def render_pvt(cells, made, out):
         "run, for the parallel runs). At each point the bench extracts the model's parameters "
         "from the block benches at that supply and temperature and runs both: **model** figures "
         "are the Verilog-A model's with that point's card; **transistor** figures are bench "
-        "demod's (the whole circuit) and the core's block bench, the core extracted (C only), the "
-        "other blocks schematic; netlists as the runs state them: "
+        "demod's (the whole circuit) and the core's block bench, the four blocks extracted (C "
+        "only); netlists as the runs state them: "
         + ("; ".join(summaries) or "not stated by any run") + ".")
     text += ["| vdd (V) | temp (C) | model 10 MHz gain (1/V) | transistors 10 MHz gain (1/V) | "
              "model against transistors (%) | model DC gain (1/V) | transistors' core bench DC "

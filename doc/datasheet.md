@@ -67,7 +67,7 @@ differential swing. Full scale (FS) is abs(Vout) at V1 = V2 = 100 mV (34 mV at t
 |---|---|---|
 | supply | 1.14 .. 1.32 V | specification |
 | temperature | 0 .. 70 C | specification |
-| input common mode, both pairs | 0.78 V nominal; gain and nonlinearity rows hold from 0.70 to 1.02 V at all five corners (tt, ss_hot, ff_cold, ff_cold_rhigh to 1.10 V, the sweep's end; ss_cold to 1.02 V) | doc/records/input_cm.md, transistors (dc bench on a 20 mV grid, extracted core) |
+| input common mode, both pairs | 0.78 V nominal; gain and nonlinearity rows hold from 0.72 to 1.02 V at all five corners (tt, ss_hot, ff_cold from 0.70 V to 1.10 V, the sweep's end; ff_cold_rhigh from 0.66 V to 1.10 V; ss_cold from 0.72 to 1.02 V: at 0.70 V there the nonlinearity reads 4.03 %, 3.87 % with the core alone extracted) | doc/records/input_cm.md, transistors (dc bench on a 20 mV grid, every block extracted) |
 | source impedance | 1 kOhm on each input line (every figure here is with it) | specification |
 | input resistance | each pin sees one summing resistor rin to the common mode under balanced drive: rin = 19.6 kOhm at tt, 16.6 .. 22.8 kOhm over the five corners | model bench (bench blk_summer), schematic summer |
 | load | 1 pF from each output to ground | specification |
@@ -210,8 +210,8 @@ aim at the cold, high-R crossings: out of reach in this architecture, and listed
 signoff/pending.
 
 Gain against supply and temperature at the typical process (doc/records/supply_temp.md, model
-bench at each point): transistors' 10 MHz gain 3.23 (1.2 V, 70 C) .. 3.68 /V (1.32 V, 0 C); it
-falls ~12 % from 0 to 70 C (the quad's K follows the hole mobility) and moves under 1 % with
+bench at each point, every block extracted): transistors' 10 MHz gain 3.23 (1.14 V, 70 C) ..
+3.68 /V (1.32 V, 0 C); it falls ~12 % from 0 to 70 C (the quad's K follows the hole mobility) and moves under 1 % with
 the supply.
 
 ## The Verilog-A model
@@ -244,7 +244,7 @@ bench blk_core (the core driven as the summer drives it, loaded by 1 pF and the 
 the device law, fitted to a 17-point gate sweep, the curvature K, the output resistance and pole
 and the offsets. At tt (bench model, all four blocks extracted): K = 1.040 mA/V^2 (curvature), kp =
 0.710 mA/V^2, vov0 = 0.211 V, theta = 0.70 /V, slope factor 1.59; gate response fgn 39.7 MHz, qg
-0.905, fgz 148 MHz, fgp 660 MHz (fitted within 0.17 %); the cards of the core-alone tree (three-parameter gate response) are listed in doc/records/dc_surface.md.
+0.905, fgz 148 MHz, fgp 660 MHz (fitted within 0.17 %); the card of each corner is listed in doc/records/dc_surface.md.
 
 Accuracy (**model** against **extracted**; over the 60 crossings, on the schematic, the 10 MHz gain
 error is 1.58 .. 8.35 %, worst at fs, 1.32 V, 70 C, low R, doc/crossings.md):
@@ -255,7 +255,7 @@ error is 1.58 .. 8.35 %, worst at fs, 1.32 V, 70 C, low R, doc/crossings.md):
 | the same, transistors (1/V) | 3.466 | 3.583 | 4.027 | 3.182 | 3.830 | bench model |
 | model against transistors (%) (row, <= 10) | 4.40 | 6.18 | 6.91 | 2.84 | 4.98 | bench model |
 | four-point DC gain, model against the core bench (%) | 0.09 | 0.19 | 0.54 | 0.17 | 0.15 | bench model |
-| DC surface, largest difference at the 121 shared points (% of FS) | 0.17 | 0.19 | 0.10 | 0.36 | 1.13 | doc/records/dc_surface.md (core alone extracted, before the gate pole) |
+| DC surface, largest difference at the 121 shared points (% of FS) | 0.20 | 0.21 | 0.10 | 0.43 | 1.20 | doc/records/dc_surface.md |
 | -3 dB bandwidth, model against transistors (%) | +11.0 | +10.6 | +10.9 | +11.6 | +10.0 | bench model_ac (`make datasheet`) |
 
 The model reads the 10 MHz gain 2.8 .. 6.9 % high and the small-signal bandwidth 10 .. 12 % high.
@@ -271,12 +271,13 @@ quad's second-harmonic current; its supply current is a constant (233 uA).
 ## Long records on the model
 
 - DC transfer surface, 41 x 41 at every corner (doc/records/dc_surface.md): model gain
-  3.103 .. 3.951 /V, nonlinearity 1.01 .. 2.52 % (ss_cold) of FS; checked on the transistors' dc
-  bench at 121 points a corner (largest difference 1.13 % of FS, ff_cold_rhigh).
-- 10,000 carrier periods at tt (doc/records/demod_long.md): demodulated gain 3.604 /V; output
-  DC 18.02 mV, second harmonic 15.24 mV (-1.5 dB), fourth 28 uV (-56 dB); after a first-order
-  low-pass at 100 kHz the ripple is 0.15 mV peak-to-peak (0.85 % of the mean), at 1 MHz 1.52 mV
-  (8.5 %). The odd harmonics are the record's numerical floor (the nominal model has no
+  3.112 .. 3.956 /V, nonlinearity 1.02 .. 2.54 % (ss_cold) of FS; checked on the transistors' dc
+  bench (every block extracted) at 121 points a corner (largest difference 1.2 % of FS,
+  ff_cold_rhigh).
+- 10,000 carrier periods at tt (doc/records/demod_long.md): demodulated gain 3.62 /V; output
+  DC 18.1 mV, second harmonic 15.26 mV (-1.5 dB), fourth 28 uV (-56 dB); after a first-order
+  low-pass at 100 kHz the ripple is 0.15 mV peak-to-peak (0.84 % of the mean), at 1 MHz 1.52 mV
+  (8.4 %). The odd harmonics are the record's numerical floor (the nominal model has no
   feedthrough); the transistors' feedthrough is the mismatch record's.
 
 ![Output spectrum of the model at tt](img/demod_spectrum.png)
