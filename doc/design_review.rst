@@ -332,6 +332,13 @@ Found while building
      - None yet: more loop gain is a circuit change that the drawn cmfb would have to follow.
        On signoff/pending (cm_loop_gain_drawn).
      - ``signoff sim bench/crossings.toml stb --corner fs_v132_t70_rhigh`` (extracted blocks).
+   * - B14
+     - With the four blocks drawn and extracted, the nonlinearity at ss_cold and an input common
+       mode of 0.70 V reads 4.03 % (3.87 % with the core alone extracted): the datasheet's input
+       common-mode range starts at 0.72 V there instead of 0.70 V.
+     - low (a datasheet range, not a row: the rows hold at 0.78 V)
+     - None yet; the range is stated as measured. On signoff/pending (input_cm_range_drawn).
+     - doc/records/input_cm.md (``make records-cm``, every block extracted).
 
 Review of the plan beyond the first release (N1..N5)
 ----------------------------------------------------

@@ -119,7 +119,8 @@ What is not met or not built is listed, with its reason, in `signoff/pending`, w
 the noise stretch row (out of reach in this architecture: doc/noise.md and three recorded attempts
 in the design notes), the plan's aim for the quad's least overdrive at full scale (out of reach:
 three recorded attempts in the design notes), the CM loop's 30 dB aim at every crossing, missed by
-0.4 dB at one crossing with the blocks drawn, and the part not built yet: the quadrature channel.
+0.4 dB at one crossing with the blocks drawn, the input common-mode range's low end, 0.72 V at
+ss_cold with the blocks drawn (0.70 V before), and the part not built yet: the quadrature channel.
 
 ## Set-up
 

@@ -334,4 +334,6 @@ contributors in doc/noise.md, three attempts in the design notes: out of reach i
 architecture), the plan's aim for the quad's least full-scale overdrive (80 mV; 18.4 mV at sf,
 1.14 V, 0 C, high R, out of reach: design notes, nonlinearity margin), the design review's aim of
 30 dB of CM loop gain at every crossing (29.57 dB at fs, 1.32 V, 70 C, high R with the four blocks
-extracted; 30.22 dB on the schematics), and the part not built yet: the quadrature channel.
+extracted; 30.22 dB on the schematics), the input common-mode range's low end (0.72 V at ss_cold
+with the four blocks extracted, 0.70 V with the core alone), and the part not built yet: the
+quadrature channel.
