@@ -24,6 +24,8 @@
 #   make blocks    the block benches at tt (bench/blk_*.sp, each block loaded by its next stage)
 #   make crossings dc, startup, stb, op, model, blk_bias, pd and wake at the 60 crossings of bench/crossings.toml, 8 runs at
 #                  once; writes the record doc/crossings.md (fails if a run failed)
+#   make crossings-blocks each drawn block's own bench at the 60 crossings, every block extracted;
+#                  writes doc/crossings_blocks.md
 #   make mismatch  ft at ss_hot over 200 mismatch samples, dc at tt over 40; writes doc/mismatch.md
 #   make extracted the specification check three times, one run after the other: the core alone
 #                  extracted (bench/core_extracted.toml), all four blocks extracted
@@ -251,6 +253,23 @@ crossings: netlist bench/crossings.toml
 	  < build/crossings/runs.txt
 	python3 meas/crossings_table.py bench/crossings.toml build/crossings doc/crossings.md \
 	  --made "make crossings, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
+
+# Each drawn block's own bench (summer_ac, core_dc, cmfb_stb, bias_startup) at the 60 crossings, every
+# block extracted (no --schematic), in the same way as `make crossings`; writes the record
+# doc/crossings_blocks.md (meas/crossings_table.py --blocks; fails if a run failed).
+.PHONY: crossings-blocks
+CROSSING_BLOCK_BENCHES := summer_ac core_dc cmfb_stb bias_startup
+crossings-blocks: netlist layout bench/crossings.toml
+	rm -rf build/crossings-blocks
+	@mkdir -p build/crossings-blocks
+	@set -o pipefail; python3 tools/gen_crossings.py --list | while read -r c; do \
+	  for b in $(CROSSING_BLOCK_BENCHES); do echo "$$c $$b"; done; done > build/crossings-blocks/runs.txt
+	@xargs -P $(CROSSINGS_JOBS) -L 1 $(SHELL) -c 'd=build/crossings-blocks/$$0; mkdir -p $$d; \
+	  signoff sim bench/crossings.toml $$1 --corner $$0 -j 1 --out $$d/$$1 \
+	    > $$d/$$1.log 2>&1; rc=$$?; echo $$rc > $$d/$$1.rc; echo "== $$0 $$1: exit $$rc"' \
+	  < build/crossings-blocks/runs.txt
+	python3 meas/crossings_table.py bench/crossings.toml build/crossings-blocks doc/crossings_blocks.md --blocks \
+	  --made "make crossings-blocks, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
 
 # ft at ss_hot (the feedthrough row's corner) over 200 samples, dc at tt over 40 (offset, gain
 # spread); fixed seeds (signoff sim's default draw). A failed run still leaves its record.

@@ -5,7 +5,9 @@ The cases that reviews of the plan and of the landed circuit found, in the proje
 failing case, how severe it is, the fix (or the reason for none) and the test or run that now
 covers it. Each figure names its run. "signoff run" is ``signoff run signoff/sqdemod.toml`` (the
 four blocks extracted, C only, with the macro's extracted wiring between them, at the five locked
-corners; rows before the blocks were drawn were read with the core alone extracted); "crossings" is the record
+corners). A row's figures are those of the run when the row was written: the rows up to B8 and N1,
+N2, N4 were read with the core alone extracted (or, before the core was drawn, on the schematics),
+and keep those figures as the record of that fix; the datasheet gives today's; "crossings" is the record
 doc/crossings.md (``make crossings``: dc, startup, stb and op at the 60 crossings of the
 specification's ranges, schematic); block benches run as ``signoff sim bench/crossings.toml
 BENCH --corner X --schematic``. Where the covering part is not built yet, the row says so and the
@@ -331,7 +333,10 @@ Found while building
      - low (an aim, not a row)
      - None yet: more loop gain is a circuit change that the drawn cmfb would have to follow.
        On signoff/pending (cm_loop_gain_drawn).
-     - ``signoff sim bench/crossings.toml stb --corner fs_v132_t70_rhigh`` (extracted blocks).
+     - ``signoff sim bench/crossings.toml stb --corner fs_v132_t70_rhigh`` (extracted blocks);
+       cmfb_stb at the 60 crossings, every block extracted (doc/crossings_blocks.md, ``make
+       crossings-blocks``): 29.57 and 29.76 dB at fs, 70 C, high R (1.32 and 1.14 V), >= 30 dB at
+       the other 58.
    * - B14
      - With the four blocks drawn and extracted, the nonlinearity at ss_cold and an input common
        mode of 0.70 V reads 4.03 % (3.87 % with the core alone extracted): the datasheet's input
@@ -364,7 +369,8 @@ signoff/pending.
        left on vss the supply current in power-down read 0.57 uA at ff_cold, 0.30 at tt, 0.16 at
        ss_cold (bench pd, scratch netlist); with the fix 6.7 nA, 4.0 nA, 0.09 nA (before the gate
        pull-ups of B8).
-     - The pd_idd row (bench pd) at the five corners: <= 3.6 nA against 1 uA (signoff run), and
+     - The pd_idd row (bench pd) at the five corners: <= 3.6 nA against 1 uA (signoff run; 3.7 nA with
+       every block extracted), and
        <= 0.22 uA at the 60 crossings (doc/crossings.md).
    * - N2
      - The plan's overdrive levers (the gates' rest level F0, the threshold stack) do nothing:
@@ -407,8 +413,9 @@ signoff/pending.
        4 % at sf, 0 C, high R, not kept); the loads 8/4 kept, core redrawn. Supply current
        233 uA at tt (228 before; the nonlinearity change adds ~5 uA of quad current). The
        I/Q variant's own supply limit comes with its issue. Design notes (input noise).
-     - The supply-current row (bench idd): 233 uA at tt against 370 (signoff run); doc/noise.md
-       (make noise) and the noise row, 197 nV/rtHz at tt (signoff run, stretch, pending).
+     - The supply-current row (bench idd): 233 uA at tt against 370 (signoff run; 234 uA with every
+       block extracted); doc/noise.md (make noise) and the noise row, 197 nV/rtHz at tt (signoff run,
+       stretch, pending; 196 with every block extracted).
    * - N5
      - A 2 % I/Q gain match is tighter than each channel's mismatch (gain sigma 3.1 % at tt).
      - medium

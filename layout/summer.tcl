@@ -28,6 +28,11 @@
 #         bottom on a met3 strap down to the sinks; a met2 track on vdd joins the four drains and
 #         the n-tap ring. The drawn p-wells' area and perimeter are printed (the junction estimate
 #         of the deep n-well's capacitance uses them).
+#   power-down pull-ups: MPG1..MPG4 (pfet_01v8 W 1 L 0.5, one generated cell placed four times) in a
+#         row in their own n-well on vdd, in the follower section right of the deep n-well (n-well
+#         to deep n-well >= 4.5 um), on an n-tap band that the followers' vdd track reaches: sources
+#         down onto the band, gates on a met1 bar to pdb, each drain up a via stack to a met3 strap
+#         down to its g track.
 #   sinks: one generated nfet_01v8_lvt cell of 42 fingers W 24.8 L 1.5 (the schematic's 248/1.5
 #         in 10 fingers, 40 active, a dummy at each end on vss). Two fingers of one sink share a
 #         drain strip; the 20 finger pairs, left to right (A = MK1 on g1, B = MK2, C = MK3, D = MK4):
@@ -38,7 +43,7 @@
 #         bottom, g1..g4 running out to the right edge; the gates joined by a met1 bar to vbn.
 # Ports, labelled on metal in this cell: in1p in2p in1n in2n (met2, left edge, resistor section),
 # vdd (met2, left edge, the followers' drain track), vbn (met2, left edge, sink section), g1..g4
-# (met2, right edge), vss (the p-tap frame, met1, left side).
+# (met2, right edge), pdb (met2, right edge, follower section), vss (the p-tap frame, met1, left side).
 
 source [file join [file dirname [info script]] common.tcl]
 

@@ -32,6 +32,19 @@ BENCHES = [
     ("noise_res", "bench/noise_res.sp",
      "one summing resistor alone: its .noise against sqrt(4kTR) of its own R"),
 ]
+# Each drawn block's own bench (signoff/BLOCK.toml), as (name, deck, post, what it is), for `make
+# crossings-blocks`: here every block is its extracted layout, as this configuration includes them.
+BLOCK_BENCHES = [
+    ("summer_ac", "bench/summer_ac.sp", "python3 meas/sqmeas.py ac $SIGNOFF_DIR/summer_ac.txt --ref-hz 1e5",
+     "summer alone: bandwidth from V1 to the gates (signoff/summer.toml)"),
+    ("core_dc", "bench/core_dc.sp", "python3 meas/sqmeas.py dc $SIGNOFF_DIR/core_dc.txt",
+     "core alone: DC gain and nonlinearity (signoff/core.toml)"),
+    ("cmfb_stb", "bench/cmfb_stb.sp", "python3 meas/sqmeas.py stb $SIGNOFF_DIR/stb.txt",
+     "CM loop through the drawn cmfb (signoff/cmfb.toml)"),
+    ("bias_startup", "bench/bias_startup.sp",
+     "python3 meas/sqmeas.py startup $SIGNOFF_DIR/bias_startup.txt --typical-ua 5.3",
+     "bias alone: start-up from a 10 us ramp (signoff/bias.toml)"),
+]
 # Command benches outside signoff/sqdemod.toml, as (name, command, what it is); all four cells.
 COMMANDS = [
     ("model_ac", "python3 meas/modelbench.py --ac",
@@ -60,6 +73,8 @@ def render():
            'include = "signoff/sqdemod.toml"', ""]
     for name, deck, about in BENCHES:
         out += [f"# {about}", "[[bench]]", f'name = "{name}"', f'deck = "{deck}"', ""]
+    for name, deck, post, about in BLOCK_BENCHES:
+        out += [f"# {about}", "[[bench]]", f'name = "{name}"', f'deck = "{deck}"', f'post = "{post}"', ""]
     for name, command, about in COMMANDS:
         out += [f"# {about}", "[[bench]]", f'name = "{name}"', f'command = "{command}"',
                 f"cell = {CELLS}", ""]

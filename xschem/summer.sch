@@ -143,10 +143,12 @@ margin). Fingers and L = 1.5 (not 330/2 in one finger) keep the drain junction a
 finger the model read the 10 MHz gain up to 10 % high at fs, 0 C, high R, the gates being slower than at 150/2.} 0 160 0 0 0.2 0.2 {}
 T {Well junctions of the followers' isolated p-wells (CW1..CW4, p-well = follower source to the deep n-well
 on vdd) and of the deep n-well (CS1, to the substrate): not in this cell, because ideal capacitors fail LVS
-against the drawn summer (layout/summer.tcl). The top level (spice/sqdemod.spice) adds them beside the summer
-as subcircuit summer_wells (spice/summer_wells.spice): the kit's pw2dn and ps2dn junction capacitance at
-~1 V reverse bias from the drawn wells' area and perimeter (each p-well 9.67 x 21.67 um, the deep n-well
-45.1 x 24.5 um). The kit's own diode models are not used for them (see the design notes, summer well diode model).} 0 300 0 0 0.2 0.2 {}
+against the drawn summer (layout/summer.tcl). Magic's extraction of the drawn summer carries their area part
+at 0.12 fF/um^2 (25.1 fF a p-well; the deep n-well's 132 fF); the top level (spice/sqdemod.spice) adds beside
+the summer, as subcircuit summer_wells (spice/summer_wells.spice), the part it misses: the p-well sidewalls and
+the area term above 0.12 fF/um^2, from the kit's pw2dn junction at ~1 V reverse bias and the drawn wells (each
+p-well 9.67 x 21.67 um): 50.4 fF a gate at tt. The kit's own diode models are not used for them (see the design
+notes, summer well diode model).} 0 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MPG1 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

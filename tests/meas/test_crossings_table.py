@@ -322,3 +322,79 @@ class CommandBench(FakeRuns):
         self.assertEqual(r["worst"][0], "xb")
         self.assertNotEqual(r["status"], "met")
 
+
+
+# Figures of the drawn blocks' own benches (--blocks), all met.
+BLOCK_GOOD = {
+    "summer_ac": {"bw_mhz": 45.0},
+    "core_dc": {"gain": 3.4, "nl_pct": 1.2, "fs_mv": 34.0, "offset_mv": 0.0},
+    "cmfb_stb": {"pm_deg": 70.0, "ugf_mhz": 3.0, "dc_gain_db": 38.0},
+    "bias_startup": {"t_ready_us": 8.0, "final_ua": 5.3, "started": 1},
+}
+
+
+class Blocks(unittest.TestCase):
+    """--blocks: the drawn blocks' benches at the crossings, with their own rows."""
+
+    def setUp(self):
+        self._tmp = tempfile.TemporaryDirectory()
+        self.dir = self._tmp.name
+        self.runs = os.path.join(self.dir, "runs")
+        self.config = os.path.join(self.dir, "crossings.toml")
+        self.names = ["xa", "xb"]
+        with open(self.config, "w") as fh:
+            for n in self.names:
+                fh.write(f'[[corner]]\nname = "{n}"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n\n')
+        for x in self.names:
+            for b, figs in BLOCK_GOOD.items():
+                self.write(x, b, figs)
+
+    def tearDown(self):
+        self._tmp.cleanup()
+
+    def write(self, x, b, figs, rc="0"):
+        d = os.path.join(self.runs, x, b, "spec", b, x)
+        os.makedirs(d, exist_ok=True)
+        with open(os.path.join(d, "run.log"), "w") as fh:
+            fh.write("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+        with open(os.path.join(d, "post.log"), "w") as fh:
+            fh.writelines(f"{k} = {v}\n" for k, v in figs.items())
+        with open(os.path.join(self.runs, x, b + ".rc"), "w") as fh:
+            fh.write(f"{rc}\n")
+        with open(os.path.join(self.runs, x, b + ".log"), "w") as fh:
+            fh.write(f"{b} {x}: ...\nNot a sign-off. Configured netlists; runs in {self.runs}/{x}/{b}/spec\n")
+
+    def cli(self):
+        out = os.path.join(self.dir, "blocks.md")
+        p = subprocess.run([sys.executable, SCRIPT, self.config, self.runs, out, "--made", "test",
+                            "--blocks"], capture_output=True, text=True, timeout=60)
+        return p.returncode, (open(out).read() if os.path.exists(out) else ""), p.stdout
+
+    def test_all_met_and_named(self):
+        rc, text, out = self.cli()
+        self.assertEqual(rc, 0, out)
+        self.assertIn("# Crossings record of the drawn blocks", text)
+        self.assertIn("summer_ac.bw_mhz: met worst 45 at", out)
+        self.assertIn("Configured netlists (8 runs)", text)
+
+    def test_worst_in_both_orders(self):
+        for first, second, worst in ((21.0, 44.0, "xa"), (44.0, 21.0, "xb")):
+            self.write("xa", "summer_ac", {"bw_mhz": first})
+            self.write("xb", "summer_ac", {"bw_mhz": second})
+            rc, _, out = self.cli()
+            self.assertEqual(rc, 0, out)
+            self.assertIn(f"summer_ac.bw_mhz: met worst 21 at {worst}", out)
+
+    def test_miss_against_the_block_row(self):
+        self.write("xb", "bias_startup", {"t_ready_us": 25.0, "final_ua": 5.3, "started": 1})
+        self.write("xa", "cmfb_stb", {"pm_deg": 70.0, "ugf_mhz": 3.0, "dc_gain_db": 29.5})
+        rc, text, out = self.cli()
+        self.assertIn("bias_startup.t_ready_us: missed", out)
+        self.assertIn("cmfb_stb.dc_gain_db: missed", out)
+
+    def test_missing_run_fails(self):
+        import shutil
+        shutil.rmtree(os.path.join(self.runs, "xa", "core_dc"))
+        rc, text, out = self.cli()
+        self.assertEqual(rc, 1)
+        self.assertIn("failed", text)

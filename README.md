@@ -104,7 +104,9 @@ bias bench and the power-down benches pd and wake at the 60 crossings of process
 poly low, typical, high; every row and budget met: nonlinearity <= 3.18 % (the plan's 3.2 % aim
 met), gain 2.27 .. 4.45 /V, the model within 8.35 % of the transistors; the quad's least
 full-scale overdrive, 18.4 mV at sf, 1.14 V, 0 C, high R, against the plan's 80 mV aim),
-`doc/mismatch.md` (`make mismatch`, all four blocks extracted: feedthrough 200 of 200 under 5 %
+`doc/crossings_blocks.md` (`make crossings-blocks`: each drawn block's own bench at the 60
+crossings, every block extracted; every block row met, the CM loop's 30 dB budget missed at two
+crossings, 29.57 dB at worst), `doc/mismatch.md` (`make mismatch`, all four blocks extracted: feedthrough 200 of 200 under 5 %
 at ss_hot, worst 3.73 %; offset sigma 2.0 mV and gain sigma/mean 2.9 % at tt), `doc/extracted.md` (`make extracted`:
 every whole-circuit row at the five corners with the core alone extracted beside all four
 extracted, gain within 0.35 %, bandwidth 4.1 .. 4.4 % lower with all four; the macro's gain equal
@@ -154,6 +156,7 @@ The records outside CI (each writes its generated file in `doc/`; up to 8 runs a
 core each):
 
     make crossings    # dc, startup, stb, op, model, blk_bias, pd, wake at the 60 crossings -> doc/crossings.md
+    make crossings-blocks  # each drawn block's own bench at the 60 crossings, extracted -> doc/crossings_blocks.md
     make mismatch     # ft at ss_hot, 200 samples; dc at tt, 40 samples -> doc/mismatch.md
     make extracted    # whole-circuit rows, core alone against all four extracted; the macro's gain -> doc/extracted.md
     make noise        # noise contributors at 100 kHz at tt -> doc/noise.md

@@ -174,7 +174,7 @@ From the idd bench (transient mean, inputs at their common mode, every block ext
 at tt, 213 uA at ss_hot, 167 uA at ss_cold, 283 uA at ff_cold, 175 uA at ff_cold_rhigh (`make
 datasheet` runs; the row binds at tt only). It follows the reference current, which grows as
 1/Rs^2: 4.15 (ss_cold) .. 7.04 uA (ff_cold) at the five corners (bench startup, read as v(vcm) over a
-replica of Rcm), 3.98 .. 9.80 uA over the crossings.
+replica of Rcm), 3.98 .. 9.80 uA over the crossings (doc/crossings.md, schematic).
 
 ## Over the specification's ranges
 
@@ -208,6 +208,14 @@ worst nonlinearity from 3.81 to 3.18 % at the price of the low end's margin (des
 nonlinearity margin). The quad's least overdrive at full scale stays far under the plan's 80 mV
 aim at the cold, high-R crossings: out of reach in this architecture, and listed in
 signoff/pending.
+
+Each drawn block's own bench at the 60 crossings, every block extracted (doc/crossings_blocks.md,
+`make crossings-blocks`): the summer's bandwidth to the gates 40.9 MHz at worst (fs, 1.14 V, 0 C,
+high R) against 20; the core's nonlinearity 1.68 % at worst (ss, 1.14 V, 0 C, low R) against 4; the
+CM loop's phase margin through the drawn cmfb 68.9 deg at worst (ff, 1.32 V, 70 C, low R) against
+55, and its DC gain 29.57 and 29.76 dB at fs, 70 C, high R (1.32 and 1.14 V) under the 30 dB budget
+(on signoff/pending), >= 30 dB at the other 58; the reference's start-up 9.05 us at worst (fs,
+1.14 V, 70 C, low R) against 20.
 
 Gain against supply and temperature at the typical process (doc/records/supply_temp.md, model
 bench at each point, every block extracted): transistors' 10 MHz gain 3.23 (1.14 V, 70 C) ..
