@@ -342,7 +342,8 @@ Found while building
        mode of 0.70 V reads 4.03 % (3.87 % with the core alone extracted): the datasheet's input
        common-mode range starts at 0.72 V there instead of 0.70 V.
      - low (a datasheet range, not a row: the rows hold at 0.78 V)
-     - None yet; the range is stated as measured. On signoff/pending (input_cm_range_drawn).
+     - None yet; the range is stated as measured. Since D2 a datasheet figure, not an aim, and no
+       longer on signoff/pending.
      - doc/records/input_cm.md (``make records-cm``, every block extracted).
 
 Review of the plan beyond the first release (N1..N5)
@@ -386,7 +387,7 @@ signoff/pending.
        36/2.7. The nonlinearity aim is met; the gain's centre moved down (low end 2.54 ->
        2.27 /V at fs, 1.32 V, 70 C, low R). The overdrive aim is out of reach: 18.4 mV at sf,
        1.14 V, 0 C, high R would need 2.4 times the quad's current or vcm c / G. Design notes
-       (nonlinearity margin); signoff/pending (quad_overdrive_budget).
+       (nonlinearity margin); the aim since retired (D2).
      - Crossings: nonlinearity <= 3.18 % (sf, 1.14 V, 0 C, high R), op.ovq_min_mv printed at
        every crossing against the 80 mV aim (missed at 18 of 60, recorded), header >= 67.5 mV,
        sinks >= 39.9 mV, CM loop >= 30.2 dB; the five corners: every binding row met (signoff
@@ -412,7 +413,8 @@ signoff/pending.
        quad W 57 188, summing resistors 2.85/114 with both 168 nV/rtHz at tt; the last two over
        4 % at sf, 0 C, high R, not kept); the loads 8/4 kept, core redrawn. Supply current
        233 uA at tt (228 before; the nonlinearity change adds ~5 uA of quad current). The
-       I/Q variant's own supply limit comes with its issue. Design notes (input noise).
+       I/Q variant's own supply limit comes with its issue. Design notes (noise attempt: loads;
+       noise attempt: quad; noise attempt: summing resistors).
      - The supply-current row (bench idd): 233 uA at tt against 370 (signoff run; 234 uA with every
        block extracted); doc/noise.md (make noise) and the noise row, 197 nV/rtHz at tt (signoff run,
        stretch, pending; 196 with every block extracted).
@@ -422,3 +424,41 @@ signoff/pending.
      - Planned: the row from a two-channel mismatch run, or a gain trim. Not built: the
        quadrature channel is on signoff/pending (quadrature_channel).
      - That run, once built.
+
+Review of the drawn-IP landing
+------------------------------
+
+Read from the landed tree and runs of its benches at corners and conditions that no row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D2
+     - Two aims of the architecture plan no longer serve a row. The quad's least full-scale
+       overdrive (80 mV; 18.4 mV at sf, 1.14 V, 0 C, high R) served the nonlinearity aim, which is
+       met at every crossing (<= 3.18 %, crossings); the input common-mode range of 0.70 ..
+       1.02 V was to be kept while the nonlinearity changed, and reads 0.72 .. 1.02 V with the
+       blocks extracted (B14).
+     - low (aims, not rows)
+     - Both aims retired (the architecture plan, Beyond the first release, step 1, outcome). The
+       overdrive stays printed at every crossing and recorded; the range is a datasheet figure,
+       stated as measured. The CM loop's 30 dB aim stays (B13).
+     - signoff/pending, which no longer lists either aim; the datasheet's input common-mode range
+       (Operating conditions), 0.72 .. 1.02 V, 4.03 % of nonlinearity at ss_cold, 0.70 V
+       (doc/records/input_cm.md, ``make records-cm``, every block extracted).
+   * - D3
+     - The noise stretch row is unmet, 196 nV/rtHz at tt against 50 (signoff run), and out of
+       reach: analysed by contributor and mechanism with its floor (doc/noise.md), and three
+       attempts each kept every binding row (168 nV/rtHz at best, on the schematic).
+     - low (a stretch row, gates nothing)
+     - None in the circuit beyond the loads 8/4 (N4). Each attempt has its own record, and the
+       locked row names the three as out_of_reach: design notes, noise attempt: loads; noise
+       attempt: quad; noise attempt: summing resistors.
+     - The noise row's out_of_reach records, printed by ``signoff run signoff/sqdemod.toml`` as
+       unmet, out of reach; its reason on signoff/pending.

@@ -33,7 +33,7 @@
 # ---- device sizes (the schematic's; one edit each) --------------------------------------------
 set wq 50.0      ;# quad device total width (um)
 set lq 2.5       ;# quad length
-set wl 16.0      ;# load total width (two fingers of 8: 8/4 for less 1/f at the same RL, design notes, input noise)
+set wl 16.0      ;# load total width (two fingers of 8: 8/4 for less 1/f at the same RL, design notes, noise attempt: loads)
 set ll 4.0       ;# load length
 # finger counts are fixed by the patterns below: quad 4 a device, load 2 a device
 set wfq [expr {$wq / 4.0}]

@@ -92,4 +92,4 @@ models one finger in another width bin than one device of twice its width, so th
 In triode at Vds = vcm (0.116 V at tt), Vgs = vbl (0.80 V): RL 3.9 kOhm (bench blk_bias).
 Vov_L ~0.34 V, ~2.9 x vcm, both ~ 1/(mu_n Rs), so RL tracks Rs. 8/4, not 4.5/2: 3.6 x the area for a
 1/f noise at 100 kHz about half as large at the same RL (input noise 203 -> 186 nV/rtHz at tt, design notes,
-input noise); output pole 32 MHz at tt with 1 pF and the cmfb (bench blk_core).} 200 160 0 0 0.2 0.2 {}
+noise attempt: loads); output pole 32 MHz at tt with 1 pF and the cmfb (bench blk_core).} 200 160 0 0 0.2 0.2 {}

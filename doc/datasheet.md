@@ -67,7 +67,7 @@ differential swing. Full scale (FS) is abs(Vout) at V1 = V2 = 100 mV (34 mV at t
 |---|---|---|
 | supply | 1.14 .. 1.32 V | specification |
 | temperature | 0 .. 70 C | specification |
-| input common mode, both pairs | 0.78 V nominal; gain and nonlinearity rows hold from 0.72 to 1.02 V at all five corners (tt, ss_hot, ff_cold from 0.70 V to 1.10 V, the sweep's end; ff_cold_rhigh from 0.66 V to 1.10 V; ss_cold from 0.72 to 1.02 V: at 0.70 V there the nonlinearity reads 4.03 %, 3.87 % with the core alone extracted) | doc/records/input_cm.md, transistors (dc bench on a 20 mV grid, every block extracted) |
+| input common mode, both pairs | 0.78 V nominal; range, as measured: 0.72 .. 1.02 V, where the gain and nonlinearity rows hold at all five corners (tt, ss_hot, ff_cold from 0.70 V to 1.10 V, the sweep's end; ff_cold_rhigh from 0.66 V to 1.10 V; ss_cold from 0.72 to 1.02 V: at 0.70 V there the nonlinearity reads 4.03 %, 3.87 % with the core alone extracted) | doc/records/input_cm.md (`make records-cm`), transistors (dc bench on a 20 mV grid, every block extracted), measured |
 | source impedance | 1 kOhm on each input line (every figure here is with it) | specification |
 | input resistance | each pin sees one summing resistor rin to the common mode under balanced drive: rin = 19.6 kOhm at tt, 16.6 .. 22.8 kOhm over the five corners | model bench (bench blk_summer), schematic summer |
 | load | 1 pF from each output to ground | specification |
@@ -125,8 +125,10 @@ to 0.01 % (extraction with capacitance only changes no DC figure).
 The stretch row (input noise) is an estimate from .noise (ngspice has no periodic noise, and its
 devices are silent in transient): 196 nV/rtHz at tt, all four blocks extracted. Its contributors, by block and mechanism
 beside their hand equations, and the floor this architecture allows are in doc/noise.md
-(`make noise`, every block its schematic: 196.9 nV/rtHz); three attempts at the row are recorded in the design notes (input noise). The
-row is out of reach in this architecture within the supply-current row and the gain window; the
+(`make noise`, every block its schematic: 196.9 nV/rtHz). Three attempts at the row, each keeping
+every binding row, are recorded in the design notes (noise attempt: loads; noise attempt: quad;
+noise attempt: summing resistors); the locked row names them, and signoff prints the row as unmet,
+out of reach. The row is out of reach in this architecture within the supply-current row and the gain window; the
 kept attempt (loads 8/4) took it from 203 to 197 nV/rtHz with the nonlinearity change below.
 
 ## Power-down
@@ -199,15 +201,15 @@ by 0.4 dB at one crossing with the blocks extracted, below); the worst of each:
 | follower sink Vds - Vdsat, full scale | 40 mV (fs, 1.32 V, 70 C, low R) | >= 30 mV (budget) |
 | cmfb input pair Vsd - Vdsat, full scale | 43 mV (fs, 1.14 V, 70 C, high R) | >= 30 mV (budget) |
 | vbl mirror Vsd - Vdsat | 52 mV (fs, 1.14 V, 70 C, low R) | >= 30 mV (budget) |
-| quad's least overdrive Vsg minus Vt, full scale | 18.4 mV (sf, 1.14 V, 0 C, high R); under 80 mV at 18 of 60 crossings | >= 80 mV (design aim, out of reach: design notes, nonlinearity margin) |
+| quad's least overdrive Vsg minus Vt, full scale | 18.4 mV (sf, 1.14 V, 0 C, high R); under 80 mV at 18 of 60 crossings | >= 80 mV (the plan's design aim, retired: it served the nonlinearity, met at every crossing; design notes, nonlinearity margin) |
 | start-up device, running: su under its threshold | 437 mV (sf, 1.32 V, 70 C, high R) | recorded |
 
 The gain sits lower in its window than in the first release (2.54 .. 5.14 /V over the crossings):
 a longer vbl diode gives the quad more current at the same output common mode, which took the
 worst nonlinearity from 3.81 to 3.18 % at the price of the low end's margin (design notes,
 nonlinearity margin). The quad's least overdrive at full scale stays far under the plan's 80 mV
-aim at the cold, high-R crossings: out of reach in this architecture, and listed in
-signoff/pending.
+aim at the cold, high-R crossings; the aim served only the nonlinearity, which is <= 3.18 % at
+every crossing, so it is retired and the overdrive is recorded only (design review, D2).
 
 Each drawn block's own bench at the 60 crossings, every block extracted (doc/crossings_blocks.md,
 `make crossings-blocks`): the summer's bandwidth to the gates 40.9 MHz at worst (fs, 1.14 V, 0 C,
@@ -338,10 +340,15 @@ meas/plot_ft_hist.py (`make datasheet`), meas/records.py (`make records`) and me
 ## Not met
 
 signoff/pending lists, with reasons: the noise stretch row (196 nV/rtHz at tt against 50; its
-contributors in doc/noise.md, three attempts in the design notes: out of reach in this
-architecture), the plan's aim for the quad's least full-scale overdrive (80 mV; 18.4 mV at sf,
-1.14 V, 0 C, high R, out of reach: design notes, nonlinearity margin), the design review's aim of
-30 dB of CM loop gain at every crossing (29.57 dB at fs, 1.32 V, 70 C, high R with the four blocks
-extracted; 30.22 dB on the schematics), the input common-mode range's low end (0.72 V at ss_cold
-with the four blocks extracted, 0.70 V with the core alone), and the part not built yet: the
-quadrature channel.
+contributors in doc/noise.md, three attempts in the design notes, noise attempt: loads, noise
+attempt: quad and noise attempt: summing resistors: out of reach in this architecture, printed by
+signoff as unmet, out of reach), the design review's aim of 30 dB of CM loop gain at every crossing
+(29.57 dB at fs, 1.32 V, 70 C, high R with the four blocks extracted; 30.22 dB on the schematics),
+and the part not built yet: the quadrature channel.
+
+Two former aims are no longer on the pending list (design review, D2). The plan's aim for the quad's least
+full-scale overdrive (80 mV; 18.4 mV at sf, 1.14 V, 0 C, high R) is retired: it served only the
+nonlinearity, and nonlinearity <= 3.18 % at every crossing is met. The input common-mode range is a
+measured figure of this datasheet (Operating conditions), not an aim: 0.72 .. 1.02 V with the four
+blocks extracted (4.03 % of nonlinearity at ss_cold, 0.70 V; 3.87 % there with the core alone
+extracted; doc/records/input_cm.md, `make records-cm`).

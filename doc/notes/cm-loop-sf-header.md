@@ -28,5 +28,5 @@ crossing, which was sf, 1.14 V, 0 C, low R in every attempt):
 final circuit (doc/crossings.md, stb.dc_gain_db, op.hdr_fs_mv, stb.pm_deg): loop gain >= 30.07 dB
 (fs, 1.32 V, 70 C, high R), header >= 66.9 mV at full scale (sf, 1.14 V, 0 C, low R), phase margin
 >= 65.6 deg. Both aims are met at every crossing, with thin margins. The price: the quad's overdrive
-and the loop's unity gain sit under the plan's budgets (signoff/pending, quad_overdrive_budget and
-cm_ugf_budget).
+and the loop's unity gain sit under the plan's budgets (both since retired: the architecture plan,
+Beyond the first release, step 1).

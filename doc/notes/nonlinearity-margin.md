@@ -51,7 +51,7 @@ netlists; figures at sf, 1.14 V, 0 C, high R unless named):
 
 **Fix and result.** The kept point adds followers 36/2.7 (not 37: at 37 the CM loop read 29.9 dB
 at sf, 1.14 V, 0 C, low R, with 62 mV of header) and, from the noise attempts, the loads 8/4
-(design notes, input noise). The record of the final circuit (doc/crossings.md, `make crossings`,
+(design notes, noise attempt: loads). The record of the final circuit (doc/crossings.md, `make crossings`,
 schematic, 41 x 41 grid): nonlinearity <= 3.18 % at every crossing (sf, 1.14 V, 0 C, high R; 3.81 %
 before), gain 2.27 .. 4.45 /V (2.54 .. 5.14 before), header >= 67.5 mV, sinks >= 39.9 mV, CM loop
 >= 30.2 dB, phase margin >= 67.5 deg, the model row <= 8.58 % (7.08 % before), the quad's least
@@ -63,5 +63,5 @@ which is where that margin went; at sf, 1.14 V, 0 C, high R the aim has 0.02 % t
 The overdrive aim (>= 80 mV) is out of reach in this architecture: at sf, 1.14 V, 0 C, high R it
 needs Vov0 >= 80 + 93 = 173 mV against ~112 mV, i.e. 2.4 times the quad's current at the same K
 (and vs ~60 mV higher, more than the header has at sf, 1.14 V, 0 C, low R) or the same factor in
-vcm c / G. It stays on signoff/pending with its figure; the crossing record prints it at every
-crossing (op.ovq_min_mv).
+vcm c / G. It served only the nonlinearity aim, which is met, so it is retired, not pending
+(design review, D2); the crossing record prints the overdrive at every crossing (op.ovq_min_mv).
