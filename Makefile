@@ -27,6 +27,10 @@
 #   make crossings-blocks each drawn block's own bench at the 60 crossings, every block extracted;
 #                  writes doc/crossings_blocks.md
 #   make mismatch  ft at ss_hot over 200 mismatch samples, dc at tt over 40; writes doc/mismatch.md
+#   make crossings-iq the I/Q demodulator's iq_dc, iq_stb, iq_pd, iq_wake and iq_quad at the five
+#                  crossings that bound them, every block extracted; writes doc/crossings_iq.md
+#   make mismatch-iq iq_dc4 at tt over 200 mismatch samples, every block extracted: the I/Q gain
+#                  ratio, each channel's gain and offset; writes doc/mismatch_iq.md
 #   make extracted the specification check three times, one run after the other: the core alone
 #                  extracted (bench/core_extracted.toml), all four blocks extracted
 #                  (signoff/sqdemod.toml) and the assembled macro (signoff/macro.toml; fails at once
@@ -42,7 +46,7 @@
 #   make records-demod the model demodulating 10,000 carrier periods at tt -> doc/records/demod_long.md
 #   make records-cm    gain and nonlinearity against the inputs' common mode -> doc/records/input_cm.md
 #   make records-pvt   the model bench at tt over supply and temperature -> doc/records/supply_temp.md
-# crossings, mismatch and noise are records outside CI: their results are committed (crossings and
+# crossings, mismatch, noise and their I/Q twins are records outside CI: their results are committed (crossings and
 # mismatch with their failures too).
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -84,15 +88,15 @@ build/macro/sqdemod.spice: $(NETLISTS) spice/sqdemod.spice
 pytest:
 	python3 -m pytest -q tests
 
-# Every configuration at once: the whole circuit's (the longest: ~70 runs on the four extracted
-# blocks, one run a core) with SIGNOFF_JOBS runs at once, each block's
-# and the macro's beside it with 2; each prints into build/signoff-NAME.txt (its exit status into
-# build/signoff-NAME.rc), shown in turn once all have ended. Fails on a failing exit or a last line
-# other than SIGNOFF PASS or OPEN.
+# Every configuration at once: the two whole circuits', sqdemod and sqdemod_iq (the longest: ~70
+# and ~85 runs on the four extracted blocks, one run a core), each with SIGNOFF_JOBS runs at once,
+# each block's and the macro's beside them with 2; each prints into build/signoff-NAME.txt (its exit
+# status into build/signoff-NAME.rc), shown in turn once all have ended. Fails on a failing exit or
+# a last line other than SIGNOFF PASS or OPEN.
 SIGNOFF_JOBS ?= $(shell nproc)
 signoff: netlist layout
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); rm -f build/signoff-$$n.txt build/signoff-$$n.rc; \
-	  if [ $$n = sqdemod ]; then j=$(SIGNOFF_JOBS); else j=2; fi; \
+	  case $$n in sqdemod|sqdemod_iq) j=$(SIGNOFF_JOBS);; *) j=2;; esac; \
 	  ( signoff run $$c -j $$j > build/signoff-$$n.txt 2>&1; echo $$? > build/signoff-$$n.rc ) & \
 	done; wait; status=0; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff-$$n.txt; \
@@ -270,6 +274,50 @@ crossings-blocks: netlist layout bench/crossings.toml
 	  < build/crossings-blocks/runs.txt
 	python3 meas/crossings_table.py bench/crossings.toml build/crossings-blocks doc/crossings_blocks.md --blocks \
 	  --made "make crossings-blocks, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
+
+# bench/crossings_iq.toml includes signoff/sqdemod_iq.toml and adds the 60 crossings; typed out by
+# its generator.
+bench/crossings_iq.toml: tools/gen_crossings.py
+	python3 tools/gen_crossings.py --iq $@
+
+# The I/Q demodulator's benches at the crossings that bound them (a record outside CI): gain's low
+# end fs_v132_t70_rlow, nonlinearity sf_v114_t0_rhigh, leakage in power-down ff_v132_t70_rlow,
+# quadrature ss_v114_t0_rhigh and ff_v132_t0_rlow (as ss_cold and ff_cold). Every block extracted
+# (no --schematic), in the same way as `make crossings-blocks`: one line "CROSSING BENCH" a run,
+# xargs starts CROSSINGS_JOBS at once, each on one core with its own --out folder
+# build/iqrec/crossings/X/BENCH (exit status in BENCH.rc after it ends, output in BENCH.log).
+# Only the four leaf layouts that signoff/sqdemod_iq.toml reads are drawn first. Writes the record
+# doc/crossings_iq.md (meas/crossings_table.py --iq; fails if a run failed or a figure is missing).
+.PHONY: crossings-iq mismatch-iq
+IQ_LAYOUTS := layout-core layout-summer layout-cmfb layout-bias
+IQ_CROSSINGS := fs_v132_t70_rlow sf_v114_t0_rhigh ff_v132_t70_rlow ss_v114_t0_rhigh ff_v132_t0_rlow
+IQ_CROSSING_BENCHES := iq_dc iq_stb iq_pd iq_wake iq_quad
+crossings-iq: netlist $(IQ_LAYOUTS) bench/crossings_iq.toml
+	rm -rf build/iqrec/crossings
+	@mkdir -p build/iqrec/crossings
+	@for c in $(IQ_CROSSINGS); do for b in $(IQ_CROSSING_BENCHES); do echo "$$c $$b"; done; done \
+	  > build/iqrec/crossings/runs.txt
+	@xargs -P $(CROSSINGS_JOBS) -L 1 $(SHELL) -c 'd=build/iqrec/crossings/$$0; mkdir -p $$d; \
+	  signoff sim bench/crossings_iq.toml $$1 --corner $$0 -j 1 --out $$d/$$1 \
+	    > $$d/$$1.log 2>&1; rc=$$?; echo $$rc > $$d/$$1.rc; echo "== $$0 $$1: exit $$rc"' \
+	  < build/iqrec/crossings/runs.txt
+	python3 meas/crossings_table.py bench/crossings_iq.toml build/iqrec/crossings doc/crossings_iq.md --iq \
+	  --crossings "$(IQ_CROSSINGS)" --made "make crossings-iq, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
+
+# iq_dc4 at tt over 200 mismatch samples (fixed seeds, signoff sim's default draw), every block
+# extracted, MISMATCH_IQ_JOBS at once: the I/Q gain ratio G_Q/G_I, each channel's gain and output
+# offset (a record outside CI; sign-off judges the ratio on its own 40 samples). Output in
+# build/iqrec/mismatch.log, exit status in build/iqrec/mismatch.rc; writes doc/mismatch_iq.md
+# (meas/mismatch_table.py --iq; a failed run or sample still leaves its record, and fails).
+MISMATCH_IQ_JOBS ?= 4
+IQ_SAMPLES := 200
+mismatch-iq: netlist $(IQ_LAYOUTS)
+	rm -rf build/iqrec/mismatch build/iqrec/mismatch.log build/iqrec/mismatch.rc
+	@mkdir -p build/iqrec
+	signoff sim signoff/sqdemod_iq.toml iq_dc4 --corner tt --samples $(IQ_SAMPLES) -j $(MISMATCH_IQ_JOBS) \
+	  --out build/iqrec/mismatch > build/iqrec/mismatch.log 2>&1; echo $$? > build/iqrec/mismatch.rc
+	python3 meas/mismatch_table.py --iq build/iqrec doc/mismatch_iq.md --samples $(IQ_SAMPLES) \
+	  --made "make mismatch-iq, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
 
 # ft at ss_hot (the feedthrough row's corner) over 200 samples, dc at tt over 40 (offset, gain
 # spread); fixed seeds (signoff sim's default draw). A failed run still leaves its record.

@@ -1,9 +1,14 @@
 #!/usr/bin/env python3
 """Writes the crossings record (doc/crossings.md) from the runs of `make crossings`.
 
-Usage: python3 meas/crossings_table.py CONFIG RUNS OUT [--made TEXT] [--blocks]
+Usage: python3 meas/crossings_table.py CONFIG RUNS OUT [--made TEXT] [--blocks | --iq]
+                                      [--crossings "X Y ..."]
 With --blocks the benches are the drawn blocks' own (BLOCK_BENCHES, run without --schematic: every
-block extracted) and OUT the record doc/crossings_blocks.md.
+block extracted) and OUT the record doc/crossings_blocks.md. With --iq they are the I/Q
+demodulator's (IQ_BENCHES of bench/crossings_iq.toml, `make crossings-iq`, every block extracted:
+a run whose output does not state that it ran every block's extracted netlist is failed) against
+the rows of bench/sqdemod_iq.toml, and OUT the record doc/crossings_iq.md. --crossings takes only
+those crossings of CONFIG, in that order (each must be one of its [[corner]] entries).
 CONFIG is bench/crossings.toml: its own [[corner]] entries are the crossings, in its order. RUNS
 holds, for each crossing X and bench B of BENCHES, the folder RUNS/X/B (the --out of
 `signoff sim CONFIG B --corner X --schematic`), RUNS/X/B.rc (signoff sim's exit status, written
@@ -21,7 +26,8 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from simrecord import fmt, limit_text, margin, read_exit, read_run, sim_failure, sim_summary  # noqa: E402
+from simrecord import (SCHEMATIC_OF, fmt, limit_text, margin, read_exit, read_run,  # noqa: E402
+                       sim_failure, sim_summary)
 
 # Whole-circuit benches, then the block benches that move with the corner: the model bench
 # (meas/modelbench.py) runs the summer's and the core's block benches and the whole circuit's
@@ -108,6 +114,50 @@ BLOCK_MODE = {"title": "Crossings record of the drawn blocks", "make": "make cro
                         "held here at every crossing, and the CM loop's 30 dB design budget"}
 
 
+# --iq: the I/Q demodulator's benches at the crossings that bound them, every block extracted (`make
+# crossings-iq` -> doc/crossings_iq.md). Limits: the rows of bench/sqdemod_iq.toml; the CM loop's
+# 30 dB as in the single channel's records (design budget); outputs in power-down recorded (no I/Q row).
+IQ_BENCHES = ["iq_dc", "iq_stb", "iq_pd", "iq_wake", "iq_quad"]
+IQ_FIGURES = [
+    ("iq_dc", "gain_i", "in-phase gain, four-point DC", "1/V", 2.0, 6.0, SPEC),
+    ("iq_dc", "gain_q", "quadrature gain, four-point DC", "1/V", 2.0, 6.0, SPEC),
+    ("iq_dc", "nl_i_pct", "in-phase nonlinearity", "% of FS", None, 4.0, SPEC),
+    ("iq_dc", "nl_q_pct", "quadrature nonlinearity", "% of FS", None, 4.0, SPEC),
+    ("iq_stb", "pm_i_deg", "in-phase CM loop phase margin", "deg", 55.0, None, SPEC),
+    ("iq_stb", "pm_q_deg", "quadrature CM loop phase margin", "deg", 55.0, None, SPEC),
+    ("iq_stb", "dc_gain_i_db", "in-phase CM loop DC gain", "dB", 30.0, None, BUDGET),
+    ("iq_stb", "dc_gain_q_db", "quadrature CM loop DC gain", "dB", 30.0, None, BUDGET),
+    ("iq_pd", "idd_ua", "supply current in power-down", "uA", None, 1.0, SPEC),
+    ("iq_pd", "out_mv", "outputs in power-down, from vss", "mV", None, None, None),
+    ("iq_wake", "t_wake_i_us", "in-phase wake-up from power-down", "us", None, 20.0, SPEC),
+    ("iq_wake", "t_wake_q_us", "quadrature wake-up from power-down", "us", None, 20.0, SPEC),
+    ("iq_quad", "q_in_i_pct", "Q in I, offset-free, 10 MHz", "%", None, 1.7, SPEC),
+    ("iq_quad", "i_in_q_pct", "I in Q, offset-free, 10 MHz", "%", None, 1.7, SPEC),
+    ("iq_quad", "quad_pct", "quadrature, the worse", "%", None, 1.7, SPEC),
+]
+IQ_RUN_COMMAND = ("signoff sim bench/crossings_iq.toml BENCH --corner X -j 1 "
+                  "--out build/iqrec/crossings/X/BENCH")
+# What each crossing of `make crossings-iq` bounds (the name: process, supply in cV, temperature, poly).
+IQ_BOUNDS = {
+    "fs_v132_t70_rlow": "gain, low end",
+    "sf_v114_t0_rhigh": "nonlinearity",
+    "ff_v132_t70_rlow": "leakage in power-down",
+    "ss_v114_t0_rhigh": "quadrature, like ss_cold",
+    "ff_v132_t0_rlow": "quadrature, like ff_cold",
+}
+IQ_MODE = {"title": "Crossings record of the I/Q demodulator", "make": "make crossings-iq",
+           "runs": "build/iqrec/crossings", "out": "doc/crossings_iq.md", "flag": " --iq",
+           "config": "bench/crossings_iq.toml", "generator": "tools/gen_crossings.py --iq",
+           "extracted": True,
+           "netlists": "Kit models of each crossing; every block its extracted layout (C only), the I/Q "
+                       "top level (spice/sqdemod_iq.spice) with its estimated wire loads, as "
+                       "signoff/sqdemod_iq.toml builds it.",
+           "limits": "the rows of bench/sqdemod_iq.toml (gain 2 .. 6 /V, nonlinearity <= 4 %, phase "
+                     "margin >= 55 deg, power-down supply current <= 1 uA, wake-up <= 20 us, "
+                     "quadrature <= 1.7 %), held here at every crossing, and the CM loop's 30 dB design "
+                     "budget (no I/Q row holds the outputs in power-down)"}
+
+
 class ConfigError(Exception):
     pass
 
@@ -127,13 +177,37 @@ def crossings(config):
     return names
 
 
-def load_runs(runs_dir, names, benches=BENCHES):
-    """(crossing, bench) -> Run; a run with a bad exit status is failed whatever it printed."""
+def select(names, wanted):
+    """The crossings named in wanted (a list), in its order; each must be one of names."""
+    unknown = [w for w in wanted if w not in names]
+    if unknown:
+        raise ConfigError(f"not a crossing of the configuration: {', '.join(unknown)}")
+    if not wanted or len(set(wanted)) != len(wanted):
+        raise ConfigError("--crossings is empty or repeats a crossing")
+    return list(wanted)
+
+
+def extracted_failure(summary):
+    """Why a run that finished did not run every block extracted (from its summary line); None
+    if it did."""
+    if summary is None:
+        return "its output does not state the netlists it ran"
+    m = SCHEMATIC_OF.match(summary)
+    if m:
+        return f"ran {m.group('cells').strip()} as schematic, not every block extracted"
+    return None
+
+
+def load_runs(runs_dir, names, benches=BENCHES, extracted=False):
+    """(crossing, bench) -> Run; a run with a bad exit status is failed whatever it printed; with
+    extracted, so is one that does not state that every block ran extracted."""
     out = {}
     for x in names:
         for b in benches:
             base = os.path.join(runs_dir, x, b)
             why = sim_failure(base + ".rc", base + ".log")
+            if why is None and extracted:
+                why = extracted_failure(sim_summary(base + ".log"))
             run = read_run(os.path.join(base, "spec", b, x), failure=why)
             run.row_missed = why is None and read_exit(base + ".rc")[0] == 1
             out[(x, b)] = run
@@ -180,16 +254,20 @@ def cell_text(f, miss):
     return f"**{fmt(f.value)} miss**" if miss else fmt(f.value)
 
 
-def render(names, runs, rows, made, summaries):
+def render(names, runs, rows, made, summaries, subset=False):
     n_runs = len(runs)
     failed_runs = [(k, r.failure) for k, r in runs.items() if r.failure is not None]
+    config = MODE.get("config", "bench/crossings.toml")
+    flag = MODE["flag"] + (f' --crossings "{" ".join(names)}"' if subset else "")
+    which = (f"{len(names)} crossings named below, of the 60 of {config}" if subset
+             else f"{len(names)} crossings of {config}")
     out = [
         "<!-- Generated by meas/crossings_table.py; do not edit by hand. -->",
         f"# {MODE['title']}",
         "",
-        f"Generated by meas/crossings_table.py (`python3 meas/crossings_table.py bench/crossings.toml "
-        f"{MODE['runs']} {MODE['out']}{MODE['flag']}`) from the runs of `{MODE['make']}`: at each of the "
-        f"{len(names)} crossings of bench/crossings.toml (tools/gen_crossings.py: process tt ss ff sf fs, "
+        f"Generated by meas/crossings_table.py (`python3 meas/crossings_table.py {config} "
+        f"{MODE['runs']} {MODE['out']}{flag}`) from the runs of `{MODE['make']}`: at each of the "
+        f"{which} ({MODE.get('generator', 'tools/gen_crossings.py')}: process tt ss ff sf fs, "
         "supply 1.14 and 1.32 V, 0 and 70 C, poly resistance and capacitance low, typical, high), "
         f"the benches {', '.join(BENCHES)}, each run as `{RUN_COMMAND}`.",
         "",
@@ -201,6 +279,21 @@ def render(names, runs, rows, made, summaries):
         "or printed no readable figure: it is not a pass. **miss** marks a value outside its "
         f"limit. Limits: {MODE['limits']}; figures with no limit are recorded.",
         "",
+    ]
+    if subset:
+        out += ["## Crossings", "", "| crossing | process | supply | temperature | poly R and C | bounds |",
+                "|---|---|---|---|---|---|"]
+        for x in names:
+            parts = x.split("_")
+            if len(parts) == 4 and parts[1][:1] == "v" and parts[2][:1] == "t" and parts[3][:1] == "r":
+                proc, vdd = parts[0], f"{int(parts[1][1:]) / 100:g} V"
+                temp, poly = f"{parts[2][1:]} C", parts[3][1:]
+            else:
+                proc = vdd = temp = poly = "(not read from the name)"
+            out.append(f"| {x} | {proc} | {vdd} | {temp} | {poly} | "
+                       f"{IQ_BOUNDS.get(x, 'not stated') if MODE is IQ_MODE else ''} |")
+        out.append("")
+    out += [
         "## Worst crossing of each figure",
         "",
         "| figure | bench.name | unit | limit | source | worst | at | least .. greatest | status |",
@@ -218,6 +311,15 @@ def render(names, runs, rows, made, summaries):
             else f"**{r['status']}**"
         out.append(f"| {r['label']} | {r['bench']}.{r['name']} | {r['unit']} | {lim} | "
                    f"{r['source'] or 'record'} | {worst} | {at} | {span} | {status} |")
+    out += ["", "## Misses", ""]
+    misses = [(x, r, f) for r in rows for x, f, m in r["cells"] if m]
+    if misses:
+        out += ["| crossing | figure | value | limit | source |", "|---|---|---|---|---|"]
+        out += [f"| {x} | {r['bench']}.{r['name']} | {fmt(f.value)} {r['unit']} | "
+                f"{limit_text(r['lo'], r['hi'])} | {r['source']} |" for x, r, f in misses]
+    else:
+        out.append("None: every figure that was read is within its limit (failed cells are listed "
+                   "below and are not passes).")
     for bench in BENCHES:
         brows = [r for r in rows if r["bench"] == bench]
         if not brows:
@@ -256,18 +358,27 @@ def main(argv=None):
     p.add_argument("out")
     p.add_argument("--made", default="the last `make crossings` (date not given)",
                    help="which run made the folders (date, tree), for the record's header")
-    p.add_argument("--blocks", action="store_true",
-                   help="the drawn blocks' own benches (make crossings-blocks) instead")
+    mode = p.add_mutually_exclusive_group()
+    mode.add_argument("--blocks", action="store_true",
+                      help="the drawn blocks' own benches (make crossings-blocks) instead")
+    mode.add_argument("--iq", action="store_true",
+                      help="the I/Q demodulator's benches (make crossings-iq) instead")
+    p.add_argument("--crossings", help="only these crossings of CONFIG, in this order "
+                   "(names separated by spaces or commas)")
     args = p.parse_args(argv)
     global BENCHES, FIGURES, RUN_COMMAND, MODE
     if args.blocks:
         BENCHES, FIGURES, RUN_COMMAND, MODE = BLOCK_BENCHES, BLOCK_FIGURES, BLOCK_RUN_COMMAND, BLOCK_MODE
+    if args.iq:
+        BENCHES, FIGURES, RUN_COMMAND, MODE = IQ_BENCHES, IQ_FIGURES, IQ_RUN_COMMAND, IQ_MODE
     try:
         names = crossings(args.config)
+        if args.crossings is not None:
+            names = select(names, args.crossings.replace(",", " ").split())
     except ConfigError as exc:
         print(f"crossings_table.py: error: {exc}", file=sys.stderr)
         return 2
-    runs = load_runs(args.runs, names, BENCHES)
+    runs = load_runs(args.runs, names, BENCHES, extracted=MODE.get("extracted", False))
     rows = summarise(names, runs, FIGURES)
     counts = {}
     for x in names:
@@ -275,7 +386,8 @@ def main(argv=None):
             s = sim_summary(os.path.join(args.runs, x, b + ".log"))
             if s:
                 counts[s] = counts.get(s, 0) + 1
-    text = render(names, runs, rows, args.made, sorted(counts.items()))
+    text = render(names, runs, rows, args.made, sorted(counts.items()),
+                  subset=args.crossings is not None)
     try:
         with open(args.out, "w", encoding="utf-8") as fh:
             fh.write(text)

@@ -93,11 +93,11 @@ def ngspice(deck, cwd):
     return log
 
 
-def demod_gain(path):
+def demod_gain(path, vector="vout"):
     try:
         data = sqmeas.read_wrdata(path)
         t = sqmeas._scale(data, "time", path)
-        vout = sqmeas._vector(data, "vout", path)
+        vout = sqmeas._vector(data, vector, path)
         return sqmeas.demod_figures(t, vout, FC, AMPLITUDE, AMPLITUDE, SETTLE_PERIODS)
     except sqmeas.MeasError as err:
         raise BenchError(str(err)) from err
@@ -243,11 +243,38 @@ def model_ac_bench(root, folder, header, netlist, temp_c, vdd):
     }
 
 
+def model_iq_bench(root, folder, header, netlist, temp_c, vdd):
+    """The I/Q model rows at one corner: two model instances on shared sensor pins against the
+    I/Q top level's transistors, each channel's 10 MHz demodulated gain (V1, V2, V3 in phase)."""
+    _, _, params = extract(root, folder, header, netlist, temp_c)
+    deck = compose(os.path.join(root, "model", "demod_iq.sp"),
+                   os.path.join(folder, "model_demod_iq.sp"), corner_lines(temp_c, vdd))
+    ngspice(deck, folder)
+    deck = compose(os.path.join(root, "bench", "iq_demod.sp"), os.path.join(folder, "iq_demod.sp"),
+                   cell_lines(header, netlist))
+    ngspice(deck, folder)
+    figures = {}
+    for ch in ("i", "q"):
+        model = demod_gain(os.path.join(folder, "model_demod_iq.txt"), "vout" + ch)
+        if model["periods"] < MODEL_PERIODS:
+            raise BenchError(f"the model's record holds {model['periods']} periods, "
+                             f"not {MODEL_PERIODS}")
+        transistors = demod_gain(os.path.join(folder, "iq_demod.txt"), "vout" + ch)
+        figures[f"gain_err_{ch}_pct"] = relative_pct(model["gain"], transistors["gain"])
+        figures[f"model_gain_{ch}"] = model["gain"]
+        figures[f"tr_gain_{ch}"] = transistors["gain"]
+    figures["gain_err_pct"] = max(figures["gain_err_i_pct"], figures["gain_err_q_pct"])
+    figures["rin_kohm"] = params["rin"] / 1e3
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--root", default=os.getcwd())
     parser.add_argument("--ac", action="store_true",
                         help="bench model_ac: the bandwidth of model and transistors, not the row")
+    parser.add_argument("--iq", action="store_true",
+                        help="bench iq_model: two model instances against the I/Q top level")
     args = parser.parse_args(argv)
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
     missing = [n for n in names if not os.environ.get(n)]
@@ -256,7 +283,7 @@ def main(argv=None):
         return 2
     env = os.environ
     try:
-        bench = model_ac_bench if args.ac else model_bench
+        bench = model_ac_bench if args.ac else model_iq_bench if args.iq else model_bench
         figures = bench(os.path.abspath(args.root), os.path.abspath(env["SIGNOFF_DIR"]),
                               env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                               float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]))

@@ -398,3 +398,141 @@ class Blocks(unittest.TestCase):
         rc, text, out = self.cli()
         self.assertEqual(rc, 1)
         self.assertIn("failed", text)
+
+
+# Figures of the I/Q demodulator's benches (--iq), all met (post: meas/iqmeas.py; iq_pd: the deck).
+IQ_GOOD = {
+    "iq_dc": dict(post={"gain_i": 3.2, "nl_i_pct": 1.5, "fs_i_mv": 33.0, "offset_i_mv": 0.0,
+                        "gain_q": 3.2, "nl_q_pct": 1.5, "fs_q_mv": 33.0, "offset_q_mv": 0.0}),
+    "iq_stb": dict(post={"pm_i_deg": 70.0, "ugf_i_mhz": 3.0, "dc_gain_i_db": 38.0, "pm_q_deg": 70.0,
+                         "ugf_q_mhz": 3.0, "dc_gain_q_db": 38.0, "pm_deg": 70.0}),
+    "iq_pd": dict(run={"idd_ua": 0.1, "ipd_na": 0.0, "out_mv": 0.04}),
+    "iq_wake": dict(post={"t_wake_i_us": 1.0, "woke_i": 1, "t_wake_q_us": 1.0, "woke_q": 1,
+                          "t_wake_us": 1.0}),
+    "iq_quad": dict(post={"q_in_i_pct": 0.6, "i_in_q_pct": 0.6, "quad_pct": 0.6, "gain_i": 3.3,
+                          "gain_q": 3.3, "periods": 40}),
+}
+EXTRACTED_LOG = "Not a sign-off. Configured netlists; runs in x\n"
+
+
+class IQ(unittest.TestCase):
+    """--iq: the I/Q demodulator's benches at a few named crossings, every block extracted."""
+
+    def setUp(self):
+        self._tmp = tempfile.TemporaryDirectory()
+        self.dir = self._tmp.name
+        self.runs = os.path.join(self.dir, "runs")
+        self.config = os.path.join(self.dir, "crossings_iq.toml")
+        # three crossings in the configuration; the record takes two, in its own order
+        with open(self.config, "w") as fh:
+            for n in ("tt_v114_t0_rlow", "sf_v114_t0_rhigh", "fs_v132_t70_rlow"):
+                fh.write(f'[[corner]]\nname = "{n}"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n\n')
+        self.names = ["fs_v132_t70_rlow", "sf_v114_t0_rhigh"]
+        for x in self.names:
+            for b in IQ_GOOD:
+                self.write(x, b)
+
+    def tearDown(self):
+        self._tmp.cleanup()
+
+    def write(self, x, b, extra=None, rc="0", log=EXTRACTED_LOG):
+        d = os.path.join(self.runs, x, b, "spec", b, x)
+        os.makedirs(d, exist_ok=True)
+        # extra replaces figures where the bench prints them: its post script, or else its deck
+        where = "post" if "post" in IQ_GOOD[b] else "run"
+        run = dict(IQ_GOOD[b].get("run", {}), **(extra or {} if where == "run" else {}))
+        post = dict(IQ_GOOD[b].get("post", {}), **(extra or {} if where == "post" else {}))
+        with open(os.path.join(d, "run.log"), "w") as fh:
+            fh.write("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+            fh.writelines(f"{k} = {v}\n" for k, v in run.items())
+        if post:
+            with open(os.path.join(d, "post.log"), "w") as fh:
+                fh.writelines(f"{k} = {v}\n" for k, v in post.items())
+        rc_path = os.path.join(self.runs, x, b + ".rc")
+        if rc is None:
+            os.remove(rc_path)                           # the run never finished
+        else:
+            with open(rc_path, "w") as fh:
+                fh.write(f"{rc}\n")
+        with open(os.path.join(self.runs, x, b + ".log"), "w") as fh:
+            fh.write(f"{b} {x}: ...\n{log}")
+
+    def cli(self, crossings=None):
+        out = os.path.join(self.dir, "crossings_iq.md")
+        if os.path.exists(out):
+            os.remove(out)
+        p = subprocess.run([sys.executable, SCRIPT, self.config, self.runs, out, "--made", "test",
+                            "--iq", "--crossings", crossings or " ".join(self.names)],
+                           capture_output=True, text=True, timeout=60)
+        return p.returncode, (open(out).read() if os.path.exists(out) else ""), p.stdout, p.stderr
+
+    def row(self, text, bench, x):
+        section = text.split(f"## Bench {bench}\n")[1].split("\n## ")[0]
+        rows = [ln for ln in section.splitlines() if ln.startswith(f"| {x} |")]
+        self.assertEqual(len(rows), 1)
+        return rows[0]
+
+    def test_known_answer(self):
+        rc, text, out, err = self.cli()
+        self.assertEqual(rc, 0, err)
+        self.assertIn("# Crossings record of the I/Q demodulator", text)
+        self.assertIn('--iq --crossings "fs_v132_t70_rlow sf_v114_t0_rhigh"', text)
+        self.assertIn("signoff sim bench/crossings_iq.toml BENCH --corner X -j 1", text)
+        self.assertIn("| fs_v132_t70_rlow | fs | 1.32 V | 70 C | low | gain, low end |", text)
+        self.assertIn("iq_dc.gain_i: met worst 3.2 at fs_v132_t70_rlow", out)
+        self.assertIn("iq_pd.out_mv: recorded", out)
+        self.assertIn("Configured netlists (10 runs)", text)
+        self.assertNotIn("tt_v114_t0_rlow", text)        # not asked for
+        self.assertEqual(self.row(text, "iq_quad", "sf_v114_t0_rhigh"), "| sf_v114_t0_rhigh | 0.6 | 0.6 | 0.6 |")
+
+    def test_worst_in_both_orders(self):
+        a, b = self.names
+        for low, high in ((a, b), (b, a)):
+            self.write(low, "iq_stb", {"pm_q_deg": 56.0})
+            self.write(high, "iq_stb", {"pm_q_deg": 80.0})
+            self.write(low, "iq_quad", {"quad_pct": 0.2})
+            self.write(high, "iq_quad", {"quad_pct": 1.1})
+            rc, _, out, err = self.cli()
+            self.assertEqual(rc, 0, err)
+            self.assertIn(f"iq_stb.pm_q_deg: met worst 56 at {low}", out)
+            self.assertIn(f"iq_quad.quad_pct: met worst 1.1 at {high}", out)
+
+    def test_miss_is_listed_with_its_figure(self):
+        self.write("sf_v114_t0_rhigh", "iq_dc", {"nl_q_pct": 4.3}, rc="1",
+                   log="row nonlinearity_q, missed: 4.3 % (at most 4) at sf_v114_t0_rhigh\n"
+                       + EXTRACTED_LOG)
+        rc, text, out, _ = self.cli()
+        self.assertEqual(rc, 0)                          # a miss is a finding, not a failed run
+        self.assertIn("iq_dc.nl_q_pct: missed at 1 of 2", out)
+        self.assertIn("| sf_v114_t0_rhigh | iq_dc.nl_q_pct | 4.3 % of FS | <= 4 | specification |",
+                      text)
+        self.assertIn("**4.3 miss**", self.row(text, "iq_dc", "sf_v114_t0_rhigh"))
+
+    def test_schematic_run_is_failed(self):
+        self.write("fs_v132_t70_rlow", "iq_pd",
+                   log="Not a sign-off. Schematic of summer, core, cmfb, bias; runs in x\n")
+        rc, text, _, _ = self.cli()
+        self.assertEqual(rc, 1)
+        self.assertIn("**failed**", self.row(text, "iq_pd", "fs_v132_t70_rlow"))
+        self.assertIn("not every block extracted", text)
+
+    def test_missing_and_garbled_fail(self):
+        self.write("fs_v132_t70_rlow", "iq_wake", rc=None)
+        self.write("sf_v114_t0_rhigh", "iq_quad", {"quad_pct": "nan"})
+        rc, text, out, _ = self.cli()
+        self.assertEqual(rc, 1)
+        self.assertIn("**failed**", self.row(text, "iq_wake", "fs_v132_t70_rlow"))
+        self.assertIn("iq_quad.quad_pct: FAILED", out)
+        self.assertNotIn("iq_wake.t_wake_i_us: met", out)
+
+    def test_crossing_not_run_is_failed(self):
+        rc, text, _, _ = self.cli("fs_v132_t70_rlow tt_v114_t0_rlow")
+        self.assertEqual(rc, 1)
+        self.assertIn("| tt_v114_t0_rlow | tt | 1.14 V | 0 C | low | not stated |", text)
+        self.assertIn("**failed**", self.row(text, "iq_dc", "tt_v114_t0_rlow"))
+
+    def test_unknown_crossing_is_an_error(self):
+        rc, text, _, err = self.cli("fs_v132_t70_rlow nokit_v120_t27_rtyp")
+        self.assertEqual(rc, 2)
+        self.assertIn("nokit_v120_t27_rtyp", err)
+        self.assertEqual(text, "")

@@ -167,3 +167,127 @@ class Failures(FakeSamples):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class IQ(unittest.TestCase):
+    """--iq: iq_dc4 samples as `make mismatch-iq` leaves them (RUNS/mismatch/spec/iq_dc4/tt_sample_K,
+    RUNS/mismatch.rc and .log)."""
+    # ratios: 1.0 and 0.95 within +-10 %, 1.12 and 0.85 outside; mean 0.98,
+    # sigma sqrt((0.02^2 + 0.14^2 + 0.03^2 + 0.13^2) / 3) = sqrt(0.0126)
+    RATIO = [1.0, 1.12, 0.95, 0.85]
+    # gain_i 3, 4, 5, 4: mean 4, sigma sqrt(2/3), sigma/mean 0.2041; gain_q 3.2 each
+    GAIN_I = [3.0, 4.0, 5.0, 4.0]
+    # offset_i 1, -3, 2, 0 mV: mean 0, sigma sqrt(14/3), largest magnitude sample 2
+    OFF_I = [1.0, -3.0, 2.0, 0.0]
+
+    def setUp(self):
+        self._tmp = tempfile.TemporaryDirectory()
+        self.runs = os.path.join(self._tmp.name, "iqrec")
+        self.out = os.path.join(self._tmp.name, "mismatch_iq.md")
+        self.write_all()
+        self.log("Not a sign-off. Configured netlists; runs in x\n")
+
+    def tearDown(self):
+        self._tmp.cleanup()
+
+    def log(self, text, rc="0"):
+        with open(os.path.join(self.runs, "mismatch.log"), "w") as fh:
+            fh.write(text)
+        with open(os.path.join(self.runs, "mismatch.rc"), "w") as fh:
+            fh.write(rc + "\n")
+
+    def sample(self, k, ratio, gi, oi, ratio_ok=None, gq=3.2, oq=0.5):
+        d = os.path.join(self.runs, "mismatch", "spec", "iq_dc4", f"tt_sample_{k}")
+        os.makedirs(d, exist_ok=True)
+        with open(os.path.join(d, "run.sp"), "w") as fh:
+            fh.write(f"* run\n.option seed={k} \n.end\n")
+        with open(os.path.join(d, "run.log"), "w") as fh:
+            fh.write(f"offset_i_mv = {oi}\noffset_q_mv = {oq}\n")
+        ok = int(abs(ratio - 1) <= 0.1) if ratio_ok is None else ratio_ok
+        with open(os.path.join(d, "post.log"), "w") as fh:
+            fh.write(f"gain_i = {gi}\ngain_q = {gq}\nratio = {ratio}\nratio_ok = {ok}\n")
+
+    def write_all(self, ratios=None, offsets=None):
+        shutil.rmtree(os.path.join(self.runs, "mismatch"), ignore_errors=True)
+        for k, (r, g, o) in enumerate(zip(ratios or self.RATIO, self.GAIN_I, offsets or self.OFF_I), 1):
+            self.sample(k, r, g, o)
+
+    def record(self, *extra, n=4):
+        args = [sys.executable, SCRIPT, "--iq", self.runs, self.out, "--made", "test"]
+        args += list(extra) if extra else ["--samples", str(n)]
+        if os.path.exists(self.out):
+            os.remove(self.out)
+        p = subprocess.run(args, capture_output=True, text=True, timeout=60)
+        text = open(self.out).read() if os.path.exists(self.out) else ""
+        return p.returncode, text, p.stderr
+
+    def cell(self, text, label, col=2):
+        lines = [ln for ln in text.splitlines() if ln.startswith(f"| {label} |")]
+        self.assertEqual(len(lines), 1, label)
+        return lines[0].split("|")[col].strip()
+
+    def test_known_answers(self):
+        rc, text, err = self.record()
+        self.assertEqual(rc, 0, err)
+        self.assertIn("# Mismatch record of the I/Q demodulator", text)
+        self.assertIn("signoff sim signoff/sqdemod_iq.toml iq_dc4 --corner tt --samples 4", text)
+        self.assertTrue(self.cell(text, "samples with G_Q/G_I within +-10 %").startswith("2 of 4 = 0.5"))
+        self.assertEqual(self.cell(text, "ratio, mean"), "0.98")
+        self.assertEqual(self.cell(text, "ratio, sigma"), f"{math.sqrt(0.0126):.4g}")
+        self.assertEqual(self.cell(text, "ratio, least"), "0.85 (sample 4, seed 4)")
+        self.assertEqual(self.cell(text, "ratio, greatest"), "1.12 (sample 2, seed 2)")
+        self.assertEqual(self.cell(text, "gain, mean"), "4 1/V")
+        self.assertEqual(self.cell(text, "gain, mean", 3), "3.2 1/V")
+        self.assertEqual(self.cell(text, "gain, sigma/mean"), f"{math.sqrt(2 / 3) / 4:.4g}")
+        self.assertEqual(self.cell(text, "gain, sigma/mean", 3), "0")
+        self.assertEqual(self.cell(text, "output offset, mean"), "0 mV")
+        self.assertEqual(self.cell(text, "output offset, sigma"), f"{math.sqrt(14 / 3):.4g} mV")
+        self.assertEqual(self.cell(text, "output offset, largest magnitude"), "-3 mV (sample 2, seed 2)")
+
+    def test_worst_in_both_orders(self):
+        for offsets, k in (([4.0, -5.0, 1.0, 0.0], 2), ([-5.0, 4.0, 1.0, 0.0], 1)):
+            for ratios, lo, hi in (([0.8, 1.0, 1.0, 1.3], 1, 4), ([1.3, 1.0, 1.0, 0.8], 4, 1)):
+                self.write_all(ratios, offsets)
+                rc, text, err = self.record()
+                self.assertEqual(rc, 0, err)
+                self.assertTrue(self.cell(text, "output offset, largest magnitude").startswith(
+                    f"-5 mV (sample {k},"))
+                self.assertTrue(self.cell(text, "ratio, least").startswith(f"0.8 (sample {lo},"))
+                self.assertTrue(self.cell(text, "ratio, greatest").startswith(f"1.3 (sample {hi},"))
+
+    def test_missing_sample_counts_outside_and_fails(self):
+        shutil.rmtree(os.path.join(self.runs, "mismatch", "spec", "iq_dc4", "tt_sample_1"))
+        rc, text, _ = self.record()
+        self.assertEqual(rc, 1)
+        self.assertTrue(self.cell(text, "samples with G_Q/G_I within +-10 %").startswith("1 of 4"))
+        self.assertIn("**Sample 1 failed**", text)
+
+    def test_garbled_ratio_fails(self):
+        self.sample(3, "nan", 5.0, 2.0, ratio_ok=1)
+        rc, text, _ = self.record()
+        self.assertEqual(rc, 1)
+        self.assertIn("**Sample 3 failed**", text)
+        self.assertTrue(self.cell(text, "samples with G_Q/G_I within +-10 %").startswith("1 of 4"))
+
+    def test_ratio_ok_against_its_ratio_fails(self):
+        self.sample(2, 1.12, 4.0, -3.0, ratio_ok=1)
+        rc, text, _ = self.record()
+        self.assertEqual(rc, 1)
+        self.assertIn("ratio_ok printed against its own ratio in samples 2", text)
+
+    def test_schematic_or_failed_run_fails(self):
+        self.log("Not a sign-off. Schematic of summer, core, cmfb, bias; runs in x\n")
+        rc, text, _ = self.record()
+        self.assertEqual(rc, 1)
+        self.assertIn("not the record's netlists", text)
+        self.log("Not a sign-off. Configured netlists; runs in x\n", rc="2")
+        rc, text, _ = self.record()
+        self.assertEqual(rc, 1)
+        self.assertIn("**Run failed**", text)
+
+    def test_arguments(self):
+        self.assertEqual(self.record("--samples", "0")[0], 2)
+        self.assertEqual(self.record("--ft-samples", "3")[0], 2)
+        p = subprocess.run([sys.executable, SCRIPT, self.runs, self.out, "--samples", "4"],
+                           capture_output=True, text=True, timeout=60)
+        self.assertEqual(p.returncode, 2)

@@ -1,0 +1,27 @@
+* iq_demod: I/Q top level demodulating 10 MHz carriers; V1, V2 and V3 at 100 mV, all in phase
+* each channel's gain = 2*mean(Vout)/(A1*A2) over whole periods after 20 periods (meas/modelbench.py --iq)
+.include bench/drive.inc
+.include spice/sqdemod_iq.spice
+vdd vdd 0 {vdd}
+vc c 0 0.78
+vv1 a1 c dc 0 sin(0 0.1 10meg 0 0 0)
+vv2 a2 c dc 0 sin(0 0.1 10meg 0 0 0)
+xd1 c a1 in1p in1n bal1k
+xd2 c a2 in2p in2n bal1k
+xd3 c a2 in3p in3n bal1k
+xdut vdd 0 in1p in1n in2p in2n in3p in3n outip outin outqp outqn 0 sqdemod_iq
+coip outip 0 1p
+coin outin 0 1p
+coqp outqp 0 1p
+coqn outqn 0 1p
+.save v(outip) v(outin) v(outqp) v(outqn)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.5n 4u 0 0.5n
+let vouti = v(outip) - v(outin)
+let voutq = v(outqp) - v(outqn)
+wrdata iq_demod.txt vouti voutq
+.endc
+.end

@@ -12,8 +12,8 @@ Each subcommand prints `name = value` lines, or one error on stderr, a non-zero 
 - `idd FILE --from-us T0 --to-us T1`: `idd_ua` = time-weighted mean |idd| over the window. Tests: `python3 -m unittest discover -s tests/meas -t .` (tests/meas/test_sqmodel.py compiles the model with OpenVAF and runs it in ngspice; tests/meas/test_sqmodel_pd.py runs its power-down pin: outputs and supply current with pd high, the wake-up's time constant, pd low as without the pin)
 
 Record generators (read the `name = value` lines that `signoff sim` runs printed, via `meas/simrecord.py`; a run that failed, or printed no figure or a garbled one, is marked failed and never read as a pass; they exit 1 after writing when any run failed):
-- `crossings_table.py CONFIG RUNS OUT`: `doc/crossings.md` from `make crossings`: each figure of dc, startup, stb, op, model, blk_bias, pd and wake at each crossing of CONFIG against the specification's limit, the design budget or the design aim (the quad's least full-scale overdrive), misses marked, and the worst crossing of each (least margin to the nearer limit; the first crossing in CONFIG's order on a tie).
-- `mismatch_table.py RUNS OUT --ft-samples N --dc-samples M`: `doc/mismatch.md` from `make mismatch`: yield (share of the N samples with ft_pct <= 5 %, failed samples counting against it), the worst sample with its index and seed, mean and sigma (n - 1) of ft_pct; mean and sigma of offset_mv, mean, sigma and sigma/mean of the gain over the M dc samples.
+- `crossings_table.py CONFIG RUNS OUT`: `doc/crossings.md` from `make crossings`: each figure of dc, startup, stb, op, model, blk_bias, pd and wake at each crossing of CONFIG against the specification's limit, the design budget or the design aim (the quad's least full-scale overdrive), misses marked, and the worst crossing of each (least margin to the nearer limit; the first crossing in CONFIG's order on a tie). `--blocks`: each drawn block's own bench (`make crossings-blocks`, doc/crossings_blocks.md). `--iq`: the I/Q demodulator's iq_dc, iq_stb, iq_pd, iq_wake and iq_quad (`make crossings-iq`, bench/crossings_iq.toml, doc/crossings_iq.md) against the rows of bench/sqdemod_iq.toml, a run that does not state every block extracted marked failed. `--crossings "X Y ..."`: only those crossings of CONFIG, in that order (an unknown name exits 2); the record lists what each bounds and every miss with its figure.
+- `mismatch_table.py RUNS OUT --ft-samples N --dc-samples M`: `doc/mismatch.md` from `make mismatch`: yield (share of the N samples with ft_pct <= 5 %, failed samples counting against it), the worst sample with its index and seed, mean and sigma (n - 1) of ft_pct; mean and sigma of offset_mv, mean, sigma and sigma/mean of the gain over the M dc samples. `--iq RUNS OUT --samples N`: `doc/mismatch_iq.md` from `make mismatch-iq` (iq_dc4 at tt in RUNS/mismatch): the I/Q gain ratio G_Q/G_I (samples within +-10 %, a sample without a ratio counting outside; mean, sigma, least, greatest), each channel's gain (mean, sigma, sigma/mean) and output offset (mean, sigma, largest magnitude); a run that does not state every block extracted, or a printed ratio_ok that disagrees with its ratio, fails.
 - `extracted_table.py RUNS OUT`: `doc/extracted.md` from `make extracted`: the three sign-off runs of the specification check (core alone extracted, bench/core_extracted.toml; all four extracted, signoff/sqdemod.toml; the macro, signoff/macro.toml), read from each run's spec/values.csv and report.json; every whole-circuit row at each corner, core alone against all four, the difference in %, the all-four figure's status against the limits (binding at the row's corners, recorded elsewhere, stretch rows gating nothing), and the macro's gain beside the all-four gain against macro_gain's limits; a missing run or file, a row without a value, a garbled line or a figure on another view's netlists is marked failed, and the script exits 1.
 - `noise_table.py RUNS OUT`: `doc/noise.md` from `make noise` (benches noise_sum and noise_res at tt): reads the per-generator summary noise_sum.raw (each generator's output-noise amplitude at 100 kHz), groups the generators' powers (squares of their totals) by block (summing resistors, followers, sinks, well junctions, quad, loads, cmfb, bias, bench source resistors, other; the core's devices named from the run's core netlist by their nets) and by mechanism (thermal: .id .rd .rs .rg .rb* and a resistor's _thermal; 1/f: .1overf, _1overf; gate: .ig*), refers each to the differential V1 input as 2 x output/|dVout/dV1| (|dVout/dV1| = onoise/inoise), and sets each group beside its hand equation from the deck's operating-point and small-signal figures, with the floor at the specification's limits and the one-resistor check (.noise against sqrt(4kTR)). It fails, writing nothing, on a failed run, a missing or empty file, an unparsed line or vector, a missing onoise or inoise total, a generator whose parts do not add up to its total, generators that do not add up to onoise squared within 1 %, or a missing figure.
 
