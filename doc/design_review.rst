@@ -350,8 +350,7 @@ Review of the plan beyond the first release (N1..N5)
 ----------------------------------------------------
 
 Findings on the plan's steps 1 to 4 (noise and margins, power-down, every block drawn, quadrature
-channel). Steps 1 to 3 are built; N5 belongs to the quadrature channel, not built yet, on
-signoff/pending.
+channel). Steps 1 to 4 are built; N5 is covered by the quadrature channel's ratio row.
 
 .. list-table::
    :header-rows: 1
@@ -421,9 +420,70 @@ signoff/pending.
    * - N5
      - A 2 % I/Q gain match is tighter than each channel's mismatch (gain sigma 3.1 % at tt).
      - medium
-     - Planned: the row from a two-channel mismatch run, or a gain trim. Not built: the
-       quadrature channel is on signoff/pending (quadrature_channel).
-     - That run, once built.
+     - The specification's ratio row, G_Q/G_I within +-10 % in >= 38 of 40 mismatch samples at
+       tt, from a four-point DC bench on both channels (Q1); no trim.
+     - Row iq_gain_ratio of ``signoff run signoff/sqdemod_iq.toml``: 40 of 40, G_Q/G_I 0.920 ..
+       1.071, sigma 0.037; doc/mismatch_iq.md (``make mismatch-iq``, 200 samples).
+
+Review of the quadrature plan (Q1..Q4)
+--------------------------------------
+
+Findings on the plan's step 4 (the quadrature channel, sqdemod_iq) and step 5 (the I/Q macro and
+its views), read before the channel was built. "I/Q run" is ``signoff run
+signoff/sqdemod_iq.toml`` (every leaf extracted, C only, the top level's estimated wire loads, the
+five locked corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - A 40-sample ratio row on the 41 x 41 staircase costs ~120 CPU-minutes; with V2 = V3 on one
+       staircase a Q summer fed from the in-phase carrier reads the I channel's gain and a ratio
+       of 1.000, so the fault would hide.
+     - high
+     - The ratio from a four-point DC bench (iq_dc4, seconds a sample); V3 = -V2 in the DC
+       benches (iq_dc: one staircase drives both channels), so that the fault reads -G;
+       sqdemod_iq gets SIGNOFF_JOBS in ``make signoff`` as sqdemod does; the README states the
+       measured CI time.
+     - The I/Q run's planted fault q_summer_inphase_carrier (tests/faults/, one copied instance
+       line): caught on gain_q, -3.66 .. -2.81 /V at the five corners; row iq_gain_ratio on
+       iq_dc4; the README's CI time.
+   * - Q2
+     - Nominal models have no offset; with mismatch the untrimmed output offset (sigma ~2 mV at
+       tt) in Q's mean would be ~12 % of I's mean at one sigma against a 1.7 % limit.
+     - high
+     - The row's figure is offset-free and nominal: four 10 MHz runs (V3 at +90 and -90 deg with
+       V1 in phase with V2; V2 at +90 and -90 deg with V1 in phase with V3); Q's means' half
+       difference against I's mean, and the reverse, the worse of the two. Each channel's offset
+       is a datasheet figure from the mismatch record.
+     - Row quadrature of the I/Q run (bench iq_quad, meas/iqmeas.py quad with its tests):
+       0.24 .. 0.31 % at the five corners, <= 0.28 % at the five bounding crossings
+       (doc/crossings_iq.md); offsets in doc/mismatch_iq.md (``make mismatch-iq``, 200 samples at
+       tt) and the datasheet.
+   * - Q3
+     - The sensor pin carries two summers' resistor ends, a carrier pin one summer's: the carrier
+       leads the sensor by a lag that mirroring the layout does not remove (~0.5 .. 0.7 % of I in
+       Q estimated).
+     - medium
+     - Each carrier pin carries two twins of the summing resistor (both ends on the pin) and the
+       same estimated run as the sensor pin (30.7 fF); the figure before and after in the design
+       notes (I/Q: the carrier pins' lag): 1.095 / 0.629 / 0.250 % at ss_cold and 0.869 /
+       0.528 / 0.277 % at ff_cold with none, one and two twins. The quadrature bench on the
+       extracted I/Q macro belongs to the drawn macro (step 5).
+     - Row quadrature of the I/Q run; the design note's runs. The extracted macro's quadrature
+       run: not built yet, the I/Q macro is not drawn (signoff/pending, macro_iq).
+   * - Q4
+     - The datasheet's cause of the carrier-frequency curve's shape ("the square of a 43 MHz
+       pole") contradicts the 10 MHz gain being 1.7 .. 2 % above the DC gain.
+     - low
+     - The curve drawn beside abs(H(f))^2 of the summer bench's gate response (step 5).
+     - Not built yet: the curve is on signoff/pending (carrier_frequency_curve).
 
 Review of the drawn-IP landing
 ------------------------------
@@ -439,6 +499,13 @@ Read from the landed tree and runs of its benches at corners and conditions that
      - severity
      - fix
      - covered by
+   * - D1
+     - The datasheet lacks the demodulated gain against carrier frequency: 3.44 / 3.25 /V at 1 and
+       20 MHz at tt, 4.05 / 3.39 /V at ss_cold (-16 %).
+     - medium
+     - The curve at 1 .. 20 MHz at the five corners, transistors beside the model and the gate
+       response (Q4), in the datasheet (step 5).
+     - Not built yet: signoff/pending, carrier_frequency_curve.
    * - D2
      - Two aims of the architecture plan no longer serve a row. The quad's least full-scale
        overdrive (80 mV; 18.4 mV at sf, 1.14 V, 0 C, high R) served the nonlinearity aim, which is
@@ -462,3 +529,12 @@ Read from the landed tree and runs of its benches at corners and conditions that
        attempt: quad; noise attempt: summing resistors.
      - The noise row's out_of_reach records, printed by ``signoff run signoff/sqdemod.toml`` as
        unmet, out of reach; its reason on signoff/pending.
+   * - D4
+     - The files open with summaries (the model with 40 lines, benches with 10 to 15), meas/ holds
+       more lines than the circuit with functions of 180 and 208 lines, and the layout scripts
+       repeat their painting helpers beside layout/common.tcl.
+     - low (no figure moves)
+     - A file opens with its title line and its hazard; the explanations move to the design notes
+       and the datasheet; long functions are split; the block and macro scripts share
+       layout/common.tcl (step 5). The I/Q files added with step 4 open so (title line, hazard).
+     - Not done yet for the older files (step 5, with the I/Q macro's layout).
