@@ -10,7 +10,9 @@ into Vout; a differential-difference CMFB amplifier holds the output common mode
 header, and a beta-multiplier reference with start-up biases everything. Gain is 2 to 6 /V over
 corners (design centre 3.5 /V), bandwidth over 20 MHz with 1 pF on each output, ~0.23 mA. A
 power-down pin pd (active high, CMOS levels of vdd) switches it off for a duty-cycled sensor: a
-few nanoamps from the supply, outputs at vss, awake again within 1 us of pd falling.
+few nanoamps from the supply, outputs at vss, awake again within 1 us of pd falling. A second
+top level, sqdemod_iq, puts two channels on one reference and one sensor input for in-phase and
+quadrature outputs (section The I/Q demodulator).
 
 ## Block diagram
 
@@ -121,12 +123,76 @@ temperature).
 What is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints:
 the noise stretch row (out of reach in this architecture: doc/noise.md and the design notes' three
 attempts, noise attempt: loads, noise attempt: quad and noise attempt: summing resistors; signoff
-prints it as unmet, out of reach), the CM loop's 30 dB aim at every crossing, missed by 0.4 dB at
-one crossing with the blocks drawn, and the part not built yet: the quadrature channel. The plan's
+prints it as unmet, out of reach), the CM loop's 30 dB aim at every crossing, missed at
+two crossings with the blocks drawn (29.57 and 29.76 dB), and the parts not built yet: the drawn
+I/Q macro and the datasheet's curve of the gain against carrier frequency. The plan's
 aim for the quad's least overdrive at full scale is retired: it served only the nonlinearity, and
 nonlinearity <= 3.18 % at every crossing meets that aim (design review, D2). The input common-mode
 range is a measured datasheet figure, not an aim: 0.72 .. 1.02 V with the blocks extracted (4.03 %
 of nonlinearity at ss_cold, 0.70 V; doc/records/input_cm.md, `make records-cm`).
+
+## The I/Q demodulator (sqdemod_iq)
+
+`spice/sqdemod_iq.spice` is a second top level of the same four leaves: two channels that share
+the reference and the sensor input, so that the chip reads the in-phase and the quadrature part
+of the sensor's response (magnitude and phase) in one measurement. The in-phase channel
+multiplies V1 by the carrier V2 (in2p, in2n), the quadrature channel V1 by V3 (in3p, in3n), a
+carrier in quadrature with V2. Pins: vdd vss in1p in1n in2p in2n in3p in3n outip outin outqp
+outqn pd (outi = G V1 V2, outq = G V1 V3; pd as the single channel's, for both).
+
+```
+ in2p in2n (V2)              in1p in1n (V1, sensor)              in3p in3n (V3)
+ + two resistor twins a pin   |  one run to each summer  |       + two resistor twins a pin
+     |                        |                          |                          |
+ +---v------------------------v--+                    +--v--------------------------v---+
+ | summer I                      |                    | summer Q (V3 on its in2 ports)  |
+ +---------------+---------------+                    +----------------+----------------+
+                 | g1i..g4i                                            | g1q..g4q
+ +---------------v---------------+                    +----------------v----------------+
+ | core I       -> outip, outin  |                    | core Q         -> outqp, outqn  |
+ +-------^-------------^---------+                    +--------^---------------^--------+
+      vs_i|         vbl|           +---------------+        vbl|           vs_q|
+ +-------+-------+     +-----------| bias          |-----------+     +---------+-------+
+ | cmfb I        |<--vbp, vcm-----| beta mult.    |-----vbp, vcm--->| cmfb Q          |
+ +---------------+                 | + start-up    |                 +-----------------+
+        vbn to both summers <------+---------------+
+```
+
+Each carrier pin carries two twins of the summing resistor (both ends on the pin), so that it lags
+like the sensor pin, which drives twice as many resistor ends (design review, Q3; design notes,
+I/Q: the carrier pins' lag). The wire loads of the top level are estimates from a floor plan of
+two channels mirrored about the bias, including each input pin's run; the I/Q macro is not drawn
+yet (signoff/pending, macro_iq).
+
+Figures from `signoff run signoff/sqdemod_iq.toml` (the run that CI makes; every leaf
+**extracted**, C only, with the estimated wire loads); the model row is the **model** (two
+instances on shared sensor pins) against those transistors. The specification's quadrature
+table; the datasheet gives every corner.
+
+| row | limit | result | where | status |
+|---|---|---|---|---|
+| I and Q gain, four-point DC of the staircase (V3 = -V2) | 2 to 6 /V each | 2.96 .. 3.81 /V (tt 3.25), both channels | ff_cold .. ss_cold | met |
+| I and Q nonlinearity over +-100 mV | <= 4 % each | 2.49 % | ss_cold | met |
+| I and Q bandwidth, V2 = V3 = 100 mV, 1 pF a side | >= 20 MHz | 26.4 MHz (27.5 at ss_cold) | ss_hot | met |
+| quadrature, 10 MHz, offset-free, the worse of Q in I and I in Q | <= 1.7 % | 0.31 % (0.24 .. 0.31) | ff_cold_rhigh | met |
+| I/Q gain ratio G_Q/G_I within +-10 %, four-point DC, 40 mismatch samples | >= 38 of 40 | 40 of 40 (0.920 .. 1.071) | tt | met |
+| each channel's CM loop phase margin, the other loop closed | >= 55 deg | 71.9 deg | ff_cold | met |
+| reference start-up, 10 us ramp | <= 20 us | 8.24 us | ss_hot | met |
+| supply current, both channels and the reference | <= 450 uA | 430 uA | tt | met |
+| power-down supply current | <= 1 uA | 6.8 nA | ss_hot | met |
+| wake-up to 1 % of both demodulated outputs | <= 20 us | 1.2 us | ss_cold | met |
+| model against the transistors, I and Q demodulated gain at 10 MHz | <= 10 % | 6.69 % (2.69 .. 6.69) | ss_cold | met |
+
+The planted fault of this configuration, 6 (the Q summer fed from the in-phase carrier, a copied
+instance line; tests/faults/q_summer_inphase_carrier.patch), is caught on the Q gain row: -3.66 ..
+-2.81 /V. Each channel's output offset is untrimmed: sigma 1.79 mV (I) and 1.56 mV (Q), largest
+4.98 mV, over 200 mismatch samples at tt (doc/mismatch_iq.md, `make mismatch-iq`; there G_Q/G_I
+is within +-10 % in 199 of 200). The quadrature figure is set by the lag of the carrier pins
+against the sensor pin (the summing resistors' distributed capacitance and the summing nodes'
+load reflected through them), not by the channels' match: without the resistor twins it reads
+1.10 % at ss_cold. At the five crossings that bound the I/Q rows every row is met
+(doc/crossings_iq.md, `make crossings-iq`: gain 2.16 /V at fs, 1.32 V, 70 C, low R; nonlinearity
+3.06 % at sf, 1.14 V, 0 C, high R; quadrature <= 0.28 %).
 
 ## Set-up
 
@@ -147,9 +213,10 @@ the pending list):
 
 `.ci/run` installs what the tests use and calls `make test`. Only a last line **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that all that failed is on `signoff/pending`. Every configuration
-(sqdemod, summer, core, cmfb, bias, macro; `make test` runs them side by side) ends SIGNOFF PASS (the noise row is a stretch row: signoff prints it and it gates nothing).
+(sqdemod, sqdemod_iq, summer, core, cmfb, bias, macro; `make test` runs them side by side) ends SIGNOFF PASS (the noise row is a stretch row: signoff prints it and it gates nothing).
 
-While working: `signoff sim signoff/sqdemod.toml BENCH --corner tt` runs one bench at one corner.
+While working: `signoff sim signoff/sqdemod.toml BENCH --corner tt` runs one bench at one corner
+(`signoff sim signoff/sqdemod_iq.toml iq_dc --corner tt` the I/Q top level's).
 `bench/crossings.toml` (typed out by `tools/gen_crossings.py`) includes the sign-off configuration
 and adds the 60 crossings and the benches that sign-off does not run (op, the block benches
 blk_bias, blk_summer, blk_core, blk_cmfb, model_ac, and the noise records noise_sum, noise_res): `signoff sim bench/crossings.toml BENCH --corner X
@@ -162,6 +229,8 @@ core each):
     make crossings    # dc, startup, stb, op, model, blk_bias, pd, wake at the 60 crossings -> doc/crossings.md
     make crossings-blocks  # each drawn block's own bench at the 60 crossings, extracted -> doc/crossings_blocks.md
     make mismatch     # ft at ss_hot, 200 samples; dc at tt, 40 samples -> doc/mismatch.md
+    make crossings-iq # the I/Q top's iq_dc, iq_stb, iq_pd, iq_wake, iq_quad at five crossings -> doc/crossings_iq.md
+    make mismatch-iq  # iq_dc4 at tt, 200 samples: G_Q/G_I, each channel's gain and offset -> doc/mismatch_iq.md
     make extracted    # whole-circuit rows, core alone against all four extracted; the macro's gain -> doc/extracted.md
     make noise        # noise contributors at 100 kHz at tt -> doc/noise.md
     make records      # the model's long records -> doc/records/*.md

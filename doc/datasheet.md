@@ -14,6 +14,8 @@ Every figure says where it comes from:
   makes the same run on every landing.
 - **schematic**: the crossing record, doc/crossings.md (`make crossings`), every block a schematic.
 - **model**: the Verilog-A model (model/sqdemod.va), parameters extracted at the same corner.
+- The I/Q demodulator's section: `signoff run signoff/sqdemod_iq.toml`, every leaf extracted,
+  with the top level's estimated wire loads.
 - Other records are named where they are used: doc/mismatch.md (`make mismatch`), doc/extracted.md
   (`make extracted`), doc/records/ (`make records`), and the runs of `make datasheet`
   (build/datasheet/, which also draws the plots).
@@ -337,6 +339,112 @@ The PNGs are generated: meas/plot_datasheet.py, meas/plot_demod.py, meas/plot_mo
 meas/plot_ft_hist.py (`make datasheet`), meas/records.py (`make records`) and meas/plot_layout.py
 (`make layout-png`: the core and the macro), each from the runs named in its caption.
 
+## The I/Q demodulator (sqdemod_iq)
+
+A second top level (spice/sqdemod_iq.spice) of the same four drawn leaves: an in-phase channel
+(V1 times the carrier V2) and a quadrature channel (V1 times V3, a carrier in quadrature with V2)
+on one reference and one sensor input, so that the chip reads the sensor's response in phase and in
+quadrature, magnitude and phase, in one measurement.
+
+```
+ in2p in2n (V2)              in1p in1n (V1, sensor)              in3p in3n (V3)
+ + two resistor twins a pin   |  one run to each summer  |       + two resistor twins a pin
+     |                        |                          |                          |
+ +---v------------------------v--+                    +--v--------------------------v---+
+ | summer I                      |                    | summer Q (V3 on its in2 ports)  |
+ +---------------+---------------+                    +----------------+----------------+
+                 | g1i..g4i                                            | g1q..g4q
+ +---------------v---------------+                    +----------------v----------------+
+ | core I       -> outip, outin  |                    | core Q         -> outqp, outqn  |
+ +-------^-------------^---------+                    +--------^---------------^--------+
+      vs_i|         vbl|           +---------------+        vbl|           vs_q|
+ +-------+-------+     +-----------| bias          |-----------+     +---------+-------+
+ | cmfb I        |<--vbp, vcm-----| beta mult.    |-----vbp, vcm--->| cmfb Q          |
+ +---------------+                 | + start-up    |                 +-----------------+
+        vbn to both summers <------+---------------+
+```
+
+| pin | direction | what |
+|---|---|---|
+| vdd, vss | supply | as the single channel's |
+| in1p, in1n | input | V1, the sensor signal, into both summers |
+| in2p, in2n | input | V2, the in-phase carrier |
+| in3p, in3n | input | V3, the quadrature carrier (V2 delayed by a quarter period) |
+| outip, outin | output | I = V(outip) - V(outin) = G V1 V2 |
+| outqp, outqn | output | Q = V(outqp) - V(outqn) = G V1 V3 |
+| pd | input | power-down of both channels and the reference, as the single channel's |
+
+With V1 = A1 cos(wt + phi) and the carriers A2 cos(wt), A2 sin(wt), the means are I = G A1 A2
+cos(phi) / 2 and Q = -G A1 A2 sin(phi) / 2 (to the quadrature error below).
+
+**Rows** (`signoff run signoff/sqdemod_iq.toml`, every leaf **extracted**, C only, with the top
+level's estimated wire loads; model rows **model**; figures read from build/.../spec/values.csv of
+that run on this page's tree). I and Q read the same to four digits at every corner (nominal
+models, one circuit twice).
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh |
+|---|---|---|---|---|---|---|
+| I and Q gain, four-point DC (1/V) | 2 .. 6 | 3.249 | 3.380 | 3.806 | 2.963 | 3.613 |
+| I and Q nonlinearity (% of FS) | <= 4 | 1.35 | 1.46 | 2.49 | 1.07 | 1.83 |
+| I and Q bandwidth (MHz) | >= 20 | | 26.38 | 27.46 | | |
+| quadrature, offset-free, 10 MHz (%) | <= 1.7 | 0.256 | 0.237 | 0.250 | 0.277 | 0.310 |
+| I/Q gain ratio within +-10 %, 40 samples | >= 38 of 40 | 40 of 40 | | | | |
+| each channel's CM loop phase margin (deg) | >= 55 | 77.0 | 80.9 | 82.0 | 71.9 | 80.3 |
+| reference start-up (us) | <= 20 | 7.89 | 8.24 | 8.08 | 7.49 | 7.26 |
+| supply current (uA) | <= 450 | 430.4 | | | | |
+| power-down supply current (nA) | <= 1000 | 1.7 | 6.8 | 0.3 | 1.4 | 1.4 |
+| wake-up to 1 % of both outputs (us) | <= 20 | 0.7 | 1.0 | 1.2 | 0.6 | 0.8 |
+| model against transistors, I and Q, 10 MHz (%) | <= 10 | 4.22 | 5.96 | 6.69 | 2.69 | 4.81 |
+
+**Quadrature.** The row's figure is free of offset (design review, Q2): bench iq_quad runs four
+10 MHz records, V3 at +90 and at -90 deg with V1 in phase with V2, and V2 at +90 and -90 deg with V1
+in phase with V3; Q's means' half difference against I's mean, and the reverse; the worse is the
+figure, the systematic phase error of the pair (0.31 % is 0.18 deg). Its cause is the carrier pins'
+lag against the sensor pin's, not the channels' match: the sensor pin drives the summing resistors
+of both summers, a carrier pin those of one, and each resistor reflects part of its summing node's
+load back to its input. Two twins of the summing resistor on each carrier pin (both ends on the
+pin, body on vss) bring the figure from 1.10 % to 0.25 % at ss_cold and from 0.87 % to 0.28 % at
+ff_cold (design notes, I/Q: the carrier pins' lag; `signoff sim ... iq_quad`, extracted leaves).
+The drawn I/Q macro's own figure, with its wiring's phase, waits for the macro (not drawn yet).
+
+**Offsets and the gain ratio** (doc/mismatch_iq.md, `make mismatch-iq`: iq_dc4 at tt over 200
+mismatch samples, extracted leaves). Each channel's output offset is untrimmed: I mean 0.11 mV,
+sigma 1.79 mV, largest 4.98 mV; Q mean 0.25 mV, sigma 1.56 mV, largest 3.98 mV (sigma about 5 % of
+FS at tt, 32.5 mV): a chip that reads small phase angles subtracts it, e.g. from a reading with the
+carriers stopped. G_Q/G_I: mean 0.9996, sigma 0.035 (0.881 .. 1.085), within +-10 % in 199 of 200;
+each channel's gain sigma/mean 3.2 % (I), 3.1 % (Q).
+
+**Over the ranges** (doc/crossings_iq.md, `make crossings-iq`, extracted leaves): at the five
+crossings that bound the I/Q rows every row is met: gain 2.16 /V at its low end (fs, 1.32 V, 70 C,
+low R) and 4.22 /V at sf, 1.14 V, 0 C, high R; nonlinearity 3.06 % there; phase margin >= 71.3 deg;
+CM loop gain >= 31.0 dB; power-down supply current 0.35 uA at fs, 1.32 V, 70 C, low R; wake-up
+<= 1.2 us; quadrature 0.16 .. 0.28 %.
+
+**Supply current**: 430 uA at tt with both channels and the reference (bench iq_idd; the row binds
+at tt only; the single channel draws 234 uA).
+
+**Wire loads.** spice/sqdemod_iq.spice carries estimates, not an extraction: each channel's g,
+output and vs runs as the single macro's extracted runs (13.5 .. 14.1 fF a gate net, 23.4 / 23.7
+fF an output, 17.6 fF vs), the bias nets' runs once into each channel (vbn 67.2 fF, vcm 37.2 fF),
+and each input pin 30.7 fF (the sensor's two 105 um runs to the summers; a carrier's one run and
+an equal dead-end stub, 0.146 fF/um between vss shields). The drawn I/Q macro's extraction will
+replace them (the architecture plan, step 5).
+
+**The model, two instances** (bench iq_model, meas/modelbench.py --iq: two sqdemod_va instances on
+shared sensor pins, parameters from the block benches at each corner, against the I/Q top level
+demodulating 10 MHz carriers, V1, V2, V3 at 100 mV in phase):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| I and Q demodulated gain, model (1/V) | 3.455 | 3.655 | 4.134 | 3.099 | 3.860 |
+| the same, transistors (1/V) | 3.315 | 3.450 | 3.874 | 3.018 | 3.683 |
+| model against transistors (%) (row, <= 10) | 4.22 | 5.96 | 6.69 | 2.69 | 4.81 |
+
+The I/Q transistors demodulate 3.7 .. 5.2 % lower than the single channel at each corner (3.315 against
+3.466 /V at tt): the sensor pin now drives two summers through its 1 kOhm source, and the model,
+which holds that source and both instances' input resistors, follows it with the same error as
+the single channel's (4.22 against 4.40 % at tt).
+
 ## Not met
 
 signoff/pending lists, with reasons: the noise stretch row (196 nV/rtHz at tt against 50; its
@@ -344,7 +452,9 @@ contributors in doc/noise.md, three attempts in the design notes, noise attempt:
 attempt: quad and noise attempt: summing resistors: out of reach in this architecture, printed by
 signoff as unmet, out of reach), the design review's aim of 30 dB of CM loop gain at every crossing
 (29.57 dB at fs, 1.32 V, 70 C, high R with the four blocks extracted; 30.22 dB on the schematics),
-and the part not built yet: the quadrature channel.
+and the parts not built yet: the drawn I/Q macro (its top level, sqdemod_iq, is built and signed
+off on its extracted leaves above) and the curve of the demodulated gain against carrier
+frequency (design review, D1, Q4).
 
 Two former aims are no longer on the pending list (design review, D2). The plan's aim for the quad's least
 full-scale overdrive (80 mV; 18.4 mV at sf, 1.14 V, 0 C, high R) is retired: it served only the
