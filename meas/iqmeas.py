@@ -13,7 +13,6 @@ Prints `name = value` lines, or one error line on stderr and exits non-zero with
 """
 
 import argparse
-import math
 import os
 import sys
 
@@ -192,19 +191,7 @@ def _parser():
 
 
 def main(argv=None):
-    args = _parser().parse_args(argv)
-    try:
-        with np.errstate(divide="raise", invalid="raise", over="raise"):
-            figures = measure(args)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasError(f"figure {name} is not finite")
-    except (MeasError, FloatingPointError) as exc:
-        print(f"iqmeas.py {args.command}: error: {exc}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {sqmeas._format(value)}")
-    return 0
+    return sqmeas.run("iqmeas.py", _parser(), measure, argv)
 
 
 if __name__ == "__main__":

@@ -670,20 +670,25 @@ def _format(value):
     return f"{value:.6g}"
 
 
-def main(argv=None):
-    args = _parser().parse_args(argv)
+def run(prog, parser, measure_fn, argv=None):
+    """Parse, measure, print `name = value` lines; 1 on an error or a figure not finite."""
+    args = parser.parse_args(argv)
     try:
         with np.errstate(divide="raise", invalid="raise", over="raise"):
-            figures = measure(args)
+            figures = measure_fn(args)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasError(f"figure {name} is not finite")
     except (MeasError, FloatingPointError) as exc:
-        print(f"sqmeas.py {args.command}: error: {exc}", file=sys.stderr)
+        print(f"{prog} {args.command}: error: {exc}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {_format(value)}")
     return 0
+
+
+def main(argv=None):
+    return run("sqmeas.py", _parser(), measure, argv)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 
 import math
 import os
-import subprocess
 import sys
 import unittest
 
@@ -20,14 +19,7 @@ FC = 10e6
 
 
 class IqRecords(Records):
-    def cli(self, *args):
-        run = subprocess.run([sys.executable, SCRIPT, *args],
-                             capture_output=True, text=True, timeout=60)
-        figures = {}
-        for line in run.stdout.splitlines():
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-        return run.returncode, figures, run.stdout, run.stderr
+    script = SCRIPT
 
 
 def grid(step=0.025):

@@ -39,6 +39,7 @@ def write_wrdata(path, columns):
 
 
 class Records(unittest.TestCase):
+    script = SCRIPT
     """Temporary directory, file writer and command-line runner."""
 
     def setUp(self):
@@ -60,7 +61,7 @@ class Records(unittest.TestCase):
         return path
 
     def cli(self, *args):
-        run = subprocess.run([sys.executable, SCRIPT, *args],
+        run = subprocess.run([sys.executable, self.script, *args],
                              capture_output=True, text=True, timeout=60)
         figures = {}
         for line in run.stdout.splitlines():
