@@ -10,10 +10,11 @@
 #       each end), at the top edge; gate contacts below, joined by a met1 bar (hg); vs on a met3
 #       plate over the row that runs up over the ring to the top edge (port vs). MPH (power-down
 #       pull-up of hg, standard pfet 1/0.5) beside it on the left.
-#     mirror MP1/MP2 (48/4 each): two rows of one generated cell each, 6 fingers of 12/4 (4 active,
+#     mirror MP1/MP2 (56/4 each): two rows of one generated cell each, 6 fingers of 14/4 (4 active,
 #       a dummy at each end), the upper row upside down, gate contacts facing the channel between
 #       the rows, where one met1 bar joins them all (pmir); an n-tap strip (li1) along the channel
-#       keeps both rows within the latch-up distance of a tap. Active fingers, left to right:
+#       keeps both rows within the latch-up distance of a tap (with 18 um fingers the middle
+#       fingers' far ends were not: LU.3). Active fingers, left to right:
 #           row 1 (top):    B B A A
 #           row 0 (bottom): A A B B          A = MP1 (drain pmir), B = MP2 (drain hg)
 #       a cross-coupled common centroid: both devices' centroids at the array's centre.
@@ -37,7 +38,7 @@
 #     sense diodes: 18 fingers of 22.5/1.5, X S S R R R R S S S S R R R R S S X (S = MS1..MS4,
 #       sum_o; R = MR1..MR4, sum_r; each bank 8 fingers = 4 x 45 um, merged by LVS), sources and
 #       dummies vss.
-#     pull-downs: 10 fingers of 22.5/3, X A A B B B B A A X (A = MS5, gate sum_o, drain hg;
+#     pull-downs: 10 fingers of 18/4, X A A B B B B A A X (A = MS5, gate sum_o, drain hg;
 #       B = MR5, gate sum_r, drain pmir), sources and dummies vss.
 #     Gate tracks sum_o and sum_r (met2) above the row serve both cells. MNOP and MNON (standard
 #     nfet 1/0.5, outputs to vss, gates pd) share one two-finger cell at the row's left end.
@@ -59,7 +60,7 @@
 set wh 10.0   ;# header finger width (20 fingers: W = 200)
 set lh 0.5    ;# header length
 set nh 20     ;# header active fingers
-set wm 12.0   ;# mirror finger width (4 fingers a device: 48)
+set wm 14.0   ;# mirror finger width (4 fingers a device: 56)
 set lm 4.0    ;# mirror length
 set wp 5.0    ;# input pair finger width (2 fingers a device: 10)
 set lp 1.0    ;# input pair length
@@ -67,8 +68,8 @@ set wt 8.0    ;# tail finger width (1 finger a device: 8)
 set lt 1.0    ;# tail length
 set wd 22.5   ;# sense diode finger width (8 fingers a bank: 4 x 45)
 set ld 1.5    ;# sense diode length
-set wq 22.5   ;# pull-down finger width (4 fingers a device: 90)
-set lq 3.0    ;# pull-down length
+set wq 18.0   ;# pull-down finger width (4 fingers a device: 72)
+set lq 4.0    ;# pull-down length
 set ws 1.0    ;# power-down switches W
 set ls 0.5    ;# power-down switches L
 set wrz 1.41  ;# RZ width
@@ -425,8 +426,8 @@ set yb [expr {min([ylo pa], [ylo tl]) - $gap - $bw}]   ;# n-well ring's bottom (
 tracks hdr {vs 2.5 vdd -2.5} 0.8
 dummies hdr
 gatebar hdr $hbar_ext
-tracks mir1 {hg 3.0 vdd 0 pmir -3.0} 0.8
-tracks mir0 {hg 3.0 vdd 0 pmir -3.0} 0.8
+tracks mir1 {hg 3.5 vdd 0 pmir -3.5} 0.8
+tracks mir0 {hg 3.5 vdd 0 pmir -3.5} 0.8
 dummies mir1
 dummies mir0
 # mirror gate bar: both rows' active contacts and the channel between them (pmir)
@@ -501,7 +502,7 @@ row dio $xd $yq 0
 set xq [expr {[xhi dio] + 2.5 + [llength $pat(pdn)] * ($lq + 0.29) / 2.0 + 0.145}]
 row pdn $xq $yq 0
 tracks dio {sum_o 6.0 vss 0 sum_r -6.0} 0.8
-tracks pdn {pmir 9.0 vss 0 hg -9.0} 0.8
+tracks pdn {pmir 4.5 vss 0 hg -4.5} 0.8
 dummies dio
 dummies pdn
 foreach n {sum_o sum_r} {

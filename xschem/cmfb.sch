@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 1060 30 0 1 {name=l6 lab=tail_b}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l7 lab=vbp}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l8 lab=vdd}
 T {tail B: copy of tail A} 1110 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 0 0 0 {name=MP1 L=4 W=48 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 0 0 0 {name=MP1 L=4 W=56 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -44,8 +44,8 @@ C {devices/lab_pin.sym} 2100 -30 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 2100 30 0 1 {name=l10 lab=pmir}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l11 lab=pmir}
 C {devices/lab_pin.sym} 2100 0 0 1 {name=l12 lab=vdd}
-T {PMOS mirror diode; W=48 L=4: long for the output resistance at hg (CM loop gain >= 30 dB at sf, 1.14 V, 0 C), wide so that MP2 keeps its Vdsat under its Vsd when hg rises to 1.1 V at fs, 1.32 V, 70 C (at 24/4 it entered triode there and the loop gain fell to 27 dB)} 2150 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 0 0 0 {name=MP2 L=4 W=48 nf=1 mult=1
+T {PMOS mirror diode; W=56 L=4: long for the output resistance at hg; wide so that MP2 keeps its Vdsat under its Vsd when hg rises to 1.1 V at fs, 1.32 V, 70 C (94 mV of room there, drawn); 14 um fingers (at 18 um the layout's taps were out of latch-up reach)} 2150 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 0 0 0 {name=MP2 L=4 W=56 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 3140 -30 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 3140 30 0 1 {name=l14 lab=hg}
 C {devices/lab_pin.sym} 3100 0 0 0 {name=l15 lab=pmir}
 C {devices/lab_pin.sym} 3140 0 0 1 {name=l16 lab=vdd}
-T {pull-up of hg, copy of MP1 (48/4)} 3190 -20 0 0 0.2 0.2 {}
+T {pull-up of hg, copy of MP1 (56/4)} 3190 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 0 0 0 {name=MH L=0.5 W=200 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 3140 630 0 1 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 3100 600 0 0 {name=l67 lab=sum_r}
 C {devices/lab_pin.sym} 3140 600 0 1 {name=l68 lab=vss}
 T {sum_r diode unit} 3190 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 400 0 0 {name=MS5 L=3 W=90 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 400 0 0 {name=MS5 L=4 W=72 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -195,8 +195,8 @@ C {devices/lab_pin.sym} 4180 370 0 1 {name=l69 lab=hg}
 C {devices/lab_pin.sym} 4180 430 0 1 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 4140 400 0 0 {name=l71 lab=sum_o}
 C {devices/lab_pin.sym} 4180 400 0 1 {name=l72 lab=vss}
-T {pull-down of hg: W=90 L=3 (W/L = 1/4 of the sum_o bank): 4:1 scales Gm down; L=3 for output resistance at hg} 4230 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 600 0 0 {name=MR5 L=3 W=90 nf=1 mult=1
+T {pull-down of hg: W=72 L=4 (W/L = 3/20 of the sum_o bank): scales Gm down, and its current sets MP2's Vdsat at fs, 70 C; L=4 for output resistance at hg (sf, 1.14 V, 0 C). CM loop gain >= 32.1 dB at the 60 crossings, drawn} 4230 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 600 0 0 {name=MR5 L=4 W=72 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 4180 570 0 1 {name=l73 lab=pmir}
 C {devices/lab_pin.sym} 4180 630 0 1 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 4140 600 0 0 {name=l75 lab=sum_r}
 C {devices/lab_pin.sym} 4180 600 0 1 {name=l76 lab=vss}
-T {1/4 of sum_r into the PMOS mirror (turns the sum_r side around)} 4230 580 0 0 0.2 0.2 {}
+T {3/20 of sum_r into the PMOS mirror (turns the sum_r side around); copy of MS5} 4230 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 820 0 0 {name=RZ W=1.41 L=28 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 790 0 1 {name=l77 lab=hg}
 C {devices/lab_pin.sym} 0 850 0 1 {name=l78 lab=hgz}

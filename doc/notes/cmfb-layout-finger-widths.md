@@ -34,3 +34,7 @@ MP2 is at the edge of saturation (schematic note on MP1/MP2), so a few mV of DDA
 move its output resistance. A common centroid needs at least two fingers a device, so the layout
 cannot take this back; it needs a circuit change (for example the pairs' schematic as drawn and
 more output resistance at hg), which was not tried here.
+
+**Later.** Mended by a circuit change: PMOS mirror 56/4 and pull-downs 72/4, 32.14 dB at worst over
+the 60 crossings with the cmfb drawn (design notes, CM loop attempt: mirror and pull-downs, and the
+two attempts before it).
