@@ -42,16 +42,16 @@ cw_g1q g1q 0 13.5f
 cw_g2q g2q 0 14.1f
 cw_g3q g3q 0 13.5f
 cw_g4q g4q 0 14.0f
-cw_oip outip 0 23.4f
-cw_oin outin 0 23.7f
-cw_oqp outqp 0 23.4f
-cw_oqn outqn 0 23.7f
+cw_oip outip 0 24.0f
+cw_oin outin 0 24.4f
+cw_oqp outqp 0 24.0f
+cw_oqn outqn 0 24.4f
 cw_vsi vs_i 0 17.6f
 cw_vsq vs_q 0 17.6f
 cw_vbn vbn 0 67.2f
 cw_vbl vbl 0 23.6f
-cw_vcm vcm 0 37.2f
-cw_vbp vbp 0 33.6f
+cw_vcm vcm 0 38.4f
+cw_vbp vbp 0 34.8f
 cw_pdb pdb 0 32.0f
 cw_in1p in1p 0 30.7f
 cw_in1n in1n 0 30.7f

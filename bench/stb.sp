@@ -20,17 +20,18 @@ xcmfb vdd 0 0 pdb outp_s outn_s vcm vbp vs cmfb
 xbias vdd 0 0 pdb vbn vbp vbl vcm bias
 vjp outp_s outp dc 0 ac 1
 vjn outn_s outn dc 0 ac 1
-cw_g1  g1  0 5f
-cw_g2  g2  0 5f
-cw_g3  g3  0 5f
-cw_g4  g4  0 5f
-cw_op  outp 0 6f
-cw_on  outn 0 6f
-cw_vs  vs  0 6f
-cw_vbn vbn 0 15f
-cw_vbl vbl 0 6f
-cw_vcm vcm 0 8f
-cw_vbp vbp 0 8f
+cw_g1  g1  0 13.5f
+cw_g2  g2  0 14.1f
+cw_g3  g3  0 13.5f
+cw_g4  g4  0 14.0f
+cw_op  outp 0 24.0f
+cw_on  outn 0 24.4f
+cw_vs  vs  0 17.6f
+cw_vbn vbn 0 33.6f
+cw_vbl vbl 0 11.8f
+cw_vcm vcm 0 19.2f
+cw_vbp vbp 0 17.4f
+cw_pdb pdb 0 16.0f
 co1 outp 0 1p
 co2 outn 0 1p
 .control

@@ -30,16 +30,16 @@ cw_g2  g2  vss 14.1f
 cw_g3  g3  vss 13.5f
 cw_g4  g4  vss 14.0f
 * outp, outn: core straps to the cmfb's sense inputs and the output pins, 130.9 um each
-cw_op  outp vss 23.4f
-cw_on  outn vss 23.7f
+cw_op  outp vss 24.0f
+cw_on  outn vss 24.4f
 * vs: header (in the cmfb) to the core's n-tap ring, one 15 um wide met3 plate
 cw_vs  vs  vss 17.6f
 * bias outputs: vbn round the summer to its sinks, vbl to the core's load row, vcm and vbp to the cmfb
 cw_vbn vbn vss 33.6f
 cw_vbl vbl vss 11.8f
-cw_vcm vcm vss 18.6f
-cw_vbp vbp vss 16.8f
+cw_vcm vcm vss 19.2f
+cw_vbp vbp vss 17.4f
 * pd from its pin to the bias block and the cmfb, pdb from the bias block's inverter to the cmfb and the summer
-cw_pd  pd  vss 18.8f
+cw_pd  pd  vss 19.3f
 cw_pdb pdb vss 16.0f
 .ends sqdemod

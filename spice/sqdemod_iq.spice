@@ -36,18 +36,18 @@ cw_g1q  g1q  vss 13.5f
 cw_g2q  g2q  vss 14.1f
 cw_g3q  g3q  vss 13.5f
 cw_g4q  g4q  vss 14.0f
-cw_oip  outip vss 23.4f
-cw_oin  outin vss 23.7f
-cw_oqp  outqp vss 23.4f
-cw_oqn  outqn vss 23.7f
+cw_oip  outip vss 24.0f
+cw_oin  outin vss 24.4f
+cw_oqp  outqp vss 24.0f
+cw_oqn  outqn vss 24.4f
 cw_vsi  vs_i  vss 17.6f
 cw_vsq  vs_q  vss 17.6f
 * bias nets: the single macro's run, once into each channel
 cw_vbn vbn vss 67.2f
 cw_vbl vbl vss 23.6f
-cw_vcm vcm vss 37.2f
-cw_vbp vbp vss 33.6f
-cw_pd  pd  vss 37.6f
+cw_vcm vcm vss 38.4f
+cw_vbp vbp vss 34.8f
+cw_pd  pd  vss 38.6f
 cw_pdb pdb vss 32.0f
 * input pins at the mirror axis: sensor 2 x 105 um (one run to each summer), carrier 105 um plus an
 * equal dead-end stub; 0.146 fF/um between vss shields
