@@ -1,23 +1,6 @@
 * bias_startup: start-up of the bias block alone (its extracted layout under signoff/bias.toml)
-* from a supply ramp 0 -> {vdd} in 10 us, pd tied low, recorded to 100 us; loaded by the gates that
-* it drives, as bench blk_bias loads it: the four summer sinks on vbn (drains at 0.2 V), the core's
-* triode loads on vbl (drains at vcm), the cmfb's two tails on vbp (into 0.7 V) and its sense-pair
-* gates on vcm (20 fF). meas/sqmeas.py startup: final = the mean reference current over
-* 90..100 us; t_ready_us = the last time it was outside +-10 % of final, from the ramp's start; a
-* reference under 30 % of the typical 5.3 uA never started (t_ready_us = the record's end).
-*
-* The reference current, without a device probe (the extracted block's devices are renumbered):
-* the vcm mirror MP5a/b is a copy of MP1a/b, the two units that feed MN1, with the same gate nb
-* and source vdd, and its current flows into Rcm (5 res_high_po units W=1.41 L=16) to vss. The
-* bench copies v(vcm) onto a replica of Rcm (the same kit model at the same corner and temperature)
-* and senses the replica's current with a 0 V source: iref = v(vcm)/Rcm = I(MP5a/b). It differs
-* from MN1's drain current only by the mirror's channel-length modulation (MP5 works at
-* |Vds| = vdd - vcm ~ 1.08 V, MP1 at vdd - Vgs(MN1) ~ 0.6 V at tt) and, during the ramp, by the
-* charging current of vcm's ~20 fF (nanoamperes). Checked against the MN1 probe on the schematic at
-* the five corners (design notes, bias layout: reading the reference current): the replica reads
-* the final current 3.8..5.2 % high (at tt 5.85 against 5.62 uA) and t_ready 0.13..0.17 us early
-* (at tt 7.94 against 8.11 us). A constant ratio only scales the final current, and the +-10 % band
-* is relative to it; the small lead is vcm following the mirror at once in the ramp.
+* Hazard: the reference current is read on a replica of Rcm fed from vcm (no device probe in the
+* extracted block): it reads the final current 3.8 .. 5.2 % high.
 vsup vdd 0 pwl(0 0 10u {vdd})
 xbias vdd 0 0 pdb vbn vbp vbl vcm bias
 

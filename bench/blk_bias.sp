@@ -1,8 +1,5 @@
 * blk_bias: block bench of bias (beta-multiplier reference, vbn vbp vbl vcm)
-* Uses the cell by name; models, corner (.temp, vdd) and the cell come from signoff sim:
-* signoff sim bench/crossings.toml blk_bias --corner CORNER --schematic (`make blocks`: tt).
-* Supply: DC {vdd} for op/ac; PWL 0 -> {vdd} in 10 us for the start-up transient.
-* Runs with --schematic (device probes: the start-up device MS3's threshold, for su_margin_mv).
+* Hazard: schematic only (--schematic): a device probe reads the start-up device MS3's threshold.
 vsup vsup 0 DC {vdd} PWL(0 0 10u {vdd})
 * 0 V sense source: supply current of the bias block only (the loads hang on vsup / ideal sources)
 vmeas vsup vdd 0

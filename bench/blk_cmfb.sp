@@ -1,14 +1,5 @@
 * blk_cmfb: block bench of cmfb (output common-mode loop) loaded by the real summer and core
-* Models, the corner (.temp, .param vdd) and the cells come from signoff sim:
-* signoff sim bench/crossings.toml blk_cmfb --corner CORNER --schematic (`make blocks`: tt).
-* Summer and core biased with ideal sources: vbn 0.458 V (the bias block at tt, 22.6 uA a sink), vbl 0.771 V, vcm 0.116 V; vbp from a
-* pfet_01v8_lvt W=4 L=1 diode fed by a 5.6 uA sink (the reference current at tt); inputs in1p..in2n at 0.78 V through 1 kOhm;
-* 1 pF on each output; the summer's well junctions as the top level adds them (spice/summer_wells.spice).
-* CM loop gain by voltage injection: vjp/vjn (0 V DC, AC 1 each) in series between each core
-* output (outp, outn) and the DDA sense input (outp_s, outn_s); lg = -v(core)/v(sense).
-* Prints (echo "name = value"): outp_v outn_v vs_v hdr_gate_v hdr_drop_v hdr_i_ua cm_err_mv iblk_ua
-* (cmfb supply current without the header, from op) lg_dc_db pm_deg ugf_mhz gm_db; lg to blk_cmfb_lg.txt.
-* The loop is broken at PMOS gates (high impedance), the core output is ~2 kOhm: injection is accurate.
+* Hazard: vbn, vbl and vcm are ideal sources at tt's levels, not the bias block.
 
 .include spice/summer_wells.spice
 

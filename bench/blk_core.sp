@@ -1,28 +1,5 @@
 * blk_core: block bench of core (quad and triode loads), driven as the summer drives it
-* Models, the corner and the cells come from signoff sim:
-* signoff sim bench/crossings.toml blk_core --corner CORNER --schematic (`make blocks`: tt);
-* the model bench (meas/modelbench.py) runs it at each sign-off corner, with f0 and gg set to
-* the summer's figures at that corner (bench blk_summer); the defaults below are tt's.
-* Gates from ideal sources at the summer's rest level f0 plus gg*(+-V1 +-V2); vbl and vcm from
-* the real bias block. vs comes from a bench servo, not the cmfb: an ideal amplifier (gain 300)
-* that holds the output common mode at vcm, as the cmfb does at DC; it is switched off (gain 0,
-* vs held at its rest value) where the outputs are held. Loaded by its next stage: 1 pF on each
-* output and the real cmfb, whose sense inputs hang on outp and outn; its header drives a copy of
-* vs (an ideal follower of the servo's vs), outside the loop, so the DDA sits at its operating
-* point (its inputs at vcm, the servo's work) and loads the outputs as in the whole circuit.
-* Prints (echo "name = value"):
-*   vs_v, vcm_v, voc_v  servo's vs, bias's vcm and the output common mode at rest
-*   gain   four-point Vout/(V1*V2) of the core at V1 = V2 = +-100 mV (gates gg*V), servo on, 1/V
-*   vos_mv output offset at zero input, servo on
-*   ft1_v, ft2_v  d Vout / d V1 at V2 = 0 (and the same for V2) over +-100 mV, V/V
-*   ud_v   d = gg*0.1, the step of the gate sweep
-*   iq_ua_00..iq_ua_16  current a quad device (vs current / 4) with all four gates moved together by
-*          u = (k - 8)*d/4, k = 0..16 (u from -2d to +2d), outputs held at vcm, vs held
-*   k_ma   curvature of one device's current against its gate, mA/V^2:
-*          [I(f0+d) + I(f0-d) - 2 I(f0)] / d^2 (the model's K, design review R6)
-*   iq_ua  quad current a device at rest, outputs held at vcm
-*   rl_kohm  small-signal output resistance a side at vcm (load and quad, quad current held)
-*   fo_mhz output pole: -3 dB of Vout against V1 at V2 = 100 mV, outputs free, servo on
+* Hazard: vs comes from a bench servo (gain 300), not the cmfb; the defaults below are tt's.
 .param f0=0.252 gg=0.465
 .include bench/drive.inc
 vdd vdd 0 {vdd}

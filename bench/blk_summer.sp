@@ -1,25 +1,5 @@
 * blk_summer: block bench of summer, loaded by its next stage (the real core's quad gates)
-* Models, the corner and the cells come from signoff sim:
-* signoff sim bench/crossings.toml blk_summer --corner CORNER --schematic (`make blocks`: tt);
-* the model bench (meas/modelbench.py) runs it at each sign-off corner for the model's parameters.
-* Inputs at 0.78 V through 1 kOhm each line (bal1k). vbn, vbl and vcm from the real bias block.
-* The summer's well junctions beside it as the top level adds them (spice/summer_wells.spice).
-* The core's vs comes from a bench servo, not the cmfb: an ideal amplifier (gain 300) that holds
-* the core's output common mode at vcm, as the cmfb does at DC; its outputs carry 1 pF each.
-* The servo moves vs only with the output common mode, which V1 alone or V2 alone leaves still to
-* first order, so it does not touch the gate response measured here.
-* Prints (echo "name = value"):
-*   f01_v..f04_v, f0_v  rest level of each gate and their mean, inputs at 0.78 V
-*   ain    pin attenuation d v(in1p) / d V1 (the 1 kOhm source against the summer's input resistance)
-*   rin_kohm  each input resistor, 1 kOhm * ain / (1 - ain): a pin sees one R to the common mode
-*   g1_v   d v(g1) / d V1 (the model's g: gate per volt of V1 at the source)
-*   g2_v   d v(g1) / d V2
-*   gsum   g1_v + g2_v
-*   gf     follower gain, 2 * g1_v / ain (gate per volt of its summing node)
-*   fg_mhz gate pole: -3 dB of v(g1) against V1 from its 100 kHz level
-* Writes blk_summer_ac.txt: v(g1) against V1 from 100 kHz to 1 GHz (the model's gate response;
-* it peaks near 30 MHz, so fg_mhz alone does not describe it).
-*   vs_v, vcm_v  the servo's vs and the bias's vcm at rest
+* Hazard: the core's vs comes from a bench servo (gain 300), not the cmfb.
 .include bench/drive.inc
 .include spice/summer_wells.spice
 vdd vdd 0 {vdd}

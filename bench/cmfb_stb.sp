@@ -1,11 +1,6 @@
 * cmfb_stb: the output common-mode loop through the drawn cmfb (row cmfb_alone_phase_margin)
-* The cmfb is its extracted layout (signoff/cmfb.toml); the summer, the core and the bias block
-* are their schematics, instantiated and wired as in the top level (spice/sqdemod.spice) with its
-* estimated loads of the routing between blocks; 1 pF on each output; pd low (pdb from the bias
-* block's inverter). The loop is broken and measured as bench stb breaks it: a 0 V DC / 1 V AC
-* source in series with each DDA sense input (the same stimulus on both: a common-mode injection);
-* the sense inputs are PMOS gates fed from the core's outputs (~2 kOhm of common-mode source), so
-* lg = -v(core side)/v(sense side), common mode of both sides. pm_deg from meas/sqmeas.py stb.
+* Hazard: only the cmfb is extracted; the summer, core and bias are schematics with this deck's
+* own wire estimates.
 .include bench/drive.inc
 vdd vdd 0 {vdd}
 vc c 0 0.78

@@ -1,16 +1,5 @@
 * dc: whole circuit, DC grid of V1 x V2 in -100..100 mV; four-point gain and nonlinearity
-* Prints gain (1/V) and nl_pct (% of FS) through the post script meas/sqmeas.py dc.
-* vcmi: both inputs' common mode, 0.78 V (interface requirement); records sweep it with --at.
-* dcstep: the grid's step, 5 mV (41 x 41 points): the fit residual's worst point lies inside the
-* range, and a 20 mV grid read it ~1.3 times low (design notes, nonlinearity grid).
-* The grid is a settled staircase, each point held tplat = 500 ns and read tdel = 25 ns before the
-* next step (V1 up one row and down the next, V2 one step a row, so every step is one dcstep), not
-* a .dc sweep: with the extracted blocks ngspice's DC sweep needs gmin stepping at ~70 % of the
-* points (Newton cycles in the cmfb's DDA closed in the CM loop) and took ~7 to 13 minutes a
-* corner; the staircase takes ~1.5 minutes. Each point settles 475 ns, ~5 loop time constants of the
-* CM loop's slowest (unity gain 1.8 MHz at ss_cold), with reltol 1e-4: at the five corners the
-* 1,681 points agree with the .dc sweep's within 0.31 uV (ss_cold), the nonlinearity within
-* 0.0004 % of FS and the gain within 3 ppm (design notes, dc bench: gmin stepping).
+* Hazard: a settled staircase, not a .dc sweep (which needs gmin stepping on the extracted blocks).
 .param vcmi=0.78
 .param dcstep=0.005
 .param tplat=500n tdel=25n

@@ -1,6 +1,4 @@
 * demod_tt: whole circuit, 10 MHz carrier, long record: in phase, then the carrier at 90 deg
-* quad_pct = |mean Vout (quadrature)| / |mean Vout (in phase)| in %, each over 200 whole periods
-* after 20 periods of settling (meas/sqmeas.py quad); also prints the in-phase gain.
 .include bench/drive.inc
 .include spice/sqdemod.spice
 vdd vdd 0 {vdd}

@@ -1,7 +1,4 @@
 * ft: whole circuit with mismatch; feedthrough of each input with the other at zero, offset removed
-* A 3 x 3 DC grid (V1, V2 in -100, 0, +100 mV) holds every point the definition needs:
-* FT1 = |Vout(+a,0) - Vout(-a,0)|/2, FT2 likewise, FS = |Vout(+a,+a) - Vout(0,0)|; the worse input
-* counts. ft_ok = 1 when ft_pct <= ftmax (the row's limit, {ftmax} %), computed by meas/sqmeas.py ft.
 .include bench/drive.inc
 .include spice/sqdemod.spice
 vdd vdd 0 {vdd}

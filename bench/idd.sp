@@ -1,6 +1,4 @@
 * idd: whole circuit, quiescent supply current from a transient, inputs at their common mode
-* The supply starts at {vdd}; the record runs 40 us and idd_ua is the mean over 30..40 us
-* (meas/sqmeas.py idd), after the reference and the CM loop have settled.
 .include bench/drive.inc
 .include spice/sqdemod.spice
 vdd vdd 0 {vdd}

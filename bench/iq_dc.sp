@@ -1,6 +1,5 @@
 * iq_dc: I/Q top level, DC grid of V1 x V2 in -100..100 mV with V3 = -V2; gain and nonlinearity of each channel
 * Hazard: V3 is V2 with its halves swapped (xd3), so a Q channel fed from the in-phase carrier reads -G.
-* staircase as bench dc (design notes, dc bench: gmin stepping); meas/iqmeas.py dc
 .param vcmi=0.78
 .param dcstep=0.005
 .param tplat=500n tdel=25n

@@ -1,6 +1,5 @@
 * iq_dc4: I/Q top level, four-point DC gain of each channel and the I/Q gain ratio (V1, V2 at +-100 mV, V3 = -V2)
 * Hazard: V3 is V2 with its halves swapped (xd3); meas/iqmeas.py dc4 takes each gain against its own carrier.
-* offset_i_mv, offset_q_mv: each output at V1 = V2 = V3 = 0 (operating point)
 .include bench/drive.inc
 .include spice/sqdemod_iq.spice
 vdd vdd 0 {vdd}

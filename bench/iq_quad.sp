@@ -1,6 +1,4 @@
 * iq_quad: I/Q top level, 10 MHz carriers in exact quadrature; offset-free quadrature figure of each channel
-* Runs A, B: V2 in phase with V1, V3 at +90 and -90 deg; C, D: V3 in phase, V2 at +90 and -90 deg.
-* 100 mV each; 60 periods a run, 20 to settle (meas/iqmeas.py quad)
 * Hazard: reset takes back every alter, so each run sets both carriers' phases again.
 .include bench/drive.inc
 .include spice/sqdemod_iq.spice

@@ -1,16 +1,5 @@
 * macro_dc: the drawn macro (build/sqdemod.gds, signoff/macro.toml: the one cell sqdemod extracted
-* with all the wiring between its blocks, C only), DC gain from four points.
-* gain (1/V): the four-point figure of bench dc and meas/sqmeas.py dc (meas/README.md, dc),
-*   [Vout(+,+) - Vout(+,-) - Vout(-,+) + Vout(-,-)] / (4 V1max V2max), Vout = V(outp) - V(outn),
-* taken here from the four corners alone, V1 and V2 = +-100 mV: on that 2 x 2 grid it equals
-*   mean(V1 V2 Vout) / (mean(V1^2) mean(V2^2)),
-* which needs no point order (checked: exactly four points, else no figure). V1 and V2 are the
-* amplitudes of each input's balanced halves, each line through 1 kOhm (bench/drive.inc, bal1k),
-* common mode 0.78 V (interface requirement); pd tied low; 1 pF on each output, as bench dc.
-* Four points, not bench dc's 41 x 41 grid: the row reads only the gain, and four points take
-* seconds.
-* No spice/summer_wells.spice: the part of the summer's well junctions that the extraction misses
-* is a capacitance on internal nets (g1..g4 to vdd), which changes no DC figure.
+* Hazard: no spice/summer_wells.spice (the wells' part that extraction misses changes no DC figure).
 .include bench/drive.inc
 vdd vdd 0 {vdd}
 vc c 0 0.78

@@ -1,7 +1,6 @@
 * noise: input-referred noise density at 100 kHz (an estimate from .noise; ngspice has no periodic
-* noise analysis, so the carrier is held as DC: V2 = +100 mV). Referred to the differential V1
-* input (2*V1): vn = onoise / |dVout/d(2*V1)| = 2 * (onoise / |dVout/dV1|). Includes the bench's
-* 1 kOhm source resistors. Default solver (KLU breaks .noise).
+* Hazard: the carrier is held as DC (V2 = +100 mV; no periodic noise analysis); default solver
+* (KLU breaks .noise).
 .include bench/drive.inc
 .include spice/sqdemod.spice
 vdd vdd 0 {vdd}

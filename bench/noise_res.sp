@@ -1,13 +1,4 @@
 * noise_res: does the kit's res_high_po make thermal noise in .noise? (a record, no row)
-* One sky130_fd_pr__res_high_po of the summer's size (W = 2.85, L = 171, body on ground) alone,
-* between node a and ground, fed by an ideal (noiseless) current source. Its R is measured at the
-* operating point (1 uA: r_ohm = V(a)/1 uA, head and body together); its .noise output at node a
-* at 100 kHz (where the kit's poly-to-substrate capacitance of the resistor, tens of fF, is
-* megohms against its ~20 kOhm) is set against the thermal noise of that R, sqrt(4kTR) at the
-* run's temperature (temp_c, the resistor body's own instance temperature in C). Prints r_ohm,
-* temp_c, onoise_nv, thermal_nv (sqrt(4kTR), nV/rtHz), ratio = onoise / thermal (1 when the
-* kit's resistor is a thermal-noise resistor, 0 when it is silent), and the body's and the
-* head's own parts.
 xr a 0 0 sky130_fd_pr__res_high_po w=2.85 l=171
 iin 0 a dc 1u ac 1
 .control

@@ -1,27 +1,5 @@
 * noise_sum: every noise generator's share of the output noise at 100 kHz (a record, no row).
-* The circuit and drive of bench noise (bench/noise.sp): V2 held at +100 mV DC (ngspice has no
-* periodic noise analysis), V1 the AC input, the bench driver's 1 kOhm source resistors, 1 pF on
-* each output. .noise with one point a summary gives each generator's output-noise amplitude at
-* 100 kHz (V/rtHz; vectors onoise.<device>, its parts .id .rd .rs .rg .rb* .1overf .ig* for a
-* MOS and _thermal _1overf for a resistor) in the plot noise1; they go, with onoise_spectrum and
-* inoise_spectrum, into noise_sum.raw (ngspice's ASCII raw format) in the run folder, which
-* meas/noise_table.py reads (`make noise`). Prints vn_nv and onoise_nv as bench noise does
-* (vn = 2 * onoise / |dVout/dV1|, referred to the differential V1 input), and the operating point
-* and small-signal figures of the hand equations (doc/noise.md):
-*   vdd_v, idd_ua (supply), iq_ua (the header's current = the quad's total), voutp_mv, voutn_mv (the
-*   loads' Vds), v2_mv (V2 as held), r_src_ohm (one bench source resistor), temp_c, r_sum_ohm
-*   (one summing resistor, body and head, xr1), gm_f_us, gds_f_us, id_f_ua (the followers
-*   xmf1..4, mean; a follower's current is its sink's), gm_k_us, gds_k_us (the sinks xmk1..4, mean);
-*   ac at 100 kHz, V1 driven: gain_v1 = |dVout/dV1|, g_sum = mean |dV(gk)/dV1| over g1..g4 (the
-*   summer's gain a gate, source resistance included), a_f = mean |dV(gk)/dV(sk)| (follower gain);
-*   ac at 100 kHz, +1 A into outp and -1 A into outn: r_side_ohm = Re(Vout)/2, the resistance of
-*   one output node to ground for a differential current (loads, quad and all);
-*   ac at 100 kHz, 1 A into one quad gate gk at a time (k = 1..4): a_gk = |Vout/V(gk)|, the gain
-*   from that gate to the output (gm_k * r_side), and z_gk = |V(gk)|/1 A (ohm), the gate node's
-*   impedance (the follower's source, its sink and the quad gate).
-* The probe sources ipp, ipn, ipg1..4 carry no DC and no AC during .noise (the noise is that of
-* bench noise: onoise 40.26 nV/rtHz with or without them, extracted core, tt).
-* Default solver (KLU breaks .noise).
+* Hazard: default solver (KLU breaks .noise).
 .include bench/drive.inc
 .include spice/sqdemod.spice
 vdd vdd 0 {vdd}

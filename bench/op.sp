@@ -1,19 +1,5 @@
 * op: operating point and headroom margins of the whole circuit, at rest and at full scale
-* Runs on the schematic only (device probes need device names): signoff sim bench/crossings.toml op
-* --corner X --schematic (`make crossings` runs it at each crossing). At V1 = V2 = 0 and at the
-* full-scale corner V1 = V2 = +100 mV (the worst gate of the quad), prints, in mV:
-*   f0_mv (follower level, mean of g1..g4, rest), vs_mv, voc_mv (output common mode), vcm_mv (the
-*   bias block's common-mode reference), hdr_gate_mv (the header's gate), vdsat_sink_mv (MK1, rest);
-*   ovq_min_mv / ovq_max_mv (quad overdrive Vsg - |Vt|, least and most over M1..M4, full scale),
-*   vds_sink_min_mv (the lowest sink drain, i.e. the lowest follower source, full scale);
-* and the margins, each at rest (_mv) and at full scale (_fs_mv):
-*   sink_margin     least Vds - Vdsat of the four follower sinks xsum.xmk1..4 (budget >= 30 mV FS)
-*   hdr             header drop vdd - vs (budget >= 60 mV at full scale)
-*   cmfb_in_margin  least Vsd - Vdsat of the cmfb input pairs xcmfb.xmi1..4 (budget >= 30 mV)
-*   vbl_mir_margin  least Vsd - Vdsat of the vbl mirror xbias.xmp4a/b (budget >= 30 mV)
-*   su              start-up sense node xbias.su (no budget; low once the reference runs)
-* Device probes: the kit's BSIM4 instances give [vds] and [vdsat] with the type's sign applied, so
-* a PMOS reads Vsd and |Vdsat| (checked at tt against its node voltages: xmi1 256 mV, tail_a - sum_o).
+* Hazard: schematic only (--schematic): the device probes need the schematic's device names.
 .include bench/drive.inc
 .include spice/sqdemod.spice
 vdd vdd 0 {vdd}

@@ -1,9 +1,4 @@
 * pd: the whole circuit in power-down (pd at vdd), inputs at their common mode, V1 = V2 = 0.
-* Operating point only (the mode is static): prints idd_ua, the current from the supply (every
-* device's leakage; the pd pin's source is separate and draws only gate leakage), the two outputs
-* vop_mv, von_mv and out_mv = the larger of abs(v(outp)), abs(v(outn)) (rows pd_idd, pd_out), the
-* pd pin's current ipd_na, and the nodes that the switches hold: vbn, vbl, vcm, vbp, vs, g1..g4.
-* (No device probes: the drawn blocks are extracted, and their devices are renumbered.)
 .include bench/drive.inc
 .include spice/sqdemod.spice
 vdd vdd 0 {vdd}

@@ -1,9 +1,4 @@
 * startup: whole circuit, supply ramp 0 -> {vdd} in 10 us, record to 100 us
-* The reference current (read at vcm, below: MN1 has no fixed name once the bias block is extracted);
-* final = its mean over 90..100 us; t_ready = the last
-* time it was outside +-10 % of final, from the ramp's start; no value when final is under 30 %
-* of the typical design current (5.3 uA at tt): meas/sqmeas.py startup. The input common mode
-* ramps with the supply (0 -> 0.78 V in 10 us), as the sensor channel's bias does.
 .include bench/drive.inc
 .include spice/sqdemod.spice
 vdd vdd 0 pwl(0 0 10u {vdd})

@@ -1,10 +1,6 @@
 * stb: whole circuit, loop gain of the output common-mode feedback by voltage injection
-* The top level of spice/sqdemod.spice is built here again with the loop broken: a 0 V DC / 1 V AC
-* source in series with each DDA sense input (the same stimulus on both: a common-mode injection).
-* The sense inputs are PMOS gates (high impedance) fed from the core's outputs (RL/2 ~2 kOhm of
-* common-mode source), so the injected ratio is the loop gain: lg = -v(core side)/v(sense side),
-* common mode of both sides. pm_deg from meas/sqmeas.py stb. Wire loads and the summer's well junctions
-* (spice/summer_wells.spice) as in the top level.
+* Hazard: the top level of spice/sqdemod.spice is built here again with the loop broken; a change
+* there must be made here too.
 .include bench/drive.inc
 .include spice/summer_wells.spice
 vdd vdd 0 {vdd}

@@ -1,21 +1,5 @@
 * summer_ac: the drawn summer alone (extracted, C only), V1 swept, V2 held at +100 mV DC: -3 dB bandwidth
-* from V1 to the quad gates' differential g1 - g2, from its 100 kHz level (bw_mhz through meas/sqmeas.py ac;
-* the record's vector is named vout as that subcommand reads it, and holds v(g1) - v(g2)).
-* signoff run signoff/summer.toml (row summer_bandwidth, ss_hot and ss_cold); any corner with
-* signoff sim signoff/summer.toml summer_ac --corner X.
-* Set-up as the summer's block bench (bench/blk_summer.sp), so that the gates see their next stage at each
-* corner's operating point:
-* - inputs at 0.78 V through 1 kOhm each line (bal1k, bench/drive.inc);
-* - vbn, vbl and vcm from the bias block's schematic (build/xschem/bias.spice), pd low;
-* - each gate loaded by the core's quad (the core's schematic, build/xschem/core.spice): its vs from a bench
-*   servo, an ideal amplifier (gain 300) that holds the core's output common mode at vcm as the cmfb does at
-*   DC, its outputs carrying 1 pF each. V1 alone leaves the output common mode still to first order, so the
-*   servo does not touch the gate response.
-* - the wells' junction capacitance that Magic's extraction misses (spice/summer_wells.spice: the p-well
-*   sidewalls, and the area term beyond Magic's 0.12 fF/um^2), as the top level adds it; the extracted
-*   summer carries the rest. Run with --schematic the summer lacks that rest (25 fF a gate), so the
-*   figure reads a little high there.
-* The core and the bias are not cells of signoff/summer.toml: their netlists are plain includes here.
+* Hazard: run with --schematic the summer lacks its extracted capacitance (25 fF a gate).
 .include bench/drive.inc
 .include build/xschem/core.spice
 .include build/xschem/bias.spice

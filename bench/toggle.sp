@@ -1,9 +1,4 @@
 * toggle: pd toggled five times with the 10 MHz carrier running (V1 and V2 at 100 mV in phase).
-* pd high from the start (operating point in power-down), then five times low for 5 us and high
-* for 2 us, the fifth low phase to the record's end (34 us); 10 ns edges. meas/sqmeas.py toggle:
-* the reference current (read at vcm, below) must be off (under 2 % of its final
-* value) at the end of each high phase and within 10 % of final over the last 1 us of each low
-* phase; starts = the count of such wake-ups (final = its mean over the record's last 1 us).
 .include bench/drive.inc
 .include spice/sqdemod.spice
 vdd vdd 0 {vdd}

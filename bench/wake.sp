@@ -1,10 +1,4 @@
 * wake: wake-up from power-down with the 10 MHz carrier running, V1 and V2 at 100 mV in phase.
-* pd is high from the start (the operating point is the power-down state) and falls at 1 us
-* (10 ns edge); the record runs to 31 us. meas/sqmeas.py wake: each whole carrier period's mean of
-* Vout from pd falling; settled = the mean over the last 5 us; t_wake_us = the end of the last
-* period whose mean is outside +-1 % of settled, from pd falling (no value if that period lies in
-* the settled window itself, or if the settled demodulated gain is under 1 /V: it never woke).
-* Also writes the reference current (read at vcm, below) for the datasheet's plot.
 .include bench/drive.inc
 .include spice/sqdemod.spice
 vdd vdd 0 {vdd}

@@ -1,8 +1,5 @@
 * model_ac: the Verilog-A model's small-signal response, as bench/ac.sp drives the transistors
-* V2 held at +100 mV DC, V1 small-signal swept; 1 pF on each output; inputs through 1 kOhm.
-* The model bench (meas/modelbench.py) writes the corner's .temp, vdd and .model card
-* (sqdemod_model.inc) beside it; bw from meas/sqmeas.py's ac figures.
-* The model's power-down pin pd (its last port) is tied to ground: awake, as without the pin.
+* Hazard: the model bench writes .temp, vdd and the .model card beside it; alone it has none.
 .include bench/drive.inc
 .include sqdemod_model.inc
 vdd vdd 0 {vdd}

@@ -1,8 +1,5 @@
 * model_dc4: the Verilog-A model's four-point DC gain, as bench blk_core measures the core's
-* V1 and V2 at -100, 0 and +100 mV (V2 the outer sweep), each line through 1 kOhm, 1 pF loads.
-* gain = [Vout(+,+) - Vout(-,+) - Vout(+,-) + Vout(-,-)] / (4 * 0.1 * 0.1). The model bench and
-* the model's tests write the corner's .temp, vdd and .model card (sqdemod_model.inc) beside it.
-* The model's power-down pin pd (its last port) is tied to ground: awake, as without the pin.
+* Hazard: the model bench writes .temp, vdd and the .model card beside it; alone it has none.
 .include bench/drive.inc
 .include sqdemod_model.inc
 vdd vdd 0 {vdd}

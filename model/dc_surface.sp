@@ -1,10 +1,5 @@
 * model_dc_surface: the Verilog-A model's DC transfer surface, V1 and V2 in -100..+100 mV, 5 mV steps
-* 41 x 41 points (V2 the outer sweep), each line through 1 kOhm, 1 pF loads, as bench/dc.sp drives
-* the transistors (whose grid, 20 mV steps, is a subset of this one). meas/records.py writes after
-* this title line the corner's .temp and vdd and the inputs' common mode `.param vcmi=...`, and
-* runs it in a folder holding the corner's .model card (sqm, sqdemod_model.inc) and the .spiceinit
-* that loads the OSDI file. Writes dc_surface.txt (v1, v2, vout) for meas/sqmeas.py's dc_figures.
-* The model's power-down pin pd (its last port) is tied to ground: awake, as without the pin.
+* Hazard: meas/records.py writes .temp, vdd and vcmi after this title line; alone it has none.
 .include bench/drive.inc
 .include sqdemod_model.inc
 vdd vdd 0 {vdd}

@@ -1,9 +1,5 @@
 * model_demod: the Verilog-A model (model/sqdemod.va) demodulating a 10 MHz carrier
-* Driven as bench/demod.sp drives the transistors: V1 and V2 at 100 mV each, in phase, each line
-* through 1 kOhm, 1 pF on each output. 220 carrier periods: 20 to settle, 200 averaged.
-* The model bench (meas/modelbench.py) writes the corner's .temp and vdd and the .model card of
-* the corner's parameters (sqm, in sqdemod_model.inc) beside it; ngspice loads the OSDI file.
-* The model's power-down pin pd (its last port) is tied to ground: awake, as without the pin.
+* Hazard: the model bench writes .temp, vdd and the .model card beside it; alone it has none.
 .include bench/drive.inc
 .include sqdemod_model.inc
 vdd vdd 0 {vdd}

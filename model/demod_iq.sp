@@ -1,6 +1,5 @@
 * model_demod_iq: two instances of the Verilog-A model (model/sqdemod.va) as the I/Q demodulator, 10 MHz carriers
-* V1, V2 and V3 at 100 mV, all in phase; both instances on the sensor pins; 220 periods, 20 to settle
-* the model bench (meas/modelbench.py --iq) writes .temp, vdd and the .model card sqm beside it
+* Hazard: the model bench writes .temp, vdd and the .model card beside it; alone it has none.
 .include bench/drive.inc
 .include sqdemod_model.inc
 vdd vdd 0 {vdd}

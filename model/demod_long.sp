@@ -1,11 +1,5 @@
 * model_demod_long: the Verilog-A model (model/sqdemod.va) demodulating a 10 MHz carrier, long record
-* Driven as model/demod.sp: V1 and V2 at 100 mV each, in phase, each line through 1 kOhm, 1 pF on
-* each output. meas/records.py writes after this title line the corner's .temp and vdd and the
-* record's length and step as `.param tstop=... tmax=...` (tstop: settling plus the periods to
-* average; tmax: the largest time step, which also sets the output's points), and runs it in a
-* folder holding the corner's .model card (sqm, sqdemod_model.inc) and the .spiceinit that loads
-* the OSDI file.
-* The model's power-down pin pd (its last port) is tied to ground: awake, as without the pin.
+* Hazard: meas/records.py writes .temp, vdd, tstop and tmax after this title line; alone it has none.
 .include bench/drive.inc
 .include sqdemod_model.inc
 .csparam tstop={tstop}

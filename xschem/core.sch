@@ -4,12 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {core: square-law quad and triode loads of sqdemod.
-Quad M1..M4 (pfet_01v8_lvt, source and n-well on vs): gate deviations u = g(+-V1 +-V2);
-M1 (g1 = +V1+V2) and M2 (g2 = -V1-V2) sum into outp, M3 (g3 = +V1-V2) and M4 (g4 = -V1+V2)
-into outn, so I(outp) - I(outn) = 4*K*g^2*V1*V2 and Vout = RL*(I(outp) - I(outn)).
-Loads ML1a/b, ML2a/b (nfet_01v8_lvt in triode, gate vbl from the reference): RL = 1/(beta_L*(Vov_L - Vc)),
-Vc = output common mode (vcm, held by the CMFB); vbl and vcm scale as 1/(mu_n*Rs), so RL tracks the poly.} -600 -520 0 0 0.25 0.25 {}
+T {core: square-law quad and triode loads of sqdemod.} -600 -520 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -600 -300 0 0 {name=p1 lab=vs}
 C {devices/iopin.sym} -600 -280 0 0 {name=p2 lab=g1}
 C {devices/iopin.sym} -600 -260 0 0 {name=p3 lab=g2}

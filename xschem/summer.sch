@@ -4,11 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {summer: forms the quad's four gate combinations of sqdemod.
-Each sum node is two equal res_high_po resistors from two input pins, at the gate of a source follower
-(high impedance, so the averaging is not loaded): s1 = (in1p+in2p)/2, s2 = (in1n+in2n)/2,
-s3 = (in1p+in2n)/2, s4 = (in1n+in2p)/2. The followers drive the quad gates g1..g4 directly.
-Gain per input g = 1/2 x 20/21 (1 kOhm source against 20 kOhm input resistance) x ~0.97 (follower) ~0.46.} -600 -720 0 0 0.25 0.25 {}
+T {summer: forms the quad's four gate combinations of sqdemod.} -600 -720 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -600 -500 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 -480 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -600 -460 0 0 {name=p3 lab=in1p}
