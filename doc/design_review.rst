@@ -331,12 +331,15 @@ Found while building
      - With the four blocks drawn and extracted, the CM loop's gain at fs, 1.32 V, 70 C, high R is
        29.57 dB, under the 30 dB that L4's fix asks at every crossing (30.22 dB on the schematics).
      - low (an aim, not a row)
-     - None yet: more loop gain is a circuit change that the drawn cmfb would have to follow.
-       On signoff/pending (cm_loop_gain_drawn).
-     - ``signoff sim bench/crossings.toml stb --corner fs_v132_t70_rhigh`` (extracted blocks);
-       cmfb_stb at the 60 crossings, every block extracted (doc/crossings_blocks.md, ``make
-       crossings-blocks``): 29.57 and 29.76 dB at fs, 70 C, high R (1.32 and 1.14 V), >= 30 dB at
-       the other 58.
+     - Three attempts on the cmfb, each recorded with its figures at the five corners and the
+       two bounding crossings (design notes, CM loop attempt: pull-downs 60/4; mirror 56/4;
+       mirror 56/4 and pull-downs 72/4). The third is kept and drawn: the PMOS mirror 56/4 keeps
+       MP2 saturated at fs, 70 C, and the pull-downs at L = 4 (3/20 of the sense bank) lower
+       hg's conductance at sf, 1.14 V, 0 C. The loop's unity gain falls to 66 .. 69 % of before,
+       its phase margin stays >= 70 deg at the five corners. Off signoff/pending.
+     - cmfb_stb at the 60 crossings, every block extracted (doc/crossings_blocks.md, ``make
+       crossings-blocks``): 32.14 dB at worst (fs, 1.14 V, 70 C, high R); ``signoff run
+       signoff/cmfb.toml``: DRC zero, LVS matched, phase margin 70.78 .. 80.21 deg.
    * - B14
      - With the four blocks drawn and extracted, the nonlinearity at ss_cold and an input common
        mode of 0.70 V reads 4.03 % (3.87 % with the core alone extracted): the datasheet's input
@@ -515,7 +518,7 @@ Read from the landed tree and runs of its benches at corners and conditions that
      - low (aims, not rows)
      - Both aims retired (the architecture plan, Beyond the first release, step 1, outcome). The
        overdrive stays printed at every crossing and recorded; the range is a datasheet figure,
-       stated as measured. The CM loop's 30 dB aim stays (B13).
+       stated as measured. The CM loop's 30 dB aim stayed, and is met since (B13).
      - signoff/pending, which no longer lists either aim; the datasheet's input common-mode range
        (Operating conditions), 0.72 .. 1.02 V, 4.03 % of nonlinearity at ss_cold, 0.70 V
        (doc/records/input_cm.md, ``make records-cm``, every block extracted).

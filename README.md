@@ -56,26 +56,26 @@ with its margin, and doc/extracted.md each row with the core alone extracted bes
 
 | row | limit | result | where | netlist | status |
 |---|---|---|---|---|---|
-| gain Vout/(V1 V2), DC, four-point at +-100 mV | 2 to 6 /V | 3.13 .. 3.96 /V (tt 3.40) | ff_cold .. ss_cold | extracted | met |
-| nonlinearity, of full scale (41 x 41 grid) | <= 4 % | 2.62 % | ss_cold | extracted | met |
+| gain Vout/(V1 V2), DC, four-point at +-100 mV | 2 to 6 /V | 3.10 .. 3.94 /V (tt 3.38) | ff_cold .. ss_cold | extracted | met |
+| nonlinearity, of full scale (41 x 41 grid) | <= 4 % | 2.64 % | ss_cold | extracted | met |
 | feedthrough, 40 mismatch samples, <= 5 % of FS in >= 38 | yield >= 0.95 | 1.00 (40 of 40; worst 2.50 %) | ss_hot | extracted | met |
 | bandwidth, V1 swept, V2 = 100 mV | >= 20 MHz | 26.4 MHz | ss_hot | extracted | met |
-| CMFB phase margin | >= 55 deg | 69.5 deg | ff_cold | extracted | met |
+| CMFB phase margin | >= 55 deg | 70.6 deg | ff_cold | extracted | met |
 | reference start-up, 10 us ramp | <= 20 us | 8.24 us | ss_hot | extracted | met |
-| supply current | <= 370 uA | 234 uA | tt | extracted | met |
-| model's 10 MHz gain against the transistors' | <= 10 % | 6.91 % (2.84 .. 6.91 %) | ss_cold | model | met |
-| demodulated gain, 10 MHz carrier | 2 to 6 /V | 3.18 .. 4.03 /V (tt 3.47) | ff_cold .. ss_cold | extracted | met |
+| supply current | <= 370 uA | 231 uA | tt | extracted | met |
+| model's 10 MHz gain against the transistors' | <= 10 % | 7.50 % (3.57 .. 7.50 %) | ss_cold | model | met |
+| demodulated gain, 10 MHz carrier | 2 to 6 /V | 3.16 .. 4.01 /V (tt 3.45) | ff_cold .. ss_cold | extracted | met |
 | quadrature output, 10 MHz, share of in-phase | <= 5 % | 0.15 % | tt | extracted | met |
 | input noise at 100 kHz (stretch row) | <= 50 nV/rtHz | 196 nV/rtHz | tt | extracted | **unmet** (out of reach, on pending; analysed in doc/noise.md; design notes, noise attempt: loads, quad, summing resistors) |
-| power-down: supply current with pd high (project row) | <= 1 uA | 3.7 nA (0.17 .. 3.7 nA; <= 0.22 uA over the crossings) | ss_hot | extracted | met |
+| power-down: supply current with pd high (project row) | <= 1 uA | 3.6 nA (0.16 .. 3.6 nA; <= 0.22 uA over the crossings) | ss_hot | extracted | met |
 | power-down: outputs with pd high, from vss (project row) | <= 50 mV | 0.001 mV | ss_hot | extracted | met |
-| wake-up: pd falling to the demodulated output within 1 % (project row) | <= 20 us | 1.1 us (0.6 .. 1.1 us) | ss_cold | extracted | met |
+| wake-up: pd falling to the demodulated output within 1 % (project row) | <= 20 us | 1.4 us (0.7 .. 1.4 us) | ss_cold | extracted | met |
 | pd toggled five times, carrier running: reference starts (project row) | 5 of 5 | 5 of 5 | every corner | extracted | met |
 | drawn summer alone: bandwidth to the gates, bench summer_ac (`signoff run signoff/summer.toml`) | >= 20 MHz | 42.8 MHz (42.8 .. 42.9) | ss_hot | extracted summer | met |
 | drawn core alone: nonlinearity, bench core_dc (`signoff run signoff/core.toml`) | <= 4 % | 1.68 % (0.94 .. 1.68 %) | ss_cold | extracted core | met |
-| drawn cmfb alone: CM loop phase margin, bench cmfb_stb (`signoff run signoff/cmfb.toml`) | >= 55 deg | 69.7 deg (69.7 .. 80.9) | ff_cold | extracted cmfb | met |
+| drawn cmfb alone: CM loop phase margin, bench cmfb_stb (`signoff run signoff/cmfb.toml`) | >= 55 deg | 70.8 deg (70.8 .. 80.2) | ff_cold | extracted cmfb | met |
 | drawn bias alone: start-up, bench bias_startup (`signoff run signoff/bias.toml`) | <= 20 us | 8.25 us (7.30 .. 8.25) | ss_hot | extracted bias | met |
-| macro: gain, four-point DC (`signoff run signoff/macro.toml`, bench macro_dc) | 2 to 6 /V | 3.13 .. 3.96 /V (tt 3.40) | ff_cold .. ss_cold | extracted macro | met |
+| macro: gain, four-point DC (`signoff run signoff/macro.toml`, bench macro_dc) | 2 to 6 /V | 3.10 .. 3.94 /V (tt 3.38) | ff_cold .. ss_cold | extracted macro | met |
 
 `signoff run signoff/BLOCK.toml` judges each drawn block (summer, core, cmfb, bias) and the macro:
 DRC (KLayout deck and Magic's full rules) zero, LVS matched against its xschem netlist (the
@@ -123,9 +123,10 @@ temperature).
 What is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints:
 the noise stretch row (out of reach in this architecture: doc/noise.md and the design notes' three
 attempts, noise attempt: loads, noise attempt: quad and noise attempt: summing resistors; signoff
-prints it as unmet, out of reach), the CM loop's 30 dB aim at every crossing, missed at
-two crossings with the blocks drawn (29.57 and 29.76 dB), and the parts not built yet: the drawn
-I/Q macro and the datasheet's curve of the gain against carrier frequency. The plan's
+prints it as unmet, out of reach), and the parts not built yet: the drawn I/Q macro and the datasheet's
+curve of the gain against carrier frequency. The CM loop's 30 dB aim at every crossing is met with
+the cmfb drawn (32.14 dB at worst, fs, 1.14 V, 70 C, high R) since the cmfb's mirror and
+pull-downs were resized (design notes, CM loop attempt: mirror and pull-downs, the third of three). The plan's
 aim for the quad's least overdrive at full scale is retired: it served only the nonlinearity, and
 nonlinearity <= 3.18 % at every crossing meets that aim (design review, D2). The input common-mode
 range is a measured datasheet figure, not an aim: 0.72 .. 1.02 V with the blocks extracted (4.03 %
@@ -171,21 +172,21 @@ table; the datasheet gives every corner.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| I and Q gain, four-point DC of the staircase (V3 = -V2) | 2 to 6 /V each | 2.96 .. 3.81 /V (tt 3.25), both channels | ff_cold .. ss_cold | met |
-| I and Q nonlinearity over +-100 mV | <= 4 % each | 2.49 % | ss_cold | met |
+| I and Q gain, four-point DC of the staircase (V3 = -V2) | 2 to 6 /V each | 2.94 .. 3.78 /V (tt 3.23), both channels | ff_cold .. ss_cold | met |
+| I and Q nonlinearity over +-100 mV | <= 4 % each | 2.51 % | ss_cold | met |
 | I and Q bandwidth, V2 = V3 = 100 mV, 1 pF a side | >= 20 MHz | 26.4 MHz (27.5 at ss_cold) | ss_hot | met |
-| quadrature, 10 MHz, offset-free, the worse of Q in I and I in Q | <= 1.7 % | 0.31 % (0.24 .. 0.31) | ff_cold_rhigh | met |
-| I/Q gain ratio G_Q/G_I within +-10 %, four-point DC, 40 mismatch samples | >= 38 of 40 | 40 of 40 (0.920 .. 1.071) | tt | met |
-| each channel's CM loop phase margin, the other loop closed | >= 55 deg | 71.9 deg | ff_cold | met |
+| quadrature, 10 MHz, offset-free, the worse of Q in I and I in Q | <= 1.7 % | 0.30 % (0.23 .. 0.30) | ff_cold_rhigh | met |
+| I/Q gain ratio G_Q/G_I within +-10 %, four-point DC, 40 mismatch samples | >= 38 of 40 | 40 of 40 (0.921 .. 1.076) | tt | met |
+| each channel's CM loop phase margin, the other loop closed | >= 55 deg | 72.3 deg | ff_cold | met |
 | reference start-up, 10 us ramp | <= 20 us | 8.24 us | ss_hot | met |
-| supply current, both channels and the reference | <= 450 uA | 430 uA | tt | met |
-| power-down supply current | <= 1 uA | 6.8 nA | ss_hot | met |
-| wake-up to 1 % of both demodulated outputs | <= 20 us | 1.2 us | ss_cold | met |
-| model against the transistors, I and Q demodulated gain at 10 MHz | <= 10 % | 6.69 % (2.69 .. 6.69) | ss_cold | met |
+| supply current, both channels and the reference | <= 450 uA | 424 uA | tt | met |
+| power-down supply current | <= 1 uA | 6.6 nA | ss_hot | met |
+| wake-up to 1 % of both demodulated outputs | <= 20 us | 1.5 us | ss_cold | met |
+| model against the transistors, I and Q demodulated gain at 10 MHz | <= 10 % | 7.27 % (3.42 .. 7.27) | ss_cold | met |
 
 The planted fault of this configuration, 6 (the Q summer fed from the in-phase carrier, a copied
-instance line; tests/faults/q_summer_inphase_carrier.patch), is caught on the Q gain row: -3.66 ..
--2.81 /V. Each channel's output offset is untrimmed: sigma 1.79 mV (I) and 1.56 mV (Q), largest
+instance line; tests/faults/q_summer_inphase_carrier.patch), is caught on the Q gain row: -3.64 ..
+-2.79 /V. Each channel's output offset is untrimmed: sigma 1.79 mV (I) and 1.56 mV (Q), largest
 4.98 mV, over 200 mismatch samples at tt (doc/mismatch_iq.md, `make mismatch-iq`; there G_Q/G_I
 is within +-10 % in 199 of 200). The quadrature figure is set by the lag of the carrier pins
 against the sensor pin (the summing resistors' distributed capacitance and the summing nodes'
@@ -211,7 +212,10 @@ the pending list):
 
     make setup test
 
-`.ci/run` installs what the tests use and calls `make test`. Only a last line **SIGNOFF PASS** is
+`.ci/run` installs what the tests use and calls `make test`. A clean run (a fresh clone, an empty
+HOME, 8 cores) took 10 min 10 s, of which the tests 40 s and the seven sign-off runs side by side
+the rest (sqdemod 6.9 min: spec 328 s, faults 88 s; sqdemod_iq 9.1 min: spec 435 s, faults
+112 s; each with 8 jobs). Only a last line **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that all that failed is on `signoff/pending`. Every configuration
 (sqdemod, sqdemod_iq, summer, core, cmfb, bias, macro; `make test` runs them side by side) ends SIGNOFF PASS (the noise row is a stretch row: signoff prints it and it gates nothing).
 

@@ -90,29 +90,32 @@ Margin: to the nearer limit, at the row's worst corner. All figures **extracted*
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | margin | source |
 |---|---|---|---|---|---|---|---|---|
-| gain Vout/(V1 V2), DC, four-point at +-100 mV (1/V) | 2 .. 6 | 3.399 | 3.515 | 3.958 | 3.125 | 3.760 | 1.125 (ff_cold, to 2) | bench dc |
-| nonlinearity, % of FS (41 x 41 grid) | <= 4 | 1.42 | 1.53 | 2.62 | 1.15 | 1.93 | 1.38 (ss_cold) | bench dc |
+| gain Vout/(V1 V2), DC, four-point at +-100 mV (1/V) | 2 .. 6 | 3.378 | 3.497 | 3.936 | 3.102 | 3.730 | 1.102 (ff_cold, to 2) | bench dc |
+| nonlinearity, % of FS (41 x 41 grid) | <= 4 | 1.44 | 1.54 | 2.64 | 1.16 | 1.95 | 1.36 (ss_cold) | bench dc |
 | feedthrough: samples <= 5 % of FS, of 40 (mismatch) | >= 38 | | 40 (worst 2.50 %) | | | | 2 samples | bench ft |
 | bandwidth, V1 swept, V2 = 100 mV (MHz) | >= 20 at ss | 30.7 (a) | 26.4 | 27.5 | 36.1 (a) | 27.3 (a) | 6.4 (ss_hot) | bench ac |
-| CMFB phase margin (deg) | >= 55 | 74.9 | 79.1 | 80.7 | 69.5 | 78.3 | 14.5 (ff_cold) | bench stb |
-| reference start-up from a 10 us ramp (us) | <= 20 | 7.89 | 8.24 | 8.07 | 7.50 | 7.28 | 11.8 (ss_hot) | bench startup |
-| supply current (uA) | <= 370 at tt | 234 | 213 (b) | 167 (b) | 283 (b) | 175 (b) | 136 (tt) | bench idd |
-| model's 10 MHz gain against the transistors' (%) | <= 10 | 4.40 | 6.18 | 6.91 | 2.84 | 4.98 | 3.09 (ss_cold) | bench model (**model** against extracted) |
-| main function: 10 MHz demodulation, in phase (1/V) | 2 .. 6 | 3.466 | 3.583 | 4.027 | 3.182 | 3.830 | 1.18 (ff_cold, to 2) | bench demod |
+| CMFB phase margin (deg) | >= 55 | 75.1 | 78.5 | 80.0 | 70.6 | 78.1 | 15.6 (ff_cold) | bench stb |
+| reference start-up from a 10 us ramp (us) | <= 20 | 7.90 | 8.24 | 8.07 | 7.50 | 7.28 | 11.8 (ss_hot) | bench startup |
+| supply current (uA) | <= 370 at tt | 231 | 213 (b) | 167 (b) | 283 (b) | 175 (b) | 139 (tt) | bench idd |
+| model's 10 MHz gain against the transistors' (%) | <= 10 | 5.02 | 6.69 | 7.50 | 3.57 | 5.78 | 2.50 (ss_cold) | bench model (**model** against extracted) |
+| main function: 10 MHz demodulation, in phase (1/V) | 2 .. 6 | 3.445 | 3.566 | 4.005 | 3.159 | 3.801 | 1.16 (ff_cold, to 2) | bench demod |
 | quadrature output, 10 MHz, long record (% of in-phase) | <= 5 at tt | 0.148 | | | | | 4.85 | bench demod_tt |
 | input noise at 100 kHz, V2 = 100 mV (nV/rtHz), stretch | < 50 at tt | 196 | | | | | **unmet** | bench noise, .noise estimate |
 
 (a) Not a binding corner of the row: from `make datasheet` (bench ac at each corner,
 extracted) and doc/extracted.md. (b) Not a binding corner of the row: from `make datasheet`
-(bench idd at each corner, extracted).
+(bench idd at each corner, extracted). Both (a) and (b) were read before the cmfb's mirror and
+pull-downs were resized (design notes, CM loop attempt: mirror and pull-downs), which moved the
+supply current at tt from 234 to 231 uA and the gain by -0.5 .. -0.8 %; the other figures of this
+table are from the sign-off run on the present tree (a clean run of `.ci/run`, 2026-12-25).
 
 Each drawn block alone and the macro (`signoff run signoff/BLOCK.toml`): DRC zero, LVS matched,
 and its own row on its extracted netlist: the summer's bandwidth to the gates 42.8 .. 42.9 MHz at
 ss_hot and ss_cold against 20 (bench summer_ac); the core's nonlinearity 0.94 .. 1.68 % against 4
 (bench core_dc: gates driven through the followers' output resistance, output common mode held by
-a bench servo); the CM loop's phase margin through the drawn cmfb 69.7 .. 80.9 deg against 55
+a bench servo); the CM loop's phase margin through the drawn cmfb 70.8 .. 80.2 deg against 55
 (bench cmfb_stb); the reference's start-up 7.30 .. 8.25 us against 20 (bench bias_startup); the
-macro's four-point DC gain 3.125 .. 3.958 /V against 2 .. 6 (bench macro_dc, the macro extracted
+macro's four-point DC gain 3.102 .. 3.936 /V against 2 .. 6 (bench macro_dc, the macro extracted
 with all its wiring).
 
 The core alone extracted against all four blocks extracted (doc/extracted.md, `make extracted`,
@@ -122,7 +125,8 @@ every row at the five corners): gain +0.14 .. +0.35 %, nonlinearity +0.65 .. +1.
 2.8 .. 6.9 % (the in-place gates slow further than the summer bench sees), the quadrature output
 from 0.036 to 0.148 % of the in-phase output (the drawn summer's residual asymmetry between the
 four gates). The extracted macro's four-point DC gain equals the whole circuit's at every corner
-to 0.01 % (extraction with capacitance only changes no DC figure).
+to 0.01 % (extraction with capacitance only changes no DC figure). That record was made before the
+cmfb's mirror and pull-downs were resized (its tree is named in it).
 
 The stretch row (input noise) is an estimate from .noise (ngspice has no periodic noise, and its
 devices are silent in transient): 196 nV/rtHz at tt, all four blocks extracted. Its contributors, by block and mechanism
@@ -147,9 +151,9 @@ switches are off: standard-threshold W=1 L=0.5, 4 fA .. 2.3 pA of leakage each a
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | source |
 |---|---|---|---|---|---|---|---|
-| supply current with pd high (nA) | <= 1000 | 0.96 | 3.7 | 0.17 | 0.82 | 0.82 | bench pd |
+| supply current with pd high (nA) | <= 1000 | 0.94 | 3.6 | 0.16 | 0.80 | 0.80 | bench pd |
 | outputs with pd high, from vss (mV) | <= 50 | 0.0003 | 0.0011 | 0.00004 | 0.0003 | 0.0003 | bench pd |
-| wake-up: pd falling to the 10 MHz demodulated output within 1 % (us) | <= 20 | 0.8 | 1.0 | 1.1 | 0.6 | 0.9 | bench wake |
+| wake-up: pd falling to the 10 MHz demodulated output within 1 % (us) | <= 20 | 0.8 | 1.1 | 1.4 | 0.7 | 1.0 | bench wake |
 | pd toggled five times, carrier running: reference starts | 5 of 5 | 5 | 5 | 5 | 5 | 5 | bench toggle |
 
 Over the 60 crossings (doc/crossings.md, `make crossings`, **schematic**): supply current with pd
@@ -174,8 +178,8 @@ doc/mismatch.md (`make mismatch`, all four blocks extracted, signoff's fixed see
 
 ## Supply current
 
-From the idd bench (transient mean, inputs at their common mode, every block extracted): 234 uA
-at tt, 213 uA at ss_hot, 167 uA at ss_cold, 283 uA at ff_cold, 175 uA at ff_cold_rhigh (`make
+From the idd bench (transient mean, inputs at their common mode, every block extracted): 231 uA
+at tt (sign-off run); before the cmfb's mirror and pull-downs were resized (234 uA at tt then), 213 uA at ss_hot, 167 uA at ss_cold, 283 uA at ff_cold, 175 uA at ff_cold_rhigh (`make
 datasheet` runs; the row binds at tt only). It follows the reference current, which grows as
 1/Rs^2: 4.15 (ss_cold) .. 7.04 uA (ff_cold) at the five corners (bench startup, read as v(vcm) over a
 replica of Rcm), 3.98 .. 9.80 uA over the crossings (doc/crossings.md, schematic).
@@ -264,13 +268,13 @@ error is 1.58 .. 8.35 %, worst at fs, 1.32 V, 70 C, low R, doc/crossings.md):
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | source |
 |---|---|---|---|---|---|---|
 | 10 MHz demodulated gain, model (1/V) | 3.618 | 3.805 | 4.305 | 3.272 | 4.021 | bench model |
-| the same, transistors (1/V) | 3.466 | 3.583 | 4.027 | 3.182 | 3.830 | bench model |
-| model against transistors (%) (row, <= 10) | 4.40 | 6.18 | 6.91 | 2.84 | 4.98 | bench model |
+| the same, transistors (1/V) | 3.445 | 3.566 | 4.005 | 3.159 | 3.801 | bench model |
+| model against transistors (%) (row, <= 10) | 5.02 | 6.69 | 7.50 | 3.57 | 5.78 | bench model |
 | four-point DC gain, model against the core bench (%) | 0.09 | 0.19 | 0.54 | 0.17 | 0.15 | bench model |
 | DC surface, largest difference at the 121 shared points (% of FS) | 0.20 | 0.21 | 0.10 | 0.43 | 1.20 | doc/records/dc_surface.md |
 | -3 dB bandwidth, model against transistors (%) | +11.0 | +10.6 | +10.9 | +11.6 | +10.0 | bench model_ac (`make datasheet`) |
 
-The model reads the 10 MHz gain 2.8 .. 6.9 % high and the small-signal bandwidth 10 .. 12 % high.
+The model reads the 10 MHz gain 3.6 .. 7.5 % high and the small-signal bandwidth 10 .. 12 % high.
 Two interactions between blocks that neither block bench holds account for the bandwidth (design
 notes, model bandwidth): the gates that V2 turns on are slower than the others, and the output
 node is ~4 % slower in place than with ideal gate sources. The model holds no headroom limit: it
@@ -321,9 +325,9 @@ signoff/BLOCK.toml`, figures from runs of that command on this page's tree).
 |---|---|---|---|---|
 | summer | 80.67 x 163.80 | 13,234 | the eight summing res_high_po as one common-centroid row of 16 segments with a dummy at each end (every resistor's and every sum's centroid at the row's centre); the four followers in one deep n-well, each in its own p-well (body = source); the four sinks as one 42-finger row with dummies; the power-down pull-ups MPG1..4 in their own n-well | summer_bandwidth >= 20 MHz at ss_hot and ss_cold (bench summer_ac) |
 | core | 32.89 x 47.86 | 1,574 | the quad as two rows A B C D D C B A / C D A B B A D C with end dummies (every device's centroid at the array's centre), the loads A B B A with dummies (two 8/4 fingers a load); an n-tap ring on vs, a p-tap ring on vss | nonlinearity of the core alone <= 4 % (bench core_dc) |
-| cmfb | 92.75 x 86.43 | 8,028 | the header (20 fingers) along the top edge that faces the core's vs; each DDA input pair as an A B B A common centroid; the sense diodes and pull-downs matched with dummies; Cc as a 2 x 2 array of 22.5 x 22.5 um MIM units, RZ beside it | phase margin of the CM loop through the drawn cmfb >= 55 deg (bench cmfb_stb) |
+| cmfb | 92.75 x 90.43 | 8,399 | the header (20 fingers) along the top edge that faces the core's vs; each DDA input pair as an A B B A common centroid; the sense diodes and pull-downs matched with dummies; Cc as a 2 x 2 array of 22.5 x 22.5 um MIM units, RZ beside it | phase margin of the CM loop through the drawn cmfb >= 55 deg (bench cmfb_stb) |
 | bias | 92.57 x 73.36 | 6,791 | the PMOS mirror units in one row with dummies; MN1 in the middle of MN2a..d; Rs and Rcm in one res_high_po array with dummies; the start-up and power-down devices | reference start-up <= 20 us (bench bias_startup) |
-| **macro** (sqdemod) | **203.62 x 212.58** | **43,284** | the four blocks read as drawn and wired by layout/sqdemod.tcl with straight runs (no router): summer on the left, a routing channel, bias, core and cmfb on the right top to bottom, the core on the cmfb's header; g1..g4 of equal length (92.5 um) and layers, outp and outn of equal length (130.9 um), each between vss shields; vs one 15 um met3 plate into the core's n-tap ring | macro_gain, 2 to 6 /V at every corner (bench macro_dc, the extracted macro) |
+| **macro** (sqdemod) | **203.62 x 216.58** | **44,099** | the four blocks read as drawn and wired by layout/sqdemod.tcl with straight runs (no router): summer on the left, a routing channel, bias, core and cmfb on the right top to bottom, the core on the cmfb's header; g1..g4 of equal length (92.5 um) and layers, outp and outn of equal length (130.9 um), each between vss shields; vs one 15 um met3 plate into the core's n-tap ring | macro_gain, 2 to 6 /V at every corner (bench macro_dc, the extracted macro) |
 
 The macro's pins are vdd, vss, in1p, in2p, in1n and in2n on its left edge and pd, outp and outn on
 its bottom edge. Its extracted wiring between the blocks adds 11.8 .. 33.6 fF a net (`make
@@ -384,22 +388,22 @@ models, one circuit twice).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh |
 |---|---|---|---|---|---|---|
-| I and Q gain, four-point DC (1/V) | 2 .. 6 | 3.249 | 3.380 | 3.806 | 2.963 | 3.613 |
-| I and Q nonlinearity (% of FS) | <= 4 | 1.35 | 1.46 | 2.49 | 1.07 | 1.83 |
-| I and Q bandwidth (MHz) | >= 20 | | 26.38 | 27.46 | | |
-| quadrature, offset-free, 10 MHz (%) | <= 1.7 | 0.256 | 0.237 | 0.250 | 0.277 | 0.310 |
-| I/Q gain ratio within +-10 %, 40 samples | >= 38 of 40 | 40 of 40 | | | | |
-| each channel's CM loop phase margin (deg) | >= 55 | 77.0 | 80.9 | 82.0 | 71.9 | 80.3 |
-| reference start-up (us) | <= 20 | 7.89 | 8.24 | 8.08 | 7.49 | 7.26 |
-| supply current (uA) | <= 450 | 430.4 | | | | |
-| power-down supply current (nA) | <= 1000 | 1.7 | 6.8 | 0.3 | 1.4 | 1.4 |
-| wake-up to 1 % of both outputs (us) | <= 20 | 0.7 | 1.0 | 1.2 | 0.6 | 0.8 |
-| model against transistors, I and Q, 10 MHz (%) | <= 10 | 4.22 | 5.96 | 6.69 | 2.69 | 4.81 |
+| I and Q gain, four-point DC (1/V) | 2 .. 6 | 3.229 | 3.362 | 3.784 | 2.942 | 3.585 |
+| I and Q nonlinearity (% of FS) | <= 4 | 1.36 | 1.47 | 2.51 | 1.08 | 1.85 |
+| I and Q bandwidth (MHz) | >= 20 | | 26.43 | 27.51 | | |
+| quadrature, offset-free, 10 MHz (%) | <= 1.7 | 0.245 | 0.231 | 0.244 | 0.258 | 0.299 |
+| I/Q gain ratio within +-10 %, 40 samples | >= 38 of 40 | 40 of 40 (0.921 .. 1.076) | | | | |
+| each channel's CM loop phase margin (deg) | >= 55 | 76.3 | 79.5 | 80.6 | 72.3 | 79.1 |
+| reference start-up (us) | <= 20 | 7.89 | 8.24 | 8.07 | 7.49 | 7.26 |
+| supply current (uA) | <= 450 | 424.4 | | | | |
+| power-down supply current (nA) | <= 1000 | 1.7 | 6.6 | 0.3 | 1.3 | 1.3 |
+| wake-up to 1 % of both outputs (us) | <= 20 | 0.8 | 1.2 | 1.5 | 0.6 | 0.7 |
+| model against transistors, I and Q, 10 MHz (%) | <= 10 | 4.84 | 6.47 | 7.27 | 3.42 | 5.60 |
 
 **Quadrature.** The row's figure is free of offset (design review, Q2): bench iq_quad runs four
 10 MHz records, V3 at +90 and at -90 deg with V1 in phase with V2, and V2 at +90 and -90 deg with V1
 in phase with V3; Q's means' half difference against I's mean, and the reverse; the worse is the
-figure, the systematic phase error of the pair (0.31 % is 0.18 deg). Its cause is the carrier pins'
+figure, the systematic phase error of the pair (0.30 % is 0.17 deg). Its cause is the carrier pins'
 lag against the sensor pin's, not the channels' match: the sensor pin drives the summing resistors
 of both summers, a carrier pin those of one, and each resistor reflects part of its summing node's
 load back to its input. Two twins of the summing resistor on each carrier pin (both ends on the
@@ -421,7 +425,7 @@ CM loop gain >= 31.0 dB; power-down supply current 0.35 uA at fs, 1.32 V, 70 C, 
 <= 1.2 us; quadrature 0.16 .. 0.28 %.
 
 **Supply current**: 430 uA at tt with both channels and the reference (bench iq_idd; the row binds
-at tt only; the single channel draws 234 uA).
+at tt only; the single channel draws 231 uA).
 
 **Wire loads.** spice/sqdemod_iq.spice carries estimates, not an extraction: each channel's g,
 output and vs runs as the single macro's extracted runs (13.5 .. 14.1 fF a gate net, 23.4 / 23.7
@@ -437,24 +441,27 @@ demodulating 10 MHz carriers, V1, V2, V3 at 100 mV in phase):
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh |
 |---|---|---|---|---|---|
 | I and Q demodulated gain, model (1/V) | 3.455 | 3.655 | 4.134 | 3.099 | 3.860 |
-| the same, transistors (1/V) | 3.315 | 3.450 | 3.874 | 3.018 | 3.683 |
-| model against transistors (%) (row, <= 10) | 4.22 | 5.96 | 6.69 | 2.69 | 4.81 |
+| the same, transistors (1/V) | 3.296 | 3.433 | 3.853 | 2.997 | 3.655 |
+| model against transistors (%) (row, <= 10) | 4.84 | 6.47 | 7.27 | 3.42 | 5.60 |
 
-The I/Q transistors demodulate 3.7 .. 5.2 % lower than the single channel at each corner (3.315 against
+The I/Q transistors demodulate 3.7 .. 5.1 % lower than the single channel at each corner (3.296 against
 3.466 /V at tt): the sensor pin now drives two summers through its 1 kOhm source, and the model,
 which holds that source and both instances' input resistors, follows it with the same error as
-the single channel's (4.22 against 4.40 % at tt).
+the single channel's (4.84 against 5.02 % at tt).
 
 ## Not met
 
 signoff/pending lists, with reasons: the noise stretch row (196 nV/rtHz at tt against 50; its
 contributors in doc/noise.md, three attempts in the design notes, noise attempt: loads, noise
 attempt: quad and noise attempt: summing resistors: out of reach in this architecture, printed by
-signoff as unmet, out of reach), the design review's aim of 30 dB of CM loop gain at every crossing
-(29.57 dB at fs, 1.32 V, 70 C, high R with the four blocks extracted; 30.22 dB on the schematics),
-and the parts not built yet: the drawn I/Q macro (its top level, sqdemod_iq, is built and signed
+signoff as unmet, out of reach) and the parts not built yet: the drawn I/Q macro (its top level, sqdemod_iq, is built and signed
 off on its extracted leaves above) and the curve of the demodulated gain against carrier
 frequency (design review, D1, Q4).
+
+The design review's aim of 30 dB of CM loop gain at every crossing (L4) is met with the cmfb drawn
+and extracted since its PMOS mirror (56/4) and pull-downs (72/4) were resized: 32.14 dB at worst
+(fs, 1.14 V, 70 C, high R) over the 60 crossings, against 29.57 dB before (design notes, CM loop
+attempt: pull-downs, mirror, and mirror and pull-downs, the last kept).
 
 Two former aims are no longer on the pending list (design review, D2). The plan's aim for the quad's least
 full-scale overdrive (80 mV; 18.4 mV at sf, 1.14 V, 0 C, high R) is retired: it served only the

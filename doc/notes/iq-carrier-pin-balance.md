@@ -17,7 +17,7 @@ xrd3na; all eight). The kept variant's figures at the five corners are the sign-
 |---|---|---|---|
 | none (one summer and 30.7 fF of wire a pin) | | 1.095 % | 0.869 % |
 | one twin of the summing resistor | 0.571 % | 0.629 % | 0.528 % |
-| two twins (kept; `signoff run signoff/sqdemod_iq.toml -j 4`) | 0.256 % | 0.250 % | 0.277 % |
+| two twins (kept; `signoff run signoff/sqdemod_iq.toml -j 4`, tree at 2de63ea) | 0.256 % | 0.250 % | 0.277 % |
 
 In every variant the error kept its sign at each corner, and each twin took 0.25 .. 0.47 points
 off it: the balancing moves the carrier's lag towards the sensor's without passing it.
@@ -33,7 +33,9 @@ reflections against the carrier pin's two. A twin has no far node and reflects n
 twin balances only part of the difference (0.43 of the unbalanced figure at ss_cold, 0.39 at
 ff_cold); a second twin takes 0.35 and 0.29 more. By the figures, about 2.7 twins would null it at ss_cold, three at
 ff_cold; two are kept (whole devices, drawn as the summer's own resistor, no new kit device), leaving a residue of
-the unbalanced figure's sign, 0.24 .. 0.31 % at the five corners (worst ff_cold_rhigh).
+the unbalanced figure's sign, 0.24 .. 0.31 % at the five corners (worst ff_cold_rhigh). Since the
+cmfb's mirror and pull-downs were resized (design notes, CM loop attempt: mirror and pull-downs)
+the sign-off run reads 0.245 % at tt, 0.244 % at ss_cold, 0.258 % at ff_cold, 0.299 % at worst.
 
 **Fix:** two twins of the summing resistor on each carrier pin (xrd2pa/b, xrd2na/b, xrd3pa/b,
 xrd3na/b); each input pin carries the same estimated run (30.7 fF: the sensor's two 105 um runs
