@@ -1,6 +1,6 @@
-# Painting helpers for the block layout scripts (Magic, sky130A): the 5 nm grid, rectangles,
-# via pads, tap bands and rings, port labels, and one generated device cell. Sourced by
-# layout/summer.tcl; coordinates in um.
+# Painting helpers for the layout scripts (Magic, sky130A): the 5 nm grid, rectangles,
+# via pads, tap bands and rings, port labels, generated device cells, the GDS write. Sourced by
+# the block scripts and the macro's; coordinates in um.
 
 proc g5 {v} { return [expr {round($v / 0.005) * 0.005}] }          ;# the 5 nm manufacturing grid
 proc um {v} { return [format %.3fum [g5 $v]] }
@@ -48,6 +48,75 @@ proc label_port {name x0 y0 x1 y1 layer} {
   rect $x0 $y0 $x1 $y1 $layer
   label $name c $layer
   port make
+}
+
+# met1 to met3 beside (x, y): via1 0.5 um to the left of via2, joined in met2
+proc via13_left {x y} {
+  via12 [expr {$x - 0.5}] $y
+  rect [expr {$x - 0.68}] [expr {$y - 0.2}] $x [expr {$y + 0.2}] met2
+  via23 $x $y
+}
+proc via34 {x y} {
+  rect [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}] met3
+  rect [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}] met4
+  rect [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}] via3
+}
+
+# A generated MOS cell inside `parent`: no guard ring, gate contacts on top only.
+proc genmos {parent device w l nf} {
+  return [gen $parent $device w $w l $l nf $nf guard 0 topc 1 botc 0]
+}
+# Geometry of a generated MOS cell in its own frame (um): diffusion box x0 y0 x1 y1, centres of the
+# outermost diffusion-contact strips s0 s1, gate-contact band pc0 pc1.
+proc measure {cell diff dcont} {
+  set d [layer_bbox $cell $diff]
+  set s [layer_bbox $cell $dcont]
+  set p [layer_bbox $cell pc]
+  return [dict create x0 [lindex $d 0] y0 [lindex $d 1] x1 [lindex $d 2] y1 [lindex $d 3] \
+              s0 [expr {[lindex $s 0] + 0.085}] s1 [expr {[lindex $s 2] - 0.085}] \
+              pc0 [lindex $p 1] pc1 [lindex $p 3]]
+}
+# Check: n strip pitches of a measured cell span p each (gate length + 0.29).
+proc check_pitch {m p n {what strip}} {
+  set got [expr {([dict get $m s1] - [dict get $m s0]) / $n}]
+  if {abs($got - $p) > 0.003} { error "$what pitch $got um, expected $p um" }
+}
+# Gate-contact met1 (contact +- 0.03): inner and outer edge from the diffusion's centre.
+proc cdist {m} {
+  set yc [expr {([dict get $m y0] + [dict get $m y1]) / 2.0}]
+  return [list [expr {[dict get $m pc0] - 0.03 - $yc}] [expr {[dict get $m pc1] + 0.03 - $yc}]]
+}
+# Place a measured cell with its diffusion's centre at (xc, yc); flip = 1: upside down.
+proc place_cell {cell m xc yc flip name} {
+  set dx [expr {([dict get $m x0] + [dict get $m x1]) / 2.0}]
+  set dy [expr {([dict get $m y0] + [dict get $m y1]) / 2.0}]
+  if {$flip} {
+    box values [um [expr {$xc - $dx}]] [um [expr {$yc + $dy}]] [um [expr {$xc - $dx}]] [um [expr {$yc + $dy}]]
+    getcell $cell v child 0 0
+  } else {
+    box values [um [expr {$xc - $dx}]] [um [expr {$yc - $dy}]] [um [expr {$xc - $dx}]] [um [expr {$yc - $dy}]]
+    getcell $cell child 0 0
+  }
+  identify $name
+}
+
+# The top cell's size, its GDS ($env(TOP_GDS), else TOP.gds), then Magic's full DRC.
+# Hazard: write first and once: after a DRC check or a second write Magic 8.3.629 leaves out the
+# resistors' implant (86/20) (design notes, summer layout: resistor implant lost).
+proc write_block {top} {
+  select top cell
+  set bb [lmap v [box values] {magic::i2u $v}]
+  puts [format "%s: %.2f x %.2f um" $top [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
+  set var [string toupper $top]_GDS
+  if {[info exists ::env($var)]} { set out $::env($var) } else { set out $top.gds }
+  gds write $out
+  puts "wrote $out"
+  drc on
+  drc style drc(full)
+  drc check
+  drc catchup
+  puts "drc count: [drc list count total]"
+  foreach e [lrange [drc listall why] 0 39] { puts "drc: $e" }
 }
 
 # One generated device cell inside the cell `parent` (no guard ring: rings are drawn by the

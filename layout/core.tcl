@@ -1,34 +1,8 @@
 # core: the square-law quad and the triode loads of sqdemod, drawn with the kit's Magic device
-# generators. Run by `make layout` in an empty folder (build/layout/):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc core.tcl
-# and writes the GDS named by $CORE_GDS (default core.gds in the run folder).
-#
-# Floor plan (um, origin at the quad's centre):
-#   quad: two rows of one generated pfet_01v8_lvt cell each (10 fingers on shared diffusion: a
-#         dummy at each end, 8 active), the top row upside down, gate contacts facing the gate
-#         channel between the rows. Active fingers, left to right (4 a device, 2 in each row):
-#             row 1 (top):    C D A B B A D C
-#             row 0 (bottom): A B C D D C B A
-#         A = M1 (g1, outp), B = M2 (g2, outp), C = M3 (g3, outn), D = M4 (g4, outn). Each row is
-#         mirror-symmetric, so every device's centroid is the array's centre (printed below).
-#         Diffusion strips alternate source (vs) and drain; a drain strip is shared by two fingers
-#         of one output (A|B on outp, C|D on outn), so the end strips are sources and the end
-#         dummies (gate, source and drain) sit on vs.
-#   partners: turning the quad by 180 degrees maps row 0 onto row 1 and A <-> C, B <-> D, that is
-#         M1 <-> M3 and M2 <-> M4 with outp <-> outn (the same as V2 -> -V2). Everything in the quad
-#         is drawn with that symmetry: gate tracks, bottom to top g1 g2 g4 g3 (a device's track and
-#         its partner's at mirror heights); a met1 stub from every active gate contact to its track
-#         (row 0 from the left part of the contact, row 1 from the right part), so every device has
-#         two stubs in each row and the same total stub length; source/drain tracks over each row,
-#         outp above and outn below vs; met3 straps of equal length, outp on the left, outn on the
-#         right, running down to the loads.
-#   n-well over the quad on vs: n-tap ring, and an n-tap strip (li1) along the channel's centre.
-#   loads: one generated nfet_01v8_lvt cell of 4 fingers, A B B A (A = ML1 on outp, B = ML2 on
-#         outn, sources on vss between them); its end strips are drains, so the two dummies have
-#         their own diffusion, with gate, source and drain on vss; gates joined by a met1 bar to
-#         vbl; p-tap ring on vss.
-# Ports, labelled on metal in this cell: g1..g4 and vbl (met2, left edge), vs (n-tap ring, met1),
-# vss (p-tap ring, met1), outp and outn (met3 straps, bottom ends).
+# generators; `make layout-core` runs it in an empty folder and writes $CORE_GDS (floor plan:
+# design notes, core layout: floor plan).
+
+source [file join [file dirname [info script]] common.tcl]
 
 # ---- device sizes (the schematic's; one edit each) --------------------------------------------
 set wq 50.0      ;# quad device total width (um)
@@ -49,113 +23,25 @@ set load_row {A B B A}
 array set ldrain {A outp B outn}
 array set lname  {A ML1 B ML2}
 
-# ---- units and painting helpers ------------------------------------------------------------------
-proc g5 {v} { return [expr {round($v / 0.005) * 0.005}] }          ;# the 5 nm manufacturing grid
-proc um {v} { return [format %.3fum [g5 $v]] }
-proc rect {x0 y0 x1 y1 layer} { box values [um $x0] [um $y0] [um $x1] [um $y1]; paint $layer }
-proc via12 {x y} {
-  rect [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}] met1
-  rect [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}] met2
-  rect [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}] via1
-}
-proc via23 {x y} {
-  rect [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] met2
-  rect [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] met3
-  rect [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}] via2
-}
-# A tap ring: diffusion band of width bw, contact, li1, mcon and met1 along its middle.
-proc ring {x0 y0 x1 y1 bw tap cont} {
-  set c0 [expr {$bw/2 - 0.085}]; set c1 [expr {$bw/2 + 0.085}]
-  foreach {a0 b0 a1 b1} [list $x0 $y0 $x1 [expr {$y0+$bw}]  $x0 [expr {$y1-$bw}] $x1 $y1 \
-                              $x0 $y0 [expr {$x0+$bw}] $y1  [expr {$x1-$bw}] $y0 $x1 $y1] {
-    rect $a0 $b0 $a1 $b1 $tap
-    rect $a0 $b0 $a1 $b1 li1
-    rect $a0 $b0 $a1 $b1 met1
-  }
-  foreach {a0 b0 a1 b1} [list [expr {$x0+$c0}] [expr {$y0+$c0}] [expr {$x1-$c0}] [expr {$y0+$c1}] \
-                              [expr {$x0+$c0}] [expr {$y1-$c1}] [expr {$x1-$c0}] [expr {$y1-$c0}] \
-                              [expr {$x0+$c0}] [expr {$y0+$c0}] [expr {$x0+$c1}] [expr {$y1-$c0}] \
-                              [expr {$x1-$c1}] [expr {$y0+$c0}] [expr {$x1-$c0}] [expr {$y1-$c0}]] {
-    rect $a0 $b0 $a1 $b1 $cont
-    rect $a0 $b0 $a1 $b1 mcon
-  }
-}
-proc label_port {name x0 y0 x1 y1 layer} {
-  rect $x0 $y0 $x1 $y1 $layer
-  label $name c $layer
-  port make
-}
-
 # ---- generate the device cells -------------------------------------------------------------------
 drc off
 load core
 box values 0 0 0 0
-# One generated device cell (no guard ring: the rings are drawn below; gate contacts on one side
-# only), its name returned; the instance that the generator places is removed again.
-proc gen {device args} {
-  set before [cellname list children core]
-  magic::gencell sky130::$device TMPGEN {*}$args guard 0 topc 1 botc 0
-  set new {}
-  foreach c [cellname list children core] { if {[lsearch $before $c] < 0} { lappend new $c } }
-  select cell TMPGEN
-  delete
-  if {[llength $new] != 1} { error "generator of $device gave cells {$new}" }
-  return [lindex $new 0]
-}
-set qcell [gen sky130_fd_pr__pfet_01v8_lvt w $wfq l $lq nf 10]
-set lcell [gen sky130_fd_pr__nfet_01v8_lvt w $wfl l $ll nf 4]
-set dcell [gen sky130_fd_pr__nfet_01v8_lvt w $wfl l $ll nf 1]
-
-# Geometry of a generated cell, measured in its own frame (um): diffusion bounding box, centres of
-# the outermost diffusion-contact strips, and the gate-contact band.
-proc measure {cell diff dcont} {
-  load $cell
-  box values -1000um -1000um 1000um 1000um
-  select clear; select area $diff
-  set d [lmap v [select bbox] {magic::i2u $v}]
-  select clear; select area $dcont
-  set s [lmap v [select bbox] {magic::i2u $v}]
-  select clear; select area pc
-  set p [lmap v [select bbox] {magic::i2u $v}]
-  select clear
-  return [dict create x0 [lindex $d 0] y0 [lindex $d 1] x1 [lindex $d 2] y1 [lindex $d 3] \
-              s0 [expr {[lindex $s 0] + 0.085}] s1 [expr {[lindex $s 2] - 0.085}] \
-              pc0 [lindex $p 1] pc1 [lindex $p 3]]
-}
+set qcell [genmos core sky130_fd_pr__pfet_01v8_lvt $wfq $lq 10]
+set lcell [genmos core sky130_fd_pr__nfet_01v8_lvt $wfl $ll 4]
+set dcell [genmos core sky130_fd_pr__nfet_01v8_lvt $wfl $ll 1]
 set mq [measure $qcell pdiff pdc]
 set ml [measure $lcell ndiff ndc]
 set md [measure $dcell ndiff ndc]
 load core
 
-# Strip pitch: gate length plus twice the generator's gate-to-contact-centre distance (0.145 um).
+# strip pitch: gate length plus twice the generator's gate-to-contact-centre distance (0.145 um)
 set pq [expr {$lq + 0.29}]
 set pl [expr {$ll + 0.29}]
-foreach {m p n} [list $mq $pq 10 $ml $pl 4] {
-  set got [expr {([dict get $m s1] - [dict get $m s0]) / $n}]
-  if {abs($got - $p) > 0.003} { error "strip pitch $got um, expected $p um" }
-}
-# Distances from the diffusion's centre (um) to the inner and outer edges of the gate contacts'
-# met1 (the contact +- 0.03 um), on the contacts' side.
-proc cdist {m} {
-  set yc [expr {([dict get $m y0] + [dict get $m y1]) / 2.0}]
-  return [list [expr {[dict get $m pc0] - 0.03 - $yc}] [expr {[dict get $m pc1] + 0.03 - $yc}]]
-}
+check_pitch $mq $pq 10
+check_pitch $ml $pl 4
 lassign [cdist $mq] gqi gqo
 lassign [cdist $ml] gli glo
-
-# Place a generated cell so that its diffusion's centre is at (xc, yc); flip = 1 turns it upside down.
-proc place {cell m xc yc flip name} {
-  set dx [expr {([dict get $m x0] + [dict get $m x1]) / 2.0}]
-  set dy [expr {([dict get $m y0] + [dict get $m y1]) / 2.0}]
-  if {$flip} {
-    box values [um [expr {$xc - $dx}]] [um [expr {$yc + $dy}]] [um [expr {$xc - $dx}]] [um [expr {$yc + $dy}]]
-    getcell $cell v child 0 0
-  } else {
-    box values [um [expr {$xc - $dx}]] [um [expr {$yc - $dy}]] [um [expr {$xc - $dx}]] [um [expr {$yc - $dy}]]
-    getcell $cell child 0 0
-  }
-  identify $name
-}
 
 # ---- quad ----------------------------------------------------------------------------------------
 # strip k (0..10) and finger f (0..9) x positions; f = 0 and 9 are the dummies
@@ -175,8 +61,8 @@ proc ysd {r net} {                               ;# outp above, outn below the v
   switch $net { vs {return $::yrow($r)} outp {return [expr {$::yrow($r) + $::sdoff}]} \
                 outn {return [expr {$::yrow($r) - $::sdoff}]} }
 }
-place $qcell $mq 0 $yrow(0) 0 XQ0
-place $qcell $mq 0 $yrow(1) 1 XQ1
+place_cell $qcell $mq 0 $yrow(0) 0 XQ0
+place_cell $qcell $mq 0 $yrow(1) 1 XQ1
 
 set xdl [expr {[xs 0] - 0.145}]                  ;# diffusion's outer edges
 set xdr [expr {[xs 10] + 0.145}]
@@ -236,10 +122,7 @@ foreach r {0 1} {
   }
 }
 
-# n-well and n-tap ring on vs; an n-tap strip along the gate channel's centre line (li1 only, so
-# the met1 stubs cross it; joined to the ring's li1 at both ends) keeps every p-diffusion within
-# half a row of a tap (latch-up rule LU.3, 15 um), for wider fingers too. Every device has two
-# stubs that cross it.
+# n-well, n-tap ring on vs, n-tap strip (li1) along the channel's centre line (LU.3)
 rect [expr {$qx0 - 0.3}] [expr {$qy0 - 0.3}] [expr {$qx1 + 0.3}] [expr {$qy1 + 0.3}] nwell
 ring $qx0 $qy0 $qx1 $qy1 $bw nsubdiff nsubdiffcont
 rect [expr {$qx0 + $bw / 2}] -0.25 [expr {$qx1 - $bw / 2}] 0.25 nsubdiff
@@ -253,12 +136,12 @@ set yl  [expr {$ygl - 0.2 - $glo}]              ;# load row's diffusion centre
 set ly0 [expr {$yl - $wfl / 2.0 - $ring_gap - $bw}]
 proc xsl {k} { return [expr {($k - 2) * $::pl}] }
 proc xgl {f} { return [expr {($f - 1.5) * $::pl}] }
-place $lcell $ml 0 $yl 0 XL
+place_cell $lcell $ml 0 $yl 0 XL
 set dgap 0.6                                     ;# strip to strip across the diffusion break
 set xdum0 [expr {[xsl 0] - $dgap - $pl / 2.0}]
 set xdum1 [expr {[xsl 4] + $dgap + $pl / 2.0}]
-place $dcell $md $xdum0 $yl 0 XLD0
-place $dcell $md $xdum1 $yl 0 XLD1
+place_cell $dcell $md $xdum0 $yl 0 XLD0
+place_cell $dcell $md $xdum1 $yl 0 XLD1
 set ld [g5 [expr {min(1.0, $wfl / 2.0 - 0.4)}]]  ;# track offset over the load row
 set ylt(outp) [expr {$yl + $ld}]
 set ylt(vss)  $yl
@@ -339,17 +222,6 @@ foreach d {A B} {
           $lname($d) $n [expr {$sx / $n}] $yl $yl]
 }
 
-# ---- save, check, write -------------------------------------------------------------------------
-select top cell
-set bb [lmap v [box values] {magic::i2u $v}]
-puts [format "core: %.2f x %.2f um" [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
-drc on
-drc style drc(full)
-drc check
-drc catchup
-puts "drc count: [drc list count total]"
-foreach e [lrange [drc listall why] 0 39] { puts "drc: $e" }
-if {[info exists env(CORE_GDS)]} { set out $env(CORE_GDS) } else { set out core.gds }
-gds write $out
-puts "wrote $out"
+# ---- write, check --------------------------------------------------------------------------------
+write_block core
 quit -noprompt
