@@ -1,51 +1,10 @@
 # bias: the beta-multiplier reference of sqdemod with its start-up, output mirrors and power-down
-# switches, drawn with the kit's Magic device generators. Run by `make layout-bias` in an empty
-# folder (build/layout-bias/):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc bias.tcl
-# and writes the GDS named by $BIAS_GDS (default bias.gds in the run folder).
-#
-# Floor plan (um, origin at the PMOS mirror row's left diffusion edge and centre line), top down:
-#   n-well (n-tap ring on vdd):
-#     P1  the PMOS mirror row: one generated pfet_01v8_lvt cell of 24 fingers W=16 L=3 on shared
-#         diffusion, a dummy at each end (gate, source, drain on vdd) and 11 units of two fingers
-#         (S D S: each unit's drain is its own strip, sources shared with the next unit). Units,
-#         left to right:   D C E A B C B A E C D
-#         A = MP1a/b (na), B = MP2a/b (nb), C = MP3a-c (vbn), D = MP4a/b (vbl), E = MP5a/b (vcm).
-#         The row is mirror-symmetric, so every group's centroid is the row's centre (printed);
-#         the reference pair A/B sits in the middle. Gates: one met1 bar over the 22 active gate
-#         contacts, joined to the B drain strips (the mirror's diode); drains and vdd on met2 tracks
-#         over the row.
-#     P2  MP6 (vbp diode), MS1 (start-up pull-up, gate pd), MIP (the pd inverter), MPB, MPV
-#         (power-down switches), each its own cell; sources straight down to the ring. An n-tap
-#         strip (li1) between P1 and P2 keeps P1's lower half within 15 um of a tap (LU.3).
-#   p-substrate (p-tap ring on vss):
-#     N   one row, gate contacts on a common line: MN3 (vbn diode, 8 fingers of 11.15 in one cell
-#         with a dummy finger at each end, drains joined to the gate bar); the L=4 row
-#             X MN5 MN2a MN2b MN1 MN2c MN2d MS2 X
-#         (one-finger cells on their own diffusion, X dummies on vss): MN1 in the middle of MN2a..d,
-#         so the 1:4 pair shares its centroid (printed); MN5 and MS2, the other copies of MN1, at
-#         its ends give MN2a and MN2d the same neighbours as the inner fingers; one gate bar na,
-#         joined to MN1's drain (the diode); then MN4 (vbl diode), MS3 (start-up device) and the
-#         five power-down switches MIN MNA MNU MNB MNL under one pd gate bar. An li1 p-tap strip
-#         under MN3 holds its sources and keeps it within the latch-up distance of a tap.
-#     R   the resistor strings, 13 generated res_high_po W=1.41 L=16 units side by side:
-#             X S S S C C C C C S S S X
-#         S = Rs (RS1..RS6, ns to vss), C = Rcm (RC1..RC5, vcm to vss), X dummies with both ends on
-#         vss; both strings' centroids at the array's centre (printed). Series links in met1
-#         between neighbouring heads, Rs crossing Rcm in one met2 jumper.
-# Wiring: met2 horizontal tracks (0.4 um, pitch 0.8 um) in channels inside the rings: A above P2
-# (its gates), B below it (its drains), C above N (its gates), D below the short devices of N
-# (their sources and drains, and the resistor strings' ends; its tracks pass over MN3, which
-# uses no met2); over P1 its drains and vdd. met1 stubs join each terminal to its track. Every
-# net that spans channels runs in a met3 trunk (0.4 um, pitch 0.8 um) of a spine left of the
-# rings, and its tracks run left to it; ns (MN2a-d to Rs) stays in channel D. No router: every
-# wire is a rectangle placed here.
-# Why: the reference's current is set by the 1:1 mirror MP1:MP2 and the 1:4 pair MN1:MN2 against
-# Rs, so those and the copies that carry it out (MP3..MP5) share one row and one centroid, and
-# Rcm shares Rs's array (vcm = (5/6) I Rs relies on the two strings' ratio). The dummies give the
-# outer units the same neighbours as the inner ones.
-# Ports, labelled on metal in this cell: vbn vbp vbl vcm pd pdb at the bottom ends of their met3
-# trunks, vdd on the n-tap ring and vss on the p-tap ring (met1).
+# switches, drawn with the kit's Magic device generators; `make layout-bias` runs it in an empty
+# folder and writes $BIAS_GDS (floor plan: design notes, bias layout: floor plan).
+# Hazard: only the first GDS write, before any DRC check, keeps the resistors' implant (86/20):
+# write_block writes once, first.
+
+source [file join [file dirname [info script]] common.tcl]
 
 # ---- device sizes (the schematic's; one edit each) --------------------------------------------
 set wp 32.0 ; set lp 3.0     ;# mirror unit MP1..MP5 (pfet_01v8_lvt), two fingers of 16 a unit
@@ -71,111 +30,43 @@ set n1_row {{X vss vss} {MN5 vss vbp} {MN2a ns nb} {MN2b ns nb} {MN1 vss na} {MN
             {MN2d ns nb} {MS2 vss su} {X vss vss}}
 set r_row {X S S S C C C C C S S S X}
 
-# ---- units and painting helpers ------------------------------------------------------------------
-proc g5 {v} { return [expr {round($v / 0.005) * 0.005}] }          ;# the 5 nm manufacturing grid
-proc um {v} { return [format %.3fum [g5 $v]] }
-proc rect {x0 y0 x1 y1 layer} {
-  box values [um [expr {min($x0,$x1)}]] [um [expr {min($y0,$y1)}]] \
-             [um [expr {max($x0,$x1)}]] [um [expr {max($y0,$y1)}]]
-  paint $layer
-}
-proc via12 {x y} {
-  rect [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}] met1
-  rect [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}] met2
-  rect [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}] via1
-}
-proc via23 {x y} {
-  rect [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] met2
-  rect [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] met3
-  rect [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}] via2
-}
 # vertical met1 wire of a contact strip's width
 proc vwire {x y0 y1} { rect [expr {$x-0.115}] $y0 [expr {$x+0.115}] $y1 met1 }
-# A tap ring: diffusion band of width bw, contact, li1, mcon and met1 along its middle.
-proc ring {x0 y0 x1 y1 bw tap cont} {
-  set c0 [expr {$bw/2 - 0.085}]; set c1 [expr {$bw/2 + 0.085}]
-  foreach {a0 b0 a1 b1} [list $x0 $y0 $x1 [expr {$y0+$bw}]  $x0 [expr {$y1-$bw}] $x1 $y1 \
-                              $x0 $y0 [expr {$x0+$bw}] $y1  [expr {$x1-$bw}] $y0 $x1 $y1] {
-    rect $a0 $b0 $a1 $b1 $tap
-    rect $a0 $b0 $a1 $b1 li1
-    rect $a0 $b0 $a1 $b1 met1
-  }
-  foreach {a0 b0 a1 b1} [list [expr {$x0+$c0}] [expr {$y0+$c0}] [expr {$x1-$c0}] [expr {$y0+$c1}] \
-                              [expr {$x0+$c0}] [expr {$y1-$c1}] [expr {$x1-$c0}] [expr {$y1-$c0}] \
-                              [expr {$x0+$c0}] [expr {$y0+$c0}] [expr {$x0+$c1}] [expr {$y1-$c0}] \
-                              [expr {$x1-$c1}] [expr {$y0+$c0}] [expr {$x1-$c0}] [expr {$y1-$c0}]] {
-    rect $a0 $b0 $a1 $b1 $cont
-    rect $a0 $b0 $a1 $b1 mcon
-  }
-}
-proc label_port {name x0 y0 x1 y1 layer} {
-  rect $x0 $y0 $x1 $y1 $layer
-  label $name c $layer
-  port make
-}
 
 # ---- generate the device cells -------------------------------------------------------------------
 drc off
 load bias
 box values 0 0 0 0
-# One generated device cell, its name returned; the instance that the generator places is removed
-# again. MOS cells: no guard ring (the rings are drawn below), gate contacts on top only.
-proc gen {device args} {
-  set before [cellname list children bias]
-  magic::gencell sky130::$device TMPGEN {*}$args
-  set new {}
-  foreach c [cellname list children bias] { if {[lsearch $before $c] < 0} { lappend new $c } }
-  select cell TMPGEN
-  delete
-  if {[llength $new] != 1} { error "generator of $device gave cells {$new}" }
-  return [lindex $new 0]
-}
-proc genmos {device w l nf} { return [gen $device w $w l $l nf $nf guard 0 topc 1 botc 0] }
-set c_p1  [genmos sky130_fd_pr__pfet_01v8_lvt $wfp $lp [expr {11 * $nfp + 2}]]
-set c_n1  [genmos sky130_fd_pr__nfet_01v8_lvt $wn $ln 1]
-set c_n3  [genmos sky130_fd_pr__nfet_01v8_lvt $wf3 $l3 [expr {$nf3 + 2}]]
-set c_n4  [genmos sky130_fd_pr__nfet_01v8_lvt $w4 $l4 1]
-set c_s3  [genmos sky130_fd_pr__nfet_01v8_lvt $ws3 $ls3 1]
-set c_s1  [genmos sky130_fd_pr__pfet_01v8_lvt $ws1 $ls1 1]
-set c_p6  [genmos sky130_fd_pr__pfet_01v8_lvt $w6 $l6 1]
-set c_psw [genmos sky130_fd_pr__pfet_01v8 $wsw $lsw 1]
-set c_nsw [genmos sky130_fd_pr__nfet_01v8 $wsw $lsw 1]
-set c_r   [gen sky130_fd_pr__res_high_po_1p41 w $wr l $lr guard 0]
+set c_p1  [genmos bias sky130_fd_pr__pfet_01v8_lvt $wfp $lp [expr {11 * $nfp + 2}]]
+set c_n1  [genmos bias sky130_fd_pr__nfet_01v8_lvt $wn $ln 1]
+set c_n3  [genmos bias sky130_fd_pr__nfet_01v8_lvt $wf3 $l3 [expr {$nf3 + 2}]]
+set c_n4  [genmos bias sky130_fd_pr__nfet_01v8_lvt $w4 $l4 1]
+set c_s3  [genmos bias sky130_fd_pr__nfet_01v8_lvt $ws3 $ls3 1]
+set c_s1  [genmos bias sky130_fd_pr__pfet_01v8_lvt $ws1 $ls1 1]
+set c_p6  [genmos bias sky130_fd_pr__pfet_01v8_lvt $w6 $l6 1]
+set c_psw [genmos bias sky130_fd_pr__pfet_01v8 $wsw $lsw 1]
+set c_nsw [genmos bias sky130_fd_pr__nfet_01v8 $wsw $lsw 1]
+set c_r   [gen bias sky130_fd_pr__res_high_po_1p41 w $wr l $lr guard 0]
 
-# Geometry of a generated MOS cell in its own frame (um), relative to its diffusion's centre:
-# half width and height, the outermost contact strips' x, the gate-contact met1 band (gi..go).
-proc measure {cell diff dcont} {
-  load $cell
-  box values -1000um -1000um 1000um 1000um
-  select clear; select area $diff
-  set d [lmap v [select bbox] {magic::i2u $v}]
-  select clear; select area $dcont
-  set s [lmap v [select bbox] {magic::i2u $v}]
-  select clear; select area pc
-  set p [lmap v [select bbox] {magic::i2u $v}]
-  select clear
-  set xc [expr {([lindex $d 0] + [lindex $d 2]) / 2.0}]
-  set yc [expr {([lindex $d 1] + [lindex $d 3]) / 2.0}]
-  return [dict create xc $xc yc $yc hw [expr {([lindex $d 2] - [lindex $d 0]) / 2.0}] \
-              hh [expr {([lindex $d 3] - [lindex $d 1]) / 2.0}] \
-              s0 [expr {[lindex $s 0] + 0.085 - $xc}] s1 [expr {[lindex $s 2] - 0.085 - $xc}] \
-              gi [expr {[lindex $p 1] - 0.03 - $yc}] go [expr {[lindex $p 3] + 0.03 - $yc}]]
+# a MOS cell about its diffusion's centre xc yc: half sizes, outer strips, gate contacts
+proc centred {md} {
+  set xc [expr {([dict get $md x0] + [dict get $md x1]) / 2.0}]
+  set yc [expr {([dict get $md y0] + [dict get $md y1]) / 2.0}]
+  lassign [cdist $md] gi go
+  return [dict create xc $xc yc $yc hw [expr {([dict get $md x1] - [dict get $md x0]) / 2.0}] \
+              hh [expr {([dict get $md y1] - [dict get $md y0]) / 2.0}] \
+              s0 [expr {[dict get $md s0] - $xc}] s1 [expr {[dict get $md s1] - $xc}] gi $gi go $go]
 }
 array set M {}
 foreach {k c d dc} [list p1 $c_p1 pdiff pdc n1 $c_n1 ndiff ndc n3 $c_n3 ndiff ndc n4 $c_n4 ndiff ndc \
                          s3 $c_s3 ndiff ndc s1 $c_s1 pdiff pdc p6 $c_p6 pdiff pdc psw $c_psw pdiff pdc \
                          nsw $c_nsw ndiff ndc] {
-  set M($k) [measure $c $d $dc]
+  set A($k) [measure $c $d $dc]
+  set M($k) [centred $A($k)]
 }
 # the resistor unit: its poly (xpc) box and the met1 of its top head
-load $c_r
-box values -1000um -1000um 1000um 1000um
-select clear; select area xpc
-set rb [lmap v [select bbox] {magic::i2u $v}]
-box values -1000um 0um 1000um 1000um
-select clear; select area met1
-set rh [lmap v [select bbox] {magic::i2u $v}]
-select clear
+set rb [layer_bbox $c_r xpc]
+set rh [layer_bbox $c_r met1 {-1000 0 1000 1000}]
 set r_hw [expr {([lindex $rb 2] - [lindex $rb 0]) / 2.0}]   ;# half width of the unit
 set r_hh [expr {([lindex $rb 3] - [lindex $rb 1]) / 2.0}]   ;# half length, heads included
 set r_h0 [lindex $rh 1]                                     ;# head met1, inner and outer y
@@ -184,19 +75,9 @@ set r_hv [expr {($r_h0 + $r_h1) / 2.0}]                     ;# via height on a h
 load bias
 
 proc m {k key} { return [dict get $::M($k) $key] }
-# strip pitch of a multi-finger cell: gate length plus twice the generator's 0.145 um
-foreach {k l n} [list p1 $lp [expr {11 * $nfp + 2}] n3 $l3 [expr {$nf3 + 2}]] {
-  set got [expr {([m $k s1] - [m $k s0]) / $n}]
-  if {abs($got - ($l + 0.29)) > 0.003} { error "$k: strip pitch $got um, expected [expr {$l + 0.29}] um" }
-}
-
-# Place a generated cell with its diffusion's centre at (xc, yc); name the instance.
-proc place {cell k xc yc name} {
-  set dx [dict get $::M($k) xc]; set dy [dict get $::M($k) yc]
-  box values [um [expr {$xc - $dx}]] [um [expr {$yc - $dy}]] [um [expr {$xc - $dx}]] [um [expr {$yc - $dy}]]
-  getcell $cell child 0 0
-  identify $name
-}
+strip_pitch $A(p1) $lp [expr {11 * $nfp + 2}] "p1: strip"
+strip_pitch $A(n3) $l3 [expr {$nf3 + 2}] "n3: strip"
+proc place {cell k xc yc name} { place_cell $cell $::A($k) $xc $yc 0 $name }
 
 # ---- tracks and trunks ---------------------------------------------------------------------------
 set tp 0.8                       ;# track pitch (met2 0.4 wide)
@@ -212,7 +93,7 @@ proc channel {ch y0 nets dir} {  ;# tracks from y0, one pitch apart, downwards (
   foreach n $nets { set ::yt($ch,$n) [expr {$y0 + $dir * $i * $::tp}]; incr i }
   return [expr {$y0 + $dir * ($i - 1) * $::tp}]
 }
-# A terminal at (x, y) to the track of net in channel ch: met1 stub and via.
+# terminal (x, y) to net's track in channel ch: met1 stub, via
 proc conn {ch net x y} {
   if {![info exists ::yt($ch,$net)]} { error "channel $ch has no track $net" }
   set t $::yt($ch,$net)
@@ -294,9 +175,6 @@ foreach d $p2dev {
   conn A $gnet $xc [expr {($gi + $go) / 2}]
 }
 
-# ---- rings and n-well of the PMOS ---------------------------------------------------------------
-# (the right edge is set by the widest row, below)
-
 # ---- N row ---------------------------------------------------------------------------------------
 set nwellY0 [expr {$nY0 - 0.3}]
 set pY1 [expr {$nwellY0 - 1.5}]                  ;# p-tap ring, top outer edge
@@ -318,8 +196,7 @@ rect [expr {[xg3 1] - $l3 / 2.0 + 0.02}] $gi [expr {[xg3 $nf3] + $l3 / 2.0 - 0.0
 # p-tap strip (li1) under MN3, joined to the p-tap ring's left side
 set ytap [expr {$yM3c - $h3 - 0.6 - 0.25}]
 set xtap1 [expr {[xs3 $n3] + 0.6}]
-# the source/drain channel of the N row and the resistors' top ends: under the short devices
-# right of MN3, its met2 tracks running over MN3 (whose sources go down to the tap strip in met1)
+# channel D: the N row's sources and drains, the strings' ends; its tracks pass over MN3
 set nbot 0.0
 foreach k {n1 n4 s3 nsw} { set nbot [expr {min($nbot, $yNg - [m $k go] - 2 * [m $k hh])}] }
 set yD0 [expr {$nbot - 1.0}]
@@ -445,8 +322,7 @@ set xr0 [expr {-$ring_gap - $bw}]
 set xr1 [expr {$xin1 + $ring_gap + $bw}]
 ring $xr0 $nY0 $xr1 $nY1 $bw nsubdiff nsubdiffcont
 rect [expr {$xr0 - 0.3}] $nwellY0 [expr {$xr1 + 0.3}] [expr {$nY1 + 0.3}] nwell
-# n-tap strip under P1 (li1 only, joined to the ring's li1 at both ends; the P2 gate stubs cross it
-# in met1): the lower half of P1 is otherwise more than 15 um from a tap (latch-up rule LU.3)
+# n-tap strip (li1) under P1 (LU.3)
 set yntap [expr {$yP1 - $hP - 0.6 - 0.25}]
 rect [expr {$xr0 + $bw / 2}] [expr {$yntap - 0.25}] [expr {$xr1 - $bw / 2}] [expr {$yntap + 0.25}] nsubdiff
 rect [expr {$xr0 + $bw / 2}] [expr {$yntap - 0.085}] [expr {$xr1 - $bw / 2}] [expr {$yntap + 0.085}] nsubdiffcont
@@ -517,20 +393,6 @@ foreach {g name} {S Rs C Rcm} {
   puts [format "centroid %-7s (%d units): x = %+.3f um (array centre %+.3f)" $name $n [expr {$sx / $n}] $xN1c]
 }
 
-# ---- save, check, write -------------------------------------------------------------------------
-select top cell
-set bb [lmap v [box values] {magic::i2u $v}]
-puts [format "bias: %.2f x %.2f um" [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
-# The GDS is written before the DRC: `drc style drc(full)` leaves Magic's GDS output without the
-# resistors' rpm implant (86/20), and they then extract as plain poly (design notes, bias layout,
-# rpm lost).
-if {[info exists env(BIAS_GDS)]} { set out $env(BIAS_GDS) } else { set out bias.gds }
-gds write $out
-puts "wrote $out"
-drc on
-drc style drc(full)
-drc check
-drc catchup
-puts "drc count: [drc list count total]"
-foreach e [lrange [drc listall why] 0 39] { puts "drc: $e" }
+# ---- write, check --------------------------------------------------------------------------------
+write_block bias
 quit -noprompt

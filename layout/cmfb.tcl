@@ -1,60 +1,11 @@
 # cmfb: the output common-mode loop of sqdemod (differential-difference amplifier, PMOS header,
-# compensation, power-down switches), drawn with the kit's Magic device generators. Run by
-# `make layout-cmfb` in an empty folder (build/layout-cmfb/):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cmfb.tcl
-# and writes the GDS named by $CMFB_GDS (default cmfb.gds in the run folder).
-#
-# Floor plan (um, x = 0 on the n-well's centre line; the top edge faces the core's vs):
-#   n-well on vdd (n-tap ring), top to bottom:
-#     header MH: one generated pfet_01v8_lvt cell of 22 fingers of 10/0.5 (20 active, a dummy at
-#       each end), at the top edge; gate contacts below, joined by a met1 bar (hg); vs on a met3
-#       plate over the row that runs up over the ring to the top edge (port vs). MPH (power-down
-#       pull-up of hg, standard pfet 1/0.5) beside it on the left.
-#     mirror MP1/MP2 (56/4 each): two rows of one generated cell each, 6 fingers of 14/4 (4 active,
-#       a dummy at each end), the upper row upside down, gate contacts facing the channel between
-#       the rows, where one met1 bar joins them all (pmir); an n-tap strip (li1) along the channel
-#       keeps both rows within the latch-up distance of a tap (with 18 um fingers the middle
-#       fingers' far ends were not: LU.3). Active fingers, left to right:
-#           row 1 (top):    B B A A
-#           row 0 (bottom): A A B B          A = MP1 (drain pmir), B = MP2 (drain hg)
-#       a cross-coupled common centroid: both devices' centroids at the array's centre.
-#     input band, three cells side by side, diffusion tops aligned, gate contacts up:
-#       pair A: A B B A, fingers of 5/1 (A = MI1, gate outp, drain sum_o; B = MI2, gate vcm, drain
-#         sum_r; sources tail_a); pair B the same with C = MI3 (outn) and D = MI4 (vcm), sources
-#         tail_b. Each pair is a one-dimensional common centroid. Its end strips are drains, so its
-#         dummies are one-finger cells on their own diffusion, gate and strips on the pair's tail
-#         (LVS drops them).
-#       tails: A B, one finger of 8/1 a device (A = MT1 -> tail_a, B = MT2 -> tail_b, gates vbp,
-#         the shared middle strip vdd), dummies on their own diffusion on vdd; sources run straight
-#         down in met1 to the ring.
-#       Finger widths: the kit's model gives a narrow PMOS more current per um (L = 1, fs, 70 C:
-#       +28 % at 2 um, +6 % at 5 um against 8 to 10 um), so the tails keep the schematic's single
-#       8 um finger (their current is the DDA's bias) and the pairs, whose current the tails set,
-#       take 5 um fingers (about 2 mV of Vsg) for a common centroid (design notes, cmfb layout,
-#       finger widths).
-#       Gate tracks (met2) above the band, from the band up: vcm, vbp, outp, outn, out to the left
-#       edge (ports). The pairs' n-wells are the common well on vdd, as the schematic has.
-#   p-substrate (p-tap ring on vss), one row of two cells on a common centre line:
-#     sense diodes: 18 fingers of 22.5/1.5, X S S R R R R S S S S R R R R S S X (S = MS1..MS4,
-#       sum_o; R = MR1..MR4, sum_r; each bank 8 fingers = 4 x 45 um, merged by LVS), sources and
-#       dummies vss.
-#     pull-downs: 10 fingers of 18/4, X A A B B B B A A X (A = MS5, gate sum_o, drain hg;
-#       B = MR5, gate sum_r, drain pmir), sources and dummies vss.
-#     Gate tracks sum_o and sum_r (met2) above the row serve both cells. MNOP and MNON (standard
-#     nfet 1/0.5, outputs to vss, gates pd) share one two-finger cell at the row's left end.
-#   right of the n-well: Cc, the kit's MIM generator as a 2x2 array of 22.5 x 22.5 um units (the
-#     schematic's MF=4), bottom plates (met3) on vdd, joined by met3 in the gaps and strapped to
-#     the n-tap ring; top plates (met4) joined by a met4 bar under the array (hgz). RZ (res_high_po
-#     1.41 x 28) stands under the array, hgz at its top, hg at its bottom.
-#   Between the sections the nets run as met3 columns (vertical) landing by via2 on the rows'
-#   met2 tracks: hg (header bar, mirror rows, MS5's track), pmir (mirror rows and bar, MR5's
-#   track), sum_o and sum_r (from each pair to the NMOS gate tracks; pair A's on to the diodes'
-#   drain tracks), outp and outn (from MNOP and MNON to the band's gate tracks).
-# Ports, labelled on metal in this cell: outp outn vcm vbp pdb pd (met2, left edge), vs (met3, top
-# edge over the header), vdd (n-tap ring, met1), vss (p-tap ring, met1).
-# Why: the two pairs set the loop's offset (their centroids coincide); the mirror and the diode
-# banks set the balance of the two DDA halves (matched, dummies at the row ends); the header faces
-# the core's vs so that its drain runs straight up; the MIM and RZ are the dominant pole and zero.
+# compensation, power-down switches), drawn with the kit's Magic device generators; `make
+# layout-cmfb` runs it in an empty folder and writes $CMFB_GDS (floor plan: design notes, cmfb
+# layout: floor plan).
+# Hazard: only the first GDS write, before any DRC check, keeps RZ's implant (86/20): write_block
+# writes once, first.
+
+source [file join [file dirname [info script]] common.tcl]
 
 # ---- device sizes (the schematic's; one edit each) --------------------------------------------
 set wh 10.0   ;# header finger width (20 fingers: W = 200)
@@ -95,167 +46,59 @@ set gate(pb) {C outn D vcm};      set drain(pb) {C sum_o D sum_r};     set src(p
 set gate(dio) {S sum_o R sum_r};  set drain(dio) {S sum_o R sum_r};    set src(dio) vss
 set gate(pdn) {A sum_o B sum_r};  set drain(pdn) {A hg B pmir};        set src(pdn) vss
 
-# ---- units and painting helpers ------------------------------------------------------------------
-proc g5 {v} { return [expr {round($v / 0.005) * 0.005}] }          ;# the 5 nm manufacturing grid
-proc um {v} { return [format %.3fum [g5 $v]] }
-proc rect {x0 y0 x1 y1 layer} {
-  box values [um [expr {min($x0,$x1)}]] [um [expr {min($y0,$y1)}]] \
-             [um [expr {max($x0,$x1)}]] [um [expr {max($y0,$y1)}]]
-  paint $layer
-}
-proc via12 {x y} {
-  rect [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}] met1
-  rect [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}] met2
-  rect [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}] via1
-}
-proc via23 {x y} {
-  rect [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] met2
-  rect [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] met3
-  rect [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}] via2
-}
-proc via34 {x y} {
-  rect [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}] met3
-  rect [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}] met4
-  rect [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}] via3
-}
-# met1 to met3 at (x, y): via1 0.5 um to the left of via2, joined in met2
-proc via13 {x y} {
-  via12 [expr {$x - 0.5}] $y
-  rect [expr {$x - 0.68}] [expr {$y - 0.2}] $x [expr {$y + 0.2}] met2
-  via23 $x $y
-}
-# A tap ring: diffusion band of width bw, contact, li1, mcon and met1 along its middle.
-proc ring {x0 y0 x1 y1 bw tap cont} {
-  set c0 [expr {$bw/2 - 0.085}]; set c1 [expr {$bw/2 + 0.085}]
-  foreach {a0 b0 a1 b1} [list $x0 $y0 $x1 [expr {$y0+$bw}]  $x0 [expr {$y1-$bw}] $x1 $y1 \
-                              $x0 $y0 [expr {$x0+$bw}] $y1  [expr {$x1-$bw}] $y0 $x1 $y1] {
-    rect $a0 $b0 $a1 $b1 $tap
-    rect $a0 $b0 $a1 $b1 li1
-    rect $a0 $b0 $a1 $b1 met1
-  }
-  foreach {a0 b0 a1 b1} [list [expr {$x0+$c0}] [expr {$y0+$c0}] [expr {$x1-$c0}] [expr {$y0+$c1}] \
-                              [expr {$x0+$c0}] [expr {$y1-$c1}] [expr {$x1-$c0}] [expr {$y1-$c0}] \
-                              [expr {$x0+$c0}] [expr {$y0+$c0}] [expr {$x0+$c1}] [expr {$y1-$c0}] \
-                              [expr {$x1-$c1}] [expr {$y0+$c0}] [expr {$x1-$c0}] [expr {$y1-$c0}]] {
-    rect $a0 $b0 $a1 $b1 $cont
-    rect $a0 $b0 $a1 $b1 mcon
-  }
-}
-proc label_port {name x0 y0 x1 y1 layer} {
-  rect $x0 $y0 $x1 $y1 $layer
-  label $name c $layer
-  port make
-}
-
 # ---- generate the device cells -------------------------------------------------------------------
 drc off
 load cmfb
 box values 0 0 0 0
-# One generated cell, its name returned; the instance that the generator places is removed again.
-proc gen {device args} {
-  set before [cellname list children cmfb]
-  magic::gencell sky130::$device TMPGEN {*}$args
-  set new {}
-  foreach c [cellname list children cmfb] { if {[lsearch $before $c] < 0} { lappend new $c } }
-  select cell TMPGEN
-  delete
-  if {[llength $new] != 1} { error "generator of $device gave cells {$new}" }
-  return [lindex $new 0]
-}
-# a MOS cell: no guard ring (the rings are drawn below), gate contacts on one side only
-proc genmos {device w l nf} { return [gen $device w $w l $l nf $nf guard 0 topc 1 botc 0] }
-set cell(hdr)  [genmos sky130_fd_pr__pfet_01v8_lvt $wh $lh [llength $pat(hdr)]]
-set cell(mir0) [genmos sky130_fd_pr__pfet_01v8_lvt $wm $lm [llength $pat(mir0)]]
+set cell(hdr)  [genmos cmfb sky130_fd_pr__pfet_01v8_lvt $wh $lh [llength $pat(hdr)]]
+set cell(mir0) [genmos cmfb sky130_fd_pr__pfet_01v8_lvt $wm $lm [llength $pat(mir0)]]
 set cell(mir1) $cell(mir0)
-set cell(pa)   [genmos sky130_fd_pr__pfet_01v8_lvt $wp $lp [llength $pat(pa)]]
+set cell(pa)   [genmos cmfb sky130_fd_pr__pfet_01v8_lvt $wp $lp [llength $pat(pa)]]
 set cell(pb)   $cell(pa)
-set cell(tl)   [genmos sky130_fd_pr__pfet_01v8_lvt $wt $lt [llength $pat(tl)]]
-set cell(dpa)  [genmos sky130_fd_pr__pfet_01v8_lvt $wp $lp 1]       ;# the pairs' dummies
-set cell(dtl)  [genmos sky130_fd_pr__pfet_01v8_lvt $wt $lt 1]       ;# the tails' dummies
-set cell(dio)  [genmos sky130_fd_pr__nfet_01v8_lvt $wd $ld [llength $pat(dio)]]
-set cell(pdn)  [genmos sky130_fd_pr__nfet_01v8_lvt $wq $lq [llength $pat(pdn)]]
-set cell(mph)  [genmos sky130_fd_pr__pfet_01v8 $ws $ls 1]
-set cell(mns)  [genmos sky130_fd_pr__nfet_01v8 $ws $ls 2]
-set cell(rz)   [gen sky130_fd_pr__res_high_po_1p41 w $wrz l $lrz guard 0]
-set cell(cc)   [gen sky130_fd_pr__cap_mim_m3_1 w $wcc l $wcc nx 2 ny 2 bconnect 1 tconnect 1]
+set cell(tl)   [genmos cmfb sky130_fd_pr__pfet_01v8_lvt $wt $lt [llength $pat(tl)]]
+set cell(dpa)  [genmos cmfb sky130_fd_pr__pfet_01v8_lvt $wp $lp 1]       ;# the pairs' dummies
+set cell(dtl)  [genmos cmfb sky130_fd_pr__pfet_01v8_lvt $wt $lt 1]       ;# the tails' dummies
+set cell(dio)  [genmos cmfb sky130_fd_pr__nfet_01v8_lvt $wd $ld [llength $pat(dio)]]
+set cell(pdn)  [genmos cmfb sky130_fd_pr__nfet_01v8_lvt $wq $lq [llength $pat(pdn)]]
+set cell(mph)  [genmos cmfb sky130_fd_pr__pfet_01v8 $ws $ls 1]
+set cell(mns)  [genmos cmfb sky130_fd_pr__nfet_01v8 $ws $ls 2]
+set cell(rz)   [gen cmfb sky130_fd_pr__res_high_po_1p41 w $wrz l $lrz guard 0]
+set cell(cc)   [gen cmfb sky130_fd_pr__cap_mim_m3_1 w $wcc l $wcc nx 2 ny 2 bconnect 1 tconnect 1]
 
-# Geometry of a generated MOS cell, measured in its own frame (um): diffusion bounding box,
-# centres of the outermost diffusion-contact strips, and the gate-contact band.
-proc bbox_of {cell layer} {
-  load $cell
-  box values -1000um -1000um 1000um 1000um
-  select clear; select area $layer
-  set b [lmap v [select bbox] {magic::i2u $v}]      ;# an empty selection gives a 5 nm box
-  select clear
-  return $b
-}
-proc measure {cell diff dcont} {
-  set d [bbox_of $cell $diff]
-  set s [bbox_of $cell $dcont]
-  set p [bbox_of $cell pc]
-  return [dict create x0 [lindex $d 0] y0 [lindex $d 1] x1 [lindex $d 2] y1 [lindex $d 3] \
-              s0 [expr {[lindex $s 0] + 0.085}] s1 [expr {[lindex $s 2] - 0.085}] \
-              pc0 [lindex $p 1] pc1 [lindex $p 3]]
-}
 foreach r {hdr mir0 pa tl dpa dtl dio pdn mph mns} {
   if {$r in {dio pdn mns}} { set m($r) [measure $cell($r) ndiff ndc] } else { set m($r) [measure $cell($r) pdiff pdc] }
 }
 set m(mir1) $m(mir0)
 set m(pb) $m(pa)
-set rzb [bbox_of $cell(rz) met1]        ;# RZ: met1 of both terminals
-set rzp [bbox_of $cell(rz) xhrpoly]     ;# RZ body
-set ccm3 [bbox_of $cell(cc) m3]         ;# Cc: bottom plates
-set ccm4 [bbox_of $cell(cc) m4]         ;# Cc: top plates and the straps
+set rzb [layer_bbox $cell(rz) met1]        ;# RZ: met1 of both terminals
+set rzp [layer_bbox $cell(rz) xhrpoly]     ;# RZ body
+set ccm3 [layer_bbox $cell(cc) m3]         ;# Cc: bottom plates
+set ccm4 [layer_bbox $cell(cc) m4]         ;# Cc: top plates and the straps
 # the units' plates end 0.6 um from the array's centre lines: no capacitor may lie there
 set ccgap 0.6
 foreach bx [list [list -$ccgap -100 $ccgap 100] [list -100 -$ccgap 100 $ccgap]] {
-  load $cell(cc)
-  box values {*}[lmap v $bx {format %.3fum $v}]
-  select clear; select area mimcap
-  set sb [lmap v [select bbox] {magic::i2u $v}]
+  set sb [layer_bbox $cell(cc) mimcap $bx]
   if {[lindex $sb 2] - [lindex $sb 0] > 0.01} { error "Cc: a capacitor lies in the gap $bx: $sb" }
-  select clear
 }
 # centres of the two columns of capacitors (where the generator runs their top-plate straps)
 foreach {side x0 x1} {l -100 0 r 0 100} {
-  load $cell(cc)
-  box values [format %.3fum $x0] -100um [format %.3fum $x1] 100um
-  select clear; select area mimcap
-  set sb [lmap v [select bbox] {magic::i2u $v}]
+  set sb [layer_bbox $cell(cc) mimcap [list $x0 -100 $x1 100]]
   set ccx$side [expr {([lindex $sb 0] + [lindex $sb 2]) / 2.0}]
-  select clear
 }
 load cmfb
 
 # ---- rows -----------------------------------------------------------------------------------------
-# A row: a generated cell placed with its diffusion's centre at (xc, yc), upside down when flip = 1
-# (gate contacts below). Strip k (0..nf) lies between fingers k-1 and k: the odd strips are
-# sources, an even strip is the drain of the real fingers beside it (checked: one device), and an
-# end strip beside a dummy finger X belongs to that dummy and sits on the source net.
-proc place_cell {c md xc yc flip name} {
-  set dx [expr {([dict get $md x0] + [dict get $md x1]) / 2.0}]
-  set dy [expr {([dict get $md y0] + [dict get $md y1]) / 2.0}]
-  if {$flip} {
-    box values [um [expr {$xc - $dx}]] [um [expr {$yc + $dy}]] [um [expr {$xc - $dx}]] [um [expr {$yc + $dy}]]
-    getcell $c v child 0 0
-  } else {
-    box values [um [expr {$xc - $dx}]] [um [expr {$yc - $dy}]] [um [expr {$xc - $dx}]] [um [expr {$yc - $dy}]]
-    getcell $c child 0 0
-  }
-  identify $name
-}
+# row r at (xc, yc), flip 1: upside down; strip k between fingers k-1 and k: odd strips and a
+# dummy's strips on the source, even strips the drain of the fingers beside them (one device)
 proc row {r xc yc flip} {
   global pat gate drain src cell m R
   set md $m($r)
   set nf [llength $pat($r)]
   place_cell $cell($r) $md $xc $yc $flip X$r
   set p [expr {([dict get $md s1] - [dict get $md s0]) / $nf}]
-  set dy [expr {([dict get $md y0] + [dict get $md y1]) / 2.0}]
   set w [expr {[dict get $md y1] - [dict get $md y0]}]
   set s [expr {$flip ? -1 : 1}]
-  # gate-contact met1 band (contact +- 0.03 um): inner and outer edge from the diffusion's centre
-  set gi [expr {[dict get $md pc0] - 0.03 - $dy}]
-  set go [expr {[dict get $md pc1] + 0.03 - $dy}]
+  lassign [cdist $md] gi go
   dict set R $r [dict create xc $xc yc $yc w $w p $p nf $nf s $s L [expr {$p - 0.29}] \
                    yci [expr {$yc + $s * $gi}] yco [expr {$yc + $s * $go}] dstrips {}]
   array set d $drain($r)
@@ -283,9 +126,7 @@ proc xhi {r} { return [expr {[xs $r [rv $r nf]] + 0.145}] }
 proc ylo {r} { return [expr {[rv $r yc] - [rv $r w] / 2.0}] }
 proc yhi {r} { return [expr {[rv $r yc] + [rv $r w] / 2.0}] }
 
-# Dummies on their own diffusion (where the row's end strips are drains): a one-finger cell at
-# each end, 0.6 um strip to strip across the diffusion break (diffusion spacing kept), its gate
-# contact joined in met1 to both its strips; the strips get vias to the net's track (tracks).
+# dummies on their own diffusion, 0.6 um strip to strip from the row's ends, gate to both strips
 proc sepdummies {r dk} {
   global m R cell
   set p [rv $r p]; set s [rv $r s]
@@ -303,8 +144,7 @@ proc sepdummies {r dk} {
     incr i
   }
 }
-# Dummy fingers on the row's diffusion: each end finger's gate contact joined in met1 to its
-# outer strip (on the source net).
+# dummy fingers on the row's diffusion: gate contact to the outer strip
 proc dummies {r} {
   set nf [rv $r nf]; set s [rv $r s]
   set yi [rv $r yci]; set yo [rv $r yco]
@@ -314,9 +154,7 @@ proc dummies {r} {
     rect [expr {[xs $r $k] - 0.115}] $ystrip [expr {[xs $r $k] + 0.115}] $yo met1
   }
 }
-# Source/drain tracks (met2) over a row: {net offset ...}, offsets from the diffusion's centre; a
-# via at every strip to its net's track (the separate dummies' strips to the source's track);
-# each track runs from the first strip to the last, dummies included.
+# source/drain tracks (met2) over a row, {net offset ...} from the diffusion's centre; a via a strip
 proc tracks {r spec {tw 0.4}} {
   global R src
   set yc [rv $r yc]
@@ -338,8 +176,7 @@ proc tracks {r spec {tw 0.4}} {
   foreach x [rv $r dstrips] { via12 $x [rv $r t,$src($r)] }
 }
 proc ty {r net} { return [rv $r t,$net] }
-# All active gates of a row joined by a met1 bar over their contacts, reaching ext um beyond the
-# contacts' outer edge; returns the bar's outer y.
+# met1 bar over a row's active gate contacts, ext um beyond them; returns its outer y
 proc gatebar {r ext} {
   set nf [rv $r nf]; set L [rv $r L]; set s [rv $r s]
   set x0 [expr {[xg $r 1] - $L / 2.0 + 0.02}]
@@ -348,8 +185,7 @@ proc gatebar {r ext} {
   rect $x0 [rv $r yci] $x1 $yb met1
   return $yb
 }
-# Gate stubs: from each real finger's contact (met1) out to the gate track of its net (met2), via
-# at the track; yt: array name of net -> track y.
+# gate stubs: each real finger's contact to its net's track (yt: array net -> track y)
 proc stubs {r ytv} {
   global gate pat
   upvar $ytv yt
@@ -365,7 +201,7 @@ proc stubs {r ytv} {
     incr f
   }
 }
-# Each device's centroid (the fingers of its letter over the given rows), printed as a check.
+# centroid of a letter's fingers over the rows rs
 proc centroid {rs letter} {
   global pat
   set n 0; set sx 0.0; set sy 0.0
@@ -455,8 +291,7 @@ foreach x [concat [list [xs tl 1]] [rv tl dstrips]] {
   rect [expr {$x - 0.115}] [expr {$yb + 0.3}] [expr {$x + 0.115}] [expr {[ylo tl] + 0.3}] met1
 }
 
-# MPH: left of the header; gate (pdb) up to a track out to the left edge (drawn below), drain (hg)
-# down and along a lane under the header's dummy contact to its gate bar, source (vdd) to the ring
+# MPH: gate (pdb) to its track, drain (hg) to the header's gate bar, source (vdd) to the ring
 set xmph -13.0
 set ymph [expr {[yhi hdr] - 1.5}]
 place_cell $cell(mph) $m(mph) $xmph $ymph 0 XMPH
@@ -512,8 +347,7 @@ stubs dio ytr
 stubs pdn ytr
 rect [rv dio txb] [expr {$yq - 0.4}] [rv pdn txa] [expr {$yq + 0.4}] met2    ;# vss tracks joined
 
-# MNOP and MNON: one generated nfet_01v8 cell of two fingers left of the diodes, drains on the
-# outer strips (outp left, outn right), the shared source strip (vss) run down and out to the ring
+# MNOP, MNON: one two-finger cell, drains outp (left) and outn (right), source vss to the ring
 set pms [expr {$ls + 0.29}]
 set xmn [expr {[xlo dio] - 3.0}]
 set ymn [expr {[yhi dio] - 1.5}]
@@ -565,26 +399,20 @@ set ycc [expr {$yt - $c4y1}]
 box values [um $xcc] [um $ycc] [um $xcc] [um $ycc]
 getcell $cell(cc) child 0 0
 identify XCC
-# bottom plates (met3, vdd): the units' plates joined by met3 in the gaps between them, outside
-# every capacitor (met3 painted over a unit's mimcap would join its top plate to the bottom
-# plate), and strapped in met3 to the n-tap ring's right side, the straps ending at the plate's edge
+# bottom plates (met3, vdd): joined in the gaps, outside every capacitor; straps to the n-tap ring
 rect [expr {$xcc - $ccgap}] [expr {$ycc + $c3y0}] [expr {$xcc + $ccgap}] [expr {$ycc + $c3y1}] met3
 rect [expr {$xcc + $c3x0}] [expr {$ycc - $ccgap}] [expr {$xcc + $c3x1}] [expr {$ycc + $ccgap}] met3
 foreach yv [list [expr {$ycc - 10.0}] [expr {$ycc + 10.0}]] {
   rect [expr {$px - $bw / 2 - 0.3}] [expr {$yv - 0.5}] [expr {$xcc + $c3x0}] [expr {$yv + 0.5}] met3
-  via13 [expr {$px - $bw / 2 + 0.5}] $yv
+  via13_left [expr {$px - $bw / 2 + 0.5}] $yv
 }
-# top plates (met4, hgz): the generator brings each column's top plates out on a met4 strap at the
-# column's centre, and its bottom plates on a met4 strap at the column's right side, both to the
-# array's top and bottom edges. The top-plate straps run on 1.6 um further down and are joined
-# there by a met4 bar, which passes 1.6 um below the bottom-plate straps' ends.
+# top plates (met4, hgz): each column's strap on down 1.6 um to a met4 bar
 set ycb1 [expr {$ycc + $c4y0 - 1.6}]
 set ycb0 [expr {$ycb1 - 0.8}]
 foreach xs [list $ccxl $ccxr] {
   rect [expr {$xcc + $xs - 0.26}] $ycb1 [expr {$xcc + $xs + 0.26}] [expr {$ycc + $c4y0}] met4
 }
-# RZ: right of the p-tap ring, under the array; top terminal (hgz) up to the met4 bar through a
-# via stack, bottom terminal (hg) to the pull-downs' hg track
+# RZ: top terminal (hgz) up a via stack to the met4 bar, bottom terminal (hg) to the hg track
 lassign $rzb rx0 ry0 rx1 ry1
 lassign $rzp bx0 by0 bx1 by1
 set rterm [expr {($by1 + $ry1) / 2.0}]            ;# terminal centre from the cell's centre
@@ -609,7 +437,7 @@ rect [expr {$xr + 1.0}] [expr {min($yhgq, $yrb) - 0.2}] [expr {$xr + 1.4}] [expr
 rect $xr [expr {$yrb - 0.2}] [expr {$xr + 1.4}] [expr {$yrb + 0.2}] met2
 
 # ---- met3 columns between the sections -----------------------------------------------------------
-# A column at x: met3 from the highest to the lowest landing, via2 onto each met2 landing.
+# met3 column at x, via2 onto each met2 landing ys
 proc column {x ys} {
   foreach y $ys { via23 $x $y }
   set lo [tcl::mathfunc::min {*}$ys]; set hi [tcl::mathfunc::max {*}$ys]
@@ -650,19 +478,5 @@ print_pair diodes dio S MS1..4 R MR1..4
 print_pair pulldn pdn A MS5 B MR5
 
 # ---- write, check --------------------------------------------------------------------------------
-select top cell
-set bb [lmap v [box values] {magic::i2u $v}]
-puts [format "cmfb: %.2f x %.2f um" [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
-# The GDS is written before Magic's full DRC: once the DRC style has been loaded, `gds write`
-# leaves out the high-resistance poly's implant (RPM, 86/20), and RZ reads back as plain poly
-# (design notes, cmfb layout, RPM); `cif ostyle gdsii` afterwards does not bring it back.
-if {[info exists env(CMFB_GDS)]} { set out $env(CMFB_GDS) } else { set out cmfb.gds }
-gds write $out
-drc on
-drc style drc(full)
-drc check
-drc catchup
-puts "drc count: [drc list count total]"
-foreach e [lrange [drc listall why] 0 39] { puts "drc: $e" }
-puts "wrote $out"
+write_block cmfb
 quit -noprompt

@@ -76,10 +76,12 @@ proc measure {cell diff dcont} {
               s0 [expr {[lindex $s 0] + 0.085}] s1 [expr {[lindex $s 2] - 0.085}] \
               pc0 [lindex $p 1] pc1 [lindex $p 3]]
 }
-# Check: n strip pitches of a measured cell span p each (gate length + 0.29).
-proc check_pitch {m p n {what strip}} {
+# Strip pitch of a measured cell of n fingers of length l: l + 0.29 (checked), returned.
+proc strip_pitch {m l n {what strip}} {
+  set p [expr {$l + 0.29}]
   set got [expr {([dict get $m s1] - [dict get $m s0]) / $n}]
   if {abs($got - $p) > 0.003} { error "$what pitch $got um, expected $p um" }
+  return $p
 }
 # Gate-contact met1 (contact +- 0.03): inner and outer edge from the diffusion's centre.
 proc cdist {m} {

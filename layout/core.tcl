@@ -35,11 +35,8 @@ set ml [measure $lcell ndiff ndc]
 set md [measure $dcell ndiff ndc]
 load core
 
-# strip pitch: gate length plus twice the generator's gate-to-contact-centre distance (0.145 um)
-set pq [expr {$lq + 0.29}]
-set pl [expr {$ll + 0.29}]
-check_pitch $mq $pq 10
-check_pitch $ml $pl 4
+set pq [strip_pitch $mq $lq 10]
+set pl [strip_pitch $ml $ll 4]
 lassign [cdist $mq] gqi gqo
 lassign [cdist $ml] gli glo
 

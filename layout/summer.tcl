@@ -1,49 +1,9 @@
-# summer: the eight summing resistors, the four source followers and their four current sinks
-# of sqdemod, drawn with the kit's Magic device generators. Run by `make layout-summer` in an
-# empty folder (build/layout-summer/):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc summer.tcl
-# and writes the GDS named by $SUMMER_GDS (default summer.gds in the run folder). Painting helpers
-# come from layout/common.tcl.
-#
-# Floor plan (um; x = 0 is the block's centre line, y = 0 the resistor row's centre), top to bottom
-# inside one p-tap frame on vss (a ring with two rungs, so each section has its own tap ring):
-#   resistors: one generated res_high_po cell of 18 strips W 2.85 L 85.5 (the schematic's
-#         W 2.85 L 171 as two equal segments in series), a dummy at each end, 16 active strips:
-#             slot 0 .. 17:  X R1 R2 R3 R4 R5 R6 R7 R8 | R8 R7 R6 R5 R4 R3 R2 R1 X
-#         Every resistor has one segment in each half at mirror positions, so all eight centroids
-#         and the four sums' centroids sit on the row's centre (printed below). The two resistors
-#         of a sum are neighbours (their ratio sets the feedthrough), and the sums' signs in the
-#         feedthrough (s1 - s2 - s3 + s4) alternate from the outside in, so a gradient that bends
-#         (quadratic across the row) cancels in the feedthrough too. Each left segment's bottom end
-#         is the resistor's input, each right segment's bottom end its sum node; the top ends of a
-#         resistor's two segments are joined by its own met2 jumper track above the row. Below the
-#         row, four input tracks (met2, out to the left edge) and four sum tracks (met2); met1 stubs
-#         run from each strip's end contact to its track. Dummies: both ends on the vss frame.
-#   followers: MF1..MF4 left to right (the order that cancels a gradient in V1's feedthrough),
-#         each a generated nfet_01v8_lvt of 2 fingers W 18 L 2.7 (source, drain, source: drain in
-#         the middle on vdd, gate contacts on top), in its own p-well ringed by a p-tap on its
-#         source (body = source), the four p-wells holes in one n-well over one deep n-well; an
-#         n-tap ring on vdd in the n-well band around them. Each follower's sum node comes down on
-#         a met3 strap from its sum track to the gate bar; its source leaves from the p-tap ring's
-#         bottom on a met3 strap down to the sinks; a met2 track on vdd joins the four drains and
-#         the n-tap ring. The drawn p-wells' area and perimeter are printed (the junction estimate
-#         of the deep n-well's capacitance uses them).
-#   power-down pull-ups: MPG1..MPG4 (pfet_01v8 W 1 L 0.5, one generated cell placed four times) in a
-#         row in their own n-well on vdd, in the follower section right of the deep n-well (n-well
-#         to deep n-well >= 4.5 um), on an n-tap band that the followers' vdd track reaches: sources
-#         down onto the band, gates on a met1 bar to pdb, each drain up a via stack to a met3 strap
-#         down to its g track.
-#   sinks: one generated nfet_01v8_lvt cell of 42 fingers W 24.8 L 1.5 (the schematic's 248/1.5
-#         in 10 fingers, 40 active, a dummy at each end on vss). Two fingers of one sink share a
-#         drain strip; the 20 finger pairs, left to right (A = MK1 on g1, B = MK2, C = MK3, D = MK4):
-#             A B C D D B C A C D A B C A D B B A D C
-#         Each sink's centroid is within 0.1 pair pitch of the row's centre (five pairs a sink
-#         cannot be mirror-symmetric; printed below), and their second moments agree within 1 %.
-#         Sources (vss) between the pairs; met2 tracks over the row: g1 g2 vss g3 g4 top to
-#         bottom, g1..g4 running out to the right edge; the gates joined by a met1 bar to vbn.
-# Ports, labelled on metal in this cell: in1p in2p in1n in2n (met2, left edge, resistor section),
-# vdd (met2, left edge, the followers' drain track), vbn (met2, left edge, sink section), g1..g4
-# (met2, right edge), pdb (met2, right edge, follower section), vss (the p-tap frame, met1, left side).
+# summer: the eight summing resistors, the four source followers, their current sinks and
+# power-down pull-ups of sqdemod, drawn with the kit's Magic device generators; `make
+# layout-summer` runs it in an empty folder and writes $SUMMER_GDS (floor plan: design notes,
+# summer layout: floor plan).
+# Hazard: only the first GDS write, before any DRC check, keeps the resistors' implant (86/20):
+# write_block writes once, first.
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -74,21 +34,11 @@ drc off
 load summer
 box values 0 0 0 0
 set rcell [gen summer sky130_fd_pr__res_high_po_2p85 w $wr l $lseg nx 18 guard 0]
-set fcell [gen summer sky130_fd_pr__nfet_01v8_lvt w $wff l $lf nf 2 guard 0 topc 1 botc 0]
-set kcell [gen summer sky130_fd_pr__nfet_01v8_lvt w $wfk l $lk nf 42 guard 0 topc 1 botc 0]
+set fcell [genmos summer sky130_fd_pr__nfet_01v8_lvt $wff $lf 2]
+set kcell [genmos summer sky130_fd_pr__nfet_01v8_lvt $wfk $lk 42]
 
-# Geometry of a generated MOS cell, in its own frame (um): diffusion box, centres of the outer
-# diffusion-contact strips, gate-contact band.
-proc measure {cell} {
-  set d [layer_bbox $cell ndiff]
-  set s [layer_bbox $cell ndc]
-  set p [layer_bbox $cell pc]
-  return [dict create x0 [lindex $d 0] y0 [lindex $d 1] x1 [lindex $d 2] y1 [lindex $d 3] \
-              s0 [expr {[lindex $s 0] + 0.085}] s1 [expr {[lindex $s 2] - 0.085}] \
-              pc0 [lindex $p 1] pc1 [lindex $p 3]]
-}
-set mf [measure $fcell]
-set mk [measure $kcell]
+set mf [measure $fcell ndiff ndc]
+set mk [measure $kcell ndiff ndc]
 # resistor cell: body box, and the top end contact's met1 (the bottom one is its mirror)
 set rb [layer_bbox $rcell ppres]
 set rh [layer_bbox $rcell met1 [list -1000 0 1000 1000]]
@@ -96,17 +46,8 @@ load summer
 
 set pr [expr {([lindex $rb 2] - [lindex $rb 0] - $wr) / 17.0}]   ;# strip pitch of the row
 if {abs($pr - ($wr + 0.48)) > 0.003} { error "resistor pitch $pr um, expected [expr {$wr + 0.48}] um" }
-set pf [expr {$lf + 0.29}]
-set pk [expr {$lk + 0.29}]
-foreach {m p n} [list $mf $pf 2 $mk $pk 42] {
-  set got [expr {([dict get $m s1] - [dict get $m s0]) / $n}]
-  if {abs($got - $p) > 0.003} { error "strip pitch $got um, expected $p um" }
-}
-# gate-contact met1 edges (inner, outer) from the diffusion's centre, on the contacts' side
-proc cdist {m} {
-  set yc [expr {([dict get $m y0] + [dict get $m y1]) / 2.0}]
-  return [list [expr {[dict get $m pc0] - 0.03 - $yc}] [expr {[dict get $m pc1] + 0.03 - $yc}]]
-}
+set pf [strip_pitch $mf $lf 2]
+set pk [strip_pitch $mk $lk 42]
 lassign [cdist $mf] gfi gfo
 lassign [cdist $mk] gki gko
 proc dcentre {m} { return [list [expr {([dict get $m x0] + [dict get $m x1]) / 2.0}] \
@@ -274,8 +215,7 @@ foreach n {g1 g2 g3 g4} {
 rect $X0 [expr {$yk - 0.4}] $X1 [expr {$yk + 0.4}] met2
 via12 [expr {$X0 + $bw / 2}] $yk
 via12 [expr {$X1 - $bw / 2}] $yk
-# strips: 0 and 42 (the dummies' outer strips) and every odd strip are sources on vss; strip 2j+2
-# is the drain of pair j
+# strips: 0, 42 and the odd ones vss; strip 2j+2 the drain of pair j
 for {set k 0} {$k <= 42} {incr k} {
   if {$k % 2 == 1 || $k == 0 || $k == 42} {
     set n vss
@@ -303,11 +243,7 @@ for {set k 0} {$k < 4} {incr k} {
 }
 
 # ---- power-down pull-ups MPG1..MPG4 ---------------------------------------------------------------
-# Four pfet_01v8 W 1 L 0.5 in a row in their own n-well (on vdd), in the follower section right of
-# the deep n-well (n-well to deep n-well >= 4.5 um), on the n-tap band that the followers' vdd
-# track reaches: sources down onto the n-tap band (met1), gates joined by a met1 bar to pdb (met2,
-# out to the right edge), each drain up through a via stack to a met3 strap down to its g track.
-set pcell [gen summer sky130_fd_pr__pfet_01v8 w 1.0 l 0.5 nf 1 guard 0 topc 1 botc 0]
+set pcell [genmos summer sky130_fd_pr__pfet_01v8 1.0 0.5 1]
 set dp [layer_bbox $pcell pdiff]
 set cp [layer_bbox $pcell pdc]
 set gp [layer_bbox $pcell pc]
@@ -399,20 +335,5 @@ set dh [expr {$hY1 - $hY0 + 2 * $nb_dnw}]
 puts [format "well deep n-well: %.3f x %.3f um, area %.1f um^2, perimeter %.1f um" $dw $dh [expr {$dw * $dh}] [expr {2 * ($dw + $dh)}]]
 
 # ---- write, check ---------------------------------------------------------------------------------
-# The GDS is written before the DRC check, and once: in this Magic (8.3.629) only the first mask
-# generation of the resistor cell emits its high-resistance implant (RPM, from a bloat-all rule);
-# after a DRC check or an earlier write it is missing, and the resistors extract as
-# res_generic_po (design notes, summer layout: resistor implant lost).
-select top cell
-set bb [lmap v [box values] {magic::i2u $v}]
-puts [format "summer: %.2f x %.2f um" [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
-if {[info exists env(SUMMER_GDS)]} { set out $env(SUMMER_GDS) } else { set out summer.gds }
-gds write $out
-puts "wrote $out"
-drc on
-drc style drc(full)
-drc check
-drc catchup
-puts "drc count: [drc list count total]"
-foreach e [lrange [drc listall why] 0 39] { puts "drc: $e" }
+write_block summer
 quit -noprompt
