@@ -255,6 +255,16 @@ def cell_text(f, miss):
 
 
 def render(names, runs, rows, made, summaries, subset=False):
+    """The record's text: header, worst crossings, misses, each bench's table, failed runs."""
+    out = render_head(names, runs, made, summaries, subset)
+    if subset:
+        out += render_crossings(names)
+    out += render_worst(rows) + render_benches(names, rows) + render_failed(runs, rows)
+    return "\n".join(out) + "\n"
+
+
+def render_head(names, runs, made, summaries, subset):
+    """Header: the command, the runs, the netlists, how to read a cell."""
     n_runs = len(runs)
     failed_runs = [(k, r.failure) for k, r in runs.items() if r.failure is not None]
     config = MODE.get("config", "bench/crossings.toml")
@@ -280,20 +290,29 @@ def render(names, runs, rows, made, summaries, subset=False):
         f"limit. Limits: {MODE['limits']}; figures with no limit are recorded.",
         "",
     ]
-    if subset:
-        out += ["## Crossings", "", "| crossing | process | supply | temperature | poly R and C | bounds |",
-                "|---|---|---|---|---|---|"]
-        for x in names:
-            parts = x.split("_")
-            if len(parts) == 4 and parts[1][:1] == "v" and parts[2][:1] == "t" and parts[3][:1] == "r":
-                proc, vdd = parts[0], f"{int(parts[1][1:]) / 100:g} V"
-                temp, poly = f"{parts[2][1:]} C", parts[3][1:]
-            else:
-                proc = vdd = temp = poly = "(not read from the name)"
-            out.append(f"| {x} | {proc} | {vdd} | {temp} | {poly} | "
-                       f"{IQ_BOUNDS.get(x, 'not stated') if MODE is IQ_MODE else ''} |")
-        out.append("")
-    out += [
+    return out
+
+
+def render_crossings(names):
+    """The named crossings, read from their names."""
+    out = ["## Crossings", "", "| crossing | process | supply | temperature | poly R and C | bounds |",
+           "|---|---|---|---|---|---|"]
+    for x in names:
+        parts = x.split("_")
+        if len(parts) == 4 and parts[1][:1] == "v" and parts[2][:1] == "t" and parts[3][:1] == "r":
+            proc, vdd = parts[0], f"{int(parts[1][1:]) / 100:g} V"
+            temp, poly = f"{parts[2][1:]} C", parts[3][1:]
+        else:
+            proc = vdd = temp = poly = "(not read from the name)"
+        out.append(f"| {x} | {proc} | {vdd} | {temp} | {poly} | "
+                   f"{IQ_BOUNDS.get(x, 'not stated') if MODE is IQ_MODE else ''} |")
+    out.append("")
+    return out
+
+
+def render_worst(rows):
+    """Each figure's worst crossing and span, then the misses."""
+    out = [
         "## Worst crossing of each figure",
         "",
         "| figure | bench.name | unit | limit | source | worst | at | least .. greatest | status |",
@@ -320,6 +339,12 @@ def render(names, runs, rows, made, summaries, subset=False):
     else:
         out.append("None: every figure that was read is within its limit (failed cells are listed "
                    "below and are not passes).")
+    return out
+
+
+def render_benches(names, rows):
+    """One table a bench: every figure at every crossing."""
+    out = []
     for bench in BENCHES:
         brows = [r for r in rows if r["bench"] == bench]
         if not brows:
@@ -332,7 +357,13 @@ def render(names, runs, rows, made, summaries, subset=False):
         for i, x in enumerate(names):
             out.append(f"| {x} | " + " | ".join(
                 cell_text(r["cells"][i][1], r["cells"][i][2]) for r in brows) + " |")
-    out += ["", "## Failed runs", ""]
+    return out
+
+
+def render_failed(runs, rows):
+    """Failed runs, runs with a missed sign-off row, runs that gave no readable figure."""
+    failed_runs = [(k, r.failure) for k, r in runs.items() if r.failure is not None]
+    out = ["", "## Failed runs", ""]
     if failed_runs:
         for (x, b), why in failed_runs:
             out.append(f"- {x} {b}: {why}")
@@ -348,7 +379,7 @@ def render(names, runs, rows, made, summaries, subset=False):
     if missing:
         out += ["", "Runs that finished but gave no readable figure:", ""]
         out += [f"- {x} {b}.{n}: {why}" for x, b, n, why in missing]
-    return "\n".join(out) + "\n"
+    return out
 
 
 def main(argv=None):

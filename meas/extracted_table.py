@@ -166,49 +166,24 @@ def corner_of(where):
     return words[0].rstrip(",") if words else ""
 
 
-class View:
-    """One sign-off run, read back: whole-run failure, figures by (row, where), spec items, notes."""
+class RunReport:
+    """A run's report.json: its name and verdict, spec items and notes, the blocks it simulated
+    from their schematics; failure is the first thing that kept it from being read."""
 
-    def __init__(self, spec, runs_dir, rows, names):
-        self.key = spec["key"]
-        self.corner_names = list(names)
-        self.words = spec["words"]
-        self.netlists = spec["netlists"]
-        self.folder = os.path.join(runs_dir, self.key)
-        self.rows = {r["name"]: r for r in rows}
+    def __init__(self, folder):
+        self.folder = folder
         self.failure = None
-        self.values = {}          # (row, where) -> Figure
-        self.wheres = {}          # row -> [where, ...] in the file's order
-        self.row_why = {}         # row -> why all its cells failed in this view
+        self.name = self.verdict = None
         self.items = {}           # row -> (status, text)
         self.notes = []
-        self.problems = []        # lines that could not be read, whatever their cell
-        self.extra = []           # rows of the run that this record does not hold
-        self.netlist_count = {}
         self.schematic_cells = []
-        self.name = self.verdict = None
-        self.rc = None
-        self._read()
+        self._read(os.path.join(folder, "report.json"))
 
     def _fail(self, why):
         if self.failure is None:
             self.failure = why
 
-    def _read(self):
-        if not os.path.isdir(self.folder):
-            self._fail(f"no run folder {self.folder}")
-            return
-        self.rc, why = read_exit(self.folder + ".rc")
-        if why is not None:
-            self._fail(why)
-        elif self.rc not in (0, 1):
-            self._fail(f"signoff run exited {self.rc} (see {self.folder}.log)")
-        self._read_report(os.path.join(self.folder, "report.json"))
-        self._read_values(os.path.join(self.folder, "spec", "values.csv"))
-        if self.failure is None:
-            self._check_rows()
-
-    def _read_report(self, path):
+    def _read(self, path):
         try:
             with open(path, "r", encoding="utf-8") as fh:
                 report = json.load(fh)
@@ -236,7 +211,30 @@ class View:
                     if c and c not in self.schematic_cells:
                         self.schematic_cells.append(c)
 
-    def _read_values(self, path):
+
+class RunValues:
+    """A run's spec/values.csv, each line held to the record's rows, the view's netlists and the
+    corners; failure is the first thing that spoils every cell of the run."""
+
+    def __init__(self, folder, rows, netlists, corner_names):
+        self.folder = folder
+        self.rows = rows
+        self.netlists = netlists
+        self.corner_names = corner_names
+        self.failure = None
+        self.values = {}          # (row, where) -> Figure
+        self.wheres = {}          # row -> [where, ...] in the file's order
+        self.row_why = {}         # row -> why all its cells failed in this view
+        self.problems = []        # lines that could not be read, whatever their cell
+        self.extra = []           # rows of the run that this record does not hold
+        self.netlist_count = {}
+        self._read(os.path.join(folder, "spec", "values.csv"))
+
+    def _fail(self, why):
+        if self.failure is None:
+            self.failure = why
+
+    def _read(self, path):
         try:
             with open(path, "r", encoding="utf-8", newline="") as fh:
                 lines = list(csv.reader(fh))
@@ -299,6 +297,47 @@ class View:
         else:
             self.wheres.setdefault(row, []).append(where)
         self.values[(row, where)] = fig
+
+
+class View:
+    """One sign-off run, read back: whole-run failure, figures by (row, where), spec items, notes."""
+
+    def __init__(self, spec, runs_dir, rows, names):
+        self.key = spec["key"]
+        self.corner_names = list(names)
+        self.words = spec["words"]
+        self.netlists = spec["netlists"]
+        self.folder = os.path.join(runs_dir, self.key)
+        self.rows = {r["name"]: r for r in rows}
+        self.failure = None
+        self.rc = None
+        if not os.path.isdir(self.folder):
+            self._fail(f"no run folder {self.folder}")
+        else:
+            self._read_exit()
+        report = RunReport(self.folder)
+        values = RunValues(self.folder, self.rows, self.netlists, self.corner_names)
+        for part in (report, values):
+            if part.failure is not None:
+                self._fail(part.failure)
+        self.name, self.verdict, self.items = report.name, report.verdict, report.items
+        self.notes, self.schematic_cells = report.notes, report.schematic_cells
+        self.values, self.wheres, self.row_why = values.values, values.wheres, values.row_why
+        self.problems, self.extra = values.problems, values.extra
+        self.netlist_count = values.netlist_count
+        if self.failure is None:
+            self._check_rows()
+
+    def _fail(self, why):
+        if self.failure is None:
+            self.failure = why
+
+    def _read_exit(self):
+        self.rc, why = read_exit(self.folder + ".rc")
+        if why is not None:
+            self._fail(why)
+        elif self.rc not in (0, 1):
+            self._fail(f"signoff run exited {self.rc} (see {self.folder}.log)")
 
     def _check_rows(self):
         if self.key == "core" and "core" in self.schematic_cells:
@@ -478,6 +517,14 @@ def _failures(entries, keys):
 
 
 def render(names, whole, gain, macro, views, rows, mrows, made):
+    """The record's text: runs and views, the whole circuit, the macro's gain, what failed."""
+    out = (render_runs(names, whole, views, made) + render_whole(whole, rows)
+           + render_macro(gain, macro, mrows) + render_failed(views, rows, mrows))
+    return "\n".join(out) + "\n"
+
+
+def render_runs(names, whole, views, made):
+    """Header, each run as it reports itself, the views, the rows' binding corners."""
     out = [
         "<!-- Generated by meas/extracted_table.py; do not edit by hand. -->",
         "# Extracted record",
@@ -536,7 +583,12 @@ def render(names, whole, gain, macro, views, rows, mrows, made):
     stretch = [r["name"] for r in whole if r["stretch"]]
     if stretch:
         out += ["", f"Stretch rows, printed and gating nothing: {', '.join(stretch)}."]
-    out += ["", "## Whole circuit: core alone against all four extracted", "",
+    return out
+
+
+def render_whole(whole, rows):
+    """Every whole-circuit row at every corner, core alone against all four extracted."""
+    out = ["", "## Whole circuit: core alone against all four extracted", "",
             "| row | corner | core alone extracted | all four extracted | difference (%) | limit "
             "| status |",
             "|---|---|---|---|---|---|---|"]
@@ -552,8 +604,13 @@ def render(names, whole, gain, macro, views, rows, mrows, made):
         mine = [e for e in rows if e["row"] is row]
         w = worsts(mine, "all")
         out.append(f"- {row['name']}: " + _worst_words(w, row, "all-four"))
+    return out
+
+
+def render_macro(gain, macro, mrows):
+    """The macro's gain beside the all-four gain at each corner."""
     g = macro
-    out += ["", "## The macro's gain beside the all-four gain", "",
+    out = ["", "## The macro's gain beside the all-four gain", "",
             f"Row {g['name']} ({g['figure']}), against its limits "
             f"({limit_text(g['lo'], g['hi'])} {g['unit']}), beside row {gain['name']} "
             f"({gain['figure']}) of the all-four run at the same corner; the difference is "
@@ -566,7 +623,12 @@ def render(names, whole, gain, macro, views, rows, mrows, made):
                    f"{diff_text(e, 'all', 'macro')} | {limit_cell(g, e['binding'])} | "
                    f"{status_cell(e['status'])} |")
     out += ["", f"- {g['name']}: " + _worst_words(worsts(mrows, "macro"), g, "macro")]
-    out += ["", "## Failed", ""]
+    return out
+
+
+def render_failed(views, rows, mrows):
+    """Failed runs, cells without a figure, unreadable lines, rows the record does not hold."""
+    out = ["", "## Failed", ""]
     whole_failed = [(v["words"], views[v["key"]].failure) for v in VIEWS
                     if views[v["key"]].failure is not None]
     cells = _failures(rows, ("core", "all")) + _failures(mrows, ("all", "macro"))
@@ -596,7 +658,7 @@ def render(names, whole, gain, macro, views, rows, mrows, made):
     if extra:
         out += ["", "Rows in a run that this record does not hold: "
                 + "; ".join(f"{x} ({w})" for w, x in extra) + "."]
-    return "\n".join(out) + "\n"
+    return out
 
 
 def _worst_words(w, row, whose):

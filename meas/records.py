@@ -705,7 +705,13 @@ def render_demod(rec, made, out, png):
                         " (the model bench's figure: **failed**)."))
     else:
         text.append("Model: **failed** (see below).")
-    text += ["", "## Output spectrum", "",
+    return (text + demod_spectrum(long, out, png) + demod_ripple(long)
+            + demod_steps(rec["steps"]))
+
+
+def demod_spectrum(long, out, png):
+    """The long record's output spectrum at the carrier's harmonics (long: None if it failed)."""
+    text = ["", "## Output spectrum", "",
              f"Vout resampled on {long['points'] if long else '-'} uniform points a carrier period "
              f"(linear between the simulator's points, which are no farther apart), over the "
              f"{LONG_PERIODS} whole periods, rectangular window: the record holds a whole number "
@@ -728,7 +734,12 @@ def render_demod(rec, made, out, png):
              "doc/mismatch.md).", ""]
     if png:
         text += [f"![Output spectrum, model, tt]({os.path.relpath(png, os.path.dirname(out))})", ""]
-    text += ["## Ripple after a first-order low-pass", "",
+    return text
+
+
+def demod_ripple(long):
+    """The long record's ripple after each first-order low-pass."""
+    text = ["## Ripple after a first-order low-pass", "",
              f"Vout through y' = (Vout - y)/tau, tau = 1/(2 pi f_lp), started at Vout's value "
              f"after settling; the ripple is the peak-to-peak of y over the whole periods left "
              f"after {SETTLE_TAUS} tau (rounded up to whole periods), in mV and in % of y's mean "
@@ -742,14 +753,19 @@ def render_demod(rec, made, out, png):
                         f"{r['mean_mv']:.4g} | {r['pp_mv']:.3g} | {r['pct']:.3g} |")
         else:
             text.append(f"| {hz_text(f)} | **failed** | | | | |")
-    text += ["", "## Time-step check", "",
+    return text
+
+
+def demod_steps(steps):
+    """The time-step check: each largest step's figures against the finest step's."""
+    text = ["", "## Time-step check", "",
              f"The same deck over {CHECK_PERIODS} periods after {SETTLE_PERIODS} at three largest "
              "steps; each figure's difference from the finest step's in %.", "",
              "| largest step (ns) | ngspice time | gain (1/V) | DC | 2 fc | 4 fc | 6 fc |",
              "|---|---|---|---|---|---|---|"]
-    finest = rec["steps"].get(min(CHECK_TMAX))
+    finest = steps.get(min(CHECK_TMAX))
     for h in CHECK_TMAX:
-        s = rec["steps"].get(h)
+        s = steps.get(h)
         if not s:
             text.append(f"| {h * 1e9:g} | | **failed** | | | | |")
             continue
