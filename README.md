@@ -242,9 +242,12 @@ typical corner's block-bench records that the model's tests read (tests/cases/mo
 ## Layout of the project
 
 `xschem/` leaf schematics; `spice/` top level; `model/` the Verilog-A model and its decks;
-`layout/` the Magic scripts of the four blocks and the macro; `bench/` ngspice decks, one a row (and block
+`layout/` the Magic scripts of the four blocks and the macro, with their shared helpers
+(`layout/common.tcl`); `verilog/` the two top levels' SystemVerilog blackboxes (ports only, for a
+chip's netlist; `tests/meas/test_blackbox.py` holds them to the `.subckt` lines); `bench/` ngspice decks, one a row (and block
 benches `blk_*.sp`, `op.sp`); `meas/` measurement code (Python; `meas/README.md` gives each
 figure's definition); `tests/meas/` its tests; `tests/cases/` the model tests' records; `tests/faults/` planted faults; `signoff/`
 configuration, locked limits and corners, pending list; `doc/` datasheet, design review, design
-notes (`doc/notes/`, one a design failure met, with cause and fix), the crossings and mismatch
+notes (`doc/notes/`, one a design failure met, with cause and fix, and each block's layout
+floor plan), the crossings and mismatch
 records, the extracted record, the model's records (`doc/records/`), plots; `tools/` the generator of the crossings configuration; `Makefile`; `.ci/run`.

@@ -60,6 +60,11 @@ reference with start-up biases everything.
 | outp, outn | output | Vout = V(outp) - V(outn) = G V1 V2, common mode at vcm |
 | pd | input | power-down, active high, CMOS levels of vdd (low <= 0.3 vdd, high >= 0.7 vdd); no static current (its inverter leaks ~4 pA at ff, 1.32 V, 70 C) |
 
+A chip's netlist takes the IP as the SystemVerilog blackbox verilog/sqdemod.sv (the I/Q
+demodulator: verilog/sqdemod_iq.sv), its ports in the order of the top level's .subckt line (the
+table above): pd an input, every other pin
+inout (analog).
+
 V1 and V2 are the amplitudes of each input's balanced halves: "+-100 mV" is a +-200 mV
 differential swing. Full scale (FS) is abs(Vout) at V1 = V2 = 100 mV (34 mV at tt).
 
