@@ -537,4 +537,11 @@ Read from the landed tree and runs of its benches at corners and conditions that
      - A file opens with its title line and its hazard; the explanations move to the design notes
        and the datasheet; long functions are split; the block and macro scripts share
        layout/common.tcl (step 5). The I/Q files added with step 4 open so (title line, hazard).
-     - Not done yet for the older files (step 5, with the I/Q macro's layout).
+     - The four block scripts (layout/summer.tcl, core.tcl, cmfb.tcl, bias.tcl) use
+       layout/common.tcl's helpers and open with title and hazard, their floor plans in the design
+       notes (BLOCK layout: floor plan); each block's GDS unchanged record for record, and
+       ``signoff run signoff/BLOCK.toml`` passes for all four. meas/: noise_table's and
+       extracted_table's render, extracted_table's View, crossings_table's render and records'
+       render_demod split into named steps, every text the tests write byte-identical. Not done
+       yet: the macro script (layout/sqdemod.tcl, with the I/Q macro's layout) and the older
+       files' opening summaries outside layout/.

@@ -62,8 +62,7 @@ reference with start-up biases everything.
 
 A chip's netlist takes the IP as the SystemVerilog blackbox verilog/sqdemod.sv (the I/Q
 demodulator: verilog/sqdemod_iq.sv), its ports in the order of the top level's .subckt line (the
-table above): pd an input, every other pin
-inout (analog).
+table above): pd an input, every other pin inout (analog).
 
 V1 and V2 are the amplitudes of each input's balanced halves: "+-100 mV" is a +-200 mV
 differential swing. Full scale (FS) is abs(Vout) at V1 = V2 = 100 mV (34 mV at tt).
