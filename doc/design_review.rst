@@ -336,7 +336,10 @@ Found while building
        mirror 56/4 and pull-downs 72/4). The third is kept and drawn: the PMOS mirror 56/4 keeps
        MP2 saturated at fs, 70 C, and the pull-downs at L = 4 (3/20 of the sense bank) lower
        hg's conductance at sf, 1.14 V, 0 C. The loop's unity gain falls to 66 .. 69 % of before,
-       its phase margin stays >= 70 deg at the five corners. Off signoff/pending.
+       its phase margin stays >= 70 deg at the five corners. Off signoff/pending. Its cost on the
+       schematic crossings: the worst nonlinearity 3.18 -> 3.22 % (sf, 1.14 V, 0 C, high R), 0.02
+       points over the plan's 3.2 % aim (signoff/pending, nonlinearity_aim), the model's worst
+       10 MHz error 8.35 -> 9.49 %.
      - cmfb_stb at the 60 crossings, every block extracted (doc/crossings_blocks.md, ``make
        crossings-blocks``): 32.14 dB at worst (fs, 1.14 V, 70 C, high R); ``signoff run
        signoff/cmfb.toml``: DRC zero, LVS matched, phase margin 70.78 .. 80.21 deg.
@@ -545,6 +548,8 @@ Read from the landed tree and runs of its benches at corners and conditions that
        notes (BLOCK layout: floor plan); each block's GDS unchanged record for record, and
        ``signoff run signoff/BLOCK.toml`` passes for all four. meas/: noise_table's and
        extracted_table's render, extracted_table's View, crossings_table's render and records'
-       render_demod split into named steps, every text the tests write byte-identical. Not done
-       yet: the macro script (layout/sqdemod.tcl, with the I/Q macro's layout) and the older
-       files' opening summaries outside layout/.
+       render_demod split into named steps, every text the tests write byte-identical. The benches,
+       the model's decks, the Verilog-A model and the leaf schematics open with their title line
+       and hazard; what opened them is in the design notes (bench methods; model: the equations;
+       blocks: how each leaf works), the xschem netlists unchanged. Not done yet: the macro
+       script (layout/sqdemod.tcl, with the I/Q macro's layout).

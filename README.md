@@ -103,13 +103,13 @@ after pd falls, both from the tt benches pd and wake (the datasheet's model sect
 Records outside CI (generated files, each naming its run; failures recorded too):
 `doc/crossings.md` (`make crossings`, schematic: dc, startup, stb, op, the model bench, the
 bias bench and the power-down benches pd and wake at the 60 crossings of process tt ss ff sf fs x supply 1.14 and 1.32 V x 0 and 70 C x
-poly low, typical, high; every row and budget met: nonlinearity <= 3.18 % (the plan's 3.2 % aim
-met), gain 2.27 .. 4.45 /V, the model within 8.35 % of the transistors; the quad's least
-full-scale overdrive, 18.4 mV at sf, 1.14 V, 0 C, high R, recorded against the plan's retired 80 mV
-aim),
+poly low, typical, high; every row and budget met: nonlinearity <= 3.22 % (0.02 points over the
+plan's 3.2 % aim at sf, 1.14 V, 0 C, high R, on pending), gain 2.24 .. 4.43 /V, the model within
+9.49 % of the transistors; the quad's least full-scale overdrive, 17.9 mV at sf, 1.14 V, 0 C,
+high R, recorded against the plan's retired 80 mV aim),
 `doc/crossings_blocks.md` (`make crossings-blocks`: each drawn block's own bench at the 60
-crossings, every block extracted; every block row met, the CM loop's 30 dB budget missed at two
-crossings, 29.57 dB at worst), `doc/mismatch.md` (`make mismatch`, all four blocks extracted: feedthrough 200 of 200 under 5 %
+crossings, every block extracted; every block row met, the CM loop's gain 32.14 dB at worst
+against its 30 dB budget), `doc/mismatch.md` (`make mismatch`, all four blocks extracted: feedthrough 200 of 200 under 5 %
 at ss_hot, worst 3.73 %; offset sigma 2.0 mV and gain sigma/mean 2.9 % at tt), `doc/extracted.md` (`make extracted`:
 every whole-circuit row at the five corners with the core alone extracted beside all four
 extracted, gain within 0.35 %, bandwidth 4.1 .. 4.4 % lower with all four; the macro's gain equal
@@ -128,7 +128,8 @@ curve of the gain against carrier frequency. The CM loop's 30 dB aim at every cr
 the cmfb drawn (32.14 dB at worst, fs, 1.14 V, 70 C, high R) since the cmfb's mirror and
 pull-downs were resized (design notes, CM loop attempt: mirror and pull-downs, the third of three). The plan's
 aim for the quad's least overdrive at full scale is retired: it served only the nonlinearity, and
-nonlinearity <= 3.18 % at every crossing meets that aim (design review, D2). The input common-mode
+nonlinearity then read <= 3.18 % at every crossing (design review, D2); since the cmfb's resizing
+it reads 3.22 % at one crossing, 0.02 points over the plan's 3.2 % aim (on pending). The input common-mode
 range is a measured datasheet figure, not an aim: 0.72 .. 1.02 V with the blocks extracted (4.03 %
 of nonlinearity at ss_cold, 0.70 V; doc/records/input_cm.md, `make records-cm`).
 
@@ -198,7 +199,8 @@ load reflected through them), not by the channels' match: without the resistor t
 ## Set-up
 
 The project needs, on PATH: **`signoff`** (the sign-off tool that judges the design), ngspice,
-openvaf (the Verilog-A model), xschem, magic (the layouts), netgen and klayout (used by signoff for LVS and DRC), python3,
+openvaf (the Verilog-A model), xschem, magic (the layouts), netgen and klayout (used by signoff for LVS and DRC), iverilog
+(the blackboxes' test), python3,
 make, and the SKY130 kit under `$PDK_ROOT` (default /opt/pdk). Python packages
 are in `requirements.txt`.
 

@@ -162,7 +162,7 @@ switches are off: standard-threshold W=1 L=0.5, 4 fA .. 2.3 pA of leakage each a
 
 Over the 60 crossings (doc/crossings.md, `make crossings`, **schematic**): supply current with pd
 high 0.00008 .. 0.22 uA (worst fs, 1.32 V, 70 C, low R; 0.08 uA of it the header's leakage),
-outputs within 0.22 mV of vss, wake-up 0.2 .. 1.1 us (worst sf, 1.14 V, 0 C, high R).
+outputs within 0.22 mV of vss, wake-up 0.3 .. 1.6 us (worst sf, 1.14 V, 0 C, high R).
 
 A wake-up at tt (bench wake, `make datasheet`): the reference overshoots to ~4 times its final
 current as the start-up fires, and the demodulated output overshoots for ~0.3 us before it
@@ -200,34 +200,38 @@ by 0.4 dB at one crossing with the blocks extracted, below); the worst of each:
 
 | figure | worst crossing | limit or budget |
 |---|---|---|
-| gain | 2.27 /V (fs, 1.32 V, 70 C, low R) .. 4.45 /V (sf, 1.32 V, 0 C, high R) | 2 .. 6 |
-| nonlinearity | 3.18 % (sf, 1.14 V, 0 C, high R) | <= 4 % (design aim <= 3.2 %) |
-| demodulated gain, 10 MHz | 2.33 /V (fs, 1.32 V, 70 C, low R) .. 4.65 /V (sf, 1.32 V, 0 C, high R) | 2 .. 6 |
-| model against transistors, 10 MHz | 8.35 % (fs, 1.32 V, 70 C, low R); 1.58 % at best | <= 10 % |
+| gain | 2.24 /V (fs, 1.32 V, 70 C, low R) .. 4.43 /V (sf, 1.32 V, 0 C, high R) | 2 .. 6 |
+| nonlinearity | 3.22 % (sf, 1.14 V, 0 C, high R) | <= 4 % (design aim <= 3.2 %: 0.02 points over at this crossing, on signoff/pending) |
+| demodulated gain, 10 MHz | 2.30 /V (fs, 1.32 V, 70 C, low R) .. 4.63 /V (sf, 1.32 V, 0 C, high R) | 2 .. 6 |
+| model against transistors, 10 MHz | 9.49 % (fs, 1.32 V, 70 C, low R); 2.02 % at best | <= 10 % |
 | start-up | 9.06 us (fs, 1.14 V, 70 C, low R) | <= 20 us |
-| CMFB phase margin | 67.6 deg (ff, 1.32 V, 70 C, low R) | >= 55 deg |
-| CM loop DC gain | 30.22 dB (fs, 1.32 V, 70 C, high R); 29.57 dB there with the four blocks extracted (`signoff sim bench/crossings.toml stb --corner fs_v132_t70_rhigh`, on signoff/pending) | >= 30 dB (budget) |
+| CMFB phase margin | 68.5 deg (ff, 1.32 V, 70 C, low R) | >= 55 deg |
+| CM loop DC gain | 32.43 dB (sf, 1.14 V, 0 C, low R); with the four blocks extracted 32.14 dB (fs, 1.14 V, 70 C, high R; doc/crossings_blocks.md) | >= 30 dB (budget) |
 | header drop, full scale | 67.7 mV (sf, 1.14 V, 0 C, low R) | >= 60 mV (budget) |
 | follower sink Vds - Vdsat, full scale | 40 mV (fs, 1.32 V, 70 C, low R) | >= 30 mV (budget) |
-| cmfb input pair Vsd - Vdsat, full scale | 43 mV (fs, 1.14 V, 70 C, high R) | >= 30 mV (budget) |
+| cmfb input pair Vsd - Vdsat, full scale | 41 mV (fs, 1.14 V, 70 C, high R) | >= 30 mV (budget) |
 | vbl mirror Vsd - Vdsat | 52 mV (fs, 1.14 V, 70 C, low R) | >= 30 mV (budget) |
-| quad's least overdrive Vsg minus Vt, full scale | 18.4 mV (sf, 1.14 V, 0 C, high R); under 80 mV at 18 of 60 crossings | >= 80 mV (the plan's design aim, retired: it served the nonlinearity, met at every crossing; design notes, nonlinearity margin) |
+| quad's least overdrive Vsg minus Vt, full scale | 17.9 mV (sf, 1.14 V, 0 C, high R); under 80 mV at 19 of 60 crossings | >= 80 mV (the plan's design aim, retired: it served the nonlinearity, met at every crossing; design notes, nonlinearity margin) |
 | start-up device, running: su under its threshold | 437 mV (sf, 1.32 V, 70 C, high R) | recorded |
 
 The gain sits lower in its window than in the first release (2.54 .. 5.14 /V over the crossings):
 a longer vbl diode gives the quad more current at the same output common mode, which took the
 worst nonlinearity from 3.81 to 3.18 % at the price of the low end's margin (design notes,
 nonlinearity margin). The quad's least overdrive at full scale stays far under the plan's 80 mV
-aim at the cold, high-R crossings; the aim served only the nonlinearity, which is <= 3.18 % at
-every crossing, so it is retired and the overdrive is recorded only (design review, D2).
+aim at the cold, high-R crossings; the aim served only the nonlinearity, then <= 3.18 % at
+every crossing, so it is retired and the overdrive is recorded only (design review, D2). Since the
+cmfb's mirror and pull-downs were resized (CM loop gain >= 30 dB with the cmfb drawn) the worst
+nonlinearity reads 3.22 % and the model's 10 MHz error 9.49 % (both at their crossings above,
+against 3.18 and 8.35 % before): the nonlinearity is 0.02 points over the plan's 3.2 % aim at one
+crossing (signoff/pending, nonlinearity_aim); the row's 4 % holds with 0.78 points.
 
 Each drawn block's own bench at the 60 crossings, every block extracted (doc/crossings_blocks.md,
 `make crossings-blocks`): the summer's bandwidth to the gates 40.9 MHz at worst (fs, 1.14 V, 0 C,
 high R) against 20; the core's nonlinearity 1.68 % at worst (ss, 1.14 V, 0 C, low R) against 4; the
-CM loop's phase margin through the drawn cmfb 68.9 deg at worst (ff, 1.32 V, 70 C, low R) against
-55, and its DC gain 29.57 and 29.76 dB at fs, 70 C, high R (1.32 and 1.14 V) under the 30 dB budget
-(on signoff/pending), >= 30 dB at the other 58; the reference's start-up 9.05 us at worst (fs,
-1.14 V, 70 C, low R) against 20.
+CM loop's phase margin through the drawn cmfb 69.9 deg at worst (ff, 1.32 V, 70 C, low R) against
+55, and its DC gain 32.14 dB at worst (fs, 1.14 V, 70 C, high R) against the 30 dB budget, unity
+gain 0.66 .. 3.49 MHz; the reference's start-up 9.05 us at worst (fs, 1.14 V, 70 C, low R) against
+20.
 
 Gain against supply and temperature at the typical process (doc/records/supply_temp.md, model
 bench at each point, every block extracted): transistors' 10 MHz gain 3.23 (1.14 V, 70 C) ..
@@ -469,7 +473,8 @@ attempt: pull-downs, mirror, and mirror and pull-downs, the last kept).
 
 Two former aims are no longer on the pending list (design review, D2). The plan's aim for the quad's least
 full-scale overdrive (80 mV; 18.4 mV at sf, 1.14 V, 0 C, high R) is retired: it served only the
-nonlinearity, and nonlinearity <= 3.18 % at every crossing is met. The input common-mode range is a
+nonlinearity, and nonlinearity was <= 3.18 % at every crossing (3.22 % at one crossing since the
+cmfb's resizing, above). The input common-mode range is a
 measured figure of this datasheet (Operating conditions), not an aim: 0.72 .. 1.02 V with the four
 blocks extracted (4.03 % of nonlinearity at ss_cold, 0.70 V; 3.87 % there with the core alone
 extracted; doc/records/input_cm.md, `make records-cm`).
