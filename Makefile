@@ -209,12 +209,12 @@ layout-summer:
 # the resistors' implant 86/20 there) and prints the shared device cells, the matched wires'
 # lengths, the size and Magic's DRC count into build/layout-macro/magic.log.
 layout-macro: layout-core layout-summer layout-cmfb layout-bias
-	rm -rf build/layout-macro build/sqdemod.gds
+	rm -rf build/layout-macro build/sqdemod.gds build/sqdemod.lef
 	@mkdir -p build/layout-macro
-	cd build/layout-macro && LEAF_GDS=.. MACRO_GDS=../sqdemod.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	cd build/layout-macro && LEAF_GDS=.. MACRO_GDS=../sqdemod.gds MACRO_LEF=../sqdemod.lef magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  ../../layout/sqdemod.tcl > magic.log 2>&1 < /dev/null
-	@test -s build/sqdemod.gds || { tail -n 20 build/layout-macro/magic.log; echo "layout-macro: no build/sqdemod.gds"; exit 1; }
-	@grep -E '^(cell|place|wire|gds:|sqdemod:|drc count)' build/layout-macro/magic.log
+	@test -s build/sqdemod.gds -a -s build/sqdemod.lef || { tail -n 20 build/layout-macro/magic.log; echo "layout-macro: no build/sqdemod.gds or .lef"; exit 1; }
+	@grep -E '^(cell|place|wire|gds:|wrote|sqdemod:|drc count)' build/layout-macro/magic.log
 
 # The wire loads between blocks (a record outside CI): the macro extracted whole and the four blocks
 # extracted alone (signoff extract, C only); meas/wireload.py prints, for each net that the top level

@@ -78,3 +78,172 @@ proc place_at {cell dx dy xc yc name} {
   getcell $cell child 0 0
   identify $name
 }
+
+# ==== Macro assembly: placing and wiring the blocks' GDS (layout/sqdemod.tcl, layout/sqdemod_iq.tcl) ====
+# In namespace mac; a macro script imports it (`namespace import -force ::mac::*`). A leaf placed as
+# an instance INST of block B maps B's point (x, y) to (sx x + dx, sy y + dy), sx and sy +-1.
+# Globals kept: ::lab(B) the block's top labels {x y layer}, ::xf(INST) {B sx sy dx dy},
+# ::len (net,layer -> um of wire drawn with `w`).
+namespace eval mac {
+  namespace export ibm8 gds_scan read_leaves cellbox place lp lx ly w via23s via13s via34 pin write_checked
+}
+proc mac::ibm8 {w} {                              ;# GDS real8 (excess-64, base 16)
+  set e [expr {(($w >> 56) & 0x7f) - 64}]
+  set m [expr {($w & 0x00ffffffffffffff) / 72057594037927936.0}]
+  return [expr {(($w >> 63) & 1 ? -1 : 1) * $m * pow(16, $e)}]
+}
+# A GDS file's structures (bytes after the name), their boundary layers, and the text labels of
+# the structure `top` (first of each string): {body lay labs}
+proc mac::gds_scan {file top} {
+  set f [open $file rb]; set d [read $f]; close $f
+  set n [string length $d]; set i 0; set uu 0.001; set el 0; set sname ""
+  set body [dict create]; set lay [dict create]; set labs [dict create]
+  while {$i + 4 <= $n} {
+    binary scan $d @${i}Sucu len rt
+    if {$len < 4} break
+    set r [string range $d [expr {$i + 4}] [expr {$i + $len - 1}]]
+    switch $rt {
+      3  { binary scan $r W w; set uu [ibm8 $w] }
+      6  { set sname [string trimright $r "\0"]; set s0 [expr {$i + $len}]; dict set lay $sname {} }
+      7  { dict set body $sname [string range $d $s0 [expr {$i - 1}]] }
+      8  { set el 8 }
+      12 { set el 12 }
+      13 { binary scan $r S ly }
+      14 { if {$el == 8} { binary scan $r S dt; dict lappend lay $sname $ly/$dt } }
+      16 { if {$el == 12} { binary scan $r II tx ty } }
+      25 { if {$el == 12 && $sname eq $top} {
+             set t [string trimright $r "\0"]
+             if {![dict exists $labs $t]} { dict set labs $t [list [expr {$tx * $uu}] [expr {$ty * $uu}] $ly] } } }
+      17 { set el 0 }
+    }
+    incr i $len
+  }
+  return [list $body $lay $labs]
+}
+# Read the blocks' GDS read-only (device cells copied verbatim). A device cell that two blocks
+# share is read once when both structures are the same bytes; an earlier block's device of the same
+# name that differs (the generator's name hash) is renamed NAME_BLOCK and written from Magic's
+# database with its block (a resistor there stops). Sets ::lab(B); returns the device cells.
+proc mac::read_leaves {leaves leaf_dir} {
+  gds readonly true
+  drc off
+  set held [dict create]
+  foreach b $leaves {
+    set file [file join $leaf_dir $b.gds]
+    lassign [gds_scan $file $b] body lay labs
+    if {![dict exists $body $b]} { error "$file has no cell $b" }
+    set ::lab($b) $labs
+    dict for {c bytes} $body {
+      if {$c eq $b || ![dict exists $held $c]} continue
+      lassign [dict get $held $c] b0 bytes0
+      if {$bytes eq $bytes0} { puts "cell $c: the same device in $b0 and $b, read once"; continue }
+      if {[string match *res_* $c]} { error "cell $c: two devices of one name in $b0 and $b (a resistor: not renamed)" }
+      foreach p [concat [list $c] [cellname list parents $c]] {
+        load $p
+        foreach k {GDS_START GDS_END GDS_FILE} { property $k "" }
+      }
+      cellname rename $c ${c}_$b0
+      dict set held ${c}_$b0 [list $b0 $bytes0]
+      puts "cell $c: two devices of one name in $b0 and $b (the generator's hash); ${b0}'s renamed ${c}_$b0, written with $b0 from Magic's database"
+    }
+    gds read $file
+    dict for {c bytes} $body { if {$c ne $b} { dict set held $c [list $b $bytes] } }
+  }
+  set devs [lsort [dict keys $held]]
+  set have [lsort [lsearch -all -inline -glob [cellname list allcells] sky130_fd_pr__*]]
+  if {$devs ne $have} { error "device cells in memory {$have}, expected {$devs}" }
+  puts "cell count: [llength $devs] device cells for the [llength $leaves] blocks, none duplicated"
+  return $devs
+}
+proc mac::cellbox {cell} { load $cell; select top cell; return [lmap v [box values] {magic::i2u $v}] }
+# Place block b into the current cell `top` as instance X$inst: (x, y) -> (sx x + dx, sy y + dy).
+# Magic flips a selection in its own bounding box, so the unflipped offset is chosen to land there.
+proc mac::place {top inst b sx sy dx dy} {
+  lassign [cellbox $b] x0 y0 x1 y1
+  load $top
+  set ox [expr {$sx > 0 ? $dx : $dx - $x0 - $x1}]
+  set oy [expr {$sy > 0 ? $dy : $dy - $y0 - $y1}]
+  place_at $b 0 0 $ox $oy X$inst
+  select clear
+  select cell X$inst
+  if {$sx < 0} { sideways }
+  if {$sy < 0} { upsidedown }
+  select clear
+  set ::xf($inst) [list $b $sx $sy $dx $dy]
+  set xs [lsort -real [list [expr {$sx * $x0 + $dx}] [expr {$sx * $x1 + $dx}]]]
+  set ys [lsort -real [list [expr {$sy * $y0 + $dy}] [expr {$sy * $y1 + $dy}]]]
+  set how [string trim "[expr {$sx < 0 ? {flipped in x} : {}}] [expr {$sy < 0 ? {flipped in y} : {}}]"]
+  if {$how eq ""} { set how "as drawn" }
+  puts [format "place %-7s %-6s x %7.2f .. %7.2f, y %7.2f .. %7.2f um (%s)" $inst $b {*}$xs {*}$ys $how]
+  return [concat $xs $ys]
+}
+# A block label of an instance: {x y layer} in the macro's frame
+proc mac::lp {inst name} {
+  lassign $::xf($inst) b sx sy dx dy
+  if {![dict exists $::lab($b) $name]} { error "block $b has no label $name" }
+  lassign [dict get $::lab($b) $name] x y l
+  return [list [expr {$sx * $x + $dx}] [expr {$sy * $y + $dy}] $l]
+}
+proc mac::lx {inst name} { return [lindex [lp $inst $name] 0] }
+proc mac::ly {inst name} { return [lindex [lp $inst $name] 1] }
+# A straight wire of width wd from (x0, y0) to (x1, y1) (one of them equal), its length added to ::len
+proc mac::w {net layer wd x0 y0 x1 y1} {
+  set h [expr {$wd / 2.0}]
+  if {$x0 == $x1} {
+    rect [expr {$x0 - $h}] [expr {min($y0, $y1) - $h}] [expr {$x0 + $h}] [expr {max($y0, $y1) + $h}] $layer
+  } else {
+    rect [expr {min($x0, $x1) - $h}] [expr {$y0 - $h}] [expr {max($x0, $x1) + $h}] [expr {$y0 + $h}] $layer
+  }
+  if {![dict exists $::len $net,$layer]} { dict set ::len $net,$layer 0.0 }
+  dict set ::len $net,$layer [expr {[dict get $::len $net,$layer] + abs($x1 - $x0) + abs($y1 - $y0)}]
+}
+# via stacks across a wide wire: n vias side by side, met3 down to met2 (via23s) or to met1 (via13s)
+proc mac::via23s {x y n} { for {set k 0} {$k < $n} {incr k} { via23 [expr {$x + ($k - ($n - 1) / 2.0) * 0.6}] $y } }
+proc mac::via13s {x y n} { for {set k 0} {$k < $n} {incr k} { via13 [expr {$x + ($k - ($n - 1) / 2.0) * 0.6}] $y } }
+proc mac::via34 {x y} {
+  rect [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}] met3
+  rect [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}] met4
+  rect [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}] via3
+}
+# A pin: a strip of metal with the port's label, made a port with its class and use
+proc mac::pin {name layer x0 y0 x1 y1 class use} {
+  rect $x0 $y0 $x1 $y1 $layer
+  label $name c $layer
+  port make
+  port $name class $class
+  port $name use $use
+}
+# Write the top cell to `out` (once, before any DRC: the resistors' implant), read the file back
+# (each cell once, the RPM implant 86/20 in each of the nres res_high_po cells), write the LEF
+# abstract if `lef` is given, then Magic's full DRC; prints the size and the DRC count.
+proc mac::write_checked {top out nres {lef ""}} {
+  load $top
+  select top cell
+  set bb [lmap v [box values] {magic::i2u $v}]
+  puts [format "%s: %.2f x %.2f um" $top [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
+  gds write $out
+  lassign [gds_scan $out $top] body lay labs
+  set names [dict keys $lay]
+  set bad ""
+  if {[llength [lsort -unique $names]] != [llength $names]} { set bad "a cell written twice" }
+  set res {}
+  foreach c $names {
+    if {![string match *res_high_po* $c]} continue
+    if {[lsearch [dict get $lay $c] 86/20] < 0} { set bad "$c has no RPM implant (86/20)" }
+    lappend res $c
+  }
+  if {$bad eq "" && [llength $res] != $nres} { set bad "[llength $res] res_high_po cells, expected $nres" }
+  if {$bad ne ""} { file delete $out; error "$out: $bad" }
+  puts "gds: [llength $names] cells, each once; RPM (86/20) in [join $res {, }]"
+  puts "wrote $out"
+  if {$lef ne ""} {
+    lef write $lef -hide
+    puts "wrote $lef"
+  }
+  drc on
+  drc style drc(full)
+  drc check
+  drc catchup
+  puts "drc count: [drc list count total]"
+  foreach e [lrange [drc listall why] 0 39] { puts "drc: $e" }
+}
