@@ -23,8 +23,9 @@
 #   make layout-png doc/img/core_layout.png, doc/img/sqdemod_layout.png and doc/img/sqdemod_iq_layout.png
 #                  (the macros) from build/core.gds, build/sqdemod.gds and build/sqdemod_iq.gds
 #                  (committed; meas/plot_layout.py)
-#   make wireload  the wire loads between blocks: the top level's estimates (cw_*) against what the
-#                  drawn macro's extracted wiring adds on each net (meas/wireload.py; prints a table)
+#   make wireload  the wire loads between blocks: each top level's loads (cw_*) against what its
+#                  drawn macro's extracted wiring adds on each net (meas/wireload.py; prints a table for
+#                  sqdemod and one for sqdemod_iq)
 #   make blocks    the block benches at tt (bench/blk_*.sp, each block loaded by its next stage)
 #   make crossings dc, startup, stb, op, model, blk_bias, pd and wake at the 60 crossings of bench/crossings.toml, 8 runs at
 #                  once; writes the record doc/crossings.md (fails if a run failed)
@@ -249,11 +250,18 @@ layout-macro-iq: layout-core layout-summer layout-cmfb layout-bias
 # extracted alone (signoff extract, C only); meas/wireload.py prints, for each net that the top level
 # gives an estimate (cw_*), the estimate and what the macro's wiring adds (the macro's total on the
 # net less the blocks' totals on the ports it joins).
+# The I/Q macro likewise (signoff/macro_iq.toml against spice/sqdemod_iq.spice, meas/wireload.py --top
+# sqdemod_iq), its input pins' runs included.
 .PHONY: wireload
 wireload: netlist layout
 	signoff extract signoff/sqdemod.toml
 	signoff extract signoff/macro.toml
+	signoff extract signoff/macro_iq.toml
+	@echo "== sqdemod (signoff/macro.toml)"
 	python3 meas/wireload.py spice/sqdemod.spice build/extracted/sqdemod.spice $(CELLS:%=build/extracted/%.spice)
+	@echo "== sqdemod_iq (signoff/macro_iq.toml)"
+	python3 meas/wireload.py --top sqdemod_iq spice/sqdemod_iq.spice build/extracted/sqdemod_iq.spice \
+	  $(CELLS:%=build/extracted/%.spice)
 
 layout-png: layout
 	python3 meas/plot_layout.py build/core.gds doc/img/core_layout.png

@@ -34,31 +34,31 @@ vjni sin outin dc 0 ac 1
 vjpq sqp outqp dc 0 ac 0
 vjnq sqn outqn dc 0 ac 0
 * wire loads as spice/sqdemod_iq.spice
-cw_g1i g1i 0 13.5f
-cw_g2i g2i 0 14.1f
-cw_g3i g3i 0 13.5f
-cw_g4i g4i 0 14.0f
-cw_g1q g1q 0 13.5f
-cw_g2q g2q 0 14.1f
-cw_g3q g3q 0 13.5f
-cw_g4q g4q 0 14.0f
-cw_oip outip 0 24.0f
-cw_oin outin 0 24.4f
-cw_oqp outqp 0 24.0f
-cw_oqn outqn 0 24.4f
+cw_g1i g1i 0 5.1f
+cw_g2i g2i 0 5.8f
+cw_g3i g3i 0 5.1f
+cw_g4i g4i 0 5.6f
+cw_g1q g1q 0 5.1f
+cw_g2q g2q 0 5.8f
+cw_g3q g3q 0 5.1f
+cw_g4q g4q 0 5.6f
+cw_oip outip 0 28.7f
+cw_oin outin 0 28.9f
+cw_oqp outqp 0 28.7f
+cw_oqn outqn 0 28.9f
 cw_vsi vs_i 0 17.6f
 cw_vsq vs_q 0 17.6f
-cw_vbn vbn 0 67.2f
-cw_vbl vbl 0 23.6f
-cw_vcm vcm 0 38.4f
-cw_vbp vbp 0 34.8f
-cw_pdb pdb 0 32.0f
-cw_in1p in1p 0 30.7f
-cw_in1n in1n 0 30.7f
-cw_in2p in2p 0 30.7f
-cw_in2n in2n 0 30.7f
-cw_in3p in3p 0 30.7f
-cw_in3n in3n 0 30.7f
+cw_vbn vbn 0 29.7f
+cw_vbl vbl 0 69.5f
+cw_vcm vcm 0 91.2f
+cw_vbp vbp 0 96.3f
+cw_pdb pdb 0 61.7f
+cw_in1p in1p 0 29.6f
+cw_in1n in1n 0 27.3f
+cw_in2p in2p 0 27.4f
+cw_in2n in2n 0 24.2f
+cw_in3p in3p 0 27.4f
+cw_in3n in3n 0 24.1f
 * loads
 coip outip 0 1p
 coin outin 0 1p

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Wire loads between the blocks of sqdemod: the top level's estimates against the drawn macro.
 
-Usage: python3 meas/wireload.py TOP MACRO LEAF [LEAF ...]
-    TOP    the hand-written top level (spice/sqdemod.spice): its subcircuit sqdemod, the block
-           instances (x... NETS... CELL) and the estimated loads cw_NAME NET REF VALUE
-    MACRO  the drawn macro's extracted netlist (`signoff extract signoff/macro.toml`:
-           build/extracted/sqdemod.spice), one flat subcircuit whose top-level nets carry the
-           schematic's names
+Usage: python3 meas/wireload.py [--top CELL] TOP MACRO LEAF [LEAF ...]
+    CELL   the top level's subcircuit (default sqdemod; sqdemod_iq for the I/Q macro)
+    TOP    the hand-written top level (spice/sqdemod.spice or spice/sqdemod_iq.spice): its
+           subcircuit CELL, the block instances (x... NETS... CELL) and the estimated loads
+           cw_NAME NET REF VALUE
+    MACRO  the drawn macro's extracted netlist (`signoff extract signoff/macro.toml` or
+           signoff/macro_iq.toml: build/extracted/CELL.spice), one flat subcircuit whose top-level
+           nets carry the schematic's names
     LEAF   each block extracted alone (`signoff extract signoff/sqdemod.toml`:
            build/extracted/{summer,core,cmfb,bias}.spice), one subcircuit each
 
@@ -14,11 +16,14 @@ A net's total capacitance in a netlist is the sum of the capacitors (C lines) wi
 it (to ground and to other nets alike). For each net that TOP gives an estimate, the extracted wire
 load is the macro's total on that net less the totals of the block ports that TOP joins to it, each
 from that block extracted alone: what the wiring between the blocks adds, including what it
-changes inside a block it runs over. Prints a Markdown table: net, estimate fF, extracted fF, and
+changes inside a block it runs over. A pin of CELL (one of its ports) may join one block port: its
+load is then its run from the edge to that block, with what the macro adds on it besides (the I/Q
+macro's twin resistors' connections). Prints a Markdown table: net, estimate fF, extracted fF, and
 the two totals it is the difference of. Exits 1 with one error line on stderr, printing no table,
 on a missing or unreadable file, a capacitor or estimate value that is not a number, an instance
-whose port count differs from its LEAF's, an estimated net that joins fewer than two ports of the
-LEAFs given (a block left out), or an estimated net that the macro lacks.
+whose port count differs from its LEAF's, an estimated net between blocks that joins fewer than
+two ports of the LEAFs given (a block left out), a pin that joins none, or an estimated net that
+the macro lacks.
 """
 import re
 import sys
@@ -110,7 +115,7 @@ def wire_loads(top_path, macro_path, leaf_paths, top_cell="sqdemod"):
     tops = subckts(top_path)
     if top_cell not in tops:
         raise WireLoadError(f"{top_path}: no subcircuit {top_cell}")
-    _, tbody = tops[top_cell]
+    pins, tbody = tops[top_cell]
     estimates, instances = [], []
     for k, tok in tbody:
         word = tok[0].lower()
@@ -144,9 +149,11 @@ def wire_loads(top_path, macro_path, leaf_paths, top_cell="sqdemod"):
     for net, est in estimates:
         if net not in mtot:
             raise WireLoadError(f"{macro_path}: no capacitance on net {net}")
-        if len(joined.get(net, [])) < 2:
+        need = 1 if net in pins else 2
+        if len(joined.get(net, [])) < need:
             raise WireLoadError(f"{top_path}: net {net} joins {len(joined.get(net, []))} port(s) of "
-                                f"the LEAF netlists given; a net between blocks joins two or more")
+                                f"the LEAF netlists given; a net between blocks joins two or more, "
+                                f"a pin one or more")
         blocks = sum(leaves[cell][2].get(port, 0.0) for cell, port in joined[net])
         rows.append((net, est, mtot[net] - blocks, mtot[net], blocks))
     return rows
@@ -162,12 +169,18 @@ def table(rows):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    top_cell = "sqdemod"
+    if argv[:1] == ["--top"]:
+        if len(argv) < 2:
+            print(__doc__.split("\n\n")[1], file=sys.stderr)
+            return 2
+        top_cell, argv = argv[1], argv[2:]
     if len(argv) < 3:
         print(__doc__.split("\n\n")[1], file=sys.stderr)
         return 2
     try:
-        rows = wire_loads(argv[0], argv[1], argv[2:])
+        rows = wire_loads(argv[0], argv[1], argv[2:], top_cell=top_cell)
     except WireLoadError as exc:
         print(f"wireload.py: {exc}", file=sys.stderr)
         return 1

@@ -26,35 +26,40 @@ xrd3pa in3p in3p vss sky130_fd_pr__res_high_po W=2.85 L=171 mult=1 m=1
 xrd3pb in3p in3p vss sky130_fd_pr__res_high_po W=2.85 L=171 mult=1 m=1
 xrd3na in3n in3n vss sky130_fd_pr__res_high_po W=2.85 L=171 mult=1 m=1
 xrd3nb in3n in3n vss sky130_fd_pr__res_high_po W=2.85 L=171 mult=1 m=1
-* wire loads: I/Q floor plan estimate (channels mirrored about the bias)
-* g, outputs, vs: each channel's runs as the single macro's extracted runs
-cw_g1i  g1i  vss 13.5f
-cw_g2i  g2i  vss 14.1f
-cw_g3i  g3i  vss 13.5f
-cw_g4i  g4i  vss 14.0f
-cw_g1q  g1q  vss 13.5f
-cw_g2q  g2q  vss 14.1f
-cw_g3q  g3q  vss 13.5f
-cw_g4q  g4q  vss 14.0f
-cw_oip  outip vss 24.0f
-cw_oin  outin vss 24.4f
-cw_oqp  outqp vss 24.0f
-cw_oqn  outqn vss 24.4f
+* Loads of the routing between blocks: the drawn I/Q macro's wiring (layout/sqdemod_iq.tcl), as its
+* extraction gives it (`make wireload`, meas/wireload.py --top sqdemod_iq: the macro's capacitance on
+* each net less the four blocks' own, each extracted alone; C only, to ground and to the other nets
+* lumped). Were floor-plan estimates before the I/Q macro was drawn.
+* g: summer to the core beside it, 32.8 um each (met2, met3), between vss shields
+cw_g1i  g1i  vss 5.1f
+cw_g2i  g2i  vss 5.8f
+cw_g3i  g3i  vss 5.1f
+cw_g4i  g4i  vss 5.6f
+cw_g1q  g1q  vss 5.1f
+cw_g2q  g2q  vss 5.8f
+cw_g3q  g3q  vss 5.1f
+cw_g4q  g4q  vss 5.6f
+* outputs: core straps to the cmfb's sense inputs and the pins on the top edge, 160.2 um each
+cw_oip  outip vss 28.7f
+cw_oin  outin vss 28.9f
+cw_oqp  outqp vss 28.7f
+cw_oqn  outqn vss 28.9f
+* vs: header to the core's n-tap ring, one 15 um wide met3 plate
 cw_vsi  vs_i  vss 17.6f
 cw_vsq  vs_q  vss 17.6f
-* bias nets: the single macro's run, once into each channel
-cw_vbn vbn vss 67.2f
-cw_vbl vbl vss 23.6f
-cw_vcm vcm vss 38.4f
-cw_vbp vbp vss 34.8f
-cw_pd  pd  vss 38.6f
-cw_pdb pdb vss 32.0f
-* input pins at the mirror axis: sensor 2 x 105 um (one run to each summer), carrier 105 um plus an
-* equal dead-end stub; 0.146 fF/um between vss shields
-cw_in1p in1p vss 30.7f
-cw_in1n in1n vss 30.7f
-cw_in2p in2p vss 30.7f
-cw_in2n in2n vss 30.7f
-cw_in3p in3p vss 30.7f
-cw_in3n in3n vss 30.7f
+* bias nets: runs under the macro from the bias's trunks to both channels
+cw_vbn vbn vss 29.7f
+cw_vbl vbl vss 69.5f
+cw_vcm vcm vss 91.2f
+cw_vbp vbp vss 96.3f
+cw_pd  pd  vss 94.4f
+cw_pdb pdb vss 61.7f
+* input pins: the sensor's line across the gap (one run of 52 um to each summer) and its column to
+* the top edge; a carrier's line to its summer, its column, and its twins' track
+cw_in1p in1p vss 29.6f
+cw_in1n in1n vss 27.3f
+cw_in2p in2p vss 27.4f
+cw_in2n in2n vss 24.2f
+cw_in3p in3p vss 27.4f
+cw_in3n in3n vss 24.1f
 .ends sqdemod_iq

@@ -162,5 +162,94 @@ class WireLoadTest(unittest.TestCase):
             self.loads()
 
 
+# A top level whose pin `in` joins one block port (A's q, renamed here): the I/Q top level's input
+# pins, each on one summer. n1 joins A's p and B's r as above; the pin is estimated too.
+TOP_PIN = """* top level with a pin on one block
+.subckt toppin vdd vss in out
+xa n1 in vss blka
+xb n1 out vss blkb
+xr in in vss sky130_fd_pr__res_high_po W=2.85 L=171
+cw_n1 n1 vss 5f
+cw_in in vss 2f
+.ends toppin
+"""
+# The macro: n1 as above less B's s coupling (A's p 3 + B's r 1.25 + 2 fF of wiring) = 6.25 fF;
+# in: A's q 1.5 fF (1 to p, 0.5 to the internal i) + 3 fF of run to vss + 0.5 fF to vdd = 5 fF,
+# so the run adds 3.5 fF on the pin; the blocks' totals 4.25 (n1) and 1.5 (in).
+MACRO_PIN = """* toppin, extracted
+.subckt toppin vdd vss in out
+C0 n1 vss 2e-15
+C1 n1 in 1.0e-15
+C2 in xa_i 0.5e-15
+C3 xa_i vss 4e-15
+C4 n1 vss 1.25e-15
+C5 n1 vss 2e-15
+C6 in vss 3f
+C7 in vdd 0.5f
+C8 out vss 2.25f
+.ends
+"""
+
+
+class WireLoadPinTest(unittest.TestCase):
+    def setUp(self):
+        self.tmp = tempfile.TemporaryDirectory()
+        self.paths = {}
+        for name, text in (("top", TOP_PIN), ("a", LEAF_A), ("b", LEAF_B), ("macro", MACRO_PIN)):
+            path = os.path.join(self.tmp.name, name + ".spice")
+            with open(path, "w") as fh:
+                fh.write(text)
+            self.paths[name] = path
+
+    def tearDown(self):
+        self.tmp.cleanup()
+
+    def test_pin_on_one_block_known_answer(self):
+        rows = wireload.wire_loads(self.paths["top"], self.paths["macro"],
+                                   [self.paths["a"], self.paths["b"]], top_cell="toppin")
+        self.assertEqual([r[0] for r in rows], ["n1", "in"])
+        (_, _, w1, m1, b1), (_, e2, w2, m2, b2) = rows
+        self.assertAlmostEqual(m1 * 1e15, 6.25)
+        self.assertAlmostEqual(b1 * 1e15, 4.25)
+        self.assertAlmostEqual(w1 * 1e15, 2.0)
+        self.assertAlmostEqual(e2 * 1e15, 2.0)
+        self.assertAlmostEqual(m2 * 1e15, 5.0)
+        self.assertAlmostEqual(b2 * 1e15, 1.5)
+        self.assertAlmostEqual(w2 * 1e15, 3.5)
+
+    def test_top_option_prints_table(self):
+        out = subprocess.run([sys.executable, SCRIPT, "--top", "toppin", self.paths["top"],
+                              self.paths["macro"], self.paths["a"], self.paths["b"]],
+                             capture_output=True, text=True)
+        self.assertEqual(out.returncode, 0, out.stderr)
+        rows = [[c.strip() for c in line.strip("|").split("|")] for line in out.stdout.splitlines()[2:]]
+        self.assertEqual([r[0] for r in rows], ["n1", "in"])
+        self.assertAlmostEqual(float(rows[1][2]), 3.5, delta=0.051)
+
+    def test_top_option_without_cell_fails(self):
+        out = subprocess.run([sys.executable, SCRIPT, "--top"], capture_output=True, text=True)
+        self.assertEqual(out.returncode, 2)
+        self.assertEqual(out.stdout, "")
+
+    def test_pin_on_no_block_fails(self):
+        with open(self.paths["top"], "w") as fh:
+            fh.write(TOP_PIN.replace("xa n1 in vss blka", "xa n1 q vss blka"))
+        with self.assertRaisesRegex(WireLoadError, "net in joins 0 port"):
+            wireload.wire_loads(self.paths["top"], self.paths["macro"],
+                                [self.paths["a"], self.paths["b"]], top_cell="toppin")
+
+    def test_inner_net_on_one_block_still_fails(self):
+        with self.assertRaisesRegex(WireLoadError, "net n1 joins 1 port"):
+            wireload.wire_loads(self.paths["top"], self.paths["macro"], [self.paths["a"]],
+                                top_cell="toppin")
+
+    def test_garbled_pin_capacitor_fails(self):
+        with open(self.paths["macro"], "w") as fh:
+            fh.write(MACRO_PIN.replace("C6 in vss 3f", "C6 in vss 3ff!"))
+        with self.assertRaisesRegex(WireLoadError, "not a number"):
+            wireload.wire_loads(self.paths["top"], self.paths["macro"],
+                                [self.paths["a"], self.paths["b"]], top_cell="toppin")
+
+
 if __name__ == "__main__":
     unittest.main()
