@@ -34,6 +34,8 @@
 #   make mismatch  ft at ss_hot over 200 mismatch samples, dc at tt over 40; writes doc/mismatch.md
 #   make crossings-iq the I/Q demodulator's iq_dc, iq_stb, iq_pd, iq_wake and iq_quad at the five
 #                  crossings that bound them, every block extracted; writes doc/crossings_iq.md
+#   make quad-macro-iq the quadrature bench on the whole extracted I/Q macro at the five corners (a
+#                  record: doc/extracted_iq.md)
 #   make mismatch-iq iq_dc4 at tt over 200 mismatch samples, every block extracted: the I/Q gain
 #                  ratio, each channel's gain and offset; writes doc/mismatch_iq.md
 #   make extracted the specification check three times, one run after the other: the core alone
@@ -356,6 +358,16 @@ mismatch-iq: netlist $(IQ_LAYOUTS)
 	  --out build/iqrec/mismatch > build/iqrec/mismatch.log 2>&1; echo $$? > build/iqrec/mismatch.rc
 	python3 meas/mismatch_table.py --iq build/iqrec doc/mismatch_iq.md --samples $(IQ_SAMPLES) \
 	  --made "make mismatch-iq, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
+
+# The quadrature bench once on the whole extracted I/Q macro (a record outside CI, doc/extracted_iq.md):
+# bench macro_iq_quad of bench/macro_iq_quad.toml (signoff/macro_iq.toml's cell, extraction C only)
+# at the five corners, 3 at once, each ngspice on one thread; output in build/iqrec/macro_quad.log.
+.PHONY: quad-macro-iq
+quad-macro-iq: netlist layout-macro-iq
+	rm -rf build/iqrec/macro_quad
+	@mkdir -p build/iqrec
+	signoff sim bench/macro_iq_quad.toml macro_iq_quad --corner tt,ss_hot,ss_cold,ff_cold,ff_cold_rhigh \
+	  -j 3 --out build/iqrec/macro_quad 2>&1 | tee build/iqrec/macro_quad.log
 
 # ft at ss_hot (the feedthrough row's corner) over 200 samples, dc at tt over 40 (offset, gain
 # spread); fixed seeds (signoff sim's default draw). A failed run still leaves its record.

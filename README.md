@@ -40,9 +40,12 @@ the loads of the drawn wiring between blocks). Every block is drawn by a Magic s
 kit's device generators, `layout/summer.tcl`, `layout/core.tcl`, `layout/cmfb.tcl` and
 `layout/bias.tcl` (summer 80.7 x 163.8 um, core 32.9 x 47.9 um, cmfb 92.8 x 86.4 um, bias
 92.6 x 73.4 um), and the macro `layout/sqdemod.tcl` places them and wires them with straight runs
-of metal: 203.6 x 212.6 um (43,284 um^2), pins vdd vss in1p in1n in2p in2n outp outn pd.
-`make layout` writes build/{summer,core,cmfb,bias,sqdemod}.gds; the pictures are
-doc/img/sqdemod_layout.png and doc/img/core_layout.png.
+of metal: 203.6 x 216.6 um (44,099 um^2), pins vdd vss in1p in1n in2p in2n outp outn pd on its
+edge. The I/Q macro `layout/sqdemod_iq.tcl` places the same four leaves as two channels mirrored
+about the shared bias: 499.6 x 189.1 um (94,460 um^2). `make layout` writes
+build/{summer,core,cmfb,bias,sqdemod,sqdemod_iq}.gds and each macro's LEF abstract
+(build/sqdemod.lef, build/sqdemod_iq.lef); the pictures are doc/img/sqdemod_layout.png,
+doc/img/sqdemod_iq_layout.png and doc/img/core_layout.png.
 
 ## Results
 
@@ -124,8 +127,8 @@ What is not met or not built is listed, with its reason, in `signoff/pending`, w
 the noise stretch row (out of reach in this architecture: doc/noise.md and the design notes' three
 attempts, noise attempt: loads, noise attempt: quad and noise attempt: summing resistors; signoff
 prints it as unmet, out of reach), the CM loop's 30 dB aim at every crossing, missed at
-two crossings with the blocks drawn (29.57 and 29.76 dB), and the parts not built yet: the drawn
-I/Q macro and the datasheet's curve of the gain against carrier frequency. The plan's
+two crossings with the blocks drawn (29.57 and 29.76 dB), and the part not built yet: the
+datasheet's curve of the gain against carrier frequency. The plan's
 aim for the quad's least overdrive at full scale is retired: it served only the nonlinearity, and
 nonlinearity <= 3.18 % at every crossing meets that aim (design review, D2). The input common-mode
 range is a measured datasheet figure, not an aim: 0.72 .. 1.02 V with the blocks extracted (4.03 %
@@ -160,12 +163,17 @@ outqn pd (outi = G V1 V2, outq = G V1 V3; pd as the single channel's, for both).
 
 Each carrier pin carries two twins of the summing resistor (both ends on the pin), so that it lags
 like the sensor pin, which drives twice as many resistor ends (design review, Q3; design notes,
-I/Q: the carrier pins' lag). The wire loads of the top level are estimates from a floor plan of
-two channels mirrored about the bias, including each input pin's run; the I/Q macro is not drawn
-yet (signoff/pending, macro_iq).
+I/Q: the carrier pins' lag). The I/Q macro (layout/sqdemod_iq.tcl) draws it: two channels mirrored
+about the shared bias, the sensor's runs to the two summers of equal length and layers, the eight
+twins in two mirrored arrays; `signoff run signoff/macro_iq.toml` signs it off (DRC zero, LVS
+matched, its LEF abstract, each channel's DC gain on the extracted macro: 2.94 .. 3.78 /V, I and Q
+equal). The top level now carries the macro's extracted wire loads (`make wireload`); the rows
+below were signed off with the floor-plan estimates before it, and with the extracted loads
+iq_quad (0.257 %) and iq_dc (3.229 /V) were run again at tt only. On the whole extracted macro
+the quadrature figure reads 0.131 .. 0.195 % at the five corners (doc/extracted_iq.md).
 
 Figures from `signoff run signoff/sqdemod_iq.toml` (the run that CI makes; every leaf
-**extracted**, C only, with the estimated wire loads); the model row is the **model** (two
+**extracted**, C only, with the estimated wire loads, made before the I/Q macro was drawn); the model row is the **model** (two
 instances on shared sensor pins) against those transistors. The specification's quadrature
 table; the datasheet gives every corner.
 

@@ -15,7 +15,9 @@ Every figure says where it comes from:
 - **schematic**: the crossing record, doc/crossings.md (`make crossings`), every block a schematic.
 - **model**: the Verilog-A model (model/sqdemod.va), parameters extracted at the same corner.
 - The I/Q demodulator's section: `signoff run signoff/sqdemod_iq.toml`, every leaf extracted,
-  with the top level's estimated wire loads.
+  with the top level's estimated wire loads (the run before the I/Q macro was drawn; its extracted
+  loads are now in the top level, checked at tt only); the drawn I/Q macro's own runs in
+  doc/extracted_iq.md.
 - Other records are named where they are used: doc/mismatch.md (`make mismatch`), doc/extracted.md
   (`make extracted`), doc/records/ (`make records`), and the runs of `make datasheet`
   (build/datasheet/, which also draws the plots).
@@ -323,21 +325,54 @@ signoff/BLOCK.toml`, figures from runs of that command on this page's tree).
 | core | 32.89 x 47.86 | 1,574 | the quad as two rows A B C D D C B A / C D A B B A D C with end dummies (every device's centroid at the array's centre), the loads A B B A with dummies (two 8/4 fingers a load); an n-tap ring on vs, a p-tap ring on vss | nonlinearity of the core alone <= 4 % (bench core_dc) |
 | cmfb | 92.75 x 86.43 | 8,028 | the header (20 fingers) along the top edge that faces the core's vs; each DDA input pair as an A B B A common centroid; the sense diodes and pull-downs matched with dummies; Cc as a 2 x 2 array of 22.5 x 22.5 um MIM units, RZ beside it | phase margin of the CM loop through the drawn cmfb >= 55 deg (bench cmfb_stb) |
 | bias | 92.57 x 73.36 | 6,791 | the PMOS mirror units in one row with dummies; MN1 in the middle of MN2a..d; Rs and Rcm in one res_high_po array with dummies; the start-up and power-down devices | reference start-up <= 20 us (bench bias_startup) |
-| **macro** (sqdemod) | **203.62 x 212.58** | **43,284** | the four blocks read as drawn and wired by layout/sqdemod.tcl with straight runs (no router): summer on the left, a routing channel, bias, core and cmfb on the right top to bottom, the core on the cmfb's header; g1..g4 of equal length (92.5 um) and layers, outp and outn of equal length (130.9 um), each between vss shields; vs one 15 um met3 plate into the core's n-tap ring | macro_gain, 2 to 6 /V at every corner (bench macro_dc, the extracted macro) |
+| **macro** (sqdemod) | **203.62 x 216.58** | **44,099** | the four blocks read as drawn and wired by layout/sqdemod.tcl with straight runs (no router): summer on the left, a routing channel, bias, core and cmfb on the right top to bottom, the core on the cmfb's header; g1..g4 of equal length (92.5 um) and layers, outp and outn of equal length (134.9 um), each between vss shields; vs one 15 um met3 plate into the core's n-tap ring | macro_gain, 2 to 6 /V at every corner (bench macro_dc, the extracted macro) |
+| **I/Q macro** (sqdemod_iq) | **499.63 x 189.06** | **94,460** | layout/sqdemod_iq.tcl: the same four blocks' GDS as two channels mirrored about the shared bias (the I channel's summer flipped in x, its core and cmfb turned 180 deg; the Q channel's core and cmfb flipped in y, the core under the cmfb's header); the summers' input edges face the bias, the cores sit beside the summers so that g1..g4 run 32.8 um each (met2, met3, between vss shields); the sensor's lines cross the gap at the summers' port heights and split on the axis (two runs of 52.2 um of met2 each); each channel's four carrier twins (res_high_po W 2.85 L 171, two 85.5 um segments) in one 8-strip array in a p-tap ring above the lines; the bias's nets and the supplies in runs under the macro | macro_iq_gain_i and macro_iq_gain_q, 2 to 6 /V at every corner (bench macro_iq_dc, the extracted I/Q macro) |
 
-The macro's pins are vdd, vss, in1p, in2p, in1n and in2n on its left edge and pd, outp and outn on
-its bottom edge. Its extracted wiring between the blocks adds 11.8 .. 33.6 fF a net (`make
-wireload`: the macro's capacitance on each net less the blocks' own, each extracted alone), which
-the top level now carries (spice/sqdemod.spice), so every whole-circuit row reads the four
-extracted blocks and the drawn wiring.
+The macro's extracted wiring between the blocks adds 11.8 .. 33.6 fF a net (`make wireload`: the
+macro's capacitance on each net less the blocks' own, each extracted alone), which the top level
+now carries (spice/sqdemod.spice), so every whole-circuit row reads the four extracted blocks and
+the drawn wiring; the I/Q macro's likewise (spice/sqdemod_iq.spice; the I/Q section).
+
+**Pins and abstracts.** Every pin of both macros is a strip of metal that reaches the cell's
+edge, made a port with its class and use; Magic writes each macro's LEF abstract
+(build/sqdemod.lef, build/sqdemod_iq.lef, `lef write -hide`: the pins, all other metal under OBS),
+and signoff's lef check passes on both (size, each pin on its own net's metal, 0 pieces of metal
+under no PIN or OBS: `signoff run signoff/macro.toml`, `signoff run signoff/macro_iq.toml`). Position:
+the strip's centre along its edge, from the cell's origin (lower left).
+
+| sqdemod pin | direction, use | edge | layer | strip width (um) | position (um) |
+|---|---|---|---|---|---|
+| vdd | inout, power | bottom | met3 | 4.00 | x 20.00 |
+| vss | inout, ground | bottom | met3 | 4.00 | x 30.00 |
+| in1p, in2p, in1n, in2n | input, signal | left | met2 | 0.40 | y 116.81, 115.91, 115.01, 114.11 |
+| outp, outn | output, signal | bottom | met3 | 0.60 | x 107.77, 108.97 |
+| pd | input, signal | bottom | met3 | 0.40 | x 101.67 |
+
+| sqdemod_iq pin | direction, use | edge | layer | strip width (um) | position (um) |
+|---|---|---|---|---|---|
+| vdd | inout, power | bottom | met3 | 4.00 | x 229.81 |
+| vss | inout, ground | bottom | met3 | 4.00 | x 269.81 |
+| in2n, in2p | input, signal | top | met3 | 0.40 | x 247.42, 248.62 |
+| in1p | input, signal | top | met3 | 0.40 | x 249.81 (the mirror axis) |
+| in1n | input, signal | top | met4 | 0.40 | x 249.81 (over in1p's met3 column) |
+| in3p, in3n | input, signal | top | met3 | 0.40 | x 251.01, 252.21 |
+| outin, outip | output, signal | top | met3 | 0.60 | x 94.64, 95.84 |
+| outqp, outqn | output, signal | top | met3 | 0.60 | x 403.78, 404.99 |
+| pd | input, signal | bottom | met3 | 0.40 | x 204.53 |
+
+The sensor pair leaves the axis on two layers (in1p met3, in1n met4, one over the other), so that
+each pin's two runs to the summers start on the axis and are mirror images; a router reaches both
+at the top edge.
 
 ![macro layout](img/sqdemod_layout.png)
+
+![I/Q macro layout](img/sqdemod_iq_layout.png)
 
 ![core layout](img/core_layout.png)
 
 The PNGs are generated: meas/plot_datasheet.py, meas/plot_demod.py, meas/plot_model.py,
 meas/plot_ft_hist.py (`make datasheet`), meas/records.py (`make records`) and meas/plot_layout.py
-(`make layout-png`: the core and the macro), each from the runs named in its caption.
+(`make layout-png`: the core and the two macros), each from the runs named in its caption.
 
 ## The I/Q demodulator (sqdemod_iq)
 
@@ -405,7 +440,8 @@ of both summers, a carrier pin those of one, and each resistor reflects part of 
 load back to its input. Two twins of the summing resistor on each carrier pin (both ends on the
 pin, body on vss) bring the figure from 1.10 % to 0.25 % at ss_cold and from 0.87 % to 0.28 % at
 ff_cold (design notes, I/Q: the carrier pins' lag; `signoff sim ... iq_quad`, extracted leaves).
-The drawn I/Q macro's own figure, with its wiring's phase, waits for the macro (not drawn yet).
+On the whole drawn I/Q macro, extracted (C only), the figure reads 0.131 .. 0.195 % over the five
+corners (0.155 % at tt, worst ff_cold_rhigh; doc/extracted_iq.md, `make quad-macro-iq`, a record).
 
 **Offsets and the gain ratio** (doc/mismatch_iq.md, `make mismatch-iq`: iq_dc4 at tt over 200
 mismatch samples, extracted leaves). Each channel's output offset is untrimmed: I mean 0.11 mV,
@@ -423,12 +459,26 @@ CM loop gain >= 31.0 dB; power-down supply current 0.35 uA at fs, 1.32 V, 70 C, 
 **Supply current**: 430 uA at tt with both channels and the reference (bench iq_idd; the row binds
 at tt only; the single channel draws 234 uA).
 
-**Wire loads.** spice/sqdemod_iq.spice carries estimates, not an extraction: each channel's g,
-output and vs runs as the single macro's extracted runs (13.5 .. 14.1 fF a gate net, 23.4 / 23.7
-fF an output, 17.6 fF vs), the bias nets' runs once into each channel (vbn 67.2 fF, vcm 37.2 fF),
-and each input pin 30.7 fF (the sensor's two 105 um runs to the summers; a carrier's one run and
-an equal dead-end stub, 0.146 fF/um between vss shields). The drawn I/Q macro's extraction will
-replace them (the architecture plan, step 5).
+**Wire loads.** spice/sqdemod_iq.spice carries the drawn I/Q macro's extracted wiring (`make
+wireload`, meas/wireload.py --top sqdemod_iq: the macro's capacitance on each net less the four
+blocks' own, each extracted alone; C only), in place of the floor-plan estimates that the rows
+above were signed off with:
+
+| net | estimate (fF) | extracted (fF) |
+|---|---|---|
+| g1 .. g4, each channel | 13.5 / 14.1 / 13.5 / 14.0 | 5.1 / 5.8 / 5.1 / 5.6 |
+| outip, outin (outqp, outqn the same) | 24.0 / 24.4 | 28.7 / 28.9 |
+| vs_i, vs_q | 17.6 | 17.6 |
+| vbn, vbl, vcm, vbp | 67.2, 23.6, 38.4, 34.8 | 29.7, 69.5, 91.2, 96.3 |
+| pd, pdb | 38.6, 32.0 | 94.4, 61.7 |
+| in1p, in1n (sensor) | 30.7, 30.7 | 29.6, 27.3 |
+| in2p, in2n (in3p, in3n within 0.1) | 30.7, 30.7 | 27.4, 24.2 |
+
+The gates' runs are short (the cores sit beside the summers), the outputs' columns run to the top
+edge, and the bias's nets run under the whole macro to both channels. With these loads, at tt:
+quadrature 0.257 % (`signoff sim signoff/sqdemod_iq.toml iq_quad --corner tt -j 1`), gain 3.229 /V
+and nonlinearity 1.36 % (iq_dc; the rows' 3.249 /V above predates the cmfb's last change, and a DC
+figure does not see capacitance). The whole configuration has not been run again with them.
 
 **The model, two instances** (bench iq_model, meas/modelbench.py --iq: two sqdemod_va instances on
 shared sensor pins, parameters from the block benches at each corner, against the I/Q top level
@@ -452,9 +502,8 @@ contributors in doc/noise.md, three attempts in the design notes, noise attempt:
 attempt: quad and noise attempt: summing resistors: out of reach in this architecture, printed by
 signoff as unmet, out of reach), the design review's aim of 30 dB of CM loop gain at every crossing
 (29.57 dB at fs, 1.32 V, 70 C, high R with the four blocks extracted; 30.22 dB on the schematics),
-and the parts not built yet: the drawn I/Q macro (its top level, sqdemod_iq, is built and signed
-off on its extracted leaves above) and the curve of the demodulated gain against carrier
-frequency (design review, D1, Q4).
+and the part not built yet: the curve of the demodulated gain against carrier frequency (design
+review, D1, Q4).
 
 Two former aims are no longer on the pending list (design review, D2). The plan's aim for the quad's least
 full-scale overdrive (80 mV; 18.4 mV at sf, 1.14 V, 0 C, high R) is retired: it served only the
