@@ -1,6 +1,7 @@
 # sqdemod: build, tests and sign-off.
-#   make netlist   xschem leaf schematics -> build/xschem/*.spice, and the macro's LVS schematic
-#                  build/macro/sqdemod.spice (the top level with its leaves, no wire estimates)
+#   make netlist   xschem leaf schematics -> build/xschem/*.spice, and the macros' LVS schematics
+#                  build/macro/sqdemod.spice and build/macro/sqdemod_iq.spice (each top level with
+#                  its leaves, no wire estimates)
 #   make demo      the main job: the whole circuit demodulating a 10 MHz carrier at tt (prints its
 #                  gain, writes build/demod_tt.png)
 #   make test      measurement-code tests, then `signoff run` on every configuration in signoff/
@@ -16,11 +17,15 @@
 #   make layout-summer the summer's layout: layout/summer.tcl in Magic, in an empty build/layout-summer/
 #                  -> build/summer.gds
 #   make layout-macro the macro: layout/sqdemod.tcl in Magic, in an empty build/layout-macro/, reads the
-#                  four blocks' GDS -> build/sqdemod.gds (signoff/macro.toml signs it off)
-#   make layout-png doc/img/core_layout.png and doc/img/sqdemod_layout.png (the macro) from build/core.gds
-#                  and build/sqdemod.gds (committed; meas/plot_layout.py)
-#   make wireload  the wire loads between blocks: the top level's estimates (cw_*) against what the
-#                  drawn macro's extracted wiring adds on each net (meas/wireload.py; prints a table)
+#                  four blocks' GDS -> build/sqdemod.gds, build/sqdemod.lef (signoff/macro.toml signs it off)
+#   make layout-macro-iq the I/Q macro: layout/sqdemod_iq.tcl in an empty build/layout-macro-iq/
+#                  -> build/sqdemod_iq.gds, build/sqdemod_iq.lef (signoff/macro_iq.toml signs it off)
+#   make layout-png doc/img/core_layout.png, doc/img/sqdemod_layout.png and doc/img/sqdemod_iq_layout.png
+#                  (the macros) from build/core.gds, build/sqdemod.gds and build/sqdemod_iq.gds
+#                  (committed; meas/plot_layout.py)
+#   make wireload  the wire loads between blocks: each top level's loads (cw_*) against what its
+#                  drawn macro's extracted wiring adds on each net (meas/wireload.py; prints a table for
+#                  sqdemod and one for sqdemod_iq)
 #   make blocks    the block benches at tt (bench/blk_*.sp, each block loaded by its next stage)
 #   make crossings dc, startup, stb, op, model, blk_bias, pd and wake at the 60 crossings of bench/crossings.toml, 8 runs at
 #                  once; writes the record doc/crossings.md (fails if a run failed)
@@ -29,6 +34,8 @@
 #   make mismatch  ft at ss_hot over 200 mismatch samples, dc at tt over 40; writes doc/mismatch.md
 #   make crossings-iq the I/Q demodulator's iq_dc, iq_stb, iq_pd, iq_wake and iq_quad at the five
 #                  crossings that bound them, every block extracted; writes doc/crossings_iq.md
+#   make quad-macro-iq the quadrature bench on the whole extracted I/Q macro at the five corners (a
+#                  record: doc/extracted_iq.md)
 #   make mismatch-iq iq_dc4 at tt over 200 mismatch samples, every block extracted: the I/Q gain
 #                  ratio, each channel's gain and offset; writes doc/mismatch_iq.md
 #   make extracted the specification check three times, one run after the other: the core alone
@@ -59,13 +66,13 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist demo test pytest signoff crossings mismatch clean setup datasheet blocks layout layout-core layout-summer layout-cmfb layout-bias layout-macro layout-png model model-case
+.PHONY: all netlist demo test pytest signoff crossings mismatch clean setup datasheet blocks layout layout-core layout-summer layout-cmfb layout-bias layout-macro layout-macro-iq layout-png model model-case
 all: netlist
 
 setup:
 	python3 -m pip install -q -r requirements.txt
 
-netlist: $(NETLISTS) build/macro/sqdemod.spice
+netlist: $(NETLISTS) build/macro/sqdemod.spice build/macro/sqdemod_iq.spice
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(XHOME)/.xschem
@@ -83,6 +90,18 @@ build/macro/sqdemod.spice: $(NETLISTS) spice/sqdemod.spice
 	  cat $(NETLISTS); grep -v -i -E '^[[:space:]]*(\.include|xwells|cw_)' spice/sqdemod.spice; } > $@.tmp
 	@grep -q -i '^\.subckt sqdemod ' $@.tmp && ! grep -q -i -E '^[[:space:]]*(c|xwells)' $@.tmp \
 	  || { echo "$@: no sqdemod subcircuit, or a capacitor left in it"; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# The I/Q macro's (signoff/macro_iq.toml), made in the same way from spice/sqdemod_iq.spice: its
+# two xwells_* instances and its cw_* lines go; the carrier pins' twin resistors (xrd*) stay.
+build/macro/sqdemod_iq.spice: $(NETLISTS) spice/sqdemod_iq.spice
+	@mkdir -p build/macro
+	@{ echo "* sqdemod_iq with its four leaves, for LVS of the I/Q macro (build/sqdemod_iq.gds): generated by"; \
+	  echo "* make from build/xschem/*.spice and spice/sqdemod_iq.spice without its .include, xwells_* and cw_* lines"; \
+	  cat $(NETLISTS); grep -v -i -E '^[[:space:]]*(\.include|xwells|cw_)' spice/sqdemod_iq.spice; } > $@.tmp
+	@grep -q -i '^\.subckt sqdemod_iq ' $@.tmp && ! grep -q -i -E '^[[:space:]]*(c|xwells)' $@.tmp \
+	  && [ "$$(grep -c -i '^xrd' $@.tmp)" = 8 ] \
+	  || { echo "$@: no sqdemod_iq subcircuit, a capacitor left in it, or not its eight twins"; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
 pytest:
@@ -162,7 +181,7 @@ model-case: netlist layout
 # The drawn core: the script runs in an empty folder (the kit's generators write their cells
 # there) and prints the devices' centroids, the size and Magic's DRC count into build/layout/magic.log.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: layout-core layout-summer layout-cmfb layout-bias layout-macro
+layout: layout-core layout-summer layout-cmfb layout-bias layout-macro layout-macro-iq
 
 layout-core:
 	rm -rf build/layout build/core.gds
@@ -209,26 +228,47 @@ layout-summer:
 # the resistors' implant 86/20 there) and prints the shared device cells, the matched wires'
 # lengths, the size and Magic's DRC count into build/layout-macro/magic.log.
 layout-macro: layout-core layout-summer layout-cmfb layout-bias
-	rm -rf build/layout-macro build/sqdemod.gds
+	rm -rf build/layout-macro build/sqdemod.gds build/sqdemod.lef
 	@mkdir -p build/layout-macro
-	cd build/layout-macro && LEAF_GDS=.. MACRO_GDS=../sqdemod.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	cd build/layout-macro && LEAF_GDS=.. MACRO_GDS=../sqdemod.gds MACRO_LEF=../sqdemod.lef magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  ../../layout/sqdemod.tcl > magic.log 2>&1 < /dev/null
-	@test -s build/sqdemod.gds || { tail -n 20 build/layout-macro/magic.log; echo "layout-macro: no build/sqdemod.gds"; exit 1; }
-	@grep -E '^(cell|place|wire|gds:|sqdemod:|drc count)' build/layout-macro/magic.log
+	@test -s build/sqdemod.gds -a -s build/sqdemod.lef || { tail -n 20 build/layout-macro/magic.log; echo "layout-macro: no build/sqdemod.gds or .lef"; exit 1; }
+	@grep -E '^(cell|place|wire|gds:|wrote|sqdemod:|drc count)' build/layout-macro/magic.log
+
+# The I/Q macro: layout/sqdemod_iq.tcl places the four blocks' GDS as two channels mirrored about the
+# shared bias, with the carrier pins' twin resistors, in an empty build/layout-macro-iq/ ->
+# build/sqdemod_iq.gds and build/sqdemod_iq.lef (signoff/macro_iq.toml signs them off); prints the
+# places, each I net's wire against its Q mirror, the size and Magic's DRC count.
+.PHONY: layout-macro-iq
+layout-macro-iq: layout-core layout-summer layout-cmfb layout-bias
+	rm -rf build/layout-macro-iq build/sqdemod_iq.gds build/sqdemod_iq.lef
+	@mkdir -p build/layout-macro-iq
+	cd build/layout-macro-iq && LEAF_GDS=.. MACRO_GDS=../sqdemod_iq.gds MACRO_LEF=../sqdemod_iq.lef magic -dnull -noconsole \
+	  -rcfile $(MAGICRC) ../../layout/sqdemod_iq.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/sqdemod_iq.gds -a -s build/sqdemod_iq.lef || { tail -n 20 build/layout-macro-iq/magic.log; echo "layout-macro-iq: no build/sqdemod_iq.gds or .lef"; exit 1; }
+	@grep -E '^(cell|place|wire|gds:|wrote|sqdemod_iq:|drc count)' build/layout-macro-iq/magic.log
 
 # The wire loads between blocks (a record outside CI): the macro extracted whole and the four blocks
 # extracted alone (signoff extract, C only); meas/wireload.py prints, for each net that the top level
 # gives an estimate (cw_*), the estimate and what the macro's wiring adds (the macro's total on the
 # net less the blocks' totals on the ports it joins).
+# The I/Q macro likewise (signoff/macro_iq.toml against spice/sqdemod_iq.spice, meas/wireload.py --top
+# sqdemod_iq), its input pins' runs included.
 .PHONY: wireload
 wireload: netlist layout
 	signoff extract signoff/sqdemod.toml
 	signoff extract signoff/macro.toml
+	signoff extract signoff/macro_iq.toml
+	@echo "== sqdemod (signoff/macro.toml)"
 	python3 meas/wireload.py spice/sqdemod.spice build/extracted/sqdemod.spice $(CELLS:%=build/extracted/%.spice)
+	@echo "== sqdemod_iq (signoff/macro_iq.toml)"
+	python3 meas/wireload.py --top sqdemod_iq spice/sqdemod_iq.spice build/extracted/sqdemod_iq.spice \
+	  $(CELLS:%=build/extracted/%.spice)
 
 layout-png: layout
 	python3 meas/plot_layout.py build/core.gds doc/img/core_layout.png
 	python3 meas/plot_layout.py build/sqdemod.gds doc/img/sqdemod_layout.png
+	python3 meas/plot_layout.py build/sqdemod_iq.gds doc/img/sqdemod_iq_layout.png
 
 # bench/crossings.toml includes signoff/sqdemod.toml and adds the crossings and the benches that
 # sign-off does not run; typed out by its generator.
@@ -318,6 +358,16 @@ mismatch-iq: netlist $(IQ_LAYOUTS)
 	  --out build/iqrec/mismatch > build/iqrec/mismatch.log 2>&1; echo $$? > build/iqrec/mismatch.rc
 	python3 meas/mismatch_table.py --iq build/iqrec doc/mismatch_iq.md --samples $(IQ_SAMPLES) \
 	  --made "make mismatch-iq, $$(date -u '+%Y-%m-%d %H:%M UTC'), $(TREE)"
+
+# The quadrature bench once on the whole extracted I/Q macro (a record outside CI, doc/extracted_iq.md):
+# bench macro_iq_quad of bench/macro_iq_quad.toml (signoff/macro_iq.toml's cell, extraction C only)
+# at the five corners, 3 at once, each ngspice on one thread; output in build/iqrec/macro_quad.log.
+.PHONY: quad-macro-iq
+quad-macro-iq: netlist layout-macro-iq
+	rm -rf build/iqrec/macro_quad
+	@mkdir -p build/iqrec
+	signoff sim bench/macro_iq_quad.toml macro_iq_quad --corner tt,ss_hot,ss_cold,ff_cold,ff_cold_rhigh \
+	  -j 3 --out build/iqrec/macro_quad 2>&1 | tee build/iqrec/macro_quad.log
 
 # ft at ss_hot (the feedthrough row's corner) over 200 samples, dc at tt over 40 (offset, gain
 # spread); fixed seeds (signoff sim's default draw). A failed run still leaves its record.
