@@ -102,6 +102,16 @@ proc place_cell {cell m xc yc flip name} {
   identify $name
 }
 
+# Magic's full DRC of the loaded cell: the count and the first 40 errors.
+proc drc_full {} {
+  drc on
+  drc style drc(full)
+  drc check
+  drc catchup
+  puts "drc count: [drc list count total]"
+  foreach e [lrange [drc listall why] 0 39] { puts "drc: $e" }
+}
+
 # The top cell's size, its GDS ($env(TOP_GDS), else TOP.gds), then Magic's full DRC.
 # Hazard: write first and once: after a DRC check or a second write Magic 8.3.629 leaves out the
 # resistors' implant (86/20) (design notes, summer layout: resistor implant lost).
@@ -113,12 +123,7 @@ proc write_block {top} {
   if {[info exists ::env($var)]} { set out $::env($var) } else { set out $top.gds }
   gds write $out
   puts "wrote $out"
-  drc on
-  drc style drc(full)
-  drc check
-  drc catchup
-  puts "drc count: [drc list count total]"
-  foreach e [lrange [drc listall why] 0 39] { puts "drc: $e" }
+  drc_full
 }
 
 # One generated device cell inside the cell `parent` (no guard ring: rings are drawn by the
@@ -156,7 +161,7 @@ proc place_at {cell dx dy xc yc name} {
 # Globals kept: ::lab(B) the block's top labels {x y layer}, ::xf(INST) {B sx sy dx dy},
 # ::len (net,layer -> um of wire drawn with `w`).
 namespace eval mac {
-  namespace export ibm8 gds_scan read_leaves cellbox place lp lx ly w via23s via13s via34 pin write_checked
+  namespace export ibm8 gds_scan read_leaves cellbox place lp lx ly w via23s via13s via34 pin write_checked setup
 }
 proc mac::ibm8 {w} {                              ;# GDS real8 (excess-64, base 16)
   set e [expr {(($w >> 56) & 0x7f) - 64}]
@@ -287,6 +292,23 @@ proc mac::pin {name layer x0 y0 x1 y1 class use} {
 # Write the top cell to `out` (once, before any DRC: the resistors' implant), read the file back
 # (each cell once, the RPM implant 86/20 in each of the nres res_high_po cells), write the LEF
 # abstract if `lef` is given, then Magic's full DRC; prints the size and the DRC count.
+# A macro script's start, in the caller's (global) frame: the four leaves read from $LEAF_GDS
+# (else ..), the outputs $MACRO_GDS and $MACRO_LEF (else TOP.gds, TOP.lef), each leaf's box (bb),
+# the cmfb's vs plate (vsx vsy, its met3 x span vpx0 vpx1) and the core's n-tap contact line (ntc).
+proc mac::setup {top} {
+  uplevel #0 [string map [list @TOP@ $top] {
+    set leaves {summer core cmfb bias}
+    if {[info exists env(LEAF_GDS)]} { set leaf_dir $env(LEAF_GDS) } else { set leaf_dir .. }
+    if {[info exists env(MACRO_GDS)]} { set out $env(MACRO_GDS) } else { set out @TOP@.gds }
+    if {[info exists env(MACRO_LEF)]} { set lef $env(MACRO_LEF) } else { set lef @TOP@.lef }
+    read_leaves $leaves $leaf_dir
+    foreach b $leaves { set bb($b) [cellbox $b] }
+    lassign [dict get $lab(cmfb) vs] vsx vsy
+    lassign [layer_bbox cmfb met3 [list [expr {$vsx - 30}] [expr {$vsy - 0.2}] [expr {$vsx + 30}] [expr {$vsy + 0.2}]]] vpx0 - vpx1 -
+    set ntc [expr {[lindex [layer_bbox core nsubdiffcont] 1] + 0.085}]
+  }]
+}
+
 proc mac::write_checked {top out nres {lef ""}} {
   load $top
   select top cell
@@ -311,10 +333,5 @@ proc mac::write_checked {top out nres {lef ""}} {
     lef write $lef -hide
     puts "wrote $lef"
   }
-  drc on
-  drc style drc(full)
-  drc check
-  drc catchup
-  puts "drc count: [drc list count total]"
-  foreach e [lrange [drc listall why] 0 39] { puts "drc: $e" }
+  drc_full
 }

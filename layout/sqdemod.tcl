@@ -58,19 +58,9 @@
 source [file join [file dirname [info script]] common.tcl]
 namespace import -force ::mac::*
 
-set leaves {summer core cmfb bias}
-if {[info exists env(LEAF_GDS)]} { set leaf_dir $env(LEAF_GDS) } else { set leaf_dir .. }
-if {[info exists env(MACRO_GDS)]} { set out $env(MACRO_GDS) } else { set out sqdemod.gds }
-if {[info exists env(MACRO_LEF)]} { set lef $env(MACRO_LEF) } else { set lef sqdemod.lef }
-
-# ---- read the blocks (mac::read_leaves: read-only, device cells once) ------------------------------
-read_leaves $leaves $leaf_dir
-foreach b $leaves { set bb($b) [cellbox $b] }
-# geometry read from the blocks (their own frames): the cmfb's vs plate at its top edge, the
-# core's n-tap ring (its lowest contact line is the ring's bottom side)
-lassign [dict get $lab(cmfb) vs] vsx vsy
-lassign [layer_bbox cmfb met3 [list [expr {$vsx - 30}] [expr {$vsy - 0.2}] [expr {$vsx + 30}] [expr {$vsy + 0.2}]]] vpx0 - vpx1 -
-set ntc [expr {[lindex [layer_bbox core nsubdiffcont] 1] + 0.085}]
+# ---- read the blocks (mac::setup: read-only, device cells once; the cmfb's vs plate, the core's
+# n-tap ring) ------------------------------------------------------------------------------------
+setup sqdemod
 
 # ---- placement ---------------------------------------------------------------------------------
 set wsig 0.4          ;# g, bias and control nets: met2 and met3 0.4 wide

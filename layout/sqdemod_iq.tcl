@@ -21,16 +21,7 @@
 source [file join [file dirname [info script]] common.tcl]
 namespace import -force ::mac::*
 
-set leaves {summer core cmfb bias}
-if {[info exists env(LEAF_GDS)]} { set leaf_dir $env(LEAF_GDS) } else { set leaf_dir .. }
-if {[info exists env(MACRO_GDS)]} { set out $env(MACRO_GDS) } else { set out sqdemod_iq.gds }
-if {[info exists env(MACRO_LEF)]} { set lef $env(MACRO_LEF) } else { set lef sqdemod_iq.lef }
-
-read_leaves $leaves $leaf_dir
-foreach b $leaves { set bb($b) [cellbox $b] }
-lassign [dict get $lab(cmfb) vs] vsx vsy
-lassign [layer_bbox cmfb met3 [list [expr {$vsx - 30}] [expr {$vsy - 0.2}] [expr {$vsx + 30}] [expr {$vsy + 0.2}]]] vpx0 - vpx1 -
-set ntc [expr {[lindex [layer_bbox core nsubdiffcont] 1] + 0.085}]
+setup sqdemod_iq
 proc bl {b name} { return [dict get $::lab($b) $name] }          ;# a block's label in its own frame
 proc blx {b name} { return [lindex [bl $b $name] 0] }
 proc bly {b name} { return [lindex [bl $b $name] 1] }
