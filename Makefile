@@ -46,6 +46,9 @@
 #   make records-demod the model demodulating 10,000 carrier periods at tt -> doc/records/demod_long.md
 #   make records-cm    gain and nonlinearity against the inputs' common mode -> doc/records/input_cm.md
 #   make records-pvt   the model bench at tt over supply and temperature -> doc/records/supply_temp.md
+#   make fcurve    demodulated gain against carrier frequency, 1 to 20 MHz, at the five corners:
+#                  transistors (every block extracted), model and |H|^2 x DC gain (bench fcurve of
+#                  bench/crossings.toml) -> doc/records/carrier_frequency.md, doc/img/carrier_frequency.png
 # crossings, mismatch, noise and their I/Q twins are records outside CI: their results are committed (crossings and
 # mismatch with their failures too).
 SHELL := /bin/bash
@@ -427,6 +430,24 @@ records-pvt: netlist layout
 	set -o pipefail; python3 meas/records.py jobs pvt | $(RECORDS_RUN)
 	python3 meas/records.py write pvt build/records doc/records/supply_temp.md \
 	  --made "make records-pvt, $(RECORDS_MADE)"
+
+# Demodulated gain against carrier frequency (a record outside CI): bench fcurve of
+# bench/crossings.toml (meas/modelbench.py --fcurve) at each corner of signoff/corners.toml, every
+# block extracted, FCURVE_JOBS at once, each on one core with its own --out folder
+# build/fcurve/X/fcurve (exit status in fcurve.rc after it ends, output in fcurve.log); then the
+# record and its plot (meas/fcurve_record.py; fails, writing nothing, if a run failed).
+.PHONY: fcurve
+FCURVE_JOBS ?= 2
+fcurve: netlist layout bench/crossings.toml
+	rm -rf build/fcurve
+	@mkdir -p build/fcurve
+	@set -o pipefail; python3 meas/plot_records.py --list-corners > build/fcurve/corners.txt
+	@xargs -P $(FCURVE_JOBS) -L 1 $(SHELL) -c 'd=build/fcurve/$$0; mkdir -p $$d; s=$$(date +%s); \
+	  signoff sim bench/crossings.toml fcurve --corner $$0 -j 1 --out $$d/fcurve \
+	    > $$d/fcurve.log 2>&1; rc=$$?; echo $$rc > $$d/fcurve.rc; \
+	  echo "== $$0 fcurve: exit $$rc, $$(( $$(date +%s) - s )) s"' < build/fcurve/corners.txt
+	python3 meas/fcurve_record.py build/fcurve doc/records/carrier_frequency.md \
+	  doc/img/carrier_frequency.png --made "make fcurve, $(RECORDS_MADE)"
 
 # The tree a record was made from: commit, and whether files differed from it.
 TREE = tree at $$(git rev-parse --short HEAD 2>/dev/null || echo 'no commit')$$(test -z "$$(git status --porcelain 2>/dev/null)" || echo ' with uncommitted changes')

@@ -15,7 +15,8 @@ and prints, as `name = value` lines: gain_err_pct = 100 |G_model - G_transistors
 and the extracted parameters, with the worst errors of the law's fit (fit_err_pct) and of the
 gate response's (gate_fit_err_pct). With --ac (bench model_ac, no row) it makes its own extraction in
 its own folder and prints instead both -3 dB bandwidths, V1 swept with V2 at 100 mV (model/ac.sp
-against bench/ac.sp), and bw_err_pct. Nothing is shared with another bench or cached: every
+against bench/ac.sp), and bw_err_pct. With --fcurve (bench fcurve, no row) it makes its own
+extraction and prints the demodulated gain against carrier frequency (fcurve_bench). Nothing is shared with another bench or cached: every
 record is made in this run. Exits non-zero when a step fails (a tool missing, a simulation error, a record missing
 or garbled); it then prints no figure.
 """
@@ -268,6 +269,114 @@ def model_iq_bench(root, folder, header, netlist, temp_c, vdd):
     return figures
 
 
+# Demodulated gain against carrier frequency (--fcurve). At each carrier the decks of bench demod
+# and of the model bench are retimed: settle FCURVE_SETTLE_S or SETTLE_PERIODS periods, whichever
+# is longer, then whole periods (TR_PERIODS for the transistors, MODEL_PERIODS for the model), at
+# STEPS_PER_PERIOD time steps a period. At 10 MHz both decks are then as the model bench runs them.
+FCURVE_MHZ = (1, 2, 5, 10, 15, 20)
+FCURVE_SETTLE_S = 2e-6
+TR_PERIODS = 20
+STEPS_PER_PERIOD = 200
+SIN_10MHZ = re.compile(r"sin\(0 0\.1 10meg 0 0 0\)")
+TRAN_LINE = re.compile(r"^tran 0\.5n \S+ 0 0\.5n$", re.MULTILINE)
+WRDATA_LINE = re.compile(r"^wrdata (\S+)\.txt vout$", re.MULTILINE)
+
+
+def fcurve_tag(f_mhz):
+    """'1mhz', '15mhz': the suffix of a carrier's figures and records."""
+    return f"{f_mhz:g}mhz"
+
+
+def fcurve_settle_periods(fc):
+    """Whole carrier periods that cover FCURVE_SETTLE_S, at least SETTLE_PERIODS."""
+    if not fc > 0:
+        raise BenchError(f"carrier {fc:g} Hz is not positive")
+    return max(SETTLE_PERIODS, math.ceil(FCURVE_SETTLE_S * fc - 1e-9))
+
+
+def retime(text, fc, periods, tag):
+    """A 10 MHz demod deck's text with its carrier at fc, its record fcurve_settle_periods +
+    periods long at STEPS_PER_PERIOD steps a period, written as STEM_tag.txt: (text, record)."""
+    if len(SIN_10MHZ.findall(text)) != 2 or len(TRAN_LINE.findall(text)) != 1 \
+            or len(WRDATA_LINE.findall(text)) != 1:
+        raise BenchError("a demod deck must hold two 'sin(0 0.1 10meg 0 0 0)' sources, one line "
+                         "'tran 0.5n T 0 0.5n' and one line 'wrdata NAME.txt vout'")
+    if periods < 1:
+        raise BenchError(f"{periods} periods to average")
+    step = 1.0 / (fc * STEPS_PER_PERIOD)
+    tstop = (fcurve_settle_periods(fc) + periods) / fc
+    record = f"{WRDATA_LINE.search(text).group(1)}_{tag}.txt"
+    text = SIN_10MHZ.sub(f"sin(0 0.1 {fc:.10g} 0 0 0)", text)
+    text = TRAN_LINE.sub(f"tran {step:.15g} {tstop:.15g} 0 {step:.15g}", text)
+    return WRDATA_LINE.sub(f"wrdata {record} vout", text), record
+
+
+def demod_gain_at(path, fc, settle_periods):
+    """demod_gain at carrier fc with settle_periods periods of settling."""
+    try:
+        data = sqmeas.read_wrdata(path)
+        t = sqmeas._scale(data, "time", path)
+        vout = sqmeas._vector(data, "vout", path)
+        return sqmeas.demod_figures(t, vout, fc, AMPLITUDE, AMPLITUDE, settle_periods)
+    except sqmeas.MeasError as err:
+        raise BenchError(str(err)) from err
+
+
+def gate_h2(freq, h, fc):
+    """|H(fc)|^2 of a gate response record, relative to its first point (the low-frequency
+    level), interpolated linearly in log frequency; fc must lie in the record, at least ten times
+    above its first point."""
+    freq = [float(x) for x in freq]
+    mag2 = [abs(complex(x)) ** 2 for x in h]
+    if len(freq) < 2 or len(freq) != len(mag2):
+        raise BenchError("the gate response needs at least two points, as many as frequencies")
+    if not all(math.isfinite(x) and x > 0 for x in freq + mag2):
+        raise BenchError("the gate response holds a frequency or magnitude that is not positive")
+    if any(b <= a for a, b in zip(freq, freq[1:])):
+        raise BenchError("the gate response's frequencies do not rise")
+    if not (10 * freq[0] <= fc <= freq[-1]):
+        raise BenchError(f"{fc:g} Hz is not in the gate response from ten times {freq[0]:g} Hz "
+                         f"to {freq[-1]:g} Hz")
+    k = next(i for i in range(1, len(freq)) if freq[i] >= fc)
+    w = math.log(fc / freq[k - 1]) / math.log(freq[k] / freq[k - 1])
+    return ((1 - w) * mag2[k - 1] + w * mag2[k]) / mag2[0]
+
+
+def fcurve_bench(root, folder, header, netlist, temp_c, vdd):
+    """Demodulated gain against carrier frequency at one corner (V1 and V2 at 100 mV in phase),
+    with its own extraction: at each carrier of FCURVE_MHZ the transistors (bench/demod.sp), the
+    model (model/demod.sp) and |H|^2 of the summer bench's gate response times the transistors'
+    four-point DC gain (bench/dc4.sp); figures (dict) or an error."""
+    extract(root, folder, header, netlist, temp_c)
+    corner, cells = corner_lines(temp_c, vdd), cell_lines(header, netlist)
+    deck = compose(os.path.join(root, "model", "dc4.sp"), os.path.join(folder, "model_dc4.sp"),
+                   corner)
+    model_dc = sqmodel.read_record(ngspice(deck, folder), ("model_dc_gain",))["model_dc_gain"]
+    deck = compose(os.path.join(root, "bench", "dc4.sp"), os.path.join(folder, "dc4.sp"), cells)
+    tr_dc = sqmodel.read_record(ngspice(deck, folder), ("dc_gain",))["dc_gain"]
+    freq, h = gate_record(os.path.join(folder, "blk_summer_ac.txt"))
+    figures = {"gain_dc_tr": tr_dc, "gain_dc_model": model_dc}
+    decks = (("model", os.path.join(root, "model", "demod.sp"), corner, MODEL_PERIODS),
+             ("tr", os.path.join(root, "bench", "demod.sp"), cells, TR_PERIODS))
+    for f_mhz in FCURVE_MHZ:
+        fc, tag = f_mhz * 1e6, fcurve_tag(f_mhz)
+        for key, template, head, periods in decks:
+            try:
+                with open(template, encoding="utf-8") as handle:
+                    text, record = retime(handle.read(), fc, periods, tag)
+            except OSError as err:
+                raise BenchError(f"cannot read deck {template}: {err}") from err
+            name = os.path.splitext(os.path.basename(record))[0]
+            ngspice(write_deck(text, os.path.join(folder, name + ".sp"), head), folder)
+            got = demod_gain_at(os.path.join(folder, record), fc, fcurve_settle_periods(fc))
+            if got["periods"] != periods:
+                raise BenchError(f"{record} holds {got['periods']} periods, not {periods}")
+            figures[f"gain_{key}_{tag}"] = got["gain"]
+        figures[f"h2_{tag}"] = gate_h2(freq, h, fc)
+        figures[f"h2g_{tag}"] = figures[f"h2_{tag}"] * tr_dc
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--root", default=os.getcwd())
@@ -275,6 +384,8 @@ def main(argv=None):
                         help="bench model_ac: the bandwidth of model and transistors, not the row")
     parser.add_argument("--iq", action="store_true",
                         help="bench iq_model: two model instances against the I/Q top level")
+    parser.add_argument("--fcurve", action="store_true",
+                        help="bench fcurve: demodulated gain against carrier frequency, not the row")
     args = parser.parse_args(argv)
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
     missing = [n for n in names if not os.environ.get(n)]
@@ -284,6 +395,7 @@ def main(argv=None):
     env = os.environ
     try:
         bench = model_ac_bench if args.ac else model_iq_bench if args.iq else model_bench
+        bench = fcurve_bench if args.fcurve else bench
         figures = bench(os.path.abspath(args.root), os.path.abspath(env["SIGNOFF_DIR"]),
                               env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                               float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]))

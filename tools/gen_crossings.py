@@ -53,6 +53,9 @@ BLOCK_BENCHES = [
 COMMANDS = [
     ("model_ac", "python3 meas/modelbench.py --ac",
      "the model's bandwidth against the transistors' (V1 swept, V2 at 100 mV), own extraction"),
+    ("fcurve", "python3 meas/modelbench.py --fcurve",
+     "demodulated gain against carrier frequency, 1 to 20 MHz: transistors, model and |H|^2 of the "
+     "gate response (`make fcurve`), own extraction"),
 ]
 CELLS = '["summer", "core", "cmfb", "bias"]'
 
