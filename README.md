@@ -118,7 +118,9 @@ tt, every block its schematic (196.9 nV/rtHz there, 196.4 extracted), by block a
 specification's limits), and on the model `doc/records/` (`make records`: the 41 x 41 DC surface at every
 corner, 10,000 carrier periods with the output spectrum and the ripple after a low-pass, gain and
 nonlinearity against the input common mode on the transistors, gain against supply and
-temperature).
+temperature), and `doc/records/carrier_frequency.md` (`make fcurve`: demodulated gain against carrier
+frequency, 1 to 20 MHz, every block extracted beside the model; -16.0 % at 20 MHz against 1 MHz at
+ss_cold, where the model reads 39 % high).
 
 What is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints:
 the noise stretch row (out of reach in this architecture: doc/noise.md and the design notes' three
@@ -234,6 +236,7 @@ core each):
     make extracted    # whole-circuit rows, core alone against all four extracted; the macro's gain -> doc/extracted.md
     make noise        # noise contributors at 100 kHz at tt -> doc/noise.md
     make records      # the model's long records -> doc/records/*.md
+    make fcurve       # demodulated gain against carrier, 1 to 20 MHz, five corners, extracted and model -> doc/records/carrier_frequency.md
     make datasheet    # the runs and plots of the datasheet -> doc/img/*.png
 
 `make model` compiles the Verilog-A model into build/model/; `make model-case` writes the

@@ -271,6 +271,8 @@ error is 1.58 .. 8.35 %, worst at fs, 1.32 V, 70 C, low R, doc/crossings.md):
 | -3 dB bandwidth, model against transistors (%) | +11.0 | +10.6 | +10.9 | +11.6 | +10.0 | bench model_ac (`make datasheet`) |
 
 The model reads the 10 MHz gain 2.8 .. 6.9 % high and the small-signal bandwidth 10 .. 12 % high.
+Against carrier frequency it holds 10 % up to 10 MHz and reads 8 .. 39 % high at 15 and 20 MHz:
+it lacks the followers' rectification (section Curves).
 Two interactions between blocks that neither block bench holds account for the bandwidth (design
 notes, model bandwidth): the gates that V2 turns on are slower than the others, and the output
 node is ~4 % slower in place than with ideal gate sources. The model holds no headroom limit: it
@@ -309,6 +311,32 @@ The main job: the whole circuit demodulating a 10 MHz carrier, V1 = V2 = 100 mV 
 (bench demod, extracted; `make datasheet`):
 
 ![10 MHz demodulation](img/demod_tt.png)
+
+Demodulated gain against carrier frequency, 1 to 20 MHz, V1 = V2 = 100 mV in phase, 1 pF a side,
+at the five corners: transistors (bench demod's deck, every block **extracted**) solid, the
+**model** (parameters of the same corner) dashed, and |H(f)|^2 of the summer bench's gate response
+times the transistors' four-point DC gain dotted (`make fcurve`: bench fcurve of
+bench/crossings.toml at each corner; table in doc/records/carrier_frequency.md). The transistors'
+gain rises 0.2 .. 1.0 % from 1 MHz to its top at 5 or 10 MHz (1.8 .. 2.0 % over the DC gain at
+10 MHz) and then falls: at 20 MHz against 1 MHz -4.7 % at tt, -1.0 % at ff_cold, -10.1 % at ss_hot,
+-11.6 % at ff_cold_rhigh and -16.0 % at ss_cold (4.03 to 3.39 /V); the lowest figure at 20 MHz
+is ff_cold's 3.10 /V. Two effects set that shape. The gates' linear response peaks (|H|^2 is
++4.0 .. +6.6 % at 10 MHz, +15 .. +19 % at 20 MHz), which lifts the gain; the source followers
+rectify the current that charges the quad's gates, so the gates that carry the signal sit higher on
+average by a shift that grows as f^2 (at tt 0.1, 0.65 and 2.7 mV at 1, 10 and 20 MHz; 4.5 mV at
+20 MHz at ss_cold), which costs the quad its overdrive and takes the gain down; it wins above
+10 MHz, most where the followers are weakest (design notes, carrier frequency: the gate response
+does not set the curve). |H|^2 is therefore only the gates' linear part: at 20 MHz the transistors
+sit 13 .. 26 % under it. At 1 MHz the gain is 0.8 .. 2.5 % over the DC gain, where |H|^2 is
+under 1.001: the four-point DC gain reads the grid's corners, the demodulated gain averages the law over
+the whole sine. The model has the linear gate response only, so it follows |H|^2: within 0.8 % of
+the transistors up to 2 MHz, 1.1 .. 2.1 % at 5 MHz, 3.6 .. 7.5 % at 10 MHz, and 8 .. 19 % at
+15 MHz and 16 .. 39 % at 20 MHz, high. Above 10 MHz read the transistors' curve. At 10 MHz
+both decks are the model bench's: at tt the run gives the model bench's 3.4454 (transistors) and
+3.6183 /V (model) of this tree (`signoff sim signoff/sqdemod.toml model --corner tt`), and the
+four-point DC gain of bench/dc4.sp is the dc bench's (3.37829 /V at tt, both).
+
+![Demodulated gain against carrier frequency](img/carrier_frequency.png)
 
 ## Layout
 
