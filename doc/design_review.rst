@@ -482,14 +482,19 @@ five locked corners).
        notes (I/Q: the carrier pins' lag): 1.095 / 0.629 / 0.250 % at ss_cold and 0.869 /
        0.528 / 0.277 % at ff_cold with none, one and two twins. The quadrature bench on the
        extracted I/Q macro belongs to the drawn macro (step 5).
-     - Row quadrature of the I/Q run; the design note's runs. The extracted macro's quadrature
-       run: not built yet, the I/Q macro is not drawn (signoff/pending, macro_iq).
+     - Row quadrature of the I/Q run; the design note's runs. The I/Q macro (layout/sqdemod_iq.tcl)
+       draws the twins and mirrors the channels; the quadrature bench on the whole extracted I/Q
+       macro reads 0.131 .. 0.195 % at the five corners (doc/extracted_iq.md, ``make
+       quad-macro-iq``), and the top level carries its extracted wire loads.
    * - Q4
      - The datasheet's cause of the carrier-frequency curve's shape ("the square of a 43 MHz
        pole") contradicts the 10 MHz gain being 1.7 .. 2 % above the DC gain.
      - low
      - The curve drawn beside abs(H(f))^2 of the summer bench's gate response (step 5).
-     - Not built yet: the curve is on signoff/pending (carrier_frequency_curve).
+     - doc/records/carrier_frequency.md (``make fcurve``, every block extracted, model beside, the
+       five corners) and the datasheet's curve. The gate response does not set the shape above
+       10 MHz: the followers' rectification does (design notes, carrier frequency: the gate
+       response does not set the curve).
 
 Review of the drawn-IP landing
 ------------------------------
@@ -511,7 +516,8 @@ Read from the landed tree and runs of its benches at corners and conditions that
      - medium
      - The curve at 1 .. 20 MHz at the five corners, transistors beside the model and the gate
        response (Q4), in the datasheet (step 5).
-     - Not built yet: signoff/pending, carrier_frequency_curve.
+     - The datasheet's curve (Curves): 3.42 / 3.25 /V at 1 and 20 MHz at tt, 4.03 / 3.39 /V at
+       ss_cold (-16.0 %); doc/records/carrier_frequency.md, ``make fcurve``.
    * - D2
      - Two aims of the architecture plan no longer serve a row. The quad's least full-scale
        overdrive (80 mV; 18.4 mV at sf, 1.14 V, 0 C, high R) served the nonlinearity aim, which is

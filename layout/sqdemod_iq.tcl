@@ -255,6 +255,11 @@ foreach s {-1 1} c {i q} k {2 3} {
   set y0 [expr {$ytr(cn) - 0.2 - $rgap - $bw}]; set y1 [expr {$yrow + $yh1 + $rgap + $bw}]
   ring [expr {min([X $s $u0], [X $s $u1])}] $y0 [expr {max([X $s $u0], [X $s $u1])}] $y1 $bw psubdiff psubdiffcont
   if {$y1 > $Ytop} { error "twin ring above the top edge" }
+  # the ring's strap: the gap's vss column on up, across to the ring's outer side, down to its met1
+  set ystr [expr {$y0 + 5.0}]
+  wu vss met3 $wpwr $s $ug(vss) $ytop(vss) $ug(vss) [expr {$ystr + $wpwr / 2}]
+  wu vss met3 $wpwr $s $ug(vss) $ystr [expr {$u1 - $bw / 2}] $ystr
+  foreach dy {-0.3 0.3} { via13 [X $s [expr {$u1 - $bw / 2}]] [expr {$ystr + $dy}] }
 }
 
 # ---- pins on the edge --------------------------------------------------------------------------------

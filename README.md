@@ -128,9 +128,8 @@ ss_cold, where the model reads 39 % high).
 What is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints:
 the noise stretch row (out of reach in this architecture: doc/noise.md and the design notes' three
 attempts, noise attempt: loads, noise attempt: quad and noise attempt: summing resistors; signoff
-prints it as unmet, out of reach), the plan's nonlinearity aim (3.22 % at one crossing against
-3.2 %, below) and the part not built yet: the datasheet's curve of the gain against carrier
-frequency. The CM loop's 30 dB aim at every crossing is met with the cmfb drawn (32.14 dB at worst,
+prints it as unmet, out of reach) and the plan's nonlinearity aim (3.22 % at one crossing against
+3.2 %, below). The CM loop's 30 dB aim at every crossing is met with the cmfb drawn (32.14 dB at worst,
 fs, 1.14 V, 70 C, high R) since the cmfb's mirror and pull-downs were resized (design notes, CM
 loop attempt: mirror and pull-downs, the third of three). The plan's
 aim for the quad's least overdrive at full scale is retired: it served only the nonlinearity, and

@@ -540,9 +540,8 @@ the single channel's (4.84 against 5.02 % at tt).
 signoff/pending lists, with reasons: the noise stretch row (196 nV/rtHz at tt against 50; its
 contributors in doc/noise.md, three attempts in the design notes, noise attempt: loads, noise
 attempt: quad and noise attempt: summing resistors: out of reach in this architecture, printed by
-signoff as unmet, out of reach), the plan's nonlinearity aim (3.22 % at one crossing against 3.2 %,
-above) and the part not built yet: the curve of the demodulated gain against carrier frequency
-(design review, D1, Q4).
+signoff as unmet, out of reach) and the plan's nonlinearity aim (3.22 % at one crossing against
+3.2 %, above).
 
 The design review's aim of 30 dB of CM loop gain at every crossing (L4) is met with the cmfb drawn
 and extracted since its PMOS mirror (56/4) and pull-downs (72/4) were resized: 32.14 dB at worst
