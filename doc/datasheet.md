@@ -366,7 +366,7 @@ signoff/BLOCK.toml`, figures from runs of that command on this page's tree).
 | cmfb | 92.75 x 90.43 | 8,399 | the header (20 fingers) along the top edge that faces the core's vs; each DDA input pair as an A B B A common centroid; the sense diodes and pull-downs matched with dummies; Cc as a 2 x 2 array of 22.5 x 22.5 um MIM units, RZ beside it | phase margin of the CM loop through the drawn cmfb >= 55 deg (bench cmfb_stb) |
 | bias | 92.57 x 73.36 | 6,791 | the PMOS mirror units in one row with dummies; MN1 in the middle of MN2a..d; Rs and Rcm in one res_high_po array with dummies; the start-up and power-down devices | reference start-up <= 20 us (bench bias_startup) |
 | **macro** (sqdemod) | **203.62 x 216.58** | **44,099** | the four blocks read as drawn and wired by layout/sqdemod.tcl with straight runs (no router): summer on the left, a routing channel, bias, core and cmfb on the right top to bottom, the core on the cmfb's header; g1..g4 of equal length (92.5 um) and layers, outp and outn of equal length (134.9 um), each between vss shields; vs one 15 um met3 plate into the core's n-tap ring | macro_gain, 2 to 6 /V at every corner (bench macro_dc, the extracted macro) |
-| **I/Q macro** (sqdemod_iq) | **499.63 x 189.06** | **94,460** | layout/sqdemod_iq.tcl: the same four blocks' GDS as two channels mirrored about the shared bias (the I channel's summer flipped in x, its core and cmfb turned 180 deg; the Q channel's core and cmfb flipped in y, the core under the cmfb's header); the summers' input edges face the bias, the cores sit beside the summers so that g1..g4 run 32.8 um each (met2, met3, between vss shields); the sensor's lines cross the gap at the summers' port heights and split on the axis (two runs of 52.2 um of met2 each); each channel's four carrier twins (res_high_po W 2.85 L 171, two 85.5 um segments) in one 8-strip array in a p-tap ring above the lines; the bias's nets and the supplies in runs under the macro | macro_iq_gain_i and macro_iq_gain_q, 2 to 6 /V at every corner (bench macro_iq_dc, the extracted I/Q macro) |
+| **I/Q macro** (sqdemod_iq) | **499.63 x 189.06** | **94,460** | layout/sqdemod_iq.tcl: the same four blocks' GDS as two channels mirrored about the shared bias (the I channel's summer flipped in x, its core and cmfb turned 180 deg; the Q channel's core and cmfb flipped in y, the core under the cmfb's header); the summers' input edges face the bias, the cores sit beside the summers so that g1..g4 run 32.8 um each (met2, met3, between vss shields); the sensor's lines cross the gap at the summers' port heights and split on the axis (two runs of 52.2 um of met2 each); each channel's four carrier twins (res_high_po W 2.85 L 171, two 85.5 um segments) in one 8-strip array in a p-tap ring above the lines, the ring strapped to the gap's vss column; the bias's nets and the supplies in runs under the macro | macro_iq_gain_i and macro_iq_gain_q, 2 to 6 /V at every corner (bench macro_iq_dc, the extracted I/Q macro) |
 
 The macro's extracted wiring between the blocks adds 11.8 .. 33.6 fF a net (`make wireload`: the
 macro's capacitance on each net less the blocks' own, each extracted alone), which the top level
