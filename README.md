@@ -171,13 +171,12 @@ I/Q: the carrier pins' lag). The I/Q macro (layout/sqdemod_iq.tcl) draws it: two
 about the shared bias, the sensor's runs to the two summers of equal length and layers, the eight
 twins in two mirrored arrays; `signoff run signoff/macro_iq.toml` signs it off (DRC zero, LVS
 matched, its LEF abstract, each channel's DC gain on the extracted macro: 2.94 .. 3.78 /V, I and Q
-equal). The top level now carries the macro's extracted wire loads (`make wireload`); the rows
-below were signed off with the floor-plan estimates before it, and with the extracted loads
-iq_quad (0.257 %) and iq_dc (3.229 /V) were run again at tt only. On the whole extracted macro
-the quadrature figure reads 0.131 .. 0.195 % at the five corners (doc/extracted_iq.md).
+equal). The top level carries the macro's extracted wire loads (`make wireload`). On the whole
+extracted macro the quadrature figure reads 0.131 .. 0.195 % at the five corners
+(doc/extracted_iq.md, `make quad-macro-iq`).
 
 Figures from `signoff run signoff/sqdemod_iq.toml` (the run that CI makes; every leaf
-**extracted**, C only, with the estimated wire loads, made before the I/Q macro was drawn); the model row is the **model** (two
+**extracted**, C only, with the I/Q macro's extracted wire loads); the model row is the **model** (two
 instances on shared sensor pins) against those transistors. The specification's quadrature
 table; the datasheet gives every corner.
 
@@ -185,15 +184,15 @@ table; the datasheet gives every corner.
 |---|---|---|---|---|
 | I and Q gain, four-point DC of the staircase (V3 = -V2) | 2 to 6 /V each | 2.94 .. 3.78 /V (tt 3.23), both channels | ff_cold .. ss_cold | met |
 | I and Q nonlinearity over +-100 mV | <= 4 % each | 2.51 % | ss_cold | met |
-| I and Q bandwidth, V2 = V3 = 100 mV, 1 pF a side | >= 20 MHz | 26.4 MHz (27.5 at ss_cold) | ss_hot | met |
-| quadrature, 10 MHz, offset-free, the worse of Q in I and I in Q | <= 1.7 % | 0.30 % (0.23 .. 0.30) | ff_cold_rhigh | met |
+| I and Q bandwidth, V2 = V3 = 100 mV, 1 pF a side | >= 20 MHz | 26.5 MHz (27.6 at ss_cold) | ss_hot | met |
+| quadrature, 10 MHz, offset-free, the worse of Q in I and I in Q | <= 1.7 % | 0.31 % (0.24 .. 0.31) | ff_cold_rhigh | met |
 | I/Q gain ratio G_Q/G_I within +-10 %, four-point DC, 40 mismatch samples | >= 38 of 40 | 40 of 40 (0.921 .. 1.076) | tt | met |
 | each channel's CM loop phase margin, the other loop closed | >= 55 deg | 72.3 deg | ff_cold | met |
 | reference start-up, 10 us ramp | <= 20 us | 8.24 us | ss_hot | met |
 | supply current, both channels and the reference | <= 450 uA | 424 uA | tt | met |
 | power-down supply current | <= 1 uA | 6.6 nA | ss_hot | met |
 | wake-up to 1 % of both demodulated outputs | <= 20 us | 1.5 us | ss_cold | met |
-| model against the transistors, I and Q demodulated gain at 10 MHz | <= 10 % | 7.27 % (3.42 .. 7.27) | ss_cold | met |
+| model against the transistors, I and Q demodulated gain at 10 MHz | <= 10 % | 7.14 % (3.37 .. 7.14) | ss_cold | met |
 
 The planted fault of this configuration, 6 (the Q summer fed from the in-phase carrier, a copied
 instance line; tests/faults/q_summer_inphase_carrier.patch), is caught on the Q gain row: -3.64 ..
@@ -229,7 +228,7 @@ HOME, 8 cores) took 10 min 10 s, of which the tests 40 s and the seven sign-off 
 the rest (sqdemod 6.9 min: spec 328 s, faults 88 s; sqdemod_iq 9.1 min: spec 435 s, faults
 112 s; each with 8 jobs). Only a last line **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that all that failed is on `signoff/pending`. Every configuration
-(sqdemod, sqdemod_iq, summer, core, cmfb, bias, macro; `make test` runs them side by side) ends SIGNOFF PASS (the noise row is a stretch row: signoff prints it and it gates nothing).
+(sqdemod, sqdemod_iq, summer, core, cmfb, bias, macro, macro_iq; `make test` runs them side by side) ends SIGNOFF PASS (the noise row is a stretch row: signoff prints it and it gates nothing).
 
 While working: `signoff sim signoff/sqdemod.toml BENCH --corner tt` runs one bench at one corner
 (`signoff sim signoff/sqdemod_iq.toml iq_dc --corner tt` the I/Q top level's).

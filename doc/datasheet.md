@@ -15,8 +15,7 @@ Every figure says where it comes from:
 - **schematic**: the crossing record, doc/crossings.md (`make crossings`), every block a schematic.
 - **model**: the Verilog-A model (model/sqdemod.va), parameters extracted at the same corner.
 - The I/Q demodulator's section: `signoff run signoff/sqdemod_iq.toml`, every leaf extracted,
-  with the top level's estimated wire loads (the run before the I/Q macro was drawn; its extracted
-  loads are now in the top level, checked at tt only); the drawn I/Q macro's own runs in
+  with the I/Q macro's extracted wire loads in the top level; the drawn I/Q macro's own runs in
   doc/extracted_iq.md.
 - Other records are named where they are used: doc/mismatch.md (`make mismatch`), doc/extracted.md
   (`make extracted`), doc/records/ (`make records`), and the runs of `make datasheet`
@@ -452,8 +451,8 @@ quadrature, magnitude and phase, in one measurement.
 With V1 = A1 cos(wt + phi) and the carriers A2 cos(wt), A2 sin(wt), the means are I = G A1 A2
 cos(phi) / 2 and Q = -G A1 A2 sin(phi) / 2 (to the quadrature error below).
 
-**Rows** (`signoff run signoff/sqdemod_iq.toml`, every leaf **extracted**, C only, with the top
-level's estimated wire loads; model rows **model**; figures read from build/.../spec/values.csv of
+**Rows** (`signoff run signoff/sqdemod_iq.toml`, every leaf **extracted**, C only, with the I/Q
+macro's extracted wire loads; model rows **model**; figures read from build/.../spec/values.csv of
 that run on this page's tree). I and Q read the same to four digits at every corner (nominal
 models, one circuit twice).
 
@@ -461,20 +460,20 @@ models, one circuit twice).
 |---|---|---|---|---|---|---|
 | I and Q gain, four-point DC (1/V) | 2 .. 6 | 3.229 | 3.362 | 3.784 | 2.942 | 3.585 |
 | I and Q nonlinearity (% of FS) | <= 4 | 1.36 | 1.47 | 2.51 | 1.08 | 1.85 |
-| I and Q bandwidth (MHz) | >= 20 | | 26.43 | 27.51 | | |
-| quadrature, offset-free, 10 MHz (%) | <= 1.7 | 0.245 | 0.231 | 0.244 | 0.258 | 0.299 |
+| I and Q bandwidth (MHz) | >= 20 | | 26.49 | 27.58 | | |
+| quadrature, offset-free, 10 MHz (%) | <= 1.7 | 0.257 | 0.242 | 0.261 | 0.270 | 0.315 |
 | I/Q gain ratio within +-10 %, 40 samples | >= 38 of 40 | 40 of 40 (0.921 .. 1.076) | | | | |
-| each channel's CM loop phase margin (deg) | >= 55 | 76.3 | 79.5 | 80.6 | 72.3 | 79.1 |
-| reference start-up (us) | <= 20 | 7.89 | 8.24 | 8.07 | 7.49 | 7.26 |
+| each channel's CM loop phase margin (deg) | >= 55 | 76.4 | 79.5 | 80.7 | 72.3 | 79.1 |
+| reference start-up (us) | <= 20 | 7.89 | 8.24 | 8.07 | 7.49 | 7.27 |
 | supply current (uA) | <= 450 | 424.4 | | | | |
 | power-down supply current (nA) | <= 1000 | 1.7 | 6.6 | 0.3 | 1.3 | 1.3 |
-| wake-up to 1 % of both outputs (us) | <= 20 | 0.8 | 1.2 | 1.5 | 0.6 | 0.7 |
-| model against transistors, I and Q, 10 MHz (%) | <= 10 | 4.84 | 6.47 | 7.27 | 3.42 | 5.60 |
+| wake-up to 1 % of both outputs (us) | <= 20 | 0.9 | 1.2 | 1.5 | 0.6 | 0.8 |
+| model against transistors, I and Q, 10 MHz (%) | <= 10 | 4.76 | 6.38 | 7.14 | 3.37 | 5.49 |
 
 **Quadrature.** The row's figure is free of offset (design review, Q2): bench iq_quad runs four
 10 MHz records, V3 at +90 and at -90 deg with V1 in phase with V2, and V2 at +90 and -90 deg with V1
 in phase with V3; Q's means' half difference against I's mean, and the reverse; the worse is the
-figure, the systematic phase error of the pair (0.30 % is 0.17 deg). Its cause is the carrier pins'
+figure, the systematic phase error of the pair (0.31 % is 0.18 deg). Its cause is the carrier pins'
 lag against the sensor pin's, not the channels' match: the sensor pin drives the summing resistors
 of both summers, a carrier pin those of one, and each resistor reflects part of its summing node's
 load back to its input. Two twins of the summing resistor on each carrier pin (both ends on the
@@ -501,8 +500,8 @@ at tt only; the single channel draws 231 uA).
 
 **Wire loads.** spice/sqdemod_iq.spice carries the drawn I/Q macro's extracted wiring (`make
 wireload`, meas/wireload.py --top sqdemod_iq: the macro's capacitance on each net less the four
-blocks' own, each extracted alone; C only), in place of the floor-plan estimates that the rows
-above were signed off with:
+blocks' own, each extracted alone; C only), in place of the floor-plan estimates that the first
+rows were signed off with:
 
 | net | estimate (fF) | extracted (fF) |
 |---|---|---|
@@ -515,10 +514,9 @@ above were signed off with:
 | in2p, in2n (in3p, in3n within 0.1) | 30.7, 30.7 | 27.4, 24.2 |
 
 The gates' runs are short (the cores sit beside the summers), the outputs' columns run to the top
-edge, and the bias's nets run under the whole macro to both channels. With these loads, at tt:
-quadrature 0.257 % (`signoff sim signoff/sqdemod_iq.toml iq_quad --corner tt -j 1`), gain 3.229 /V
-and nonlinearity 1.36 % (iq_dc; the rows' 3.249 /V above predates the cmfb's last change, and a DC
-figure does not see capacitance). The whole configuration has not been run again with them.
+edge, and the bias's nets run under the whole macro to both channels. The rows above are the
+sign-off run with these loads (`signoff run signoff/sqdemod_iq.toml -j 5`, 2026-12-25; the
+quadrature figure 0.242 .. 0.315 % against 0.231 .. 0.299 % with the estimates).
 
 **The model, two instances** (bench iq_model, meas/modelbench.py --iq: two sqdemod_va instances on
 shared sensor pins, parameters from the block benches at each corner, against the I/Q top level
@@ -527,13 +525,13 @@ demodulating 10 MHz carriers, V1, V2, V3 at 100 mV in phase):
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh |
 |---|---|---|---|---|---|
 | I and Q demodulated gain, model (1/V) | 3.455 | 3.655 | 4.134 | 3.099 | 3.860 |
-| the same, transistors (1/V) | 3.296 | 3.433 | 3.853 | 2.997 | 3.655 |
-| model against transistors (%) (row, <= 10) | 4.84 | 6.47 | 7.27 | 3.42 | 5.60 |
+| the same, transistors (1/V) | 3.298 | 3.436 | 3.858 | 2.998 | 3.659 |
+| model against transistors (%) (row, <= 10) | 4.76 | 6.38 | 7.14 | 3.37 | 5.49 |
 
-The I/Q transistors demodulate 3.7 .. 5.1 % lower than the single channel at each corner (3.296 against
+The I/Q transistors demodulate 3.7 .. 5.1 % lower than the single channel at each corner (3.298 against
 3.466 /V at tt): the sensor pin now drives two summers through its 1 kOhm source, and the model,
 which holds that source and both instances' input resistors, follows it with the same error as
-the single channel's (4.84 against 5.02 % at tt).
+the single channel's (4.76 against 5.02 % at tt).
 
 ## Not met
 
