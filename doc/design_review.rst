@@ -428,8 +428,8 @@ channel). Steps 1 to 4 are built; N5 is covered by the quadrature channel's rati
      - medium
      - The specification's ratio row, G_Q/G_I within +-10 % in >= 38 of 40 mismatch samples at
        tt, from a four-point DC bench on both channels (Q1); no trim.
-     - Row iq_gain_ratio of ``signoff run signoff/sqdemod_iq.toml``: 40 of 40, G_Q/G_I 0.920 ..
-       1.071, sigma 0.037; doc/mismatch_iq.md (``make mismatch-iq``, 200 samples).
+     - Row iq_gain_ratio of ``signoff run signoff/sqdemod_iq.toml``: 40 of 40, G_Q/G_I 0.921 ..
+       1.076; doc/mismatch_iq.md (``make mismatch-iq``, 200 samples: 198 of 200, sigma 0.035).
 
 Review of the quadrature plan (Q1..Q4)
 --------------------------------------
@@ -469,7 +469,7 @@ five locked corners).
        difference against I's mean, and the reverse, the worse of the two. Each channel's offset
        is a datasheet figure from the mismatch record.
      - Row quadrature of the I/Q run (bench iq_quad, meas/iqmeas.py quad with its tests):
-       0.24 .. 0.31 % at the five corners, <= 0.28 % at the five bounding crossings
+       0.24 .. 0.31 % at the five corners, <= 0.27 % at the five bounding crossings
        (doc/crossings_iq.md); offsets in doc/mismatch_iq.md (``make mismatch-iq``, 200 samples at
        tt) and the datasheet.
    * - Q3

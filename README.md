@@ -196,14 +196,14 @@ table; the datasheet gives every corner.
 
 The planted fault of this configuration, 6 (the Q summer fed from the in-phase carrier, a copied
 instance line; tests/faults/q_summer_inphase_carrier.patch), is caught on the Q gain row: -3.64 ..
--2.79 /V. Each channel's output offset is untrimmed: sigma 1.79 mV (I) and 1.56 mV (Q), largest
-4.98 mV, over 200 mismatch samples at tt (doc/mismatch_iq.md, `make mismatch-iq`; there G_Q/G_I
-is within +-10 % in 199 of 200). The quadrature figure is set by the lag of the carrier pins
+-2.79 /V. Each channel's output offset is untrimmed: sigma 1.78 mV (I) and 1.55 mV (Q), largest
+4.90 mV, over 200 mismatch samples at tt (doc/mismatch_iq.md, `make mismatch-iq`; there G_Q/G_I
+is within +-10 % in 198 of 200). The quadrature figure is set by the lag of the carrier pins
 against the sensor pin (the summing resistors' distributed capacitance and the summing nodes'
 load reflected through them), not by the channels' match: without the resistor twins it reads
 1.10 % at ss_cold. At the five crossings that bound the I/Q rows every row is met
-(doc/crossings_iq.md, `make crossings-iq`: gain 2.16 /V at fs, 1.32 V, 70 C, low R; nonlinearity
-3.06 % at sf, 1.14 V, 0 C, high R; quadrature <= 0.28 %).
+(doc/crossings_iq.md, `make crossings-iq`: gain 2.14 /V at fs, 1.32 V, 70 C, low R; nonlinearity
+3.09 % at sf, 1.14 V, 0 C, high R; quadrature <= 0.27 %).
 
 ## Set-up
 

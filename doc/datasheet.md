@@ -484,16 +484,16 @@ corners (0.155 % at tt, worst ff_cold_rhigh; doc/extracted_iq.md, `make quad-mac
 
 **Offsets and the gain ratio** (doc/mismatch_iq.md, `make mismatch-iq`: iq_dc4 at tt over 200
 mismatch samples, extracted leaves). Each channel's output offset is untrimmed: I mean 0.11 mV,
-sigma 1.79 mV, largest 4.98 mV; Q mean 0.25 mV, sigma 1.56 mV, largest 3.98 mV (sigma about 5 % of
+sigma 1.78 mV, largest 4.90 mV; Q mean 0.26 mV, sigma 1.55 mV, largest 3.91 mV (sigma about 5 % of
 FS at tt, 32.5 mV): a chip that reads small phase angles subtracts it, e.g. from a reading with the
-carriers stopped. G_Q/G_I: mean 0.9996, sigma 0.035 (0.881 .. 1.085), within +-10 % in 199 of 200;
-each channel's gain sigma/mean 3.2 % (I), 3.1 % (Q).
+carriers stopped. G_Q/G_I: mean 1.004, sigma 0.035 (0.895 .. 1.104), within +-10 % in 198 of 200;
+each channel's gain sigma/mean 2.8 % (I and Q).
 
 **Over the ranges** (doc/crossings_iq.md, `make crossings-iq`, extracted leaves): at the five
-crossings that bound the I/Q rows every row is met: gain 2.16 /V at its low end (fs, 1.32 V, 70 C,
-low R) and 4.22 /V at sf, 1.14 V, 0 C, high R; nonlinearity 3.06 % there; phase margin >= 71.3 deg;
-CM loop gain >= 31.0 dB; power-down supply current 0.35 uA at fs, 1.32 V, 70 C, low R; wake-up
-<= 1.2 us; quadrature 0.16 .. 0.28 %.
+crossings that bound the I/Q rows every row is met: gain 2.14 /V at its low end (fs, 1.32 V, 70 C,
+low R) and 4.20 /V at sf, 1.14 V, 0 C, high R; nonlinearity 3.09 % there; phase margin >= 71.8 deg;
+CM loop gain >= 34.0 dB; power-down supply current 0.34 uA at fs, 1.32 V, 70 C, low R; wake-up
+<= 2.0 us (sf, 1.14 V, 0 C, high R); quadrature 0.16 .. 0.27 %.
 
 **Supply current**: 430 uA at tt with both channels and the reference (bench iq_idd; the row binds
 at tt only; the single channel draws 231 uA).
