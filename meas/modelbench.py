@@ -5,7 +5,8 @@ project's root with SIGNOFF_HEADER (the corner's models), SIGNOFF_NETLIST (the l
 core extracted), SIGNOFF_DIR (the run folder), SIGNOFF_TEMP and SIGNOFF_VDD set. In that folder:
   1. compiles model/sqdemod.va with OpenVAF;
   2. runs the summer's block bench (bench/blk_summer.sp), then the core's (bench/blk_core.sp) at
-     the summer's gate level and gain, each with the corner's models and cells;
+     the summer's gate level and gain, then the summer's circuit large-signal at 2 and 20 MHz
+     (the followers' rectification), each with the corner's models and cells;
   3. extracts the model's parameters from the two records (meas/sqmodel.py);
   4. runs the model demodulating a 10 MHz carrier over 200 periods (model/demod.sp) and its
      four-point DC gain (model/dc4.sp);
@@ -13,7 +14,7 @@ core extracted), SIGNOFF_DIR (the run folder), SIGNOFF_TEMP and SIGNOFF_VDD set.
 and prints, as `name = value` lines: gain_err_pct = 100 |G_model - G_transistors| / |G_transistors|
 (the model_gain row), both gains, the DC four-point check against the core bench (dc_err_pct)
 and the extracted parameters, with the worst errors of the law's fit (fit_err_pct) and of the
-gate response's (gate_fit_err_pct). With --ac (bench model_ac, no row) it makes its own extraction in
+gate response's (gate_fit_err_pct) and the followers' rectification (kr_ns2pv, ns^2/V). With --ac (bench model_ac, no row) it makes its own extraction in
 its own folder and prints instead both -3 dB bandwidths, V1 swept with V2 at 100 mV (model/ac.sp
 against bench/ac.sp), and bw_err_pct. With --fcurve (bench fcurve, no row) it makes its own
 extraction and prints the demodulated gain against carrier frequency (fcurve_bench). Nothing is shared with another bench or cached: every
@@ -134,7 +135,8 @@ def relative_pct(value, reference):
 def extract(root, folder, header, netlist, temp_c):
     """Compile the model and extract its parameters at one corner: (summer, core, params).
 
-    Runs the summer's block bench, then the core's at the summer's gate level and gain, each with
+    Runs the summer's block bench, then the core's at the summer's gate level and gain, then the
+    summer's circuit large-signal at the carriers of sqmodel.RECT_MHZ (rect_record), each with
     the corner's models and cells, and writes the .model card (sqdemod_model.inc)."""
     osdi = os.path.join(folder, "sqdemod.osdi")
     run(["openvaf", os.path.join(root, "model", "sqdemod.va"), "-o", osdi], folder,
@@ -158,12 +160,85 @@ def extract(root, folder, header, netlist, temp_c):
     deck = write_deck(core_text, os.path.join(folder, "blk_core.sp"), cells)
     core = sqmodel.read_record(ngspice(deck, folder), sqmodel.CORE_FIGURES)
 
-    params = sqmodel.model_parameters(summer, core, gate_ac, temp_c, gg)
+    # the followers' rectification: the summer's circuit run large-signal at two carriers
+    rect = rect_record(root, folder, cells)
+
+    params = sqmodel.model_parameters(summer, core, gate_ac, temp_c, gg, rect)
     with open(os.path.join(folder, "sqdemod_model.inc"), "w", encoding="utf-8") as handle:
         handle.write("* Parameters of model/sqdemod.va at this corner, written by "
                      "meas/modelbench.py from blk_summer.log and blk_core.log\n")
         handle.write(sqmodel.model_card(params))
     return summer, core, params
+
+
+# The followers' rectification (sqmodel.fit_rectification): bench blk_summer's circuit with its
+# control block replaced, V1 = V2 at sqmodel.RECT_AMPLITUDE in phase at each carrier of
+# sqmodel.RECT_MHZ. The bench's servo on the quad's source has no pole and oscillates in a
+# transient, so after the operating point it is held there (gain 0, vvsb at the servo's vs).
+SUMMER_SOURCE = re.compile(r"^(vv[12] a[12] c dc 0)(?: ac 1)?$", re.MULTILINE)
+SUMMER_SERVO = re.compile(r"^evs vs vsb vcm ocm \S+$", re.MULTILINE)
+SUMMER_SERVO_REF = re.compile(r"^vvsb vsb 0 \S+$", re.MULTILINE)
+CONTROL_LINE = re.compile(r"^\.control$", re.MULTILINE)
+RECT_CONTROL = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vs_op = v(vs)
+alter @evs[gain] = 0
+alter vvsb = $&vs_op
+tran {step:.10g} {tstop:.10g} 0 {step:.10g}
+wrdata {record} v(g1) v(g2) v(g3) v(g4) v(vs)
+.endc
+.end
+"""
+
+
+def summer_rect_deck(text, fc, record):
+    """Bench blk_summer's text as a large-signal run at carrier fc that writes `record`."""
+    if len(SUMMER_SOURCE.findall(text)) != 2 or len(SUMMER_SERVO.findall(text)) != 1 \
+            or len(SUMMER_SERVO_REF.findall(text)) != 1 or len(CONTROL_LINE.findall(text)) != 1:
+        raise BenchError("bench/blk_summer.sp must hold the lines 'vv1 a1 c dc 0 ac 1', "
+                         "'vv2 a2 c dc 0', 'evs vs vsb vcm ocm G', 'vvsb vsb 0 V' and one '.control'")
+    if not fc > 0:
+        raise BenchError(f"carrier {fc:g} Hz is not positive")
+    body = text[:CONTROL_LINE.search(text).start()]
+    body = SUMMER_SOURCE.sub(
+        lambda m: f"{m.group(1)} sin(0 {sqmodel.RECT_AMPLITUDE:g} {fc:.10g} 0 0 0)", body)
+    step = 1.0 / (fc * sqmodel.RECT_STEPS_PER_PERIOD)
+    tstop = (sqmodel.RECT_SETTLE_PERIODS + sqmodel.RECT_PERIODS) / fc
+    return body + RECT_CONTROL.format(step=step, tstop=tstop, record=record)
+
+
+def rect_record(root, folder, cells):
+    """The figures sqmodel.RECT_FIGURES of the summer's large-signal runs at this corner, also
+    written as blk_summer_rect.log (`name = value` lines, as a block bench prints them)."""
+    try:
+        with open(os.path.join(root, "bench", "blk_summer.sp"), encoding="utf-8") as handle:
+            text = handle.read()
+    except OSError as err:
+        raise BenchError(f"cannot read deck bench/blk_summer.sp: {err}") from err
+    lines = []
+    for f_mhz in sqmodel.RECT_MHZ:
+        fc, name = f_mhz * 1e6, f"blk_summer_rect_{fcurve_tag(f_mhz)}"
+        deck = write_deck(summer_rect_deck(text, fc, name + ".txt"),
+                          os.path.join(folder, name + ".sp"), cells)
+        ngspice(deck, folder)
+        path = os.path.join(folder, name + ".txt")
+        try:
+            data = sqmeas.read_wrdata(path)
+            t = sqmeas._scale(data, "time", path)
+            gates = [sqmeas._vector(data, f"v(g{k})", path) for k in range(1, 5)]
+        except sqmeas.MeasError as err:
+            raise BenchError(str(err)) from err
+        shift, amp = sqmodel.gate_shift(t, *gates, fc, sqmodel.RECT_SETTLE_PERIODS,
+                                        sqmodel.RECT_PERIODS)
+        lines += [f"shift_{f_mhz}mhz_v = {shift!r}", f"amp_{f_mhz}mhz_v = {amp!r}"]
+    log = os.path.join(folder, "blk_summer_rect.log")
+    with open(log, "w", encoding="utf-8") as handle:
+        handle.write("* the gates' shift and amplitude of the summer's large-signal runs "
+                     "(meas/modelbench.py)\n" + "".join(line + "\n" for line in lines))
+    return sqmodel.read_record(log, sqmodel.RECT_FIGURES)
 
 
 def cell_lines(header, netlist):
@@ -219,6 +294,7 @@ def model_bench(root, folder, header, netlist, temp_c, vdd):
         "fgz_mhz": params["fgz"] / 1e6,
         "fgp_mhz": params["fgp"] / 1e6,
         "gate_fit_err_pct": 100.0 * gate["worst_rel"],
+        "kr_ns2pv": params["kr"] * 1e18,
         "rout_kohm": core["rl_kohm"],
         "fo_mhz": core["fo_mhz"],
         "rin_kohm": summer["rin_kohm"],

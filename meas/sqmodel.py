@@ -19,7 +19,16 @@ parameters as a .model card. Its equations are those of model/sqdemod.va:
           kept as a figure to compare with the fitted law's;
           rout = the output resistance a side (rl_kohm), cint = 1/(2 pi fo rout) less the bench's
           1 pF (what stays is the core's and the cmfb's sense inputs' own);
-          vocm, vos and the feedthrough per input (ft1_v, ft2_v over the bench's gate drive gg).
+          vocm, vos and the feedthrough per input (ft1_v, ft2_v over the bench's gate drive gg);
+  rectification  kr = the gates' mean shift per mean square rate: a follower's Vgs is concave in
+          its current, which carries the gate's charging current Cg dg/dt, so a gate that carries
+          the signal sits higher on average by kr <(dg/dt)^2>, kr = (Vov_f/8) (Cg/Isink)^2 in
+          strong inversion. Fitted to the summer bench's circuit run large-signal (V1 = V2 =
+          100 mV in phase, g1 and g2 carry the signal, g3 and g4 rest) at the two carriers of
+          RECT_MHZ: kr = the rise of the shift (g1 + g2)/2 - (g3 + g4)/2 from the low carrier to
+          the high one over that of (2 pi f a)^2 / 2, a the fundamental of (g1 - g2)/2; the part
+          that does not grow with frequency (the followers' static curvature, which a DC run has
+          too) drops out of the difference.
 
 A record that is missing, garbled, has an error line, a figure missing, twice with two values or
 not a finite number raises ModelError: it never becomes a parameter.
@@ -45,6 +54,14 @@ ERROR_LINE = re.compile(r"^\s*Error\b", re.IGNORECASE)
 
 SUMMER_FIGURES = ("f01_v", "f02_v", "f03_v", "f04_v", "f0_v", "ain", "rin_kohm", "g1_v", "g2_v",
                   "gf", "fg_mhz", "vcm_v")
+# The rectification's large-signal runs (meas/modelbench.py): carriers (MHz), V1 = V2 at this
+# amplitude (V), periods to settle and to average, time steps a period.
+RECT_MHZ = (2, 20)
+RECT_AMPLITUDE = 0.1
+RECT_SETTLE_PERIODS = 10
+RECT_PERIODS = 10
+RECT_STEPS_PER_PERIOD = 200
+RECT_FIGURES = tuple(f"{kind}_{f}mhz_v" for f in RECT_MHZ for kind in ("shift", "amp"))
 CORE_FIGURES = ("vcm_v", "voc_v", "ud_v", "gain", "vos_mv", "ft1_v", "ft2_v", "k_ma", "iq_ua",
                 "rl_kohm", "fo_mhz") + tuple(f"iq_ua_{k:02d}" for k in range(SWEEP_POINTS))
 
@@ -253,6 +270,63 @@ def fit_gate_response(freq, h, iterations=200):
             "fgp": float(best[3]), "pole_held": pole_held, "worst_rel": worst}
 
 
+def gate_shift(t, g1, g2, g3, g4, fc, settle_periods, periods):
+    """(shift, amp) of a large-signal record of the four gates, V1 = V2 in phase at carrier fc,
+    over `periods` whole periods after `settle_periods`: shift = the mean of (g1 + g2)/2 less that
+    of (g3 + g4)/2 (the signal's gates against the resting ones), amp = the fundamental amplitude
+    of (g1 - g2)/2. The record is resampled linearly at RECT_STEPS_PER_PERIOD points a period and
+    must hold the window with steps of at most a fiftieth of a period; ModelError otherwise."""
+    t = np.asarray(t, dtype=float)
+    gates = [np.asarray(g, dtype=float) for g in (g1, g2, g3, g4)]
+    if not (fc > 0 and settle_periods >= 0 and periods >= 1):
+        raise ModelError(f"carrier {fc!r} Hz, {settle_periods!r} and {periods!r} periods")
+    if t.ndim != 1 or t.size < 2 or any(g.shape != t.shape for g in gates):
+        raise ModelError("a gate record needs a time axis and four gates of its length")
+    if not (np.all(np.isfinite(t)) and all(np.all(np.isfinite(g)) for g in gates)):
+        raise ModelError("a gate record holds a value that is not a finite number")
+    if np.any(np.diff(t) <= 0):
+        raise ModelError("the gate record's time does not rise")
+    period = 1.0 / fc
+    t0, t1 = settle_periods * period, (settle_periods + periods) * period
+    slack = 1e-6 * period
+    if t[0] > t0 + slack or t[-1] < t1 - slack:
+        raise ModelError(f"the gate record {t[0]:g} .. {t[-1]:g} s does not hold "
+                         f"{t0:g} .. {t1:g} s")
+    inside = (t >= t0 - slack) & (t <= t1 + slack)
+    if np.max(np.diff(t[inside])) > period / 50.0:
+        raise ModelError("the gate record's time step is longer than a fiftieth of a period")
+    grid = t0 + np.arange(periods * RECT_STEPS_PER_PERIOD) * (period / RECT_STEPS_PER_PERIOD)
+    g1, g2, g3, g4 = (np.interp(grid, t, g) for g in gates)
+    shift = float(np.mean((g1 + g2) / 2.0 - (g3 + g4) / 2.0))
+    amp = float(2.0 * abs(np.mean((g1 - g2) / 2.0 * np.exp(-2j * np.pi * fc * grid))))
+    return shift, amp
+
+
+def fit_rectification(rect):
+    """kr (s^2/V) from the figures RECT_FIGURES of the two large-signal runs: the rise of the
+    shift between the carriers of RECT_MHZ over that of the mean square rate (2 pi f amp)^2 / 2.
+    ModelError unless every figure is there, both amplitudes are positive, the rate rises and kr
+    comes out positive and finite (a follower's Vgs is concave in its current: the gates that
+    move sit higher)."""
+    missing = [n for n in RECT_FIGURES if n not in rect]
+    if missing:
+        raise ModelError(f"the rectification's figures lack {', '.join(missing)}")
+    low, high = RECT_MHZ
+    ms = {}
+    for f in RECT_MHZ:
+        amp = rect[f"amp_{f}mhz_v"]
+        if not amp > 0:
+            raise ModelError(f"the gates' amplitude at {f} MHz is {amp}, not positive")
+        ms[f] = (2.0 * math.pi * f * 1e6 * amp) ** 2 / 2.0
+    if not ms[high] > ms[low]:
+        raise ModelError("the gates' rate does not rise from the low carrier to the high one")
+    kr = (rect[f"shift_{high}mhz_v"] - rect[f"shift_{low}mhz_v"]) / (ms[high] - ms[low])
+    if not (math.isfinite(kr) and kr > 0):
+        raise ModelError(f"the rectification kr = {kr:g} s^2/V is not positive: the gates that "
+                         f"carry the signal do not sit higher as the carrier rises")
+    return kr
+
+
 def core_sweep(core):
     """u (V) and the current of one device (A) of bench blk_core's gate sweep."""
     d = core["ud_v"]
@@ -263,11 +337,12 @@ def core_sweep(core):
     return u, current
 
 
-def model_parameters(summer, core, gate_ac, temp_c, gg):
+def model_parameters(summer, core, gate_ac, temp_c, gg, rect):
     """The model's parameters (dict, SI units) from the records at one corner.
 
     gate_ac: (freq, h) of blk_summer_ac.txt; gg: the gate drive the core bench was run with (the
-    summer's g1_v at this corner)."""
+    summer's g1_v at this corner); rect: the figures RECT_FIGURES of the summer's large-signal
+    runs."""
     vt = thermal_voltage(temp_c)
     gate = fit_gate_response(*gate_ac)
     u, current = core_sweep(core)
@@ -293,6 +368,7 @@ def model_parameters(summer, core, gate_ac, temp_c, gg):
         "vocm": core["voc_v"],
         "vos": core["vos_mv"] * 1e-3,
         "ft1": core["ft1_v"] / gg, "ft2": core["ft2_v"] / gg,
+        "kr": fit_rectification(rect),
     }
 
 
@@ -310,14 +386,16 @@ def model_card(params, name="sqm"):
 def write_case(run_folder, out_folder, made):
     """Copy the block-bench records of one model-bench run into a test case folder.
 
-    summer.txt and core.txt keep the figure lines of blk_summer.log and blk_core.log (each read
-    and checked first), gate_ac.txt is blk_summer_ac.txt unchanged; README.md says where they
-    came from (`made`) and which netlists the run simulated (run_netlists)."""
+    summer.txt, core.txt and rect.txt keep the figure lines of blk_summer.log, blk_core.log and
+    blk_summer_rect.log (each read and checked first), gate_ac.txt is blk_summer_ac.txt
+    unchanged; README.md says where they came from (`made`) and which netlists the run simulated
+    (run_netlists)."""
     import os
     import shutil
     os.makedirs(out_folder, exist_ok=True)
     for log, out, names in (("blk_summer.log", "summer.txt", SUMMER_FIGURES),
-                            ("blk_core.log", "core.txt", CORE_FIGURES)):
+                            ("blk_core.log", "core.txt", CORE_FIGURES),
+                            ("blk_summer_rect.log", "rect.txt", RECT_FIGURES)):
         figures = read_record(os.path.join(run_folder, log), names)
         with open(os.path.join(out_folder, out), "w", encoding="utf-8") as handle:
             handle.write(f"* generated by `make model-case` (meas/sqmodel.py) from {log}: {made}\n")
@@ -329,8 +407,9 @@ def write_case(run_folder, out_folder, made):
         handle.write(
             "# Block-bench records of the typical corner (test case of the model's tests)\n\n"
             "Generated by `make model-case` (meas/sqmodel.py): the figures that bench blk_summer and "
-            "bench blk_core printed (summer.txt, core.txt) and the summer's gate response "
-            "(gate_ac.txt, ngspice wrdata), from the model bench run at tt "
+            "bench blk_core printed (summer.txt, core.txt), the summer's gate response "
+            "(gate_ac.txt, ngspice wrdata) and the gates' shift and amplitude of the summer's "
+            "large-signal runs (rect.txt, meas/modelbench.py), from the model bench run at tt "
             f"(transistors: {run_netlists(run_folder)}); {made}.\n")
 
 

@@ -29,6 +29,8 @@ module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn, pd);
     parameter real fgz   = 148e6   from (0:inf);      // gate response: zero, Hz
     parameter real fgp   = 660e6   from (0:inf);      // gate response: real pole, Hz (the drawn
                                                       // resistors' distributed RC and wiring)
+    parameter real kr    = 32.2e-18 from [0:inf);     // followers' rectification: a gate's shift
+                                                      // per (its rate)^2, s^2/V
     // core
     parameter real f0    = 0.2412;                    // gate level the core was fitted at, V
     parameter real kp    = 0.710e-3 from (0:inf);     // square-law coefficient, A/V^2
@@ -54,6 +56,7 @@ module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn, pd);
     parameter real vpdw  = 0.06    from (0:inf);
 
     real w0, wp, rz, nvt2, itot0, gm0, y1, y2, y3, y4, g1, g2, g3, g4;
+    real t1, t2, t3, t4, r1, r2, r3, r4;
     real x1, x2, x3, x4, i1, i2, i3, i4, w1, w2, vst;
     real upd, spd;
 
@@ -90,27 +93,37 @@ module sqdemod_va(vdd, vss, in1p, in1n, in2p, in2n, outp, outn, pd);
         I(in2p, s4) <+ V(in2p, s4) / rin;
 
         // followers: a' = w0*b, b' = w0*(target - a - b/q), y = a + (w0/wz)*b (1 S branches)
+        t1 = f01 + gf * (V(s1, vss) - vcmi0);
+        t2 = f02 + gf * (V(s2, vss) - vcmi0);
+        t3 = f03 + gf * (V(s3, vss) - vcmi0);
+        t4 = f04 + gf * (V(s4, vss) - vcmi0);
         I(a1, vss) <+ ddt(V(a1, vss)) / w0 - V(b1, vss);
-        I(b1, vss) <+ ddt(V(b1, vss)) / w0 - (f01 + gf * (V(s1, vss) - vcmi0) - V(a1, vss) - V(b1, vss) / qg);
+        I(b1, vss) <+ ddt(V(b1, vss)) / w0 - (t1 - V(a1, vss) - V(b1, vss) / qg);
         I(a2, vss) <+ ddt(V(a2, vss)) / w0 - V(b2, vss);
-        I(b2, vss) <+ ddt(V(b2, vss)) / w0 - (f02 + gf * (V(s2, vss) - vcmi0) - V(a2, vss) - V(b2, vss) / qg);
+        I(b2, vss) <+ ddt(V(b2, vss)) / w0 - (t2 - V(a2, vss) - V(b2, vss) / qg);
         I(a3, vss) <+ ddt(V(a3, vss)) / w0 - V(b3, vss);
-        I(b3, vss) <+ ddt(V(b3, vss)) / w0 - (f03 + gf * (V(s3, vss) - vcmi0) - V(a3, vss) - V(b3, vss) / qg);
+        I(b3, vss) <+ ddt(V(b3, vss)) / w0 - (t3 - V(a3, vss) - V(b3, vss) / qg);
         I(a4, vss) <+ ddt(V(a4, vss)) / w0 - V(b4, vss);
-        I(b4, vss) <+ ddt(V(b4, vss)) / w0 - (f04 + gf * (V(s4, vss) - vcmi0) - V(a4, vss) - V(b4, vss) / qg);
+        I(b4, vss) <+ ddt(V(b4, vss)) / w0 - (t4 - V(a4, vss) - V(b4, vss) / qg);
         y1 = V(a1, vss) + rz * V(b1, vss);
         y2 = V(a2, vss) + rz * V(b2, vss);
         y3 = V(a3, vss) + rz * V(b3, vss);
         y4 = V(a4, vss) + rz * V(b4, vss);
+        // each gate's rate, y' = w0*(b + rz*(target - a - b/q)), V/s (the real pole left out)
+        r1 = w0 * (V(b1, vss) + rz * (t1 - V(a1, vss) - V(b1, vss) / qg));
+        r2 = w0 * (V(b2, vss) + rz * (t2 - V(a2, vss) - V(b2, vss) / qg));
+        r3 = w0 * (V(b3, vss) + rz * (t3 - V(a3, vss) - V(b3, vss) / qg));
+        r4 = w0 * (V(b4, vss) + rz * (t4 - V(a4, vss) - V(b4, vss) / qg));
         // the real pole: p' = wp*(y - p), the gate g = p (1 S branches)
         I(p1, vss) <+ ddt(V(p1, vss)) / wp - (y1 - V(p1, vss));
         I(p2, vss) <+ ddt(V(p2, vss)) / wp - (y2 - V(p2, vss));
         I(p3, vss) <+ ddt(V(p3, vss)) / wp - (y3 - V(p3, vss));
         I(p4, vss) <+ ddt(V(p4, vss)) / wp - (y4 - V(p4, vss));
-        g1 = V(p1, vss);
-        g2 = V(p2, vss);
-        g3 = V(p3, vss);
-        g4 = V(p4, vss);
+        // the followers' rectification: each gate higher by kr*(its rate)^2
+        g1 = V(p1, vss) + kr * r1 * r1;
+        g2 = V(p2, vss) + kr * r2 * r2;
+        g3 = V(p3, vss) + kr * r3 * r3;
+        g4 = V(p4, vss) + kr * r4 * r4;
 
         // core: a device's overdrive falls as its gate rises (PMOS) and rises with the source
         x1 = vov0 - (g1 - f0) + V(dvs, vss);

@@ -34,6 +34,10 @@ def case_records():
     return summer, core, gate
 
 
+def case_rect():
+    return sqmodel.read_record(os.path.join(CASE, "rect.txt"), sqmodel.RECT_FIGURES)
+
+
 class Curvature(unittest.TestCase):
     def test_quadratic_plus_cubic(self):
         # I(u) = a + b u + K/2 u^2 + c u^3 with K = 1.0e-3 A/V^2 (a quad device's size at tt);
@@ -54,6 +58,98 @@ class Curvature(unittest.TestCase):
     def test_step_must_be_positive(self):
         with self.assertRaises(ModelError):
             sqmodel.curvature(1.0, 0.5, 0.2, 0.0)
+
+
+def gate_records(fc, shift, amp, rest=0.24, t_end_periods=20, steps=200, static=0.0):
+    """Four gates at carrier fc: g1, g2 = rest + static + shift +- amp sin, g3, g4 = rest + static,
+    plus a second harmonic on all four (it must not read as a shift or an amplitude)."""
+    t = np.arange(t_end_periods * steps + 1) / (fc * steps)
+    w = 2 * np.pi * fc * t
+    h2 = 0.004 * np.cos(2 * w)
+    g1 = rest + static + shift + amp * np.sin(w) + h2
+    g2 = rest + static + shift - amp * np.sin(w) + h2
+    g3 = rest + static + h2
+    return t, g1, g2, g3, g3.copy()
+
+
+class Rectification(unittest.TestCase):
+    def test_known_shift_and_amplitude(self):
+        # shift 2.6 mV, amplitude 99 mV (the summer at 20 MHz, tt): both back within 0.1 %
+        fc = 20e6
+        t, *g = gate_records(fc, 2.6e-3, 0.099)
+        shift, amp = sqmodel.gate_shift(t, *g, fc, 10, 10)
+        self.assertAlmostEqual(shift / 2.6e-3, 1.0, delta=1e-3)
+        self.assertAlmostEqual(amp / 0.099, 1.0, delta=1e-3)
+        # the gates swapped: the shift comes back negative
+        shift, _ = sqmodel.gate_shift(t, g[2], g[3], g[0], g[1], fc, 10, 10)
+        self.assertAlmostEqual(shift / -2.6e-3, 1.0, delta=1e-3)
+
+    def test_known_kr(self):
+        # kr = 32 ns^2/V and a static shift of 0.1 mV at both carriers: kr back within 0.5 %
+        kr, static, rect = 32e-18, 0.1e-3, {}
+        for f_mhz, amp in zip(sqmodel.RECT_MHZ, (0.0927, 0.0992)):
+            fc = f_mhz * 1e6
+            shift = static + kr * (2 * np.pi * fc * amp) ** 2 / 2
+            t, *g = gate_records(fc, shift, amp)
+            rect[f"shift_{f_mhz}mhz_v"], rect[f"amp_{f_mhz}mhz_v"] = sqmodel.gate_shift(
+                t, *g, fc, sqmodel.RECT_SETTLE_PERIODS, sqmodel.RECT_PERIODS)
+        got = sqmodel.fit_rectification(rect)
+        self.assertAlmostEqual(got / kr, 1.0, delta=5e-3)
+
+    def test_case_kr(self):
+        # the typical corner: the shift grows 0.12 -> 2.6 mV from 2 to 20 MHz, kr 30 .. 35 ns^2/V
+        self.assertTrue(30e-18 < sqmodel.fit_rectification(case_rect()) < 35e-18)
+
+    def test_falling_shift_fails(self):
+        rect = dict(case_rect())
+        rect["shift_20mhz_v"], rect["shift_2mhz_v"] = rect["shift_2mhz_v"], rect["shift_20mhz_v"]
+        with self.assertRaises(ModelError):
+            sqmodel.fit_rectification(rect)
+
+    def test_zero_amplitude_fails(self):
+        rect = dict(case_rect())
+        rect["amp_20mhz_v"] = 0.0
+        with self.assertRaises(ModelError):
+            sqmodel.fit_rectification(rect)
+
+    def test_missing_figure_fails(self):
+        rect = dict(case_rect())
+        del rect["shift_2mhz_v"]
+        with self.assertRaises(ModelError):
+            sqmodel.fit_rectification(rect)
+
+    def test_short_or_garbled_record_fails(self):
+        fc = 20e6
+        t, *g = gate_records(fc, 2.6e-3, 0.099, t_end_periods=15)
+        with self.assertRaises(ModelError):
+            sqmodel.gate_shift(t, *g, fc, 10, 10)
+        t, *g = gate_records(fc, 2.6e-3, 0.099)
+        g[1] = g[1].copy()
+        g[1][300] = np.nan
+        with self.assertRaises(ModelError):
+            sqmodel.gate_shift(t, *g, fc, 10, 10)
+        with self.assertRaises(ModelError):
+            sqmodel.gate_shift(t[::-1], *g, fc, 10, 10)
+        with self.assertRaises(ModelError):
+            sqmodel.gate_shift(t[:-1], *g, fc, 10, 10)
+        t, *g = gate_records(fc, 2.6e-3, 0.099, steps=20)
+        with self.assertRaises(ModelError):
+            sqmodel.gate_shift(t, *g, fc, 10, 10)
+
+    def test_rect_deck(self):
+        with open(os.path.join(ROOT, "bench", "blk_summer.sp"), encoding="utf-8") as handle:
+            text = handle.read()
+        deck = modelbench.summer_rect_deck(text, 20e6, "r.txt")
+        self.assertEqual(deck.count("sin(0 0.1 20000000 0 0 0)"), 2)
+        self.assertEqual(deck.count(".control"), 1)
+        self.assertIn("tran 2.5e-10 1e-06 0 2.5e-10", deck)
+        self.assertIn("alter @evs[gain] = 0", deck)
+        self.assertNotIn("ac dec", deck)
+        for garbled in (text.replace("vv2 a2 c dc 0", "vv2 a2 c dc 0.1"),
+                        text.replace("evs vs vsb", "evs vs2 vsb"),
+                        text.replace(".control", ".control\n.endc\n.control")):
+            with self.assertRaises(modelbench.BenchError):
+                modelbench.summer_rect_deck(garbled, 20e6, "r.txt")
 
 
 class LawFit(unittest.TestCase):
@@ -195,7 +291,7 @@ class GateFit(unittest.TestCase):
 
     def test_card_carries_the_pole(self):
         summer, core, gate = case_records()
-        params = sqmodel.model_parameters(summer, core, gate, 27.0, summer["g1_v"])
+        params = sqmodel.model_parameters(summer, core, gate, 27.0, summer["g1_v"], case_rect())
         self.assertIn(" fgp=", sqmodel.model_card(params))
         self.assertGreater(params["fgp"], 0)
 
@@ -264,7 +360,7 @@ class ModelDcGain(unittest.TestCase):
 
     def test_within_two_percent_of_core_bench(self):
         summer, core, gate = case_records()
-        params = sqmodel.model_parameters(summer, core, gate, 27.0, summer["g1_v"])
+        params = sqmodel.model_parameters(summer, core, gate, 27.0, summer["g1_v"], case_rect())
         tmp = tempfile.mkdtemp()
         try:
             osdi = os.path.join(tmp, "sqdemod.osdi")
@@ -284,6 +380,41 @@ class ModelDcGain(unittest.TestCase):
         self.assertTrue(math.isfinite(model))
         self.assertAlmostEqual(model / core["gain"], 1.0, delta=0.02)
 
+
+
+class ModelRectification(unittest.TestCase):
+    """The compiled model at 20 MHz, typical corner's card, with the fitted kr and with kr = 0."""
+
+    def gain(self, kr, fc=20e6, periods=20):
+        summer, core, gate = case_records()
+        params = sqmodel.model_parameters(summer, core, gate, 27.0, summer["g1_v"], case_rect())
+        params["kr"] = kr
+        tmp = tempfile.mkdtemp()
+        try:
+            osdi = os.path.join(tmp, "sqdemod.osdi")
+            subprocess.run(["openvaf", os.path.join(ROOT, "model", "sqdemod.va"), "-o", osdi],
+                           check=True, capture_output=True)
+            with open(os.path.join(tmp, ".spiceinit"), "w", encoding="utf-8") as handle:
+                handle.write(modelbench.SPICEINIT.format(root=ROOT, osdi=osdi))
+            with open(os.path.join(tmp, "sqdemod_model.inc"), "w", encoding="utf-8") as handle:
+                handle.write(sqmodel.model_card(params))
+            with open(os.path.join(ROOT, "model", "demod.sp"), encoding="utf-8") as handle:
+                text, record = modelbench.retime(handle.read(), fc, periods, "t")
+            deck = modelbench.write_deck(text, os.path.join(tmp, "model_demod_t.sp"),
+                                         [".temp 27", ".param vdd=1.2"])
+            modelbench.ngspice(deck, tmp)
+            got = modelbench.demod_gain_at(os.path.join(tmp, record), fc,
+                                           modelbench.fcurve_settle_periods(fc))
+        finally:
+            shutil.rmtree(tmp)
+        return got["gain"]
+
+    def test_lowers_the_20mhz_gain(self):
+        # the gates' shift, ~2.5 mV, costs the quad its overdrive: 17 % of the gain at tt; half
+        # kr (8 %) or twice (33 %) fall outside 12 .. 22 %, the wrong sign raises the gain
+        kr = sqmodel.fit_rectification(case_rect())
+        ratio = self.gain(kr) / self.gain(0.0)
+        self.assertTrue(0.78 < ratio < 0.88, ratio)
 
 if __name__ == "__main__":
     unittest.main()

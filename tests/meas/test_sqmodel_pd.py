@@ -28,7 +28,7 @@ import modelbench  # noqa: E402
 import sqmeas  # noqa: E402
 import sqmodel  # noqa: E402
 from sqmodel import ModelError  # noqa: E402
-from test_sqmodel import case_records  # noqa: E402
+from test_sqmodel import case_records, case_rect  # noqa: E402
 
 IDD_PD = 80e-9
 TAU_WAKE = 3.0e-6
@@ -70,7 +70,7 @@ class PowerDown(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         summer, core, gate = case_records()
-        params = sqmodel.model_parameters(summer, core, gate, 27.0, summer["g1_v"])
+        params = sqmodel.model_parameters(summer, core, gate, 27.0, summer["g1_v"], case_rect())
         params.update(idd_pd=IDD_PD, tau_wake=TAU_WAKE)
         cls.tmp = tempfile.mkdtemp()
         osdi = os.path.join(cls.tmp, "sqdemod.osdi")
