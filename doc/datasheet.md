@@ -247,7 +247,9 @@ the eight input resistors to the summing nodes; per gate a follower of gain gf a
 gate response with a zero and a real pole (the followers are fed from the resistors, so their
 output impedance rises with frequency and the gate response peaks; the pole, fgp 518 .. 851 MHz
 over the five corners, is the drawn summing resistors' middle-node capacitance and wiring: design
-notes, model: the drawn summer's gate response); each
+notes, model: the drawn summer's gate response); the followers' rectification, each gate higher
+by kr (dg/dt)^2 (a follower's Vgs is concave in its current, which carries the gate's charging
+current; kr = (Vov_f/8)(Cg/Isink)^2 in strong inversion; zero at DC); each
 quad device's current kp/2 xe^2 (1 + theta xe) with a smooth moderate-inversion tail; the CM loop
 as a first-order move of the quad's source that returns the quad's total current to its rest
 value; the loads as the output resistance at the operating point, with the output capacitance;
@@ -265,34 +267,48 @@ pin to 1e-12 V (DC surface, 10 MHz demodulation, AC, tt card of the model's test
 
 Its parameters come from two block benches that the model bench (meas/modelbench.py, bench model
 of signoff/sqdemod.toml) runs at each corner with that corner's models: bench blk_summer (the
-summer loaded by the real core) gives rin, gf, the gates' rest levels and the gate response;
-bench blk_core (the core driven as the summer drives it, loaded by 1 pF and the real cmfb) gives
-the device law, fitted to a 17-point gate sweep, the curvature K, the output resistance and pole
+summer loaded by the real core) gives rin, gf, the gates' rest levels and the gate response, and
+its circuit run large-signal at 2 and 20 MHz (V1 = V2 = 100 mV in phase) gives kr, the rise of
+the gates' mean shift over that of their mean square rate between the two carriers (design notes,
+model: the followers' rectification); bench blk_core (the core driven as the summer drives it,
+loaded by 1 pF and the real cmfb) gives the device law, fitted to a 17-point gate sweep, the curvature K, the output resistance and pole
 and the offsets. At tt (bench model, all four blocks extracted): K = 1.040 mA/V^2 (curvature), kp =
 0.710 mA/V^2, vov0 = 0.211 V, theta = 0.70 /V, slope factor 1.59; gate response fgn 39.7 MHz, qg
-0.905, fgz 148 MHz, fgp 660 MHz (fitted within 0.17 %); the card of each corner is listed in doc/records/dc_surface.md.
+0.905, fgz 148 MHz, fgp 660 MHz (fitted within 0.17 %); kr 32.2 ns^2/V (22.7 at ff_cold .. 56.6
+at ss_cold). The card of each corner is listed in doc/records/dc_surface.md (made before kr; a
+DC run has no rectification, so its figures stand).
 
-Accuracy (**model** against **extracted**; over the 60 crossings, on the schematic, the 10 MHz gain
-error is 1.58 .. 8.35 %, worst at fs, 1.32 V, 70 C, low R, doc/crossings.md):
+Accuracy (**model** against **extracted**; bench model and bench iq_model run at each corner on
+the tree at 4739a6e, `signoff sim signoff/sqdemod.toml model --corner C -j 1` and `signoff sim
+signoff/sqdemod_iq.toml iq_model --corner C -j 1`; the DC surface and bandwidth rows are of the
+model before kr, which changes neither: at ss_cold its DC surface and AC response with kr and
+with kr = 0 agree within 1.1e-10 V. Over the 60 crossings, on the schematic and before kr, the
+10 MHz gain error was 1.58 .. 8.35 %, worst at fs, 1.32 V, 70 C, low R, doc/crossings.md; not
+run again):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | source |
 |---|---|---|---|---|---|---|
-| 10 MHz demodulated gain, model (1/V) | 3.618 | 3.805 | 4.305 | 3.272 | 4.021 | bench model |
+| followers' rectification kr (ns^2/V) | 32.25 | 40.76 | 56.59 | 22.66 | 47.45 | bench model |
+| 10 MHz demodulated gain, model (1/V) | 3.467 | 3.603 | 4.056 | 3.169 | 3.805 | bench model |
 | the same, transistors (1/V) | 3.445 | 3.566 | 4.005 | 3.159 | 3.801 | bench model |
-| model against transistors (%) (row, <= 10) | 5.02 | 6.69 | 7.50 | 3.57 | 5.78 | bench model |
+| model against transistors (%) (row, <= 10) | 0.62 | 1.03 | 1.27 | 0.30 | 0.09 | bench model |
+| I and Q, two instances against the I/Q top level (%) (row, <= 10) | 0.37 | 0.73 | 0.93 | 0.10 | 0.18 | bench iq_model |
 | four-point DC gain, model against the core bench (%) | 0.09 | 0.19 | 0.54 | 0.17 | 0.15 | bench model |
 | DC surface, largest difference at the 121 shared points (% of FS) | 0.20 | 0.21 | 0.10 | 0.43 | 1.20 | doc/records/dc_surface.md |
 | -3 dB bandwidth, model against transistors (%) | +11.0 | +10.6 | +10.9 | +11.6 | +10.0 | bench model_ac (`make datasheet`) |
 
-The model reads the 10 MHz gain 3.6 .. 7.5 % high and the small-signal bandwidth 10 .. 12 % high.
-Against carrier frequency it holds 10 % up to 10 MHz and reads 8 .. 39 % high at 15 and 20 MHz:
-it lacks the followers' rectification (section Curves).
+The model reads the 10 MHz gain 0.1 .. 1.3 % high (3.6 .. 7.5 % without kr) and the small-signal
+bandwidth 10 .. 12 % high. Against carrier frequency it holds 7.4 % from 1 to 20 MHz at the five
+corners, worst at ss_cold, 20 MHz (section Curves).
 Two interactions between blocks that neither block bench holds account for the bandwidth (design
 notes, model bandwidth): the gates that V2 turns on are slower than the others, and the output
 node is ~4 % slower in place than with ideal gate sources. The model holds no headroom limit: it
 does not show the loss of gain towards the ends of the input common-mode range, and its gain does
 not depend on the input common mode. Its output common mode is static at vcm except for the
 quad's second-harmonic current; its supply current is a constant (233 uA).
+
+The plot below is of the model before kr (`make datasheet`, not run again; its caption names
+its tree): there the model reads 3.6 .. 7.5 % high, as the table's figures before kr.
 
 ![Model against transistors](img/model_vs_transistors.png)
 
@@ -329,9 +345,9 @@ The main job: the whole circuit demodulating a 10 MHz carrier, V1 = V2 = 100 mV 
 Demodulated gain against carrier frequency, 1 to 20 MHz, V1 = V2 = 100 mV in phase, 1 pF a side,
 at the five corners: transistors (bench demod's deck, every block **extracted**) solid, the
 **model** (parameters of the same corner) dashed, and |H(f)|^2 of the summer bench's gate response
-times the transistors' four-point DC gain dotted (`make fcurve`: bench fcurve of
-bench/crossings.toml at each corner; table in doc/records/carrier_frequency.md). The transistors'
-gain rises 0.2 .. 1.0 % from 1 MHz to its top at 5 or 10 MHz (1.8 .. 2.0 % over the DC gain at
+times the transistors' four-point DC gain dotted (`make fcurve` on the tree at 4739a6e: bench
+fcurve of bench/crossings.toml at each corner; table in doc/records/carrier_frequency.md). The
+transistors' gain rises 0.2 .. 1.0 % from 1 MHz to its top at 5 or 10 MHz (1.8 .. 2.0 % over the DC gain at
 10 MHz) and then falls: at 20 MHz against 1 MHz -4.7 % at tt, -1.0 % at ff_cold, -10.1 % at ss_hot,
 -11.6 % at ff_cold_rhigh and -16.0 % at ss_cold (4.03 to 3.39 /V); the lowest figure at 20 MHz
 is ff_cold's 3.10 /V. Two effects set that shape. The gates' linear response peaks (|H|^2 is
@@ -343,12 +359,15 @@ average by a shift that grows as f^2 (at tt 0.1, 0.65 and 2.7 mV at 1, 10 and 20
 does not set the curve). |H|^2 is therefore only the gates' linear part: at 20 MHz the transistors
 sit 13 .. 26 % under it. At 1 MHz the gain is 0.8 .. 2.5 % over the DC gain, where |H|^2 is
 under 1.001: the four-point DC gain reads the grid's corners, the demodulated gain averages the law over
-the whole sine. The model has the linear gate response only, so it follows |H|^2: within 0.8 % of
-the transistors up to 2 MHz, 1.1 .. 2.1 % at 5 MHz, 3.6 .. 7.5 % at 10 MHz, and 8 .. 19 % at
-15 MHz and 16 .. 39 % at 20 MHz, high. Above 10 MHz read the transistors' curve. At 10 MHz
-both decks are the model bench's: at tt the run gives the model bench's 3.4454 (transistors) and
-3.6183 /V (model) of this tree (`signoff sim signoff/sqdemod.toml model --corner tt`), and the
-four-point DC gain of bench/dc4.sp is the dc bench's (3.37829 /V at tt, both).
+the whole sine. The model has both effects, the linear gate response and each gate's shift
+kr (dg/dt)^2 with kr from the summer's large-signal runs at that corner: within 0.7 % of the
+transistors up to 5 MHz, 0.1 .. 1.3 % high at 10 MHz, 0.7 .. 3.2 % at 15 MHz and 1.7 .. 7.4 % at
+20 MHz, high, most at ss_cold, where the followers are weakest (without kr it read 3.6 .. 7.5 %
+high at 10 MHz and 16 .. 39 % at 20 MHz; design notes, model: the followers' rectification). At
+10 MHz both decks are the model bench's: at tt the run gives the model bench's 3.4454
+(transistors) and 3.4667 /V (model) of this tree (`signoff sim signoff/sqdemod.toml model
+--corner tt`), and the four-point DC gain of bench/dc4.sp is the dc bench's (3.37829 /V at tt,
+both).
 
 ![Demodulated gain against carrier frequency](img/carrier_frequency.png)
 

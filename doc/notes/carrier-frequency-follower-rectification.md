@@ -30,3 +30,6 @@ datasheet names the transistors' curve, not the model's. Not tried: a rectificat
 model (a mean shift of each gate that goes as the square of its rate of change, fitted from the
 summer bench run at two carrier frequencies), and followers with more current against the
 supply-current row.
+
+**Since:** the model has the rectification term (design notes, model: the followers'
+rectification): within 7.4 % of the transistors from 1 to 20 MHz at the five corners.

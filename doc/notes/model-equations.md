@@ -17,6 +17,11 @@ It reads as the circuit's equations, block by block:
           capacitance to the substrate at the middle, and the drawn wiring add the real pole wp
           (fitted on the summer bench loaded by the quad, from 100 kHz to 150 MHz; a record that
           needs no pole holds wp at 100 times the band's top, 15 GHz, meas/sqmodel.py);
+          each follower rectifies: its Vgs is concave in its current Isink + Cg dg/dt, so each
+          gate is gk = pk + kr*(dyk/dt)^2, pk the response's output, dyk/dt its rate before the
+          real pole (from the states a, b), kr = (Vov_f/8)*(Cg/Isink)^2 in strong inversion,
+          fitted on the summer's circuit run large-signal at 2 and 20 MHz (design notes, model:
+          the followers' rectification); zero at DC;
   core    each quad device carries I = kp/2*xe^2*(1 + theta*xe), xe the overdrive
           x = vov0 - (gk - f0) + dvs through a smooth moderate-inversion tail
           xe = 2*n*Vt*ln(1 + exp(x/(2*n*Vt))); M1, M2 (gates g1, g2) feed outp, M3, M4 feed outn;
