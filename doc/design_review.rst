@@ -484,7 +484,7 @@ five locked corners).
        extracted I/Q macro belongs to the drawn macro (step 5).
      - Row quadrature of the I/Q run; the design note's runs. The I/Q macro (layout/sqdemod_iq.tcl)
        draws the twins and mirrors the channels; the quadrature bench on the whole extracted I/Q
-       macro reads 0.131 .. 0.195 % at the five corners (doc/extracted_iq.md, ``make
+       macro reads 0.132 .. 0.196 % at the five corners (doc/extracted_iq.md, ``make
        quad-macro-iq``), and the top level carries its extracted wire loads.
    * - Q4
      - The datasheet's cause of the carrier-frequency curve's shape ("the square of a 43 MHz

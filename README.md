@@ -172,7 +172,7 @@ about the shared bias, the sensor's runs to the two summers of equal length and 
 twins in two mirrored arrays; `signoff run signoff/macro_iq.toml` signs it off (DRC zero, LVS
 matched, its LEF abstract, each channel's DC gain on the extracted macro: 2.94 .. 3.78 /V, I and Q
 equal). The top level carries the macro's extracted wire loads (`make wireload`). On the whole
-extracted macro the quadrature figure reads 0.131 .. 0.195 % at the five corners
+extracted macro the quadrature figure reads 0.132 .. 0.196 % at the five corners
 (doc/extracted_iq.md, `make quad-macro-iq`).
 
 Figures from `signoff run signoff/sqdemod_iq.toml` (the run that CI makes; every leaf

@@ -498,7 +498,7 @@ of both summers, a carrier pin those of one, and each resistor reflects part of 
 load back to its input. Two twins of the summing resistor on each carrier pin (both ends on the
 pin, body on vss) bring the figure from 1.10 % to 0.25 % at ss_cold and from 0.87 % to 0.28 % at
 ff_cold (design notes, I/Q: the carrier pins' lag; `signoff sim ... iq_quad`, extracted leaves).
-On the whole drawn I/Q macro, extracted (C only), the figure reads 0.131 .. 0.195 % over the five
+On the whole drawn I/Q macro, extracted (C only), the figure reads 0.132 .. 0.196 % over the five
 corners (0.155 % at tt, worst ff_cold_rhigh; doc/extracted_iq.md, `make quad-macro-iq`, a record).
 
 **Offsets and the gain ratio** (doc/mismatch_iq.md, `make mismatch-iq`: iq_dc4 at tt over 200

@@ -8,7 +8,8 @@ one that sees the wiring's phase.
 
 ## Quadrature, 10 MHz (bench macro_iq_quad)
 
-Command (`make quad-macro-iq`), on the tree at 46983cf with this record's bench files:
+Command (`make quad-macro-iq`), on the tree at eb05908 (the twins' rings strapped to vss; the
+first run, at 46983cf before the straps, read the same to 0.001 points):
 
     signoff sim bench/macro_iq_quad.toml macro_iq_quad --corner tt,ss_hot,ss_cold,ff_cold,ff_cold_rhigh -j 3 --out build/iqrec/macro_quad
 
@@ -18,8 +19,8 @@ quad (Q's half difference with V3 at +-90 deg against I's mean, and the reverse;
 
 | figure | limit (row quadrature) | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh |
 |---|---|---|---|---|---|---|
-| quadrature, extracted macro (%) | <= 1.7 | 0.155 | 0.131 | 0.140 | 0.173 | 0.195 |
-| Q in I / I in Q (%) | | 0.1545 / 0.1545 | 0.1309 / 0.1308 | 0.1397 / 0.1397 | 0.1728 / 0.1727 | 0.1953 / 0.1952 |
+| quadrature, extracted macro (%) | <= 1.7 | 0.156 | 0.132 | 0.141 | 0.174 | 0.196 |
+| Q in I / I in Q (%) | | 0.1562 / 0.1561 | 0.1317 / 0.1316 | 0.1405 / 0.1405 | 0.1736 / 0.1735 | 0.1961 / 0.1961 |
 | demodulated gain, I = Q (1/V) | | 3.311 | 3.459 | 3.893 | 3.005 | 3.675 |
 | quadrature, leaves extracted, lumped wire loads (%) | <= 1.7 | 0.257 | | | | |
 
