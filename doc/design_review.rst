@@ -339,7 +339,7 @@ Found while building
        its phase margin stays >= 70 deg at the five corners. Off signoff/pending. Its cost on the
        schematic crossings: the worst nonlinearity 3.18 -> 3.22 % (sf, 1.14 V, 0 C, high R), 0.02
        points over the plan's 3.2 % aim (signoff/pending, nonlinearity_aim), the model's worst
-       10 MHz error 8.35 -> 9.49 %.
+       10 MHz error 8.35 -> 9.49 % (5.87 % since the model holds the followers' rectification).
      - cmfb_stb at the 60 crossings, every block extracted (doc/crossings_blocks.md, ``make
        crossings-blocks``): 32.14 dB at worst (fs, 1.14 V, 70 C, high R); ``signoff run
        signoff/cmfb.toml``: DRC zero, LVS matched, phase margin 70.78 .. 80.21 deg.

@@ -95,10 +95,12 @@ layout) in signoff/summer.toml, both against LVS.
 The Verilog-A model (`model/sqdemod.va`, compiled with OpenVAF) reads as the circuit's equations;
 the model bench (bench `model`, meas/modelbench.py) extracts its parameters at each corner from
 the summer's and the core's block benches run with that corner's models, then runs the model and
-the whole circuit demodulating a 10 MHz carrier: the model reads the gain 2.8 .. 6.9 % high, its
+the whole circuit demodulating a 10 MHz carrier: the model reads the gain within 1.3 % (it holds
+the followers' rectification, each gate higher by kr (dg/dt)^2, kr fitted at each corner to the
+summer's circuit run at 2 and 20 MHz; within 7.4 % from 1 to 20 MHz, doc/records/carrier_frequency.md), its
 four-point DC gain is within 0.54 % of the core bench's (the gate response has a real pole fgp,
 518 .. 851 MHz, that the drawn summer's resistors and wiring add), and its small-signal bandwidth reads
-10 .. 12 % high (bench model_ac, `make datasheet`; causes in the design notes). The model has the
+9.7 .. 11.3 % high (bench model_ac, `make datasheet`; causes in the design notes). The model has the
 power-down pin pd as its last port, as the circuit: outputs to vss and the supply current to its
 leakage idd_pd (0.9 nA) with pd high, a first-order wake-up of time constant tau_wake (0.13 us)
 after pd falls, both from the tt benches pd and wake (the datasheet's model section).
@@ -108,7 +110,7 @@ Records outside CI (generated files, each naming its run; failures recorded too)
 bias bench and the power-down benches pd and wake at the 60 crossings of process tt ss ff sf fs x supply 1.14 and 1.32 V x 0 and 70 C x
 poly low, typical, high; every row and budget met: nonlinearity <= 3.22 % (0.02 points over the
 plan's 3.2 % aim at sf, 1.14 V, 0 C, high R, on pending), gain 2.24 .. 4.43 /V, the model within
-9.49 % of the transistors; the quad's least full-scale overdrive, 17.9 mV at sf, 1.14 V, 0 C,
+5.87 % of the transistors (with the followers' rectification); the quad's least full-scale overdrive, 17.9 mV at sf, 1.14 V, 0 C,
 high R, recorded against the plan's retired 80 mV aim),
 `doc/crossings_blocks.md` (`make crossings-blocks`: each drawn block's own bench at the 60
 crossings, every block extracted; every block row met, the CM loop's gain 32.14 dB at worst
@@ -135,7 +137,7 @@ loop attempt: mirror and pull-downs, the third of three). The plan's
 aim for the quad's least overdrive at full scale is retired: it served only the nonlinearity, and
 nonlinearity then read <= 3.18 % at every crossing (design review, D2); since the cmfb's resizing
 it reads 3.22 % at one crossing, 0.02 points over the plan's 3.2 % aim (on pending). The input common-mode
-range is a measured datasheet figure, not an aim: 0.72 .. 1.02 V with the blocks extracted (4.03 %
+range is a measured datasheet figure, not an aim: 0.72 .. 1.02 V with the blocks extracted (4.05 %
 of nonlinearity at ss_cold, 0.70 V; doc/records/input_cm.md, `make records-cm`).
 
 ## The I/Q demodulator (sqdemod_iq)

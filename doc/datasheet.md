@@ -74,7 +74,7 @@ differential swing. Full scale (FS) is abs(Vout) at V1 = V2 = 100 mV (34 mV at t
 |---|---|---|
 | supply | 1.14 .. 1.32 V | specification |
 | temperature | 0 .. 70 C | specification |
-| input common mode, both pairs | 0.78 V nominal; range, as measured: 0.72 .. 1.02 V, where the gain and nonlinearity rows hold at all five corners (tt, ss_hot, ff_cold from 0.70 V to 1.10 V, the sweep's end; ff_cold_rhigh from 0.66 V to 1.10 V; ss_cold from 0.72 to 1.02 V: at 0.70 V there the nonlinearity reads 4.03 %, 3.87 % with the core alone extracted) | doc/records/input_cm.md (`make records-cm`), transistors (dc bench on a 20 mV grid, every block extracted), measured |
+| input common mode, both pairs | 0.78 V nominal; range, as measured: 0.72 .. 1.02 V, where the gain and nonlinearity rows hold at all five corners (tt, ss_hot, ff_cold from 0.70 V to 1.10 V, the sweep's end; ff_cold_rhigh from 0.66 V to 1.10 V; ss_cold from 0.72 to 1.02 V: at 0.70 V there the nonlinearity reads 4.05 %; 3.87 % with the core alone extracted, before the cmfb's resizing) | doc/records/input_cm.md (`make records-cm`), transistors (dc bench on a 20 mV grid, every block extracted), measured |
 | source impedance | 1 kOhm on each input line (every figure here is with it) | specification |
 | input resistance | each pin sees one summing resistor rin to the common mode under balanced drive: rin = 19.6 kOhm at tt, 16.6 .. 22.8 kOhm over the five corners | model bench (bench blk_summer), schematic summer |
 | load | 1 pF from each output to ground | specification |
@@ -82,7 +82,7 @@ differential swing. Full scale (FS) is abs(Vout) at V1 = V2 = 100 mV (34 mV at t
 | output common mode | vcm from the reference: 0.116 V at tt; 0.089 .. 0.169 V over the 60 crossings | bench op, crossings record (schematic) |
 
 Below 0.70 V of input common mode the nonlinearity row fails first (5.5 .. 6.6 % at 0.68 V at
-four corners); above 1.02 V at ss_cold the gain falls under 2 /V (1.92 at 1.04 V). The causes
+four corners); above 1.02 V at ss_cold the gain falls under 2 /V (1.95 at 1.04 V). The causes
 have not been run down: the gates fall with the input common mode, which takes headroom from the
 followers' sinks at the low end; that is the likely cause there, not a measured one.
 
@@ -98,10 +98,10 @@ Margin: to the nearer limit, at the row's worst corner. All figures **extracted*
 | gain Vout/(V1 V2), DC, four-point at +-100 mV (1/V) | 2 .. 6 | 3.378 | 3.497 | 3.936 | 3.102 | 3.730 | 1.102 (ff_cold, to 2) | bench dc |
 | nonlinearity, % of FS (41 x 41 grid) | <= 4 | 1.44 | 1.54 | 2.64 | 1.16 | 1.95 | 1.36 (ss_cold) | bench dc |
 | feedthrough: samples <= 5 % of FS, of 40 (mismatch) | >= 38 | | 40 (worst 2.50 %) | | | | 2 samples | bench ft |
-| bandwidth, V1 swept, V2 = 100 mV (MHz) | >= 20 at ss | 30.7 (a) | 26.4 | 27.5 | 36.1 (a) | 27.3 (a) | 6.4 (ss_hot) | bench ac |
+| bandwidth, V1 swept, V2 = 100 mV (MHz) | >= 20 at ss | 30.7 (a) | 26.4 | 27.5 | 36.2 (a) | 27.4 (a) | 6.4 (ss_hot) | bench ac |
 | CMFB phase margin (deg) | >= 55 | 75.1 | 78.5 | 80.0 | 70.6 | 78.1 | 15.6 (ff_cold) | bench stb |
 | reference start-up from a 10 us ramp (us) | <= 20 | 7.90 | 8.24 | 8.07 | 7.50 | 7.28 | 11.8 (ss_hot) | bench startup |
-| supply current (uA) | <= 370 at tt | 231 | 213 (b) | 167 (b) | 283 (b) | 175 (b) | 139 (tt) | bench idd |
+| supply current (uA) | <= 370 at tt | 231 | 211 (b) | 165 (b) | 279 (b) | 172 (b) | 139 (tt) | bench idd |
 | model's 10 MHz gain against the transistors' (%) | <= 10 | 5.02 | 6.69 | 7.50 | 3.57 | 5.78 | 2.50 (ss_cold) | bench model (**model** against extracted) |
 | main function: 10 MHz demodulation, in phase (1/V) | 2 .. 6 | 3.445 | 3.566 | 4.005 | 3.159 | 3.801 | 1.16 (ff_cold, to 2) | bench demod |
 | quadrature output, 10 MHz, long record (% of in-phase) | <= 5 at tt | 0.148 | | | | | 4.85 | bench demod_tt |
@@ -109,10 +109,8 @@ Margin: to the nearer limit, at the row's worst corner. All figures **extracted*
 
 (a) Not a binding corner of the row: from `make datasheet` (bench ac at each corner,
 extracted) and doc/extracted.md. (b) Not a binding corner of the row: from `make datasheet`
-(bench idd at each corner, extracted). Both (a) and (b) were read before the cmfb's mirror and
-pull-downs were resized (design notes, CM loop attempt: mirror and pull-downs), which moved the
-supply current at tt from 234 to 231 uA and the gain by -0.5 .. -0.8 %; the other figures of this
-table are from the sign-off run on the present tree (a clean run of `.ci/run`, 2026-12-25).
+(bench idd at each corner, extracted). The other figures of this table are from the sign-off run
+(a clean run of `.ci/run`).
 
 Each drawn block alone and the macro (`signoff run signoff/BLOCK.toml`): DRC zero, LVS matched,
 and its own row on its extracted netlist: the summer's bandwidth to the gates 42.8 .. 42.9 MHz at
@@ -184,7 +182,7 @@ doc/mismatch.md (`make mismatch`, all four blocks extracted, signoff's fixed see
 ## Supply current
 
 From the idd bench (transient mean, inputs at their common mode, every block extracted): 231 uA
-at tt (sign-off run); before the cmfb's mirror and pull-downs were resized (234 uA at tt then), 213 uA at ss_hot, 167 uA at ss_cold, 283 uA at ff_cold, 175 uA at ff_cold_rhigh (`make
+at tt, 211 uA at ss_hot, 165 uA at ss_cold, 279 uA at ff_cold, 172 uA at ff_cold_rhigh (`make
 datasheet` runs; the row binds at tt only). It follows the reference current, which grows as
 1/Rs^2: 4.15 (ss_cold) .. 7.04 uA (ff_cold) at the five corners (bench startup, read as v(vcm) over a
 replica of Rcm), 3.98 .. 9.80 uA over the crossings (doc/crossings.md, schematic).
@@ -204,7 +202,7 @@ by 0.4 dB at one crossing with the blocks extracted, below); the worst of each:
 | gain | 2.24 /V (fs, 1.32 V, 70 C, low R) .. 4.43 /V (sf, 1.32 V, 0 C, high R) | 2 .. 6 |
 | nonlinearity | 3.22 % (sf, 1.14 V, 0 C, high R) | <= 4 % (design aim <= 3.2 %: 0.02 points over at this crossing, on signoff/pending) |
 | demodulated gain, 10 MHz | 2.30 /V (fs, 1.32 V, 70 C, low R) .. 4.63 /V (sf, 1.32 V, 0 C, high R) | 2 .. 6 |
-| model against transistors, 10 MHz | 9.49 % (fs, 1.32 V, 70 C, low R); 2.02 % at best | <= 10 % |
+| model against transistors, 10 MHz | 5.87 % (fs, 1.32 V, 70 C, low R); 0.02 % at best | <= 10 % |
 | start-up | 9.06 us (fs, 1.14 V, 70 C, low R) | <= 20 us |
 | CMFB phase margin | 68.5 deg (ff, 1.32 V, 70 C, low R) | >= 55 deg |
 | CM loop DC gain | 32.43 dB (sf, 1.14 V, 0 C, low R); with the four blocks extracted 32.14 dB (fs, 1.14 V, 70 C, high R; doc/crossings_blocks.md) | >= 30 dB (budget) |
@@ -222,8 +220,9 @@ nonlinearity margin). The quad's least overdrive at full scale stays far under t
 aim at the cold, high-R crossings; the aim served only the nonlinearity, then <= 3.18 % at
 every crossing, so it is retired and the overdrive is recorded only (design review, D2). Since the
 cmfb's mirror and pull-downs were resized (CM loop gain >= 30 dB with the cmfb drawn) the worst
-nonlinearity reads 3.22 % and the model's 10 MHz error 9.49 % (both at their crossings above,
-against 3.18 and 8.35 % before): the nonlinearity is 0.02 points over the plan's 3.2 % aim at one
+nonlinearity reads 3.22 % (at its crossing above, against 3.18 % before; the model's 10 MHz error
+rose from 8.35 to 9.49 % with it, and is 5.87 % since the model holds the followers'
+rectification): the nonlinearity is 0.02 points over the plan's 3.2 % aim at one
 crossing (signoff/pending, nonlinearity_aim); the row's 4 % holds with 0.78 points.
 
 Each drawn block's own bench at the 60 crossings, every block extracted (doc/crossings_blocks.md,
@@ -235,8 +234,8 @@ gain 0.66 .. 3.49 MHz; the reference's start-up 9.05 us at worst (fs, 1.14 V, 70
 20.
 
 Gain against supply and temperature at the typical process (doc/records/supply_temp.md, model
-bench at each point, every block extracted): transistors' 10 MHz gain 3.23 (1.14 V, 70 C) ..
-3.68 /V (1.32 V, 0 C); it falls ~12 % from 0 to 70 C (the quad's K follows the hole mobility) and moves under 1 % with
+bench at each point, every block extracted): transistors' 10 MHz gain 3.21 (1.14 V, 70 C) ..
+3.66 /V (1.32 V, 0 C), the model within 0.60 .. 0.80 % of it; it falls ~12 % from 0 to 70 C (the quad's K follows the hole mobility) and moves under 1 % with
 the supply.
 
 ## The Verilog-A model
@@ -274,16 +273,16 @@ loaded by 1 pF and the real cmfb) gives the device law, fitted to a 17-point gat
 and the offsets. At tt (bench model, all four blocks extracted): K = 1.040 mA/V^2 (curvature), kp =
 0.710 mA/V^2, vov0 = 0.211 V, theta = 0.70 /V, slope factor 1.59; gate response fgn 39.7 MHz, qg
 0.905, fgz 148 MHz, fgp 660 MHz (fitted within 0.17 %); kr 32.2 ns^2/V (22.7 at ff_cold .. 56.6
-at ss_cold). The card of each corner is listed in doc/records/dc_surface.md (made before kr; a
-DC run has no rectification, so its figures stand).
+at ss_cold). The card of each corner is listed in doc/records/dc_surface.md (its table leaves
+kr out: a DC run has no rectification).
 
 Accuracy (**model** against **extracted**; bench model and bench iq_model run at each corner on
 the tree at 4739a6e, `signoff sim signoff/sqdemod.toml model --corner C -j 1` and `signoff sim
-signoff/sqdemod_iq.toml iq_model --corner C -j 1`; the DC surface and bandwidth rows are of the
-model before kr, which changes neither: at ss_cold its DC surface and AC response with kr and
-with kr = 0 agree within 1.1e-10 V. Over the 60 crossings, on the schematic and before kr, the
-10 MHz gain error was 1.58 .. 8.35 %, worst at fs, 1.32 V, 70 C, low R, doc/crossings.md; not
-run again):
+signoff/sqdemod_iq.toml iq_model --corner C -j 1`, and again by `make datasheet`; the DC surface
+from `make records`, the bandwidth from `make datasheet`; kr changes neither: at ss_cold the DC
+surface and AC response with kr and with kr = 0 agree within 1.1e-10 V. Over the 60 crossings, on
+the schematic, the 10 MHz gain error is 0.02 .. 5.87 %, worst at fs, 1.32 V, 70 C, low R,
+doc/crossings.md, `make crossings`):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | source |
 |---|---|---|---|---|---|---|
@@ -293,11 +292,11 @@ run again):
 | model against transistors (%) (row, <= 10) | 0.62 | 1.03 | 1.27 | 0.30 | 0.09 | bench model |
 | I and Q, two instances against the I/Q top level (%) (row, <= 10) | 0.37 | 0.73 | 0.93 | 0.10 | 0.18 | bench iq_model |
 | four-point DC gain, model against the core bench (%) | 0.09 | 0.19 | 0.54 | 0.17 | 0.15 | bench model |
-| DC surface, largest difference at the 121 shared points (% of FS) | 0.20 | 0.21 | 0.10 | 0.43 | 1.20 | doc/records/dc_surface.md |
-| -3 dB bandwidth, model against transistors (%) | +11.0 | +10.6 | +10.9 | +11.6 | +10.0 | bench model_ac (`make datasheet`) |
+| DC surface, largest difference at the 121 shared points (% of FS) | 0.44 | 0.72 | 0.53 | 0.29 | 0.42 | doc/records/dc_surface.md |
+| -3 dB bandwidth, model against transistors (%) | +10.7 | +10.4 | +10.7 | +11.3 | +9.7 | bench model_ac (`make datasheet`) |
 
 The model reads the 10 MHz gain 0.1 .. 1.3 % high (3.6 .. 7.5 % without kr) and the small-signal
-bandwidth 10 .. 12 % high. Against carrier frequency it holds 7.4 % from 1 to 20 MHz at the five
+bandwidth 9.7 .. 11.3 % high. Against carrier frequency it holds 7.4 % from 1 to 20 MHz at the five
 corners, worst at ss_cold, 20 MHz (section Curves).
 Two interactions between blocks that neither block bench holds account for the bandwidth (design
 notes, model bandwidth): the gates that V2 turns on are slower than the others, and the output
@@ -306,8 +305,7 @@ does not show the loss of gain towards the ends of the input common-mode range, 
 not depend on the input common mode. Its output common mode is static at vcm except for the
 quad's second-harmonic current; its supply current is a constant (233 uA).
 
-The plot below is of the model before kr (`make datasheet`, not run again; its caption names
-its tree): there the model reads 3.6 .. 7.5 % high, as the table's figures before kr.
+The plot below is from the runs of `make datasheet` (its caption names its tree).
 
 ![Model against transistors](img/model_vs_transistors.png)
 
@@ -315,12 +313,12 @@ its tree): there the model reads 3.6 .. 7.5 % high, as the table's figures befor
 
 - DC transfer surface, 41 x 41 at every corner (doc/records/dc_surface.md): model gain
   3.112 .. 3.956 /V, nonlinearity 1.02 .. 2.54 % (ss_cold) of FS; checked on the transistors' dc
-  bench (every block extracted) at 121 points a corner (largest difference 1.2 % of FS,
-  ff_cold_rhigh).
-- 10,000 carrier periods at tt (doc/records/demod_long.md): demodulated gain 3.62 /V; output
-  DC 18.1 mV, second harmonic 15.26 mV (-1.5 dB), fourth 28 uV (-56 dB); after a first-order
-  low-pass at 100 kHz the ripple is 0.15 mV peak-to-peak (0.84 % of the mean), at 1 MHz 1.52 mV
-  (8.4 %). The odd harmonics are the record's numerical floor (the nominal model has no
+  bench (every block extracted) at 121 points a corner (largest difference 0.72 % of FS,
+  ss_hot).
+- 10,000 carrier periods at tt (doc/records/demod_long.md): demodulated gain 3.47 /V; output
+  DC 17.35 mV, second harmonic 15.91 mV (-0.8 dB), fourth 24 uV (-57 dB); after a first-order
+  low-pass at 100 kHz the ripple is 0.16 mV peak-to-peak (0.92 % of the mean), at 1 MHz 1.59 mV
+  (9.2 %). The odd harmonics are the record's numerical floor (the nominal model has no
   feedthrough); the transistors' feedthrough is the mismatch record's.
 
 ![Output spectrum of the model at tt](img/demod_spectrum.png)
@@ -570,5 +568,5 @@ full-scale overdrive (80 mV; 18.4 mV at sf, 1.14 V, 0 C, high R) is retired: it 
 nonlinearity, and nonlinearity was <= 3.18 % at every crossing (3.22 % at one crossing since the
 cmfb's resizing, above). The input common-mode range is a
 measured figure of this datasheet (Operating conditions), not an aim: 0.72 .. 1.02 V with the four
-blocks extracted (4.03 % of nonlinearity at ss_cold, 0.70 V; 3.87 % there with the core alone
-extracted; doc/records/input_cm.md, `make records-cm`).
+blocks extracted (4.05 % of nonlinearity at ss_cold, 0.70 V; 3.87 % there with the core alone
+extracted before the cmfb's resizing; doc/records/input_cm.md, `make records-cm`).
