@@ -115,11 +115,11 @@ high R, recorded against the plan's retired 80 mV aim),
 `doc/crossings_blocks.md` (`make crossings-blocks`: each drawn block's own bench at the 60
 crossings, every block extracted; every block row met, the CM loop's gain 32.14 dB at worst
 against its 30 dB budget), `doc/mismatch.md` (`make mismatch`, all four blocks extracted: feedthrough 200 of 200 under 5 %
-at ss_hot, worst 3.73 %; offset sigma 2.0 mV and gain sigma/mean 2.9 % at tt), `doc/extracted.md` (`make extracted`:
+at ss_hot, worst 3.72 %; offset sigma 2.0 mV and gain sigma/mean 2.5 % at tt), `doc/extracted.md` (`make extracted`:
 every whole-circuit row at the five corners with the core alone extracted beside all four
 extracted, gain within 0.35 %, bandwidth 4.1 .. 4.4 % lower with all four; the macro's gain equal
 to the whole circuit's), `doc/noise.md` (`make noise`: the contributors to the noise at 100 kHz at
-tt, every block its schematic (196.9 nV/rtHz there, 196.4 extracted), by block and mechanism, beside their hand equations, and the floor at the
+tt, every block its schematic (196.6 nV/rtHz there, 196.1 extracted), by block and mechanism, beside their hand equations, and the floor at the
 specification's limits), and on the model `doc/records/` (`make records`: the 41 x 41 DC surface at every
 corner, 10,000 carrier periods with the output spectrum and the ripple after a low-pass, gain and
 nonlinearity against the input common mode on the transistors, gain against supply and

@@ -122,19 +122,18 @@ macro's four-point DC gain 3.102 .. 3.936 /V against 2 .. 6 (bench macro_dc, the
 with all its wiring).
 
 The core alone extracted against all four blocks extracted (doc/extracted.md, `make extracted`,
-every row at the five corners): gain +0.14 .. +0.35 %, nonlinearity +0.65 .. +1.16 %, bandwidth
+every row at the five corners): gain +0.13 .. +0.32 %, nonlinearity +0.65 .. +1.17 %, bandwidth
 -4.1 .. -4.4 % (the drawn summer's resistors and wiring, and the macro's wiring), phase margin
-+0.8 .. +2.4 %, demodulated gain -0.01 .. -0.68 %; the model's error grows from 2.3 .. 5.7 % to
-2.8 .. 6.9 % (the in-place gates slow further than the summer bench sees), the quadrature output
-from 0.036 to 0.148 % of the in-phase output (the drawn summer's residual asymmetry between the
-four gates). The extracted macro's four-point DC gain equals the whole circuit's at every corner
-to 0.01 % (extraction with capacitance only changes no DC figure). That record was made before the
-cmfb's mirror and pull-downs were resized (its tree is named in it).
++0.8 .. +2.3 %, demodulated gain -0.03 .. -0.69 %; the model's error moves from 0.07 .. 1.16 % to
+0.09 .. 1.27 %, the quadrature output from 0.036 to 0.148 % of the in-phase output (the drawn
+summer's residual asymmetry between the four gates). The extracted macro's four-point DC gain
+equals the whole circuit's at every corner to 0.01 % (extraction with capacitance only changes no
+DC figure).
 
 The stretch row (input noise) is an estimate from .noise (ngspice has no periodic noise, and its
 devices are silent in transient): 196 nV/rtHz at tt, all four blocks extracted. Its contributors, by block and mechanism
 beside their hand equations, and the floor this architecture allows are in doc/noise.md
-(`make noise`, every block its schematic: 196.9 nV/rtHz). Three attempts at the row, each keeping
+(`make noise`, every block its schematic: 196.6 nV/rtHz). Three attempts at the row, each keeping
 every binding row, are recorded in the design notes (noise attempt: loads; noise attempt: quad;
 noise attempt: summing resistors); the locked row names them, and signoff prints the row as unmet,
 out of reach. The row is out of reach in this architecture within the supply-current row and the gain window; the
@@ -172,10 +171,10 @@ settles (within 1 % 0.6 us after pd falls):
 ## Mismatch
 
 doc/mismatch.md (`make mismatch`, all four blocks extracted, signoff's fixed seeds):
-- feedthrough at ss_hot over 200 samples: 200 of 200 at most 5 % of FS; worst 3.73 % (sample 102),
+- feedthrough at ss_hot over 200 samples: 200 of 200 at most 5 % of FS; worst 3.72 % (sample 102),
   mean 1.21 %, sigma 0.73 % (the row's own 40-sample run: 40 of 40, worst 2.50 %);
-- output offset at tt over 40 samples: sigma 1.99 mV, largest 4.9 mV (about 14 % of FS);
-- gain at tt over 40 samples: mean 3.391 /V, sigma/mean 2.9 % (3.23 .. 3.60 /V).
+- output offset at tt over 40 samples: sigma 1.98 mV, largest 4.8 mV (about 14 % of FS);
+- gain at tt over 40 samples: mean 3.366 /V, sigma/mean 2.5 % (3.17 .. 3.52 /V).
 
 ![Feedthrough histogram](img/ft_histogram.png)
 
