@@ -66,7 +66,7 @@ with its margin, and doc/extracted.md each row with the core alone extracted bes
 | CMFB phase margin | >= 55 deg | 70.6 deg | ff_cold | extracted | met |
 | reference start-up, 10 us ramp | <= 20 us | 8.24 us | ss_hot | extracted | met |
 | supply current | <= 370 uA | 231 uA | tt | extracted | met |
-| model's 10 MHz gain against the transistors' | <= 10 % | 7.50 % (3.57 .. 7.50 %) | ss_cold | model | met |
+| model's 10 MHz gain against the transistors' | <= 10 % | 1.27 % (0.09 .. 1.27 %) | ss_cold | model | met |
 | demodulated gain, 10 MHz carrier | 2 to 6 /V | 3.16 .. 4.01 /V (tt 3.45) | ff_cold .. ss_cold | extracted | met |
 | quadrature output, 10 MHz, share of in-phase | <= 5 % | 0.15 % | tt | extracted | met |
 | input noise at 100 kHz (stretch row) | <= 50 nV/rtHz | 196 nV/rtHz | tt | extracted | **unmet** (out of reach, on pending; analysed in doc/noise.md; design notes, noise attempt: loads, quad, summing resistors) |
@@ -194,7 +194,7 @@ table; the datasheet gives every corner.
 | supply current, both channels and the reference | <= 450 uA | 424 uA | tt | met |
 | power-down supply current | <= 1 uA | 6.6 nA | ss_hot | met |
 | wake-up to 1 % of both demodulated outputs | <= 20 us | 1.5 us | ss_cold | met |
-| model against the transistors, I and Q demodulated gain at 10 MHz | <= 10 % | 7.14 % (3.37 .. 7.14) | ss_cold | met |
+| model against the transistors, I and Q demodulated gain at 10 MHz | <= 10 % | 0.93 % (0.10 .. 0.93) | ss_cold | met |
 
 The planted fault of this configuration, 6 (the Q summer fed from the in-phase carrier, a copied
 instance line; tests/faults/q_summer_inphase_carrier.patch), is caught on the Q gain row: -3.64 ..
@@ -226,9 +226,9 @@ the pending list):
     make setup test
 
 `.ci/run` installs what the tests use and calls `make test`. A clean run (a fresh clone, an empty
-HOME, 8 cores) took 10 min 10 s, of which the tests 40 s and the seven sign-off runs side by side
-the rest (sqdemod 6.9 min: spec 328 s, faults 88 s; sqdemod_iq 9.1 min: spec 435 s, faults
-112 s; each with 8 jobs). Only a last line **SIGNOFF PASS** is
+HOME, 8 cores) took 9 min 51 s, of which the tests 49 s and the eight sign-off runs side by side
+the rest (sqdemod 6.8 min: spec 305 s, faults 102 s; sqdemod_iq 8.3 min: spec 383 s, faults
+116 s; each with 8 jobs). Only a last line **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that all that failed is on `signoff/pending`. Every configuration
 (sqdemod, sqdemod_iq, summer, core, cmfb, bias, macro, macro_iq; `make test` runs them side by side) ends SIGNOFF PASS (the noise row is a stretch row: signoff prints it and it gates nothing).
 

@@ -484,7 +484,7 @@ models, one circuit twice).
 | supply current (uA) | <= 450 | 424.4 | | | | |
 | power-down supply current (nA) | <= 1000 | 1.7 | 6.6 | 0.3 | 1.3 | 1.3 |
 | wake-up to 1 % of both outputs (us) | <= 20 | 0.9 | 1.2 | 1.5 | 0.6 | 0.8 |
-| model against transistors, I and Q, 10 MHz (%) | <= 10 | 4.76 | 6.38 | 7.14 | 3.37 | 5.49 |
+| model against transistors, I and Q, 10 MHz (%) | <= 10 | 0.37 | 0.73 | 0.93 | 0.10 | 0.18 |
 
 **Quadrature.** The row's figure is free of offset (design review, Q2): bench iq_quad runs four
 10 MHz records, V3 at +90 and at -90 deg with V1 in phase with V2, and V2 at +90 and -90 deg with V1
@@ -540,14 +540,14 @@ demodulating 10 MHz carriers, V1, V2, V3 at 100 mV in phase):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| I and Q demodulated gain, model (1/V) | 3.455 | 3.655 | 4.134 | 3.099 | 3.860 |
+| I and Q demodulated gain, model (1/V) | 3.310 | 3.461 | 3.894 | 3.001 | 3.652 |
 | the same, transistors (1/V) | 3.298 | 3.436 | 3.858 | 2.998 | 3.659 |
-| model against transistors (%) (row, <= 10) | 4.76 | 6.38 | 7.14 | 3.37 | 5.49 |
+| model against transistors (%) (row, <= 10) | 0.37 | 0.73 | 0.93 | 0.10 | 0.18 |
 
 The I/Q transistors demodulate 3.7 .. 5.1 % lower than the single channel at each corner (3.298 against
-3.466 /V at tt): the sensor pin now drives two summers through its 1 kOhm source, and the model,
-which holds that source and both instances' input resistors, follows it with the same error as
-the single channel's (4.76 against 5.02 % at tt).
+3.445 /V at tt): the sensor pin now drives two summers through its 1 kOhm source, and the model,
+which holds that source and both instances' input resistors, follows it as closely as the
+single channel (0.37 against 0.62 % at tt).
 
 ## Not met
 
