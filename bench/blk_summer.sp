@@ -1,5 +1,5 @@
 * blk_summer: block bench of summer, loaded by its next stage (the real core's quad gates)
-* Hazard: the core's vs comes from a bench servo (gain 300), not the cmfb.
+* Hazard: the core's vs comes from a bench servo (gain 300, no pole), not the cmfb: op and AC only.
 .include bench/drive.inc
 .include spice/summer_wells.spice
 vdd vdd 0 {vdd}

@@ -1,8 +1,5 @@
 * macro_iq_dc: the drawn I/Q macro extracted (signoff/macro_iq.toml, C only), DC gain of each channel from four points
-* V1 and V2 at +-100 mV, V3 = -V2 (xd3 swaps V2's halves): a carrier swapped reads a negative gain.
-* gain_i = mean(V1 V2 VoutI) / (mean(V1^2) mean(V2^2)), gain_q likewise against V3 (bench macro_dc's
-* four-point figure); each line through 1 kOhm (bench/drive.inc, bal1k), common mode 0.78 V; pd low;
-* 1 pF on each output. No wells include: a capacitance, no DC effect.
+* Hazard: V3 = -V2 (xd3 swaps V2's halves): a carrier swapped reads a negative gain.
 .include bench/drive.inc
 vdd vdd 0 {vdd}
 vc c 0 0.78

@@ -1,8 +1,5 @@
 * macro_iq_quad: the extracted I/Q macro, 10 MHz carriers in exact quadrature; offset-free quadrature figure of each channel
 * Hazard: reset takes back every alter, so each run sets both carriers' phases again.
-* Bench iq_quad on the macro (bench/macro_iq_quad.toml) in place of spice/sqdemod_iq.spice: the same
-* runs A..D and figures (meas/iqmeas.py quad). No summer_wells part: the macro's gates are internal nets.
-* Runs A, B: V2 in phase with V1, V3 at +90 and -90 deg; C, D: V3 in phase, V2 at +90 and -90 deg.
 .include bench/drive.inc
 vdd vdd 0 {vdd}
 vc c 0 0.78

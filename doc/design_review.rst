@@ -557,5 +557,8 @@ Read from the landed tree and runs of its benches at corners and conditions that
        render_demod split into named steps, every text the tests write byte-identical. The benches,
        the model's decks, the Verilog-A model and the leaf schematics open with their title line
        and hazard; what opened them is in the design notes (bench methods; model: the equations;
-       blocks: how each leaf works), the xschem netlists unchanged. Not done yet: the macro
-       script (layout/sqdemod.tcl, with the I/Q macro's layout).
+       blocks: how each leaf works), the xschem netlists unchanged. Both macro scripts share
+       common.tcl's placing, wiring and set-up (mac::setup) and open with title and hazard, their
+       floor plans in the design notes; ``duplicates`` lists no layout pair, and every GDS and
+       LEF is unchanged by the moves (KLayout XOR per layer). The meas scripts keep their usage
+       docstrings; extracted_table's View and RunValues are ~85 lines, every method short.

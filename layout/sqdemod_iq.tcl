@@ -1,22 +1,8 @@
 # sqdemod_iq: the I/Q macro, two channels of the four drawn blocks mirrored about the shared bias,
-# with the carrier pins' balancing resistors and the pins of spice/sqdemod_iq.spice on the edge.
-# Run by `make layout-macro-iq` in an empty folder (build/layout-macro-iq/):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc sqdemod_iq.tcl
-# Reads $LEAF_GDS/{summer,core,cmfb,bias}.gds (default ..); writes $MACRO_GDS (default
-# sqdemod_iq.gds) and $MACRO_LEF (default sqdemod_iq.lef). Placing and wiring: layout/common.tcl
-# (namespace mac). Hazard: the twins' res_high_po cell is generated here, so the GDS is written
-# once, before any DRC (design notes, summer layout: resistor implant lost).
-#
-# Floor plan (um; u = distance from the mirror axis x = xA, Q channel at +u, I channel its mirror):
-#   u  0 .. 52      gap: the bias (centred, y 11 .. 84), the input lines across it at the summers'
-#                   port heights, the sensor and carrier columns up to the top edge, a twin array
-#                   of each channel's carrier pins above the lines; vbn, vdd, vss columns at its edges
-#   u 52 .. 132.7   summer (I: flipped in x), its input edge to the axis
-#   u 132.7 .. 157.1 channel: S g1 S g2 S g3 S g4 S, pdb pd vbp vcm vbl, vdd vss, S out+ out- S
-#   u 157.1 ..      core (flipped in y) under the cmfb (flipped in y), the core on the header's vs plate
-#   y 0 .. 10       runs under everything: vss, vdd, then vbn vbl vcm vbp pd pdb from the bias's trunks
-# Pins: top edge in2n in2p in1p in1n in3p in3n (at the axis), outip outin, outqp outqn (channel
-# columns); bottom edge vdd vss (4 um met3 strips), pd (the bias's trunk).
+# with the carrier pins' twins, pins on the edge; `make layout-macro-iq` runs it in an empty folder
+# and writes $MACRO_GDS and $MACRO_LEF (floor plan: design notes, I/Q macro layout: floor plan).
+# Hazard: the twins' res_high_po cell is generated here, so the GDS is written once, before any
+# DRC (design notes, summer layout: resistor implant lost).
 
 source [file join [file dirname [info script]] common.tcl]
 namespace import -force ::mac::*

@@ -1,14 +1,5 @@
 * sqdemod: square-law four-quadrant multiplier, synchronous demodulator (SKY130, 1.2 V).
-* Hand-written top level. The four leaf blocks are xschem schematics (xschem/*.sch), netlisted
-* into build/xschem/ by `make netlist`, and drawn (layout/*.tcl); the sign-off tool supplies their
-* extracted netlists (or the schematics, with --schematic) and the kit's models.
-*
 * Ports: vdd vss in1p in1n (V1, sensor) in2p in2n (V2, carrier) outp outn pd.
-* pd: power-down, active high at CMOS levels of vdd (draws no static current); low: every row as
-* without it; high: the reference off and held in its zero state, the header off, outp and outn
-* pulled to vss (the architecture plan, Beyond the first release, power-down).
-* Vout = V(outp) - V(outn) = G * V1 * V2 with G = 4*RL*K*g^2 (design centre 3.5 /V).
-* Inputs at a common mode of 0.78 V (interface requirement), outputs at vcm (0.116 V at tt, from the bias block).
 .include spice/summer_wells.spice
 .subckt sqdemod vdd vss in1p in1n in2p in2n outp outn pd
 xsum  vdd vss in1p in1n in2p in2n vbn g1 g2 g3 g4 pdb summer

@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 4180 -30 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 4180 30 0 1 {name=l18 lab=vs}
 C {devices/lab_pin.sym} 4140 0 0 0 {name=l19 lab=hg}
 C {devices/lab_pin.sym} 4180 0 0 1 {name=l20 lab=vdd}
-T {header, the quad current (71 uA at tt, bench blk_cmfb); W/L=400: in triode at sf, 1.14 V, 0 C (67 mV drop at full scale, crossings), where a wider header keeps more of its gm against its gds, and so more loop gain (at W=100: 23 dB there)} 4230 -20 0 0 0.2 0.2 {}
+T {header, the quad current (71 uA at tt, bench blk_cmfb); W/L=400: in triode at sf, 1.14 V, 0 C (68 mV drop at full scale, crossings), where a wider header keeps more of its gm against its gds, and so more loop gain (at W=100: 23 dB there)} 4230 -20 0 0 0.2 0.2 {}
 T {L=0.5 (not 0.35): higher |Vt|, so hg stays under 1.1 V at fs and ff, 1.32 V, 70 C, where the header is in weak inversion (bench op, crossings)} 4230 5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MI1 L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l21 lab=tail_a}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l22 lab=sum_o}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l23 lab=outp}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l24 lab=vdd}
-T {pair A, outp side; n-well on vdd: the body effect raises |Vt| most where the tail node is lowest (fast PMOS, hot), which keeps the pair's Vsd over its Vdsat there (>= 42 mV at full scale over the crossings; with the body on the tail, -59 mV at fs, 1.14 V, 70 C)} 70 180 0 0 0.2 0.2 {}
+T {pair A, outp side; n-well on vdd: the body effect raises |Vt| most where the tail node is lowest (fast PMOS, hot), which keeps the pair's Vsd over its Vdsat there (>= 41 mV at full scale over the crossings; with the body on the tail, -59 mV at fs, 1.14 V, 70 C)} 70 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 200 0 0 {name=MI2 L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l37 lab=sum_o}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l39 lab=sum_o}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l40 lab=vss}
-T {sum_o diode, 1 of 4 units W=45 L=1.5: deep in weak inversion, the lowest Vgs that keeps the pair's drains low (pair margin at full scale at fs, 1.14 V, 70 C, high R: 42 mV at 45/1.5, 24 mV at 30/1.5, bench op); L=1.5 for a lower Vt than at L=1 (at 40/2 the node's larger capacitance took the PM at ff_cold to 54 deg)} 70 380 0 0 0.2 0.2 {}
+T {sum_o diode, 1 of 4 units W=45 L=1.5: deep in weak inversion, the lowest Vgs that keeps the pair's drains low (pair margin at full scale at fs, 1.14 V, 70 C, high R: 41 mV at 45/1.5, 24 mV at 30/1.5, bench op); L=1.5 for a lower Vt than at L=1 (at 40/2 the node's larger capacitance took the PM at ff_cold to 54 deg)} 70 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 400 0 0 {name=MS2 L=1.5 W=45 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -210,11 +210,11 @@ C {sky130_fd_pr/res_high_po.sym} 0 820 0 0 {name=RZ W=1.41 L=28 model=res_high_p
 C {devices/lab_pin.sym} 0 790 0 1 {name=l77 lab=hg}
 C {devices/lab_pin.sym} 0 850 0 1 {name=l78 lab=hgz}
 C {devices/lab_pin.sym} -20 820 0 0 {name=l79 lab=vss}
-T {Rz ~6.7 kOhm (W=1.41, a standard width): zero ~6 MHz with Cc (estimate), near the loop's unity gain (3.7 MHz at tt); PM 66 deg at ff_cold, 73 deg at tt (bench stb, whole circuit)} 70 800 0 0 0.2 0.2 {}
+T {Rz ~6.7 kOhm (W=1.41, a standard width): zero ~6 MHz with Cc (estimate), near the loop's unity gain (2.0 MHz at tt); PM 70.6 deg at ff_cold, 75.1 deg at tt (bench stb, whole circuit)} 70 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 820 0 0 {name=CC model=cap_mim_m3_1 W=22.5 L=22.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 790 0 1 {name=l80 lab=hgz}
 C {devices/lab_pin.sym} 2080 850 0 1 {name=l81 lab=vdd}
-T {Cc ~4.1 pF (2025 um2 of MIM) to vdd (header source), bottom plate c1 on vdd: sized so that the longer output devices (more loop gain) keep PM >= 65 deg at ff; UGF 3.7 MHz at tt, 1.2 .. 6.6 MHz over the crossings} 2150 800 0 0 0.2 0.2 {}
+T {Cc ~4.1 pF (2025 um2 of MIM) to vdd (header source), bottom plate c1 on vdd: sized so that the longer output devices (more loop gain) keep PM >= 65 deg at ff; UGF 2.0 MHz at tt, 0.71 .. 3.8 MHz over the crossings} 2150 800 0 0 0.2 0.2 {}
 T {Cc as four 22.5x22.5 um units in parallel (MF=4): the 2025 um2 of one 45x45 um plate, so the area term (2 fF/um2, 1.78 at low C) is kept,
 and the units' longer edge adds 0.8 % at typical C (0.19 fF/um). The kit's MIM generator draws at most 30x30 um a unit and clips larger requests with
 only a message, so one 45x45 um device cannot be drawn and fails LVS (design review, N3); the layout draws this 2x2 array. At 22.4 um (the typical

@@ -60,6 +60,19 @@ class Curvature(unittest.TestCase):
             sqmodel.curvature(1.0, 0.5, 0.2, 0.0)
 
 
+
+def model_folder(params):
+    """A temporary folder with the compiled model, its .spiceinit and the card of params."""
+    tmp = tempfile.mkdtemp()
+    osdi = os.path.join(tmp, "sqdemod.osdi")
+    subprocess.run(["openvaf", os.path.join(ROOT, "model", "sqdemod.va"), "-o", osdi],
+                   check=True, capture_output=True)
+    with open(os.path.join(tmp, ".spiceinit"), "w", encoding="utf-8") as handle:
+        handle.write(modelbench.SPICEINIT.format(root=ROOT, osdi=osdi))
+    with open(os.path.join(tmp, "sqdemod_model.inc"), "w", encoding="utf-8") as handle:
+        handle.write(sqmodel.model_card(params))
+    return tmp
+
 def gate_records(fc, shift, amp, rest=0.24, t_end_periods=20, steps=200, static=0.0):
     """Four gates at carrier fc: g1, g2 = rest + static + shift +- amp sin, g3, g4 = rest + static,
     plus a second harmonic on all four (it must not read as a shift or an amplitude)."""
@@ -361,15 +374,8 @@ class ModelDcGain(unittest.TestCase):
     def test_within_two_percent_of_core_bench(self):
         summer, core, gate = case_records()
         params = sqmodel.model_parameters(summer, core, gate, 27.0, summer["g1_v"], case_rect())
-        tmp = tempfile.mkdtemp()
+        tmp = model_folder(params)
         try:
-            osdi = os.path.join(tmp, "sqdemod.osdi")
-            subprocess.run(["openvaf", os.path.join(ROOT, "model", "sqdemod.va"), "-o", osdi],
-                           check=True, capture_output=True)
-            with open(os.path.join(tmp, ".spiceinit"), "w", encoding="utf-8") as handle:
-                handle.write(modelbench.SPICEINIT.format(root=ROOT, osdi=osdi))
-            with open(os.path.join(tmp, "sqdemod_model.inc"), "w", encoding="utf-8") as handle:
-                handle.write(sqmodel.model_card(params))
             deck = modelbench.compose(os.path.join(ROOT, "model", "dc4.sp"),
                                       os.path.join(tmp, "model_dc4.sp"),
                                       [".temp 27", ".param vdd=1.2"])
@@ -389,15 +395,8 @@ class ModelRectification(unittest.TestCase):
         summer, core, gate = case_records()
         params = sqmodel.model_parameters(summer, core, gate, 27.0, summer["g1_v"], case_rect())
         params["kr"] = kr
-        tmp = tempfile.mkdtemp()
+        tmp = model_folder(params)
         try:
-            osdi = os.path.join(tmp, "sqdemod.osdi")
-            subprocess.run(["openvaf", os.path.join(ROOT, "model", "sqdemod.va"), "-o", osdi],
-                           check=True, capture_output=True)
-            with open(os.path.join(tmp, ".spiceinit"), "w", encoding="utf-8") as handle:
-                handle.write(modelbench.SPICEINIT.format(root=ROOT, osdi=osdi))
-            with open(os.path.join(tmp, "sqdemod_model.inc"), "w", encoding="utf-8") as handle:
-                handle.write(sqmodel.model_card(params))
             with open(os.path.join(ROOT, "model", "demod.sp"), encoding="utf-8") as handle:
                 text, record = modelbench.retime(handle.read(), fc, periods, "t")
             deck = modelbench.write_deck(text, os.path.join(tmp, "model_demod_t.sp"),

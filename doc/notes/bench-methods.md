@@ -389,3 +389,18 @@ average; tmax: the largest time step, which also sets the output's points), and 
 folder holding the corner's .model card (sqm, sqdemod_model.inc) and the .spiceinit that loads
 the OSDI file.
 The model's power-down pin pd (its last port) is tied to ground: awake, as without the pin.
+
+## macro_iq_dc (bench/macro_iq_dc.sp)
+
+macro_iq_dc: the drawn I/Q macro extracted (signoff/macro_iq.toml, C only), DC gain of each channel from four points
+V1 and V2 at +-100 mV, V3 = -V2 (xd3 swaps V2's halves): a carrier swapped reads a negative gain.
+gain_i = mean(V1 V2 VoutI) / (mean(V1^2) mean(V2^2)), gain_q likewise against V3 (bench macro_dc's
+four-point figure); each line through 1 kOhm (bench/drive.inc, bal1k), common mode 0.78 V; pd low;
+1 pF on each output. No wells include: a capacitance, no DC effect.
+
+## macro_iq_quad (bench/macro_iq_quad.sp)
+
+macro_iq_quad: the extracted I/Q macro, 10 MHz carriers in exact quadrature; offset-free quadrature figure of each channel
+Bench iq_quad on the macro (bench/macro_iq_quad.toml) in place of spice/sqdemod_iq.spice: the same
+runs A..D and figures (meas/iqmeas.py quad). No summer_wells part: the macro's gates are internal nets.
+Runs A, B: V2 in phase with V1, V3 at +90 and -90 deg; C, D: V3 in phase, V2 at +90 and -90 deg.

@@ -76,3 +76,9 @@ less) with 20 % more unity gain; against the mirror attempt it has 0.84 dB more.
 unity gain falls to 66 .. 69 % of the baseline (least 0.66 MHz at sf, 1.14 V, 0 C, high R), and
 the mirror is 4 um taller. Gain and demodulated gain move by -0.5 .. -0.8 %. Wake-up is 0.3 us
 longer at ss_cold, 1.4 us against 20.
+
+**Found afterwards** (`make crossings` on the kept tree, schematic, doc/crossings.md): the worst
+nonlinearity over the 60 crossings moved from 3.18 to 3.22 % (sf, 1.14 V, 0 C, high R), 0.02
+points over the architecture plan's 3.2 % aim; the row's 4 % holds. The supply current fell
+(234 -> 231 uA at tt), so the attempt spends none. The aim is on signoff/pending
+(nonlinearity_aim); no attempt on it yet.
