@@ -351,6 +351,12 @@ Found while building
      - None yet; the range is stated as measured. Since D2 a datasheet figure, not an aim, and no
        longer on signoff/pending.
      - doc/records/input_cm.md (``make records-cm``, every block extracted).
+   * - B15
+     - The input common-mode record fits nonlinearity on an 11 x 11 grid; the row's 41 x 41 grid
+       reads higher, and at 0.70 V fails at ss_hot too.
+     - low (a datasheet range)
+     - The datasheet names the grid.
+     - doc/records/input_cm.md
 
 Review of the plan beyond the first release (N1..N5)
 ----------------------------------------------------

@@ -10,7 +10,8 @@ into Vout; a differential-difference CMFB amplifier holds the output common mode
 header, and a beta-multiplier reference with start-up biases everything. Gain is 2 to 6 /V over
 corners (design centre 3.5 /V), bandwidth over 20 MHz with 1 pF on each output, ~0.23 mA. A
 power-down pin pd (active high, CMOS levels of vdd) switches it off for a duty-cycled sensor: a
-few nanoamps from the supply, outputs at vss, awake again within 1 us of pd falling. A second
+few nanoamps from the supply, outputs at vss, awake again within 1.4 us of pd falling at the five
+corners (1.6 us over the crossings). A second
 top level, sqdemod_iq, puts two channels on one reference and one sensor input for in-phase and
 quadrature outputs (section The I/Q demodulator).
 
@@ -138,7 +139,7 @@ aim for the quad's least overdrive at full scale is retired: it served only the 
 nonlinearity then read <= 3.18 % at every crossing (design review, D2); since the cmfb's resizing
 it reads 3.22 % at one crossing, 0.02 points over the plan's 3.2 % aim (on pending). The input common-mode
 range is a measured datasheet figure, not an aim: 0.72 .. 1.02 V with the blocks extracted (4.05 %
-of nonlinearity at ss_cold, 0.70 V; doc/records/input_cm.md, `make records-cm`).
+of nonlinearity at ss_cold, 0.70 V, on the 11 x 11 grid; doc/records/input_cm.md, `make records-cm`).
 
 ## The I/Q demodulator (sqdemod_iq)
 

@@ -74,15 +74,15 @@ differential swing. Full scale (FS) is abs(Vout) at V1 = V2 = 100 mV (34 mV at t
 |---|---|---|
 | supply | 1.14 .. 1.32 V | specification |
 | temperature | 0 .. 70 C | specification |
-| input common mode, both pairs | 0.78 V nominal; range, as measured: 0.72 .. 1.02 V, where the gain and nonlinearity rows hold at all five corners (tt, ss_hot, ff_cold from 0.70 V to 1.10 V, the sweep's end; ff_cold_rhigh from 0.66 V to 1.10 V; ss_cold from 0.72 to 1.02 V: at 0.70 V there the nonlinearity reads 4.05 %; 3.87 % with the core alone extracted, before the cmfb's resizing) | doc/records/input_cm.md (`make records-cm`), transistors (dc bench on a 20 mV grid, every block extracted), measured |
+| input common mode, both pairs | 0.78 V nominal; range, as measured: 0.72 .. 1.02 V, where the gain and nonlinearity rows hold at all five corners (11 x 11 grid, 20 mV steps; at 0.70 V the nonlinearity row fails at ss_cold, and on the row's 41 x 41 grid at ss_hot too) | doc/records/input_cm.md (`make records-cm`), transistors (dc bench, every block extracted), measured |
 | source impedance | 1 kOhm on each input line (every figure here is with it) | specification |
 | input resistance | each pin sees one summing resistor rin to the common mode under balanced drive: rin = 19.6 kOhm at tt, 16.6 .. 22.8 kOhm over the five corners | model bench (bench blk_summer), schematic summer |
 | load | 1 pF from each output to ground | specification |
 | output resistance | 3.91 kOhm a side at tt, 3.42 .. 4.47 kOhm over the five corners (loads and quad, at vcm) | model bench (bench blk_core), all four blocks extracted |
 | output common mode | vcm from the reference: 0.116 V at tt; 0.089 .. 0.169 V over the 60 crossings | bench op, crossings record (schematic) |
 
-Below 0.70 V of input common mode the nonlinearity row fails first (5.5 .. 6.6 % at 0.68 V at
-four corners); above 1.02 V at ss_cold the gain falls under 2 /V (1.95 at 1.04 V). The causes
+Below 0.70 V of input common mode the nonlinearity row fails first (5.7 .. 7.0 % at 0.68 V at
+four corners, 11 x 11 grid); above 1.02 V at ss_cold the gain falls under 2 /V (1.95 at 1.04 V). The causes
 have not been run down: the gates fall with the input common mode, which takes headroom from the
 followers' sinks at the low end; that is the likely cause there, not a measured one.
 
@@ -102,7 +102,7 @@ Margin: to the nearer limit, at the row's worst corner. All figures **extracted*
 | CMFB phase margin (deg) | >= 55 | 75.1 | 78.5 | 80.0 | 70.6 | 78.1 | 15.6 (ff_cold) | bench stb |
 | reference start-up from a 10 us ramp (us) | <= 20 | 7.90 | 8.24 | 8.07 | 7.50 | 7.28 | 11.8 (ss_hot) | bench startup |
 | supply current (uA) | <= 370 at tt | 231 | 211 (b) | 165 (b) | 279 (b) | 172 (b) | 139 (tt) | bench idd |
-| model's 10 MHz gain against the transistors' (%) | <= 10 | 5.02 | 6.69 | 7.50 | 3.57 | 5.78 | 2.50 (ss_cold) | bench model (**model** against extracted) |
+| model's 10 MHz gain against the transistors' (%) | <= 10 | 0.62 | 1.03 | 1.27 | 0.30 | 0.09 | 8.73 (ss_cold) | bench model (**model** against extracted) |
 | main function: 10 MHz demodulation, in phase (1/V) | 2 .. 6 | 3.445 | 3.566 | 4.005 | 3.159 | 3.801 | 1.16 (ff_cold, to 2) | bench demod |
 | quadrature output, 10 MHz, long record (% of in-phase) | <= 5 at tt | 0.148 | | | | | 4.85 | bench demod_tt |
 | input noise at 100 kHz, V2 = 100 mV (nV/rtHz), stretch | < 50 at tt | 196 | | | | | **unmet** | bench noise, .noise estimate |
@@ -147,7 +147,7 @@ start-up held off and the start-up's pull-up switched off too, the sinks' and th
 (vbn, vbl) at vss, the cmfb's tails and the header off, the quad's gates g1..g4 pulled to vdd (so
 the quad cannot pass the header's leakage to the outputs: design notes, power-down header
 leakage), and outp, outn pulled to vss by two small NMOS switches. pd falling releases it all at once; the start-up fires and the whole circuit is
-demodulating again within a microsecond. With pd low every row above holds as before (the
+demodulating again within 1.4 us (table below). With pd low every row above holds as before (the
 switches are off: standard-threshold W=1 L=0.5, 4 fA .. 2.3 pA of leakage each at ff, 1.32 V,
 70 C). Rows of the project (the specification, Beyond the first release), **extracted**:
 
@@ -567,5 +567,5 @@ full-scale overdrive (80 mV; 18.4 mV at sf, 1.14 V, 0 C, high R) is retired: it 
 nonlinearity, and nonlinearity was <= 3.18 % at every crossing (3.22 % at one crossing since the
 cmfb's resizing, above). The input common-mode range is a
 measured figure of this datasheet (Operating conditions), not an aim: 0.72 .. 1.02 V with the four
-blocks extracted (4.05 % of nonlinearity at ss_cold, 0.70 V; 3.87 % there with the core alone
+blocks extracted (4.05 % of nonlinearity at ss_cold, 0.70 V, on the 11 x 11 grid; 3.87 % there with the core alone
 extracted before the cmfb's resizing; doc/records/input_cm.md, `make records-cm`).
