@@ -352,11 +352,11 @@ Found while building
        longer on signoff/pending.
      - doc/records/input_cm.md (``make records-cm``, every block extracted).
    * - B15
-     - The input common-mode record fits nonlinearity on an 11 x 11 grid; the row's 41 x 41 grid
-       reads higher, and at 0.70 V fails at ss_hot too.
-     - low (a datasheet range)
+     - The input common-mode record's 11 x 11 grid reads nonlinearity lower than the row's
+       41 x 41; at 0.70 V ss_hot fails.
+     - low
      - The datasheet names the grid.
-     - doc/records/input_cm.md
+     - ``signoff sim signoff/sqdemod.toml dc --corner ss_hot --at vcmi=0.70`` (extracted)
 
 Review of the plan beyond the first release (N1..N5)
 ----------------------------------------------------

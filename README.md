@@ -11,7 +11,7 @@ header, and a beta-multiplier reference with start-up biases everything. Gain is
 corners (design centre 3.5 /V), bandwidth over 20 MHz with 1 pF on each output, ~0.23 mA. A
 power-down pin pd (active high, CMOS levels of vdd) switches it off for a duty-cycled sensor: a
 few nanoamps from the supply, outputs at vss, awake again within 1.4 us of pd falling at the five
-corners (1.6 us over the crossings). A second
+corners (bench wake, extracted; 1.6 us over the crossings, schematic). A second
 top level, sqdemod_iq, puts two channels on one reference and one sensor input for in-phase and
 quadrature outputs (section The I/Q demodulator).
 

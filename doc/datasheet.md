@@ -74,7 +74,7 @@ differential swing. Full scale (FS) is abs(Vout) at V1 = V2 = 100 mV (34 mV at t
 |---|---|---|
 | supply | 1.14 .. 1.32 V | specification |
 | temperature | 0 .. 70 C | specification |
-| input common mode, both pairs | 0.78 V nominal; range, as measured: 0.72 .. 1.02 V, where the gain and nonlinearity rows hold at all five corners (11 x 11 grid, 20 mV steps; at 0.70 V the nonlinearity row fails at ss_cold, and on the row's 41 x 41 grid at ss_hot too) | doc/records/input_cm.md (`make records-cm`), transistors (dc bench, every block extracted), measured |
+| input common mode, both pairs | 0.78 V nominal; range, as measured: 0.72 .. 1.02 V, where the gain and nonlinearity rows hold at all five corners (11 x 11 grid, 20 mV steps; at 0.70 V the nonlinearity row fails at ss_cold, and on the row's 41 x 41 grid at ss_hot too) | doc/records/input_cm.md (`make records-cm`); ss_hot at 0.70 V on the 41 x 41 grid: `signoff sim signoff/sqdemod.toml dc --corner ss_hot --at vcmi=0.70 -j 1`; transistors, every block extracted, measured |
 | source impedance | 1 kOhm on each input line (every figure here is with it) | specification |
 | input resistance | each pin sees one summing resistor rin to the common mode under balanced drive: rin = 19.6 kOhm at tt, 16.6 .. 22.8 kOhm over the five corners | model bench (bench blk_summer), schematic summer |
 | load | 1 pF from each output to ground | specification |
@@ -82,7 +82,7 @@ differential swing. Full scale (FS) is abs(Vout) at V1 = V2 = 100 mV (34 mV at t
 | output common mode | vcm from the reference: 0.116 V at tt; 0.089 .. 0.169 V over the 60 crossings | bench op, crossings record (schematic) |
 
 Below 0.70 V of input common mode the nonlinearity row fails first (5.7 .. 7.0 % at 0.68 V at
-four corners, 11 x 11 grid); above 1.02 V at ss_cold the gain falls under 2 /V (1.95 at 1.04 V). The causes
+four corners, 11 x 11 grid, the same record, extracted); above 1.02 V at ss_cold the gain falls under 2 /V (1.95 at 1.04 V). The causes
 have not been run down: the gates fall with the input common mode, which takes headroom from the
 followers' sinks at the low end; that is the likely cause there, not a measured one.
 
