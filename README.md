@@ -227,9 +227,9 @@ the pending list):
     make setup test
 
 `.ci/run` installs what the tests use and calls `make test`. A clean run (a fresh clone, an empty
-HOME, 8 cores, ../shared beside it) took 9 min 59 s, of which the tests 39 s and the eight
-sign-off runs side by side the rest (sqdemod 7.0 min: spec 304 s, faults 114 s; sqdemod_iq 8.8 min:
-spec 395 s, faults 131 s; each with 8 jobs). Only a last line **SIGNOFF PASS** is
+HOME, 8 cores, ../shared beside it) took 12 min 25 s, of which the tests 47 s and the eight
+sign-off runs side by side the rest (sqdemod 8.5 min: spec 388 s, faults 121 s; sqdemod_iq 10.9 min:
+spec 524 s, faults 131 s; each with 8 jobs). Only a last line **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that all that failed is on `signoff/pending`. Every configuration
 (sqdemod, sqdemod_iq, summer, core, cmfb, bias, macro, macro_iq; `make test` runs them side by side) ends SIGNOFF PASS (the noise row is a stretch row: signoff prints it and it gates nothing).
 
